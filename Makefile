@@ -1,0 +1,78 @@
+PYTHON := .venv/bin/python
+CONFIG := signoff/ducat.toml
+CELLS := ducat_clkbuf_4 ducat_coldrv_4
+CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C slow_1p08V_150C
+TYPICAL := typ_1p20V_27C
+JOBS ?= $(shell nproc)
+
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/ducat_%.lib)
+MODELS := $(CELLS:%=build/verilog/%.v)
+SOURCES := $(shell find ducat -name '*.py')
+
+.PHONY: all schematics views install datasheets setup test unit signoff clean
+.DELETE_ON_ERROR:
+
+# the main job: every view of every cell, copied to the committed folders
+all:
+	$(MAKE) schematics
+	$(MAKE) install datasheets
+
+# extraction checks each layout against the committed schematic
+schematics: $(NETLISTS)
+	mkdir -p netlists
+	cp $(NETLISTS) netlists/
+
+install: views
+	mkdir -p netlists lef lib verilog
+	cp $(NETLISTS) netlists/
+	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
+
+views: $(NETLISTS) $(GDS) $(LEFS) $(LIBS) $(MODELS)
+
+setup: .venv/done
+
+.venv/done: pyproject.toml
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+build/netlists/%.spice: .venv/done $(SOURCES)
+	$(PYTHON) -m ducat.build netlist --out build/netlists $*
+
+build/gds/%.gds: .venv/done $(SOURCES)
+	$(PYTHON) -m ducat.build gds --out build/gds $*
+
+build/lef/%.lef: build/gds/%.gds
+	$(PYTHON) -m ducat.lef --gds $< --out $@
+
+build/extracted/%.spice: build/gds/%.gds netlists/%.spice
+	signoff extract $(CONFIG) $*
+
+build/lib/ducat_%.lib: $(EXTRACTED)
+	$(PYTHON) -m ducat.char --corner $* --jobs $(JOBS) --out $@ $(CELLS)
+
+build/verilog/%.v: build/lib/ducat_$(TYPICAL).lib
+	$(PYTHON) -m ducat.verilog --lib $< --out $@ $*
+
+datasheets: install
+	$(PYTHON) -m ducat.datasheet --out doc/cells $(CELLS)
+
+# the tests: unit tests, then one whole sign-off run
+test: views unit signoff
+
+unit: .venv/done $(GDS)
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff:
+	cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
