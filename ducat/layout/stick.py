@@ -72,9 +72,11 @@ class Wire:
 
 @dataclass
 class Jumper:
+    """A Metal2 path through points, with a Via1 and its Metal1 landing at each via point."""
+
     net: str
-    start: tuple
-    end: tuple
+    points: list
+    vias: list = None
 
 
 @dataclass
@@ -228,8 +230,10 @@ class StickLayout:
                     xl = self.x[index - 1] + gate_length // 2 + to_gate + contact // 2
                     xr = self.x[index + 1] - gate_length // 2 - to_gate - contact // 2
                     place = getattr(column, kind + "_place")
-                    self.diffusion_contacts(kind, xl, left, left_net, place)
-                    self.diffusion_contacts(kind, xr, right, right_net, place)
+                    if place is None or isinstance(place[0], str):
+                        place = (place, place)
+                    self.diffusion_contacts(kind, xl, left, left_net, place[0])
+                    self.diffusion_contacts(kind, xr, right, right_net, place[1])
                     continue
                 width = min(w for w in (left, right) if w is not None)
                 self.diffusion_contacts(kind, self.x[index], width, net, getattr(column, kind + "_place"))
@@ -293,7 +297,8 @@ class StickLayout:
             yc = nm(item.y)
             self.box("GatPoly", xc - pad, yc - pad, xc + pad, yc + pad)
             if xc != xg:
-                self.box("GatPoly", min(xc, xg), yc - pad, max(xc, xg), yc + pad)
+                bridge = nm(0.16) // 2
+                self.box("GatPoly", min(xc, xg), yc - bridge, max(xc, xg), yc + bridge)
             net = column.net
             if column.split is not None and yc < nm(self.stick.split_gap):
                 net = column.split
@@ -324,24 +329,25 @@ class StickLayout:
                 self.box("Metal1", min(x0, x1) - half, min(y0, y1) - half,
                          max(x0, x1) + half, max(y0, y1) + half, wire.net)
         via = nm(drc["V1.a"])
-        side = nm(drc["M2.a"]) // 2
+        half = nm(drc["M2.a"]) // 2
         end = nm(drc["M2.c1"])
-        m1_side = via // 2 + nm(0.01)
-        m1_end = via // 2 + nm(drc["V1.c1"])
+        # square landings of 0.31 um meet the Metal1 minimum area as well as V1.c1
+        landing = max(via // 2 + nm(drc["V1.c1"]), nm(0.155))
         for jumper in self.stick.jumpers:
-            (x0, y0), (x1, y1) = self.resolve(jumper.start), self.resolve(jumper.end)
-            for x, y in ((x0, y0), (x1, y1)):
+            points = [self.resolve(p) for p in jumper.points]
+            vias = points if jumper.vias is None else [self.resolve(p) for p in jumper.vias]
+            for x, y in vias:
                 self.box("Via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
-                if y0 == y1:
-                    self.box("Metal1", x - m1_end, y - m1_side, x + m1_end, y + m1_side, jumper.net)
-                else:
-                    self.box("Metal1", x - m1_side, y - m1_end, x + m1_side, y + m1_end, jumper.net)
-            if y0 == y1:
-                self.box("Metal2", min(x0, x1) - via // 2 - end, y0 - side,
-                         max(x0, x1) + via // 2 + end, y0 + side)
-            else:
-                self.box("Metal2", x0 - side, min(y0, y1) - via // 2 - end,
-                         x0 + side, max(y0, y1) + via // 2 + end)
+                self.box("Metal1", x - landing, y - landing, x + landing, y + landing, jumper.net)
+            if len(points) == 1:
+                x, y = points[0]
+                self.box("Metal2", x - landing, y - landing, x + landing, y + landing)
+            for (x0, y0), (x1, y1) in zip(points, points[1:]):
+                if x0 != x1 and y0 != y1:
+                    raise ValueError(f"{self.name}: jumper of {jumper.net} bends off the grid")
+                grow = via // 2 + end
+                self.box("Metal2", min(x0, x1) - grow, min(y0, y1) - grow,
+                         max(x0, x1) + grow, max(y0, y1) + grow)
 
     # row frame
 
