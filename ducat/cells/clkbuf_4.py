@@ -19,7 +19,7 @@ class ducat_clkbuf_4:
 
     # output stage, the PMOS to NMOS ratio sets rise against fall
     mp1 = pmos(w=4.5 * µ, ng=6)(d=X, g=n1, s=VDD, b=VDD)
-    mn1 = nmos(w=2.4 * µ, ng=6)(d=X, g=n1, s=VSS, b=VSS)
+    mn1 = nmos(w=2.52 * µ, ng=6)(d=X, g=n1, s=VSS, b=VSS)
 
 
 # channel levels: X bus over the NMOS, A pin, n1 on the output poly bar
@@ -37,7 +37,8 @@ stick = Stick(
     columns=[
         Diff("n1", "n1", space=0.55),
         Gate("A", "mp0", "mn0"),
-        Diff("VDD", "VSS", p_place=("rail", 1)),
+        # wide enough that the NMOS width step keeps Act.c from both gates
+        Diff("VDD", "VSS", space=0.48, p_place=("rail", 1)),
         *stage,
     ],
     contacts=[PolyContact(1, a_level), PolyContact(3, n1_level)],

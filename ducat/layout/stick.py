@@ -131,11 +131,15 @@ class StickLayout:
         params = self.devices[device]
         return params["w"] / params["ng"]
 
+    def gate_length(self, index):
+        column = self.stick.columns[index]
+        lengths = [self.devices[d]["l"] for d in (column.p, column.n) if d is not None]
+        return nm(max(lengths)) if lengths else nm(tech.min_length)
+
     def place_columns(self):
         columns = self.stick.columns
         if not isinstance(columns[0], Diff) or not isinstance(columns[-1], Diff):
             raise ValueError(f"{self.name}: a stick must begin and end with a diffusion column")
-        gate_length = nm(tech.min_length)
         contact = nm(drc["Cnt.a"])
         to_gate = nm(drc["Cnt.f"])
         enclose = nm(drc["Cnt.c"])
@@ -143,8 +147,9 @@ class StickLayout:
         x = nm(self.stick.left)
         for index, column in enumerate(columns):
             if isinstance(column, Gate):
-                self.x.append(x + gate_length // 2)
-                x += gate_length
+                length = self.gate_length(index)
+                self.x.append(x + length // 2)
+                x += length
                 continue
             first = index == 0
             last = index == len(columns) - 1
@@ -197,7 +202,6 @@ class StickLayout:
         contact = nm(drc["Cnt.a"])
         to_gate = nm(drc["Cnt.f"])
         enclose = nm(drc["Cnt.c"])
-        gate_length = nm(tech.min_length)
         last = len(columns) - 1
         for kind in ("p", "n"):
             widths = self.island_widths(kind)
@@ -212,7 +216,7 @@ class StickLayout:
                     if neighbour in (0, last):
                         edges.append(self.x[neighbour] + side * (contact // 2 + enclose))
                     elif "|" in net:
-                        edges.append(xc + side * (gate_length // 2 + to_gate + contact + enclose))
+                        edges.append(xc + side * (self.gate_length(index) // 2 + to_gate + contact + enclose))
                     else:
                         edges.append(self.x[neighbour])
                 y0, y1 = self.row_extent(kind, width)
@@ -227,8 +231,8 @@ class StickLayout:
                 left, right = widths.get(index - 1), widths.get(index + 1)
                 if "|" in net:
                     left_net, right_net = net.split("|")
-                    xl = self.x[index - 1] + gate_length // 2 + to_gate + contact // 2
-                    xr = self.x[index + 1] - gate_length // 2 - to_gate - contact // 2
+                    xl = self.x[index - 1] + self.gate_length(index - 1) // 2 + to_gate + contact // 2
+                    xr = self.x[index + 1] - self.gate_length(index + 1) // 2 - to_gate - contact // 2
                     place = getattr(column, kind + "_place")
                     if place is None or isinstance(place[0], str):
                         place = (place, place)
@@ -265,13 +269,13 @@ class StickLayout:
 
     def add_poly(self):
         columns = self.stick.columns
-        gate_length = nm(tech.min_length)
         extension = nm(drc["Gat.c"])
         gap = nm(drc["Gat.b"])
         for index, column in enumerate(columns):
             if not isinstance(column, Gate):
                 continue
             xc = self.x[index]
+            gate_length = self.gate_length(index)
             wn = self.finger_width(column.n)
             wp = self.finger_width(column.p)
             bottom = self.row_extent("n", wn)[0] - extension if wn else None
@@ -285,10 +289,11 @@ class StickLayout:
                 self.box("GatPoly", xc - gate_length // 2, bottom, xc + gate_length // 2, cut - gap // 2)
                 self.box("GatPoly", xc - gate_length // 2, cut + gap // 2, xc + gate_length // 2, top)
         for bar in self.stick.bars:
-            xs = [self.x[g] for g in bar.gates]
+            left, right = min(bar.gates), max(bar.gates)
             y = nm(bar.y)
             half = nm(bar.height) // 2
-            self.box("GatPoly", min(xs) - gate_length // 2, y - half, max(xs) + gate_length // 2, y + half)
+            self.box("GatPoly", self.x[left] - self.gate_length(left) // 2, y - half,
+                     self.x[right] + self.gate_length(right) // 2, y + half)
         pad = nm(drc["Cnt.a"]) // 2 + nm(drc["Cnt.d"])
         for item in self.stick.contacts:
             column = columns[item.gate]

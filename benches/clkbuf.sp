@@ -1,0 +1,32 @@
+* clock buffer into the hit counter's clock pins
+* The DET2 flip-flop is not built yet, so each of its 12 clock pins is estimated
+* at 3.0 fF, a little above the 2.8 fF CLK pin of sg13g2_dfrbp_1 at the typical
+* corner, because both drive one inverter of the clock pair; 20 fF is the wire.
+.param pins=12 pin_cap=3.0f wire_cap=20f
+xdut A X VDD VSS ducat_clkbuf_4
+vdd VDD 0 {vdd}
+vss VSS 0 0
+cload X 0 {pins * pin_cap + wire_cap}
+
+* 500 MHz clock with 100 ps edges, 50 % duty
+va A 0 pulse(0 {vdd} 0.5n 100p 100p 0.9n 2n)
+
+.control
+tran 1p 10.5n
+let half = v(VDD)[0] / 2
+let low = v(VDD)[0] * 0.2
+let high = v(VDD)[0] * 0.8
+meas tran tplh trig v(A) val=$&half rise=3 targ v(X) val=$&half rise=3
+meas tran tphl trig v(A) val=$&half fall=3 targ v(X) val=$&half fall=3
+meas tran trise trig v(X) val=$&low rise=3 targ v(X) val=$&high rise=3
+meas tran tfall trig v(X) val=$&high fall=3 targ v(X) val=$&low fall=3
+meas tran thigh trig v(X) val=$&half rise=3 targ v(X) val=$&half fall=3
+meas tran tperiod trig v(X) val=$&half rise=3 targ v(X) val=$&half rise=4
+let delay_mismatch = 200 * abs(tplh - tphl) / (tplh + tphl)
+let slew_mismatch = 200 * abs(trise - tfall) / (trise + tfall)
+let duty_error = abs(100 * thigh / tperiod - 50)
+echo delay_mismatch_pct = $&delay_mismatch
+echo slew_mismatch_pct = $&slew_mismatch
+echo duty_error_pct = $&duty_error
+.endc
+.end

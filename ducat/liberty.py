@@ -1,0 +1,354 @@
+import bisect
+import pathlib
+import re
+from dataclasses import dataclass, field
+
+# the stated point of every table: the kit's second input slew and second load
+stated_slew = 0.0966
+stated_load = 0.0234
+
+prefixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+class LibertyError(Exception):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    names: list
+    line: int
+    parent: "Group" = None
+    attributes: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return self.names[0] if self.names else ""
+
+    def get(self, key, default=None):
+        return self.attributes.get(key, default)
+
+    def each(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def find(self, kind, name):
+        for group in self.groups:
+            if group.kind == kind and name in group.names:
+                return group
+        return None
+
+    def library(self):
+        group = self
+        while group.parent is not None:
+            group = group.parent
+        return group
+
+    def __repr__(self):
+        return f"Group({self.kind} ({', '.join(self.names)}) at line {self.line})"
+
+
+# tokens
+
+token_pattern = re.compile(r"""
+    (?P<space>[ \t\r\f]+|\\\r?\n)
+  | (?P<newline>\n)
+  | (?P<comment>/\*)
+  | (?P<string>")
+  | (?P<punctuation>[{}():;,])
+  | (?P<word>[^\s{}():;,"\\]+|\\)
+""", re.VERBOSE)
+
+
+def tokens(text, source):
+    line = 1
+    at = 0
+    while at < len(text):
+        match = token_pattern.match(text, at)
+        kind = match.lastgroup
+        if kind == "space":
+            line += match.group().count("\n")
+            at = match.end()
+        elif kind == "newline":
+            line += 1
+            at = match.end()
+        elif kind == "comment":
+            end = text.find("*/", at + 2)
+            if end < 0:
+                raise LibertyError(f"{source}:{line}: unterminated comment")
+            line += text.count("\n", at, end)
+            at = end + 2
+        elif kind == "string":
+            # a string may run on over a backslash and a newline, never over a bare newline
+            start = line
+            value = []
+            at += 1
+            while True:
+                if at >= len(text):
+                    raise LibertyError(f"{source}:{start}: unterminated string")
+                character = text[at]
+                if character == '"':
+                    at += 1
+                    break
+                if character == "\\" and text[at + 1:at + 2] == "\n":
+                    line += 1
+                    at += 2
+                    continue
+                if character == "\\" and text[at + 1:at + 3] == "\r\n":
+                    line += 1
+                    at += 3
+                    continue
+                if character == "\n":
+                    raise LibertyError(f"{source}:{start}: unterminated string")
+                value.append(character)
+                at += 1
+            yield "string", "".join(value), start
+        else:
+            yield kind, match.group(), line
+            at = match.end()
+
+
+# grammar
+
+def parse(text, source="<text>"):
+    stream = list(tokens(text, source))
+    stream.append(("end", "", stream[-1][2] if stream else 1))
+    at = 0
+    root = Group("", [], 0)
+    current = root
+    open_groups = []
+
+    def fail(line, message):
+        raise LibertyError(f"{source}:{line}: {message}")
+
+    while True:
+        kind, value, line = stream[at]
+        if kind == "end":
+            break
+        if value == "}" and kind == "punctuation":
+            if not open_groups:
+                fail(line, "'}' closes no group")
+            current = current.parent
+            open_groups.pop()
+            at += 1
+            if stream[at][1] == ";" and stream[at][0] == "punctuation":
+                at += 1
+            continue
+        if kind == "punctuation" and value == ";":
+            at += 1
+            continue
+        if kind not in ("word", "string"):
+            fail(line, f"expected a name, found '{value}'")
+        name = value
+        kind, value, following = stream[at + 1]
+        if kind == "punctuation" and value == ":":
+            at += 2
+            words = []
+            while True:
+                kind, value, next_line = stream[at]
+                if kind == "end" or (kind == "punctuation" and value in ";}") or (words and next_line != line):
+                    break
+                if kind == "punctuation" and value in "{(":
+                    fail(next_line, f"unexpected '{value}' in the value of {name}")
+                words.append(value)
+                at += 1
+            if not words:
+                fail(line, f"{name} has no value")
+            current.attributes[name] = " ".join(words)
+            if stream[at][0] == "punctuation" and stream[at][1] == ";":
+                at += 1
+        elif kind == "punctuation" and value == "(":
+            at += 2
+            arguments = []
+            words = []
+            while True:
+                kind, value, next_line = stream[at]
+                if kind == "end":
+                    fail(line, f"the parenthesis after {name} is not closed")
+                if kind == "punctuation" and value == ")":
+                    at += 1
+                    break
+                if kind == "punctuation" and value == ",":
+                    arguments.append(" ".join(words))
+                    words = []
+                elif kind == "punctuation":
+                    fail(next_line, f"unexpected '{value}' in the arguments of {name}")
+                else:
+                    words.append(value)
+                at += 1
+            if words:
+                arguments.append(" ".join(words))
+            kind, value, _ = stream[at]
+            if kind == "punctuation" and value == "{":
+                group = Group(name, arguments, line, current)
+                current.groups.append(group)
+                current = group
+                open_groups.append(group)
+                at += 1
+            else:
+                current.complex.setdefault(name, []).append(arguments)
+                if kind == "punctuation" and value == ";":
+                    at += 1
+        else:
+            fail(following, f"expected ':' or '(' after {name}")
+
+    if open_groups:
+        group = open_groups[-1]
+        fail(group.line, f"{group.kind} ({', '.join(group.names)}) is not closed")
+    libraries = root.each("library")
+    if len(root.groups) != 1 or len(libraries) != 1:
+        raise LibertyError(f"{source}: expected one library group, found {len(root.groups)} groups")
+    library = libraries[0]
+    library.parent = None
+    return library
+
+
+def read(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty file")
+    return parse(path.read_text(errors="replace"), str(path))
+
+
+# tables
+
+def floats(text, where):
+    values = []
+    for part in text.split(","):
+        part = part.strip()
+        if not part:
+            continue
+        try:
+            values.append(float(part))
+        except ValueError:
+            raise LibertyError(f"{where}: '{part}' is not a number") from None
+    return values
+
+
+@dataclass
+class Table:
+    variables: list
+    indices: list
+    values: list
+
+    def index(self, variable):
+        return self.indices[self.variables.index(variable)]
+
+    def at(self, slew=stated_slew, load=stated_load):
+        # bilinear within the grid, and the edge value beyond it, so the result never leaves the table's range
+        point = []
+        for variable in self.variables:
+            if "capacitance" in variable:
+                point.append(load)
+            elif "transition" in variable:
+                point.append(slew)
+            else:
+                raise LibertyError(f"table variable {variable} is neither a slew nor a load")
+        if not self.variables:
+            return self.values[0][0]
+        if len(self.variables) == 1:
+            return interpolate(self.indices[0], self.values[0], point[0])
+        rows = [interpolate(self.indices[1], row, point[1]) for row in self.values]
+        return interpolate(self.indices[0], rows, point[0])
+
+    def low(self):
+        return min(min(row) for row in self.values)
+
+    def high(self):
+        return max(max(row) for row in self.values)
+
+
+def interpolate(index, values, x):
+    if len(index) == 1:
+        return values[0]
+    x = min(max(x, index[0]), index[-1])
+    right = min(max(bisect.bisect_right(index, x), 1), len(index) - 1)
+    x0, x1 = index[right - 1], index[right]
+    y0, y1 = values[right - 1], values[right]
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def place(group):
+    names = []
+    while group is not None and group.kind:
+        names.append(f"{group.kind}({group.name})" if group.names else group.kind)
+        group = group.parent
+    return "/".join(reversed(names))
+
+
+def table(group):
+    where = f"line {group.line}, {place(group)}"
+    library = group.library()
+    template_name = group.name
+    variables, indices = [], []
+    if template_name and template_name != "scalar":
+        template = None
+        for kind in ("lu_table_template", "power_lut_template"):
+            template = template or library.find(kind, template_name)
+        if template is None:
+            raise LibertyError(f"{where}: the template {template_name} is not defined")
+        number = 1
+        while f"variable_{number}" in template.attributes:
+            variables.append(template.attributes[f"variable_{number}"])
+            key = f"index_{number}"
+            found = group.complex.get(key) or template.complex.get(key)
+            if not found:
+                raise LibertyError(f"{where}: {key} is given neither here nor in {template_name}")
+            indices.append(floats(",".join(found[0]), where))
+            number += 1
+    rows = group.complex.get("values")
+    if not rows:
+        raise LibertyError(f"{where}: the table has no values")
+    values = [floats(row, where) for row in rows[0]]
+    if len(variables) == 1 and len(values) > 1:
+        values = [[value for row in values for value in row]]
+    shape = [len(index) for index in indices]
+    if len(shape) == 2 and (len(values) != shape[0] or any(len(row) != shape[1] for row in values)):
+        raise LibertyError(f"{where}: the values are not {shape[0]} by {shape[1]}")
+    if len(shape) == 1 and len(values[0]) != shape[0]:
+        raise LibertyError(f"{where}: the values are not {shape[0]} long")
+    return Table(variables, indices, values)
+
+
+# units
+
+def unit(library, key):
+    if key == "capacitive_load_unit":
+        found = library.complex.get(key)
+        if not found:
+            raise LibertyError(f"library {library.name} has no capacitive_load_unit")
+        scale, suffix = found[0]
+        return float(scale) * farads(suffix)
+    text = library.get(key)
+    if text is None:
+        raise LibertyError(f"library {library.name} has no {key}")
+    match = re.fullmatch(r"([\d.eE+-]*)\s*([fpnumk]?)(s|a|w|v|ohm)", text.strip().lower())
+    if not match:
+        raise LibertyError(f"library {library.name}: {key} '{text}' is not a unit")
+    return float(match.group(1) or 1) * prefixes[match.group(2)]
+
+
+def farads(suffix):
+    suffix = suffix.strip().lower()
+    if not suffix.endswith("f") or suffix[:-1] not in prefixes:
+        raise LibertyError(f"capacitive_load_unit '{suffix}' is not a unit")
+    return prefixes[suffix[:-1]]
+
+
+# cells and arcs
+
+def cell(library, name):
+    found = library.find("cell", name)
+    if found is None:
+        raise LibertyError(f"library {library.name} has no cell {name}")
+    return found
+
+
+def pins(cell_group):
+    return {name: pin for pin in cell_group.each("pin") for name in pin.names}
+
+
+def related(timing):
+    return timing.get("related_pin", "").split()
