@@ -1,4 +1,5 @@
 PYTHON := .venv/bin/python
+BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 CONFIG := signoff/ducat.toml
 CELLS := ducat_clkbuf_4 ducat_coldrv_4
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C slow_1p08V_150C
@@ -13,7 +14,7 @@ LIBS := $(CORNERS:%=build/lib/ducat_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(shell find ducat -name '*.py')
 
-.PHONY: all schematics views install datasheets setup test unit signoff clean
+.PHONY: all schematics views install datasheets setup test layouts extraction characterisation models rowcheck unit signoff clean
 .DELETE_ON_ERROR:
 
 # the main job: every view of every cell, copied to the committed folders
@@ -38,7 +39,7 @@ views: $(NETLISTS) $(GDS) $(LEFS) $(LIBS) $(MODELS)
 setup: .venv/done
 
 .venv/done: pyproject.toml
-	python3 -m venv .venv
+	$(BASE_PYTHON) -m venv .venv
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
@@ -64,8 +65,27 @@ build/verilog/%.v: build/lib/ducat_$(TYPICAL).lib
 datasheets: install
 	$(PYTHON) -m ducat.datasheet --out doc/cells $(CELLS)
 
-# the tests: unit tests, then one whole sign-off run
-test: views unit signoff
+# the tests: every view rebuilt, unit tests, then one whole sign-off run
+define timed
+	@start=$$(date +%s) && $(MAKE) --no-print-directory $(1) && \
+	echo "== $(1) took $$(($$(date +%s) - start)) s on $$(nproc) cores"
+endef
+
+test:
+	$(call timed,layouts)
+	$(call timed,extraction)
+	$(call timed,characterisation)
+	$(call timed,models)
+	$(call timed,unit)
+	$(call timed,signoff)
+
+layouts: $(NETLISTS) $(GDS) $(LEFS) rowcheck
+extraction: $(EXTRACTED)
+characterisation: $(LIBS)
+models: $(MODELS)
+
+rowcheck: .venv/done $(GDS)
+	$(PYTHON) -m ducat.rowcheck --reports build/rowcheck $(GDS)
 
 unit: .venv/done $(GDS)
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -9,7 +9,7 @@ def main():
     parser.add_argument("view", choices=["netlist", "gds"])
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--out", default=None)
-    args = parser.parse_args()
+    args = parser.parse_intermixed_args()
     names = args.cells or cells.NAMES
     for name in names:
         cell = cells.load(name)

@@ -196,7 +196,7 @@ def parse(text, source="<text>"):
 
     if open_groups:
         group = open_groups[-1]
-        fail(group.line, f"{group.kind} ({', '.join(group.names)}) is not closed")
+        fail(group.line, f"{group.kind} ({', '.join(group.names)}) is still open at the end of the file, line {stream[-1][2]}")
     libraries = root.each("library")
     if len(root.groups) != 1 or len(libraries) != 1:
         raise LibertyError(f"{source}: expected one library group, found {len(root.groups)} groups")
@@ -352,3 +352,44 @@ def pins(cell_group):
 
 def related(timing):
     return timing.get("related_pin", "").split()
+
+
+@dataclass
+class Arc:
+    source: str
+    sink: str
+    kind: str
+    senses: list = field(default_factory=list)
+    tables: dict = field(default_factory=dict)
+
+    def worst(self, name, slew=stated_slew, load=stated_load):
+        # the slowest of the arc's timing groups, which differ by their when conditions
+        found = self.tables.get(name)
+        if not found:
+            raise LibertyError(f"the {self.kind} arc from {self.source} to {self.sink} has no {name}")
+        return max(one.at(slew, load) for one in found)
+
+    @property
+    def sense(self):
+        return self.senses[0] if len(set(self.senses)) == 1 else "non_unate"
+
+
+table_names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def arcs(cell_group):
+    found = {}
+    for pin in cell_group.each("pin"):
+        for timing in pin.each("timing"):
+            kind = timing.get("timing_type", "combinational")
+            sources = related(timing)
+            if not sources:
+                raise LibertyError(f"line {timing.line}: a timing group of {cell_group.name}/{pin.name} has no related_pin")
+            for source in sources:
+                for sink in pin.names:
+                    arc = found.setdefault((source, sink, kind), Arc(source, sink, kind))
+                    arc.senses.append(timing.get("timing_sense", "non_unate"))
+                    for name in table_names:
+                        for group in timing.each(name):
+                            arc.tables.setdefault(name, []).append(table(group))
+    return list(found.values())

@@ -41,9 +41,9 @@ def settings():
     return values
 
 
-def command(klayout, deck, batch):
+def command(klayout, deck, batch, values):
     arguments = [klayout, "-b", "-r", str(deck), "-rd", f"batch={batch}"]
-    for name, value in settings().items():
+    for name, value in values.items():
         arguments += ["-rd", f"{name}={value}"]
     return arguments
 
@@ -56,16 +56,21 @@ def first_error(output):
     return lines[-1] if lines else "no output"
 
 
-def run_batch(klayout, deck, pairs, timeout):
+def error_file(report):
+    return report.with_name(report.name + ".error")
+
+
+def run_batch(klayout, deck, pairs, timeout, values):
     # Many cells share one klayout start, which costs more than the checks.
     # A failed batch is run again cell by cell to charge each error to its GDS.
     for _, report in pairs:
         report.unlink(missing_ok=True)
+        error_file(report).unlink(missing_ok=True)
     batch = pairs[0][1].with_suffix(".batch")
     batch.write_text("".join(f"{gds.resolve()}\t{report.resolve()}\n" for gds, report in pairs))
     names = ", ".join(str(gds) for gds, _ in pairs)
     try:
-        result = subprocess.run(command(klayout, deck, batch.resolve()), capture_output=True, text=True,
+        result = subprocess.run(command(klayout, deck, batch.resolve(), values), capture_output=True, text=True,
                                 timeout=timeout * len(pairs))
         output = result.stdout + result.stderr
         failure = None
@@ -77,10 +82,13 @@ def run_batch(klayout, deck, pairs, timeout):
         batch.unlink(missing_ok=True)
     if failure is not None:
         if len(pairs) > 1:
-            return [answer for pair in pairs for answer in run_batch(klayout, deck, [pair], timeout)]
+            return [answer for pair in pairs for answer in run_batch(klayout, deck, [pair], timeout, values)]
         return [RowCheckError(f"{names}: {failure}")]
     results = []
     for gds, report in pairs:
+        if error_file(report).is_file():
+            results.append(RowCheckError(f"{gds}: {error_file(report).read_text().strip() or 'no reason given'}"))
+            continue
         if not report.is_file():
             results.append(RowCheckError(f"{gds}: klayout wrote no report"))
             continue
@@ -91,8 +99,9 @@ def run_batch(klayout, deck, pairs, timeout):
     return results
 
 
-def check_many(paths, jobs=None, reports=None, deck=DECK, timeout=TIMEOUT):
+def check_many(paths, jobs=None, reports=None, deck=DECK, timeout=TIMEOUT, values=None):
     paths = [pathlib.Path(path) for path in paths]
+    values = settings() if values is None else values
     results = [None] * len(paths)
     klayout = shutil.which("klayout")
     with tempfile.TemporaryDirectory() as scratch:
@@ -114,15 +123,18 @@ def check_many(paths, jobs=None, reports=None, deck=DECK, timeout=TIMEOUT):
         groups = [pending[start::workers] for start in range(workers)]
         groups = [group for group in groups if group]
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            answers = pool.map(lambda group: run_batch(klayout, deck, [pair for _, pair in group], timeout), groups)
+            answers = pool.map(lambda group: run_batch(klayout, deck, [pair for _, pair in group], timeout, values), groups)
             for group, answer in zip(groups, answers):
                 for (index, _), result in zip(group, answer):
                     results[index] = result
+    for index, result in enumerate(results):
+        if not isinstance(result, (list, RowCheckError)):
+            results[index] = RowCheckError(f"{paths[index]}: no result from klayout")
     return list(zip(paths, results))
 
 
-def check(gds, reports=None, deck=DECK, timeout=TIMEOUT):
-    _, result = check_many([gds], 1, reports, deck, timeout)[0]
+def check(gds, reports=None, deck=DECK, timeout=TIMEOUT, values=None):
+    _, result = check_many([gds], 1, reports, deck, timeout, values)[0]
     if isinstance(result, RowCheckError):
         raise result
     return result

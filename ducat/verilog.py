@@ -2,19 +2,14 @@ import argparse
 import pathlib
 import re
 import sys
-from dataclasses import dataclass, field
 
 from ducat import liberty
 from ducat.liberty import LibertyError, stated_load, stated_slew
 
 polarity = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
 
-# each timing type that the models carry, and the part of the specify block it feeds
-path_kinds = {
-    "combinational": "combinational",
-    "three_state_enable": "three_state",
-    "three_state_disable": "three_state",
-}
+# the timing types that the specify blocks carry
+path_kinds = ("combinational", "three_state_enable", "three_state_disable")
 
 # storage groups are modelled with their own behaviour and timing checks, which are not written yet
 storage_kinds = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
@@ -114,68 +109,42 @@ def verilog_expression(text, names, where):
 
 # timing paths
 
-@dataclass
-class Path:
-    source: str
-    sink: str
-    arcs: dict = field(default_factory=dict)
-    senses: set = field(default_factory=set)
-
-    def worst(self, kind, table, where):
-        found = self.arcs.get(kind, {}).get(table)
-        if not found:
-            raise ModelError(f"{where}: the {kind} arc from {self.source} to {self.sink} has no {table}")
-        return max(found)
-
-
-def collect_paths(cell, scale):
-    paths = {}
-    for pin in cell.each("pin"):
-        for timing in pin.each("timing"):
-            kind = timing.get("timing_type", "combinational")
-            where = f"{cell.name}, line {timing.line}"
-            if kind not in path_kinds:
-                raise ModelError(f"{where}: timing_type {kind} of {pin.name} is not modelled yet")
-            sources = liberty.related(timing)
-            if not sources:
-                raise ModelError(f"{where}: a timing group of {pin.name} has no related_pin")
-            for source in sources:
-                for sink in pin.names:
-                    path = paths.setdefault((source, sink), Path(source, sink))
-                    tables = path.arcs.setdefault(kind, {})
-                    for name in ("cell_rise", "cell_fall"):
-                        for group in timing.each(name):
-                            delay = liberty.table(group).at(stated_slew, stated_load) * scale
-                            tables.setdefault(name, []).append(delay)
-                    if kind == "combinational":
-                        path.senses.add(timing.get("timing_sense", "non_unate"))
-    return paths
-
-
 def delay(value):
     return f"{value:.4f}"
 
 
-def specify_lines(cell, paths):
+def specify_lines(cell, scale):
+    found = liberty.arcs(cell)
+    for arc in found:
+        if arc.kind not in path_kinds:
+            raise ModelError(f"{cell.name}: timing_type {arc.kind} from {arc.source} to {arc.sink} is not modelled yet")
+    by_pair = {}
+    for arc in found:
+        by_pair.setdefault((arc.source, arc.sink), {})[arc.kind] = arc
+
+    def worst(arc, name):
+        try:
+            return arc.worst(name, stated_slew, stated_load) * scale
+        except LibertyError as error:
+            raise ModelError(f"{cell.name}: {error}") from None
+
     lines = []
-    for (source, sink), path in paths.items():
-        where = f"{cell.name}"
-        if "combinational" in path.arcs:
-            if {"three_state_enable", "three_state_disable"} & set(path.arcs):
-                raise ModelError(f"{where}: {source} to {sink} is both combinational and an enable, which is not modelled")
-            sense = polarity.get(path.senses.pop(), "") if len(path.senses) == 1 else ""
-            rise = path.worst("combinational", "cell_rise", where)
-            fall = path.worst("combinational", "cell_fall", where)
+    for (source, sink), kinds in by_pair.items():
+        if "combinational" in kinds:
+            if len(kinds) > 1:
+                raise ModelError(f"{cell.name}: {source} to {sink} is both combinational and an enable, which is not modelled")
+            arc = kinds["combinational"]
+            sense = polarity.get(arc.sense, "")
+            rise, fall = worst(arc, "cell_rise"), worst(arc, "cell_fall")
             lines.append(f"    ({source} {sense}=> {sink}) = ({delay(rise)}, {delay(fall)});")
             continue
         # Liberty's enable rise and fall are z to 1 and z to 0, its disable rise and fall 0 to z and 1 to z
         for kind in ("three_state_enable", "three_state_disable"):
-            if kind not in path.arcs:
-                raise ModelError(f"{where}: {source} to {sink} has no {kind} arc")
-        up = path.worst("three_state_enable", "cell_rise", where)
-        down = path.worst("three_state_enable", "cell_fall", where)
-        low_off = path.worst("three_state_disable", "cell_rise", where)
-        high_off = path.worst("three_state_disable", "cell_fall", where)
+            if kind not in kinds:
+                raise ModelError(f"{cell.name}: {source} to {sink} has no {kind} arc")
+        enable, disable = kinds["three_state_enable"], kinds["three_state_disable"]
+        up, down = worst(enable, "cell_rise"), worst(enable, "cell_fall")
+        low_off, high_off = worst(disable, "cell_rise"), worst(disable, "cell_fall")
         six = (up, down, low_off, up, high_off, down)
         lines.append(f"    ({source} => {sink}) = ({', '.join(delay(value) for value in six)});")
     return lines
@@ -209,7 +178,8 @@ def module(cell, scale):
             raise ModelError(f"{cell.name}: {kind} groups are not modelled yet")
     if cell.each("bus") or cell.each("bundle"):
         raise ModelError(f"{cell.name}: buses and bundles are not modelled yet")
-    pins = [(name, pin.get("direction")) for pin in cell.each("pin") for name in pin.names]
+    pins = [(name, pin.get("direction")) for pin in cell.each("pin") for name in pin.names
+            if pin.get("direction") != "internal"]
     if not pins:
         raise ModelError(f"{cell.name}: the cell has no pins")
     names = [name for name, _ in pins]
@@ -218,14 +188,14 @@ def module(cell, scale):
         chosen = [name for name, found in pins if found == direction]
         if chosen:
             lines.append(f"  {direction} {', '.join(chosen)};")
-    unknown = [name for name, found in pins if found not in ("output", "input", "inout", "internal")]
+    unknown = [name for name, found in pins if found not in ("output", "input", "inout")]
     if unknown:
         raise ModelError(f"{cell.name}: pin {unknown[0]} has no direction")
     lines.append("")
     lines += behaviour_lines(cell, names)
-    paths = collect_paths(cell, scale)
+    paths = specify_lines(cell, scale)
     if paths:
-        lines += ["", "  specify"] + specify_lines(cell, paths) + ["  endspecify"]
+        lines += ["", "  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return lines
 

@@ -1,0 +1,113 @@
+Design review
+=============
+
+Every finding of the plan's reviews is kept here with the case that shows it,
+its severity, the fix taken and the test or run that covers it. Findings R1 to
+R9 come from the first review of the plan (*Design review of the DUCAT plan*).
+Findings S1 and S2 come from the second review of the plan, whose cases were
+found by reading and had not been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - 52 constraint tables at 4 by 4 points with 10 bisection steps need
+       about 78 minutes of characterisation on 2 cores, against 16 budgeted.
+     - high
+     - Each constraint trial starts from a stored state set by ``.ic`` and
+       simulates one capturing edge, bisection is seeded from the
+       neighbouring point, and constraint tables are 3 by 3. The cost is
+       counted in simulated events.
+     - Not covered yet. The budget is measured with the first flip-flop
+       (``ducat_det2r_1``), which is on the pending list.
+   * - R2
+     - The kit's stacked tri-state buffers keep off capacitance times enable
+       time near 28 fF ns into 500 fF at ss and 125 C, so the first column
+       driver rows could not all hold.
+     - high
+     - The column driver rows were re-derived from one sizing, and
+       ``ducat_coldrv_4`` gates its pre-driver with OE, so Z sees one device
+       to each rail and no stack.
+     - The ``coldrv`` bench at all four corners in ``signoff run``.
+   * - R3
+     - Closed guard rings with contact gaps of at most 0.50 um leave no room
+       for a Metal1 crossing, and poly over ring Activ forms a gate.
+     - medium
+     - Gaps up to 0.75 um where exactly one Metal1 wire crosses, Metal2
+       jumper columns covered in the LEF, rings only on the storage cells and
+       the guard-ringed inverter, and a deck that traces storage nets through
+       every metal.
+     - Not covered yet. ``rules/hardening.drc`` and the ringed cells are on
+       the pending list.
+   * - R4
+     - A reset-dominant hit latch reset by the count acknowledge counts one
+       20 ns hit about five times.
+     - high
+     - The hit latch is set dominant and reset by the synchronised copy, and
+       a third synchroniser stage makes T0 a pulse of one clock edge.
+     - Not covered yet. The block testbench is on the pending list.
+   * - R5
+     - With the short on a latch storage node, DET1's input stage sinks about
+       0.1 mA, a hundred times its I_DDQ row.
+     - high
+     - The short goes on the output multiplexer's node in both flip-flops.
+     - Not covered yet. The ``iddq`` rows are on the pending list.
+   * - R6
+     - The flow removes ``ducat_clkbuf_4`` during global placement and
+       rebuilds the clock tree from kit buffers.
+     - high
+     - ``dont_touch`` on every instance before floorplan repair, and nothing
+       added below the clock buffer.
+     - Not covered yet. The routed block is on the pending list.
+   * - R7
+     - ``signoff run`` does not compare a three-state output's capacitance, so
+       a Z capacitance taken with the driver on, or over the rising half
+       only, would pass.
+     - medium
+     - The Liberty Z capacitance of ``ducat_coldrv_4`` at the typical corner
+       is compared with the ``coldrv`` bench's ``off_capacitance_ff``, within
+       10 %.
+     - ``make test`` (the ``crosscheck`` step) and its unit test, in which a
+       halved value fails.
+   * - R8
+     - A DET counter path takes about 1.8 ns at ss and 125 C against the
+       1.0 ns half period of a 500 MHz clock.
+     - medium
+     - The block's clock period is 10 ns, both edges are timed at the slow
+       corners and the flow fails on negative slack.
+     - Not covered yet. The block is on the pending list.
+   * - R9
+     - The critical-charge table would be re-simulated three times in CI.
+     - medium
+     - It is re-simulated only inside ``signoff run``, and the planted fault
+       stops at its first disagreement.
+     - Not covered yet. The qcrit bench is on the pending list.
+   * - S1
+     - A short hit sets the hit latch, and RESET_B pulses low before the
+       second synchroniser stage rises. The latch keeps Q = 1 through the
+       reset and the counter reads 1 after it, with no hit since reset. The
+       same happens when the latch powers up set.
+     - high
+     - The hit latch's reset is to be driven by the synchronised copy OR NOT
+       RESET_B, and the block testbench is to reset the block with the latch
+       set and expect a count of 0.
+     - Not built yet. The rule stands in the pending row of
+       ``ducat_hitlatch_1`` and in ``case:hitlatch_block_reset``.
+   * - S2
+     - Setup found by bisection on capture alone sits near the latch's
+       metastable point, where clock-to-Q is far longer than the Liberty
+       delay measured with early data, so a path that meets that setup can
+       fail in silicon. A separate deck that judges capture at plus and minus
+       5 ps shares the criterion and cannot see it.
+     - medium
+     - The sequential characteriser is to require clock-to-Q within 10 % of
+       its early-data value at the Liberty setup and hold, and the separate
+       deck is to judge the same criterion. Capture-only figures stay for the
+       Philips study.
+     - Not built yet. The rule stands in ``case:setup_hold_delay``.
