@@ -14,7 +14,7 @@ LIBS := $(CORNERS:%=build/lib/ducat_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(shell find ducat -name '*.py')
 
-.PHONY: all schematics views install datasheets setup test layouts extraction characterisation models rowcheck unit signoff clean
+.PHONY: all schematics views install datasheets setup test layouts extraction characterisation models rowcheck unit crosscheck signoff clean
 .DELETE_ON_ERROR:
 
 # the main job: every view of every cell, copied to the committed folders
@@ -77,6 +77,7 @@ test:
 	$(call timed,characterisation)
 	$(call timed,models)
 	$(call timed,unit)
+	$(call timed,crosscheck)
 	$(call timed,signoff)
 
 layouts: $(NETLISTS) $(GDS) $(LEFS) rowcheck
@@ -89,6 +90,12 @@ rowcheck: .venv/done $(GDS)
 
 unit: .venv/done $(GDS)
 	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# Liberty figures that signoff run does not simulate, against benches and a hand calculation
+crosscheck: .venv/done build/lib/ducat_$(TYPICAL).lib $(EXTRACTED)
+	$(PYTHON) -m ducat.crosscheck --corner $(TYPICAL) --lib build/lib/ducat_$(TYPICAL).lib
+	$(PYTHON) -m ducat.energy --lib build/lib/ducat_$(TYPICAL).lib --netlist build/extracted/ducat_clkbuf_4.spice \
+		--cell ducat_clkbuf_4 --chain A,n1,X --vdd 1.2
 
 signoff:
 	cat signoff/pending

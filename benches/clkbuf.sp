@@ -11,6 +11,12 @@ cload X 0 {pins * pin_cap + wire_cap}
 * 500 MHz clock with 100 ps edges, 50 % duty
 va A 0 pulse(0 {vdd} 0.5n 100p 100p 0.9n 2n)
 
+* internal energy into 1 fF at 18.6 ps input slew, on a supply of its own
+xenergy B Y VDDE VSS ducat_clkbuf_4
+vdde VDDE 0 {vdd}
+cenergy Y 0 1f
+vb B 0 pulse(0 {vdd} 1n 31p 31p 2.969n 6n)
+
 .control
 tran 1p 10.5n
 let half = v(VDD)[0] / 2
@@ -25,8 +31,16 @@ meas tran tperiod trig v(X) val=$&half rise=3 targ v(X) val=$&half rise=4
 let delay_mismatch = 200 * abs(tplh - tphl) / (tplh + tphl)
 let slew_mismatch = 200 * abs(trise - tfall) / (trise + tfall)
 let duty_error = abs(100 * thigh / tperiod - 50)
+meas tran qup integ i(vdde) from=0.95n to=3n
+meas tran iup find i(vdde) at=3n
+meas tran qdown integ i(vdde) from=3.95n to=6n
+meas tran idown find i(vdde) at=6n
+let energy_rise = 1e15 * (-v(VDD)[0] * (qup - iup * 2.05n) - 1f * v(VDD)[0] * v(VDD)[0])
+let energy_fall = 1e15 * (-v(VDD)[0] * (qdown - idown * 2.05n))
 echo delay_mismatch_pct = $&delay_mismatch
 echo slew_mismatch_pct = $&slew_mismatch
 echo duty_error_pct = $&duty_error
+echo energy_rise_fj = $&energy_rise
+echo energy_fall_fj = $&energy_fall
 .endc
 .end

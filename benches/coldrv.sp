@@ -26,6 +26,25 @@ xlow VDD VSS Z6 VDD VSS ducat_coldrv_4
 vhigh Z5 0 {vdd}
 vlow Z6 0 0
 
+* OE falling while the driver holds Z against a stiff source at mid-rail
+xdislow VSS OED Z7 VDD VSS ducat_coldrv_4
+xdishigh VDD OED Z8 VDD VSS ducat_coldrv_4
+rhold7 Z7 H7 1
+rhold8 Z8 H8 1
+vhold7 H7 0 {vdd / 2}
+vhold8 H8 0 {vdd / 2}
+voed OED 0 pulse(0 {vdd} 0.5n 161p 161p 3n 20n)
+
+* OE rising into 1 fF from the other rail, each on a supply of its own for the energy
+xenhigh VDD OEE Z9 VDDH VSS ducat_coldrv_4
+xenlow VSS OEE Z10 VDDL VSS ducat_coldrv_4
+vddh VDDH 0 {vdd}
+vddl VDDL 0 {vdd}
+c9 Z9 0 1f
+c10 Z10 0 1f
+voee OEE 0 pulse(0 {vdd} 1n 31p 31p 5n 20n)
+.ic v(Z9)=0 v(Z10)={vdd}
+
 .control
 op
 let leakage = 1e9 * abs(i(vhigh))
@@ -56,10 +75,32 @@ let capacitance = crise
 if cfall > crise
   let capacitance = cfall
 end
+* disable time: OE at half swing to the holder current at 10 % of its enabled value
+meas tran ion7 find i(vhold7) at=3.6n
+meas tran ion8 find i(vhold8) at=3.6n
+let off7 = 0.1 * ion7
+let off8 = 0.1 * ion8
+meas tran tdis7 trig v(OED) val=$&half fall=1 targ i(vhold7) val=$&off7 td=3.6n cross=1
+meas tran tdis8 trig v(OED) val=$&half fall=1 targ i(vhold8) val=$&off8 td=3.6n cross=1
+let disable_low = 1e12 * tdis7
+let disable_high = 1e12 * tdis8
+
+* enable energy: supply charge less the standing current and the load's C V^2
+meas tran qh integ i(vddh) from=0.95n to=3n
+meas tran qlo integ i(vddl) from=0.95n to=3n
+meas tran ih find i(vddh) at=3n
+meas tran il find i(vddl) at=3n
+let energy_high = 1e15 * (-swing * (qh - ih * 2.05n) - 1f * swing * swing)
+let energy_low = 1e15 * (-swing * (qlo - il * 2.05n))
+
 echo delay_ps = $&delay
 echo enable_ps = $&enable
 echo off_capacitance_ff = $&capacitance
 echo off_capacitance_rise_ff = $&crise
 echo off_capacitance_fall_ff = $&cfall
+echo disable_from_low_ps = $&disable_low
+echo disable_from_high_ps = $&disable_high
+echo enable_energy_rise_fj = $&energy_high
+echo enable_energy_fall_fj = $&energy_low
 .endc
 .end

@@ -16,7 +16,9 @@ def main():
         if args.view == "netlist":
             folder = pathlib.Path(args.out or "netlists")
             folder.mkdir(parents=True, exist_ok=True)
-            (folder / f"{name}.spice").write_text(netlist.spice(cell))
+            text = netlist.spice(cell)
+            netlist.check_sizes(text)
+            (folder / f"{name}.spice").write_text(text)
         elif args.view == "gds":
             folder = pathlib.Path(args.out or "build/gds")
             folder.mkdir(parents=True, exist_ok=True)

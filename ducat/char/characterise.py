@@ -1,0 +1,105 @@
+import collections
+import concurrent.futures
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ducat.char import Failure, liberty, spice
+from ducat.char.measure import Subject, runs
+from ducat.char.tables import Collector
+
+# few runs in one session waste ngspice's start-up, so each worker takes at least this many
+LEAST_RUNS = 4
+SINGLE = ("disable", "capacitance", "leakage")
+
+
+@dataclass
+class Cost:
+    transients: int = 0
+    operating_points: int = 0
+    seconds: float = 0.0
+    began: float = None
+    ended: float = None
+
+    @property
+    def wall(self):
+        return (self.ended - self.began) if self.began is not None else 0.0
+
+
+@dataclass
+class Part:
+    subject: Subject
+    kind: str
+    number: int
+    runs: list
+    folder: Path
+    values: list = field(default_factory=list)
+
+
+def split(subject, corner, found, jobs, folder):
+    kinds = collections.defaultdict(list)
+    for run in found:
+        kinds[run.kind].append(run)
+    parts = []
+    for kind, members in kinds.items():
+        count = 1 if kind in SINGLE else max(1, min(jobs, len(members) // LEAST_RUNS))
+        for k in range(count):
+            parts.append(Part(subject, kind, k, members[k::count], Path(folder) / corner.name / subject.name / f"{kind}-{k}"))
+    return parts
+
+
+def simulate(part, corner):
+    context = f"{part.subject.name} at {corner.name}, {part.kind} runs"
+    text = spice.deck(f"ducat.char {part.subject.name} {part.kind} {part.number} at {corner.name}", corner,
+                      part.subject.circuit(corner), part.runs, spice.OP_OPTIONS if part.kind == "leakage" else spice.TRAN_OPTIONS)
+    began = time.monotonic()
+    part.values, seconds = spice.simulate(text, part.folder, context, part.runs)
+    return began, time.monotonic(), seconds
+
+
+def characterise(subjects, corner, jobs, folder, areas):
+    """subjects are Subject objects; returns (Liberty text, {(cell, kind): Cost}, wall seconds)."""
+    began = time.monotonic()
+    parts, planned = [], {}
+    for subject in subjects:
+        try:
+            planned[subject.name] = runs(subject, corner)
+        except Failure as error:
+            raise Failure(f"{subject.name} at {corner.name}: {error}") from None
+        parts += split(subject, corner, planned[subject.name], jobs, folder)
+    parts.sort(key=lambda part: -len(part.runs) * (3 if part.kind == "enable" else 1))
+    costs = collections.defaultdict(Cost)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(simulate, part, corner): part for part in parts}
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                part = futures[future]
+                start, end, seconds = future.result()
+                cost = costs[part.subject.name, part.kind]
+                cost.transients += sum(run.analysis.startswith("tran") for run in part.runs)
+                cost.operating_points += sum(run.analysis == "op" for run in part.runs)
+                cost.seconds += seconds
+                cost.began = start if cost.began is None else min(cost.began, start)
+                cost.ended = end if cost.ended is None else max(cost.ended, end)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    found = []
+    for subject in subjects:
+        mine = [part for part in parts if part.subject is subject]
+        pairs = [(run, values) for part in mine for run, values in zip(part.runs, part.values)]
+        try:
+            figures = [run.derive(values) for run, values in pairs]
+            found.append(Collector(subject, corner, [run for run, _ in pairs], figures).cell(areas[subject.name]))
+        except Failure as error:
+            raise Failure(f"{subject.name} at {corner.name}: {error}") from None
+    return liberty.library(corner, found), dict(costs), time.monotonic() - began
+
+
+def report(costs, wall, jobs):
+    lines = [f"{'cell':<20} {'kind':<12} {'transients':>10} {'op points':>9} {'wall s':>8} {'ngspice s':>10}"]
+    for (name, kind), cost in sorted(costs.items()):
+        lines.append(f"{name:<20} {kind:<12} {cost.transients:>10} {cost.operating_points:>9} {cost.wall:>8.1f} {cost.seconds:>10.1f}")
+    total = sum(cost.transients for cost in costs.values())
+    lines.append(f"{total} transients in {wall:.1f} s wall time with {jobs} workers")
+    return "\n".join(lines)

@@ -1,0 +1,134 @@
+import collections
+import statistics
+
+from ducat.char import LOADS, SLEWS, Failure, logic
+from ducat.char.measure import PF, NS, pairs
+
+PJ, PW = 1e-12, 1e-12
+TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def off_capacitance(rising, falling):
+    """A disabled output's capacitance in farads: each edge's largest, and the larger of the two."""
+    if not rising or not falling:
+        raise Failure("the off capacitance needs a rising and a falling measurement")
+    rise, fall = max(rising), max(falling)
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": max(rise, fall)}
+
+
+def pin_capacitance(charges, vdd):
+    """An input's capacitance in farads, charge over swing, averaged over the states measured."""
+    if not charges[1] or not charges[0]:
+        raise Failure("an input capacitance needs a rising and a falling edge")
+    rise, fall = statistics.fmean(charges[1]) / vdd, statistics.fmean(charges[0]) / vdd
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+
+
+def edge_of(name):
+    return "rise" if "rise" in name else "fall"
+
+
+def sense(level):
+    return "positive_unate" if level else "negative_unate"
+
+
+class Collector:
+    def __init__(self, subject, corner, runs, figures):
+        self.subject, self.corner = subject, corner
+        self.found = {run.place: figure for run, figure in zip(runs, figures)}
+        self.charges = collections.defaultdict(lambda: {0: [], 1: []})
+        self.input_power = collections.defaultdict(dict)
+
+    def figure(self, place):
+        if place not in self.found:
+            raise Failure(f"no run measured {place}")
+        return self.found[place]
+
+    def grid(self, kind, out, pin, side, name, scale):
+        return [[self.figure((kind, out, pin, side, i, j))[name] / scale for j in range(len(LOADS))] for i in range(len(SLEWS))]
+
+    def sweep(self, kind, out, pin, side, name, scale):
+        """A figure that depends on the slew alone, repeated along the loads."""
+        return [[self.figure((kind, out, pin, side, i, 0))[name] / scale] * len(LOADS) for i in range(len(SLEWS))]
+
+    def note_charges(self, figure):
+        for pin, level, coulombs in figure["charges"]:
+            self.charges[pin][level].append(coulombs)
+
+    def data(self, out, output):
+        timing, power = [], []
+        for pin, cases in output.data_arcs().items():
+            for side, rising in cases:
+                key = tuple(side.items())
+                when = logic.when(side) if len(cases) > 1 else None
+                tables = {name: self.grid("delay", out, pin, key, name, NS) for name in TIMING}
+                timing.append({"related": pin, "sense": sense(rising), "type": "combinational", "when": when, "tables": tables})
+                power.append({"related": pin, "when": when,
+                              "tables": {name: self.grid("delay", out, pin, key, name, PJ) for name in ("rise_power", "fall_power")}})
+                self.note_charges(self.figure(("delay", out, pin, key, 0, 0)))
+        return timing, power
+
+    def three_state(self, out, output):
+        timing, power, rising, falling = [], [], [], []
+        for pin, (enabling, cases) in output.enable_arcs().items():
+            chosen = pairs(cases)
+            if len(chosen) == 1:
+                groups = [(None, chosen[0], ("rise", "fall"))]
+            else:
+                groups = [(side, pair, (edge,)) for pair in chosen for side, edge in ((pair[0], "rise"), (pair[1], "fall"))]
+            seen = set()
+            for side, pair, edges in groups:
+                when = logic.when(side) if side is not None else None
+                if (when, edges) in seen:
+                    continue
+                seen.add((when, edges))
+                key = (tuple(pair[0].items()), tuple(pair[1].items()))
+                names = [name for name in TIMING if edge_of(name) in edges]
+                enable = {name: self.grid("enable", out, pin, key, name, NS) for name in names}
+                disable = {name: self.sweep("disable", out, pin, key, name, NS) for name in names}
+                energy = {f"{edge}_power": self.grid("enable", out, pin, key, f"{edge}_power", PJ) for edge in edges}
+                timing.append({"related": pin, "sense": sense(enabling), "type": "three_state_enable", "when": when, "tables": enable})
+                timing.append({"related": pin, "sense": sense(1 - enabling), "type": "three_state_disable", "when": when, "tables": disable})
+                power.append({"related": pin, "when": when, "tables": energy})
+            for high_side, low_side in chosen:
+                key = (tuple(high_side.items()), tuple(low_side.items()))
+                self.note_charges(self.figure(("enable", out, pin, key, 0, 0)))
+                disabling = "rise_power" if enabling == 0 else "fall_power"
+                for side, name in ((low_side, "disable_from_low"), (high_side, "disable_from_high")):
+                    values = [self.figure(("enable", out, pin, key, i, 0))[name] / PJ for i in range(len(SLEWS))]
+                    self.input_power[pin].setdefault(logic.when(side) or "1", {})[disabling] = values
+                for i in range(len(SLEWS)):
+                    for moving, level, state, joules in self.figure(("enable", out, pin, key, i, 0))["swaps"]:
+                        entry = self.input_power[moving].setdefault(logic.when(state), {})
+                        entry.setdefault(f"{'rise' if level else 'fall'}_power", [None] * len(SLEWS))[i] = joules / PJ
+                off = self.figure(("capacitance", out, pin, key, 0, 0))
+                rising += off["rising"]
+                falling += off["falling"]
+        capacitance = off_capacitance(rising, falling)
+        return timing, power, {name: farads / PF for name, farads in capacitance.items()}
+
+    def cell(self, area):
+        subject = self.subject
+        outputs = {}
+        for out, output in subject.logic.items():
+            timing, power = self.data(out, output)
+            entry = {"function": subject.functions[out], "three_state": subject.three_state[out]}
+            if subject.three_state[out]:
+                more, energy, capacitance = self.three_state(out, output)
+                timing, power = timing + more, power + energy
+                entry |= capacitance
+            outputs[out] = entry | {"timing": timing, "power": power}
+        inputs = {}
+        for pin in subject.inputs:
+            if pin not in self.charges:
+                raise Failure(f"no run measured the capacitance of {pin}")
+            capacitance = pin_capacitance(self.charges[pin], self.corner.vdd)
+            groups = [{"when": None if when == "1" else when, "tables": tables} for when, tables in self.input_power[pin].items()
+                      if all(value is not None for values in tables.values() for value in values)]
+            inputs[pin] = {name: farads / PF for name, farads in capacitance.items()} | {"power": groups}
+        leakage = []
+        for state in logic.states(subject.inputs):
+            watts = self.figure(("leakage", None, None, tuple(state.items()), 0, 0))["leakage"]
+            leakage.append((logic.when(state), watts / PW))
+        return {"name": subject.name, "area": area, "ports": subject.ports, "inputs": inputs, "outputs": outputs,
+                "leakage": leakage, "cell_leakage": statistics.fmean(watts for _, watts in leakage)}

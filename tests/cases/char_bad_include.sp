@@ -1,0 +1,9 @@
+* include of a missing file
+.include "nokit.lib"
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+quit
+.endc
+.end

@@ -1,0 +1,13 @@
+kind = "cells"
+
+[[corner]]
+name = "typ_1p20V_27C"
+process = "tt"
+vdd = 1.20
+temp = 27
+
+[[corner]]
+name = "slow_1p08V_125C"
+process = "ss"
+vdd = 1.08
+temp = 125

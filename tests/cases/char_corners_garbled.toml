@@ -1,0 +1,4 @@
+[[corner]]
+name = "typ_1p20V_27C
+process = "tt"
+vdd = 1.20

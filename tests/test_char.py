@@ -1,0 +1,467 @@
+import contextlib
+import io
+import math
+import os
+import pathlib
+import shutil
+import tempfile
+import types
+import unittest
+from unittest import mock
+
+import klayout.db as db
+
+from ducat import liberty as reader
+from ducat import tech
+from ducat.char import LOADS, SLEWS, Failure, area, corners, liberty, logic, measure, spice, tables
+from ducat.char.__main__ import main
+from ducat.char.corners import Corner
+from ducat.char.measure import SETTLED, Subject, Window
+
+cases = pathlib.Path(__file__).parent / "cases"
+typical = Corner("typ_1p20V_27C", "tt", 1.2, 27.0)
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = pathlib.Path(folder.name)
+
+
+class Main(Folder):
+    def run_main(self, *arguments, netlists=None, gds=None, limits=cases / "char_corners.toml"):
+        netlists = netlists or self.folder / "netlists"
+        gds = gds or self.folder / "gds"
+        netlists.mkdir(exist_ok=True)
+        gds.mkdir(exist_ok=True)
+        stderr, stdout = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stderr(stderr), contextlib.redirect_stdout(stdout):
+            code = main([*arguments, "--corner", "typ_1p20V_27C", "--out", str(self.folder / "out.lib"),
+                         "--limits", str(limits), "--netlists", str(netlists), "--gds", str(gds),
+                         "--runs", str(self.folder / "runs"), "--jobs", "1"])
+        return code, stderr.getvalue()
+
+    def test_missing_netlist(self):
+        code, stderr = self.run_main("ducat_clkbuf_4")
+        self.assertEqual(code, 1)
+        self.assertIn(str(self.folder / "netlists" / "ducat_clkbuf_4.spice"), stderr)
+        self.assertIn("missing", stderr)
+        self.assertFalse((self.folder / "out.lib").exists())
+
+    def test_missing_layout(self):
+        netlists = self.folder / "netlists"
+        netlists.mkdir()
+        shutil.copy(cases / "char_clkbuf.spice", netlists / "ducat_clkbuf_4.spice")
+        code, stderr = self.run_main("ducat_clkbuf_4", netlists=netlists)
+        self.assertEqual(code, 1)
+        self.assertIn(str(self.folder / "gds" / "ducat_clkbuf_4.gds"), stderr)
+        self.assertFalse((self.folder / "out.lib").exists())
+
+    def test_unknown_cell(self):
+        code, stderr = self.run_main("ducat_nokit_1")
+        self.assertEqual(code, 1)
+        self.assertIn("ducat_nokit_1 is not a cell", stderr)
+
+    def test_unknown_corner_list(self):
+        code, stderr = self.run_main("ducat_clkbuf_4", limits=self.folder / "nokit.toml")
+        self.assertEqual(code, 1)
+        self.assertIn("nokit.toml is missing", stderr)
+
+
+class Kit(unittest.TestCase):
+    def test_unset_root(self):
+        environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+        with mock.patch.dict(os.environ, environment, clear=True):
+            with self.assertRaisesRegex(Failure, "PDK_ROOT is not set"):
+                spice.kit()
+
+    def test_root_without_kit(self):
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"PDK_ROOT": folder}):
+            with self.assertRaisesRegex(Failure, "models or OSDI files are missing"):
+                spice.kit()
+
+
+def ramp_run():
+    run = spice.Run("delay", "ramp to half the rail", "tran 10p 1n")
+    run.sources["v1"] = [(0.0, 0.0), (1e-9, 0.6)]
+    run.find("node at the middle", "v(a)", 0.5e-9)
+    return run
+
+
+def ramp_deck(runs):
+    return spice.deck("ramp", typical, ["v1 a 0 pwl(0 0 1 0)", "r1 a 0 1k"], runs, spice.TRAN_OPTIONS)
+
+
+class Simulate(Folder):
+    def simulate(self, text, runs=()):
+        return spice.simulate(text, self.folder / "run", "test deck", list(runs))
+
+    def test_good_run(self):
+        values, _ = self.simulate(ramp_deck([ramp_run()]), [ramp_run()])
+        self.assertAlmostEqual(values[0][0], 0.3, places=6)
+
+    def test_unknown_model(self):
+        with self.assertRaisesRegex(Failure, r"test deck: ngspice: .*deck\.log"):
+            self.simulate((cases / "char_unknown_model.sp").read_text())
+
+    # errors() puts ngspice's closing "interrupted due to error" line first, so the message hides the unknown model
+    def test_unknown_model_named(self):
+        with self.assertRaisesRegex(Failure, r"test deck: ngspice: .*(nokit|modelname)"):
+            self.simulate((cases / "char_unknown_model.sp").read_text())
+
+    def test_bad_include(self):
+        with self.assertRaisesRegex(Failure, r"test deck: ngspice: .*nokit\.lib"):
+            self.simulate((cases / "char_bad_include.sp").read_text())
+
+    def test_nonzero_exit(self):
+        with self.assertRaisesRegex(Failure, "test deck: ngspice exited with code 3"):
+            self.simulate((cases / "char_exit_code.sp").read_text())
+
+    def test_measure_never_triggers(self):
+        run = ramp_run()
+        run.when("node at 90 % of the rail", "v(a)", 1.08, "rise", 0.0)
+        with self.assertRaisesRegex(Failure, "test deck: ngspice: ramp to half the rail: node at 90 % of the rail failed"):
+            self.simulate(ramp_deck([run]), [run])
+
+    def test_ngspice_missing(self):
+        with mock.patch.dict(os.environ, {"PATH": str(self.folder)}):
+            with self.assertRaisesRegex(Failure, "test deck: stdbuf or ngspice is not on PATH"):
+                self.simulate(ramp_deck([ramp_run()]), [ramp_run()])
+
+
+class Results(unittest.TestCase):
+    def setUp(self):
+        self.runs = [spice.Run("delay", "first", "tran 1p 1n"), spice.Run("delay", "second", "tran 1p 1n")]
+        self.runs[0].find("a at the end", "v(a)", 1e-9)
+        self.runs[0].find("b at the end", "v(b)", 1e-9)
+        self.runs[1].find("c at the end", "v(c)", 1e-9)
+
+    def test_good_log(self):
+        log = "ducat 0 0 1.5\nm0_1 = 2\nducat 0 1 -2.5e-12\nducat 1 0 0\n"
+        self.assertEqual(spice.results(log, self.runs, "test"), [[1.5, -2.5e-12], [0.0]])
+
+    def test_garbage(self):
+        with self.assertRaisesRegex(Failure, r"test: first: a at the end: cannot read 'garbage'"):
+            spice.results("ducat 0 0 garbage\nducat 0 1 1\nducat 1 0 1\n", self.runs, "test")
+
+    def test_empty_value(self):
+        with self.assertRaisesRegex(Failure, r"test: second: c at the end: cannot read ''"):
+            spice.results("ducat 0 0 1\nducat 0 1 1\nducat 1 0\n", self.runs, "test")
+
+    def test_missing(self):
+        with self.assertRaisesRegex(Failure, "test: first: b at the end: ngspice printed no value"):
+            spice.results("ducat 0 0 1\nducat 1 0 1\n", self.runs, "test")
+
+    def test_twice(self):
+        with self.assertRaisesRegex(Failure, r"test: ngspice printed result \(1, 0\) twice"):
+            spice.results("ducat 0 0 1\nducat 0 1 1\nducat 1 0 1\nducat 1 0 1\n", self.runs, "test")
+
+    def test_not_finite(self):
+        for text in ("nan", "inf", "-inf"):
+            with self.subTest(text=text), self.assertRaisesRegex(Failure, f"test: first: b at the end: ngspice gave {text}"):
+                spice.results(f"ducat 0 0 1\nducat 0 1 {text}\nducat 1 0 1\n", self.runs, "test")
+
+    def test_aborted_analysis_explains_first(self):
+        failed = "meas tran m0_1 find v(b) at=1e-09 failed!"
+        aborted = "doAnalyses: TRAN:  Timestep too small; time = 1e-10"
+        for lines in ([failed, aborted], [aborted, failed]):
+            with self.subTest(first=lines[0]):
+                found = spice.errors("\n".join(lines))
+                self.assertEqual(found, [aborted, failed])
+        self.assertEqual(spice.explain(failed, self.runs), f"first: b at the end failed: {failed}")
+
+
+class OffCapacitance(unittest.TestCase):
+    def test_rise_larger(self):
+        found = tables.off_capacitance([2e-15, 5e-15], [3e-15, 1e-15])
+        self.assertEqual(found, {"rise_capacitance": 5e-15, "fall_capacitance": 3e-15, "capacitance": 5e-15})
+
+    def test_fall_larger(self):
+        found = tables.off_capacitance([3e-15, 1e-15], [2e-15, 5e-15])
+        self.assertEqual(found, {"rise_capacitance": 3e-15, "fall_capacitance": 5e-15, "capacitance": 5e-15})
+
+    def test_empty_side(self):
+        for rising, falling in (([], [1e-15]), ([1e-15], []), ([], [])):
+            with self.subTest(rising=rising, falling=falling):
+                with self.assertRaisesRegex(Failure, "needs a rising and a falling measurement"):
+                    tables.off_capacitance(rising, falling)
+
+
+class PinCapacitance(unittest.TestCase):
+    def test_charge_over_swing(self):
+        found = tables.pin_capacitance({1: [2e-15, 4e-15], 0: [1.2e-15]}, 1.2)
+        self.assertAlmostEqual(found["rise_capacitance"], 2.5e-15, delta=1e-24)
+        self.assertAlmostEqual(found["fall_capacitance"], 1e-15, delta=1e-24)
+        self.assertAlmostEqual(found["capacitance"], 1.75e-15, delta=1e-24)
+
+    def test_missing_edge(self):
+        for charges in ({1: [], 0: [1e-15]}, {1: [1e-15], 0: []}):
+            with self.subTest(charges=charges):
+                with self.assertRaisesRegex(Failure, "needs a rising and a falling edge"):
+                    tables.pin_capacitance(charges, 1.2)
+
+
+class Timing(unittest.TestCase):
+    window = Window(1e-9, 3e-9, 1.05e-9)
+    keys = {"end": 0, "delay": 1, "slew": 2}
+
+    def check(self, level, edge):
+        return measure.timing([level, 3e-11, 2e-11], self.keys, self.window, edge, 1.2, "test arc")
+
+    def test_settled(self):
+        band = SETTLED * 1.2
+        for level, edge in ((1.2 - 0.999 * band, 1), (1.2 + 0.999 * band, 1), (0.999 * band, 0), (-0.999 * band, 0)):
+            with self.subTest(level=level, edge=edge):
+                self.assertEqual(self.check(level, edge), (3e-11, 2e-11))
+
+    def test_not_settled(self):
+        band = SETTLED * 1.2
+        for level, edge in ((1.2 - 1.001 * band, 1), (1.2 + 1.001 * band, 1), (1.001 * band, 0), (-1.001 * band, 0)):
+            with self.subTest(level=level, edge=edge):
+                with self.assertRaisesRegex(Failure, "test arc: the output is at .* V at the end of its window, 1.95 ns "
+                                                     "after the input edge, and has not settled"):
+                    self.check(level, edge)
+
+
+class Corners(unittest.TestCase):
+    def test_find(self):
+        self.assertEqual(corners.find("slow_1p08V_125C", cases / "char_corners.toml"),
+                         Corner("slow_1p08V_125C", "ss", 1.08, 125.0))
+
+    def test_unknown_name(self):
+        with self.assertRaisesRegex(Failure, "unknown corner nokit_1p20V_27C; .* lists typ_1p20V_27C, slow_1p08V_125C"):
+            corners.find("nokit_1p20V_27C", cases / "char_corners.toml")
+
+    def test_missing_file(self):
+        with self.assertRaisesRegex(Failure, "the corner list .*char_nokit.toml is missing"):
+            corners.read(cases / "char_nokit.toml")
+
+    def test_garbled(self):
+        with self.assertRaisesRegex(Failure, "cannot read .*char_corners_garbled.toml"):
+            corners.read(cases / "char_corners_garbled.toml")
+
+    def test_wrong_process(self):
+        with self.assertRaisesRegex(Failure, "corner typ_1p20V_27C has process nokit, not one of tt, ss, ff"):
+            corners.find("typ_1p20V_27C", cases / "char_corners_nokit.toml")
+
+    def test_empty_list(self):
+        with self.assertRaisesRegex(Failure, "char_corners_empty.toml lists no corner"):
+            corners.read(cases / "char_corners_empty.toml")
+
+    def test_missing_field(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "corners.toml"
+            for text in ('name = "typ"\nprocess = "tt"\nvdd = 1.2\n', 'name = "typ"\nprocess = "tt"\nvdd = "high"\ntemp = 27\n'):
+                path.write_text(f"[[corner]]\n{text}")
+                with self.subTest(text=text), self.assertRaisesRegex(Failure, "corner typ needs a name, process, vdd and temp"):
+                    corners.read(path)
+
+    # read() calls .get on an entry that is not a table, so it raises AttributeError instead of Failure
+    def test_entry_not_table(self):
+        with self.assertRaises(Failure):
+            corners.read(cases / "char_corners_not_table.toml")
+
+    # read() keeps the last of two corners with one name and drops the first without a word
+    def test_duplicate_name(self):
+        with self.assertRaisesRegex(Failure, "typ_1p20V_27C"):
+            corners.read(cases / "char_corners_duplicate.toml")
+
+    # read() accepts vdd = nan, which TOML allows and float() passes through
+    def test_vdd_not_finite(self):
+        with self.assertRaisesRegex(Failure, "vdd"):
+            corners.read(cases / "char_corners_nan.toml")
+
+
+class Expression(unittest.TestCase):
+    def test_garbled(self):
+        for text in ("A &", "(A", "A $ B", "A )", "!", "A | | B", "()", "", "   "):
+            with self.subTest(text=text), self.assertRaisesRegex(Failure, "function"):
+                logic.Expression(text)
+
+    def test_truth_tables(self):
+        table = {"!OE": lambda A, B, OE: 1 - OE,
+                 "A": lambda A, B, OE: A,
+                 "!(A&B)": lambda A, B, OE: 1 - (A & B),
+                 "A' + B": lambda A, B, OE: (1 - A) | B,
+                 "A B | OE": lambda A, B, OE: (A & B) | OE,
+                 "A | B * OE": lambda A, B, OE: A | (B & OE),
+                 "A ^ B & OE": lambda A, B, OE: (A ^ B) & OE,
+                 "!A ^ B": lambda A, B, OE: (1 - A) ^ B,
+                 "(A | 1) & !0 & OE": lambda A, B, OE: OE}
+        for text, expected in table.items():
+            expression = logic.Expression(text)
+            for state in logic.states(["A", "B", "OE"]):
+                with self.subTest(text=text, state=state):
+                    self.assertEqual(expression(state), expected(**state))
+
+    def test_names(self):
+        self.assertEqual(logic.Expression("!(A&B) | OE'").names(), {"A", "B", "OE"})
+
+    def test_pin_not_an_input(self):
+        with self.assertRaisesRegex(Failure, "names B, which is not an input"):
+            logic.Expression("A&B")({"A": 1})
+        with self.assertRaisesRegex(Failure, "the function of Z names B, which is not an input"):
+            logic.Output("Z", ["A", "OE"], "A&B", "!OE")
+
+    def test_three_state_arcs(self):
+        output = logic.Output("Z", ["A", "OE"], "A", "!OE")
+        self.assertEqual(output.data_arcs(), {"A": [({"OE": 1}, 1)]})
+        self.assertEqual(output.enable_arcs(), {"OE": (1, [({"A": 0}, 0), ({"A": 1}, 1)])})
+
+    def test_nand_arcs(self):
+        output = logic.Output("Y", ["A", "B"], "!(A&B)")
+        self.assertEqual(output.data_arcs(), {"A": [({"B": 1}, 0)], "B": [({"A": 1}, 0)]})
+        self.assertEqual(output.enable_arcs(), {})
+
+
+class Area(Folder):
+    def write(self, name, boxes):
+        layout = db.Layout()
+        layout.dbu = tech.dbu
+        cell = layout.create_cell(name)
+        for layer, box in boxes:
+            cell.shapes(layout.layer(*tech.layers[layer])).insert(db.DBox(*box))
+        path = self.folder / f"{name}.gds"
+        layout.write(str(path))
+        return path
+
+    def test_area(self):
+        path = self.write("char_cell", [("prBoundary", (0, 0, 1.92, 3.78)), ("Metal1", (-0.1, 0, 2.5, 0.3))])
+        self.assertEqual(area.area("char_cell", path), round(1.92 * tech.row["height"], 4))
+
+    def test_missing_layout(self):
+        with self.assertRaisesRegex(Failure, "the area of char_cell is unknown: .*char_cell.gds: no such GDS file"):
+            area.area("char_cell", self.folder / "char_cell.gds")
+
+    def test_no_boundary(self):
+        path = self.write("char_cell", [("Metal1", (0, 0, 1.92, 0.3))])
+        with self.assertRaisesRegex(Failure, "char_cell.gds has no prBoundary for char_cell"):
+            area.area("char_cell", path)
+
+    def test_other_cell(self):
+        path = self.write("char_other", [("prBoundary", (0, 0, 1.92, 3.78))])
+        with self.assertRaisesRegex(Failure, "there is no cell char_cell"):
+            area.area("char_cell", path)
+
+    def test_garbled_layout(self):
+        path = self.folder / "char_cell.gds"
+        path.write_text("not a layout\n")
+        with self.assertRaisesRegex(Failure, "char_cell.gds: cannot be read as GDS"):
+            area.area("char_cell", path)
+
+
+class Netlist(unittest.TestCase):
+    def tribuf(self, name="char_tribuf"):
+        return types.SimpleNamespace(name=name, inputs=["A", "OE"], outputs=["Z"], function={"Z": "A"}, three_state={"Z": "!OE"})
+
+    def test_ports(self):
+        subject = Subject(self.tribuf(), cases / "char_tribuf.spice")
+        self.assertEqual(subject.ports, ["A", "OE", "Z", "VDD", "VSS"])
+
+    def test_missing(self):
+        with self.assertRaisesRegex(Failure, "the netlist .*char_nokit.spice is missing"):
+            Subject(self.tribuf(), cases / "char_nokit.spice")
+
+    def test_no_subcircuit(self):
+        with self.assertRaisesRegex(Failure, r"char_tribuf.spice has no \.subckt char_other"):
+            Subject(self.tribuf("char_other"), cases / "char_tribuf.spice")
+
+    def test_wrong_ports(self):
+        cell = types.SimpleNamespace(name="ducat_clkbuf_4", inputs=["A"], outputs=["Y"], function={"Y": "A"})
+        with self.assertRaisesRegex(Failure, "ports A X VDD VSS are not the pins of ducat_clkbuf_4 with VDD and VSS"):
+            Subject(cell, cases / "char_clkbuf.spice")
+
+    def test_pairs_need_both_levels(self):
+        with self.assertRaisesRegex(Failure, "drives its output to one level only"):
+            measure.pairs([({"A": 1}, 1)])
+
+
+def figure(run, rising, falling):
+    """A made-up figure of the right shape for each run of the three-state buffer."""
+    kind, i = run.kind, run.place[4]
+    delays = {"cell_rise": (i + 1) * 1e-11, "rise_transition": (i + 2) * 1e-11,
+              "cell_fall": (i + 3) * 1e-11, "fall_transition": (i + 4) * 1e-11}
+    if kind == "delay":
+        return delays | {"rise_power": 1e-15, "fall_power": 2e-15, "charges": [("A", 1, 2.4e-15), ("A", 0, 1.2e-15)]}
+    if kind == "enable":
+        return delays | {"rise_power": 1e-15, "fall_power": 2e-15, "disable_from_low": 3e-15, "disable_from_high": 4e-15,
+                         "swaps": [("A", 1, {"OE": 0}, 5e-15), ("A", 0, {"OE": 0}, 6e-15)],
+                         "charges": [("OE", 1, 3.6e-15), ("OE", 0, 2.4e-15)]}
+    if kind == "disable":
+        return delays
+    if kind == "capacitance":
+        return {"rising": rising, "falling": falling}
+    state = dict(run.place[3])
+    return {"leakage": (1 + state["A"] + 2 * state["OE"]) * 1e-12}
+
+
+class Collector(unittest.TestCase):
+    def setUp(self):
+        cell = types.SimpleNamespace(name="char_tribuf", inputs=["A", "OE"], outputs=["Z"], function={"Z": "A"}, three_state={"Z": "!OE"})
+        self.subject = Subject(cell, cases / "char_tribuf.spice")
+        self.runs = measure.runs(self.subject, typical)
+
+    def cell(self, rising, falling, keep=lambda run: True):
+        kept = [run for run in self.runs if keep(run)]
+        return tables.Collector(self.subject, typical, kept, [figure(run, rising, falling) for run in kept]).cell(7.2576)
+
+    def test_off_capacitance_greatest(self):
+        for rising, falling, expected in (([2e-15, 5e-15], [1e-15, 3e-15], (5e-3, 3e-3, 5e-3)),
+                                          ([5e-15, 2e-15], [3e-15, 1e-15], (5e-3, 3e-3, 5e-3)),
+                                          ([1e-15, 3e-15], [2e-15, 6e-15], (3e-3, 6e-3, 6e-3)),
+                                          ([3e-15, 1e-15], [6e-15, 2e-15], (3e-3, 6e-3, 6e-3))):
+            with self.subTest(rising=rising, falling=falling):
+                z = self.cell(rising, falling)["outputs"]["Z"]
+                found = (z["rise_capacitance"], z["fall_capacitance"], z["capacitance"])
+                for value, wanted in zip(found, expected):
+                    self.assertAlmostEqual(value, wanted, delta=1e-12)
+
+    def test_cell(self):
+        found = self.cell([2e-15, 5e-15], [1e-15, 3e-15])
+        self.assertEqual(found["ports"], ["A", "OE", "Z", "VDD", "VSS"])
+        self.assertAlmostEqual(found["inputs"]["A"]["rise_capacitance"], 2e-3, delta=1e-12)
+        self.assertAlmostEqual(found["inputs"]["A"]["fall_capacitance"], 1e-3, delta=1e-12)
+        self.assertAlmostEqual(found["inputs"]["OE"]["capacitance"], 2.5e-3, delta=1e-12)
+        self.assertEqual(found["leakage"], [("!A&!OE", 1.0), ("!A&OE", 3.0), ("A&!OE", 2.0), ("A&OE", 4.0)])
+        self.assertAlmostEqual(found["cell_leakage"], 2.5)
+        types_found = [group["type"] for group in found["outputs"]["Z"]["timing"]]
+        self.assertEqual(types_found, ["combinational", "three_state_enable", "three_state_disable"])
+        rise = found["outputs"]["Z"]["timing"][0]["tables"]["cell_rise"]
+        self.assertEqual(len(rise), len(SLEWS))
+        self.assertEqual(len(rise[0]), len(LOADS))
+        self.assertAlmostEqual(rise[2][0], 0.03)
+        self.assertTrue(all(math.isclose(value, (i + 1) * 1e-2) for i, row in enumerate(rise) for value in row))
+
+    def test_liberty_reads_back(self):
+        text = liberty.library(typical, [self.cell([2e-15, 5e-15], [1e-15, 3e-15])])
+        cell = reader.cell(reader.parse(text), "char_tribuf")
+        pins = reader.pins(cell)
+        self.assertEqual(pins["Z"].get("three_state"), "!OE")
+        self.assertEqual(float(pins["Z"].get("capacitance")), 0.005)
+        self.assertEqual(float(cell.get("area")), 7.2576)
+        timing = pins["Z"].each("timing")[0]
+        table = reader.table(timing.each("cell_rise")[0])
+        self.assertEqual(table.indices[0], SLEWS)
+        self.assertAlmostEqual(table.values[6][6], 0.07)
+
+    def test_missing_figure(self):
+        with self.assertRaisesRegex(Failure, r"no run measured \('leakage', None, None, \(\('A', 1\), \('OE', 1\)\), 0, 0\)"):
+            self.cell([1e-15], [1e-15], keep=lambda run: run.place != ("leakage", None, None, (("A", 1), ("OE", 1)), 0, 0))
+
+    def test_missing_capacitance_run(self):
+        with self.assertRaisesRegex(Failure, "no run measured \\('capacitance'"):
+            self.cell([1e-15], [1e-15], keep=lambda run: run.kind != "capacitance")
+
+    def test_empty_off_capacitance(self):
+        with self.assertRaisesRegex(Failure, "off capacitance needs a rising and a falling measurement"):
+            self.cell([], [1e-15])
+
+    def test_input_without_charges(self):
+        self.subject.inputs.append("B")
+        with self.assertRaisesRegex(Failure, "no run measured the capacitance of B"):
+            self.cell([1e-15], [1e-15])
+
+
+if __name__ == "__main__":
+    unittest.main()

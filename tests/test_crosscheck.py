@@ -1,0 +1,100 @@
+import pathlib
+import tempfile
+import unittest
+
+from ducat import crosscheck
+
+cases = pathlib.Path(__file__).parent / "cases"
+library = cases / "crosscheck_coldrv.lib"
+checks = cases / "crosscheck_coldrv.toml"
+# the bench figures that the case library matches: the slower disable of each edge, and the energies
+matching = {"off_capacitance_ff": 5.0, "disable_from_low_ps": 100.0, "disable_from_high_ps": 65.0,
+            "enable_energy_rise_fj": 12.0, "enable_energy_fall_fj": 16.0}
+
+
+class CrossCheck(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def tearDown(self):
+        for path in self.folder.iterdir():
+            path.unlink()
+        self.folder.rmdir()
+
+    def run_check(self, lib_text=None, figures=None, bench_text=None, checks_text=None):
+        lib = self.folder / "case.lib"
+        lib.write_text(library.read_text() if lib_text is None else lib_text)
+        listed = self.folder / "checks.toml"
+        listed.write_text(checks.read_text() if checks_text is None else checks_text)
+        if bench_text is None:
+            bench_text = "coldrv typ_1p20V_27C: " + ", ".join(f"{k}={v}" for k, v in (matching | (figures or {})).items()) + "\n"
+        output = self.folder / "bench.txt"
+        output.write_text(bench_text)
+        return crosscheck.main(["--checks", str(listed), "--lib", str(lib), "--corner", "typ_1p20V_27C",
+                                "--bench-output", f"coldrv={output}"])
+
+    def with_z(self, picofarads):
+        return library.read_text().replace("capacitance : 0.0050;", f"capacitance : {picofarads};")
+
+    def test_equal_passes(self):
+        self.assertEqual(self.run_check(), 0)
+
+    def test_halved_capacitance_fails(self):
+        self.assertEqual(self.run_check(self.with_z(0.0025)), 1)
+
+    def test_capacitance_limit_both_sides(self):
+        self.assertEqual(self.run_check(self.with_z(0.00549)), 0)
+        self.assertEqual(self.run_check(self.with_z(0.00551)), 1)
+        self.assertEqual(self.run_check(self.with_z(0.00451)), 0)
+        self.assertEqual(self.run_check(self.with_z(0.00449)), 1)
+
+    def test_timing_limit_both_sides(self):
+        self.assertEqual(self.run_check(figures={"disable_from_low_ps": 95.3}), 0)
+        self.assertEqual(self.run_check(figures={"disable_from_low_ps": 95.1}), 1)
+        self.assertEqual(self.run_check(figures={"disable_from_low_ps": 105.2}), 0)
+        self.assertEqual(self.run_check(figures={"disable_from_low_ps": 105.4}), 1)
+
+    def test_swapped_edges_fail(self):
+        self.assertEqual(self.run_check(figures={"disable_from_low_ps": 65.0, "disable_from_high_ps": 100.0}), 1)
+        self.assertEqual(self.run_check(figures={"enable_energy_rise_fj": 16.0, "enable_energy_fall_fj": 12.0}), 1)
+
+    def test_halved_energy_fails(self):
+        self.assertEqual(self.run_check(figures={"enable_energy_fall_fj": 32.0}), 1)
+
+    def test_worst_when_in_both_orders(self):
+        text = library.read_text()
+        self.assertEqual(self.run_check(text), 0)
+        swapped = text.replace('when : "A";', 'when : "@";').replace('when : "!A";', 'when : "A";').replace('when : "@";', 'when : "!A";')
+        first, second = swapped.index("timing ()"), swapped.index("timing ()", swapped.index("timing ()") + 1)
+        end = swapped.index("internal_power")
+        reordered = swapped[:first] + swapped[second:end] + swapped[first:second] + swapped[end:]
+        self.assertEqual(self.run_check(reordered), 0)
+
+    def test_missing_capacitance_or_pin(self):
+        self.assertEqual(self.run_check(library.read_text().replace("capacitance : 0.0050;", "")), 2)
+        self.assertEqual(self.run_check(library.read_text().replace("pin (Z)", "pin (Y)")), 2)
+
+    def test_missing_table(self):
+        self.assertEqual(self.run_check(library.read_text().replace("fall_power", "rise_power")), 2)
+
+    def test_missing_or_garbled_inputs(self):
+        self.assertEqual(self.run_check("library (x) { cell (ducat_coldrv_4) {"), 2)
+        self.assertEqual(self.run_check(bench_text="coldrv: off_capacitance_ff=5.0\n"), 2)
+        self.assertEqual(self.run_check(figures={"off_capacitance_ff": "nan5"}), 2)
+        self.assertEqual(self.run_check(bench_text="coldrv: off_capacitance_ff=5.0, off_capacitance_ff=5.0\n"), 2)
+        self.assertEqual(crosscheck.main(["--checks", str(checks), "--lib", "/nonexistent/nokit.lib",
+                                          "--corner", "typ_1p20V_27C", "--bench-output", f"coldrv={library}"]), 2)
+
+    def test_garbled_check_list(self):
+        base = checks.read_text()
+        self.assertEqual(self.run_check(checks_text=""), 2)
+        self.assertEqual(self.run_check(checks_text=base + "\n[[check\n"), 2)
+        self.assertEqual(self.run_check(checks_text=base.replace('kind = "timing"', 'kind = "nokit"', 1)), 2)
+        self.assertEqual(self.run_check(checks_text=base.replace('figure = "disable_from_low_ps"', 'figure = "disable_from_low"')), 2)
+        self.assertEqual(self.run_check(checks_text=base.replace('type = "three_state_disable"\n', "", 1)), 2)
+        self.assertEqual(self.run_check(checks_text=base + '\n[[check]]\nbench = "coldrv"\n'), 2)
+        self.assertEqual(self.run_check(checks_text=base.replace("tolerance_pct = 10", "tolerance_pct = 10\ncolour = 1")), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,73 @@
+# DUCAT
+
+DUCAT is a library of hardened detector read-out cells for IHP SG13G2. Its cells
+sit in 3.78 um rows on the kit's `CoreSite` and abut `sg13g2_stdcell`, so a block
+can mix them with kit cells. The library centres on dual-edge (DET) flip-flops,
+which halve clock power in pixel hit counters that idle between events.
+
+Every cell starts as an hdl21 module with a stick diagram. The schematic netlist
+is written from the module, and the layout generator reads the same module for
+device sizes and nets, so LVS compares what the generator drew with the circuit.
+Each cell is extracted, characterised at four corners and signed off with the
+project's sign-off command.
+
+## Cells
+
+| cell | function | pins | compared with |
+|---|---|---|---|
+| `ducat_clkbuf_4` | clock buffer with matched rise and fall | A X | `sg13g2_buf_4` |
+| `ducat_coldrv_4` | tri-state column driver, active-high enable, unstacked output stage | A OE Z | `sg13g2_ebufn_4` |
+
+The datasheets are in `doc/cells/`. The cells of the plan that are not built yet
+are listed in `signoff/pending`.
+
+## Using it
+
+Two commands set up and run everything on a fresh machine:
+
+    make         # every view of every cell, copied to the committed folders, and the datasheets
+    make test    # every view rebuilt, unit tests, cross-checks, then one whole signoff run
+
+`make setup` (run by both) creates `.venv` from `pyproject.toml` with hdl21,
+ihp-hdl21, klayout and numpy, all taken from PyPI. `.ci/run` installs the system
+packages it needs, runs `make setup` and `make test`, and prints
+`signoff/pending`.
+
+The project needs the tools that the machine provides: ngspice, KLayout, Magic,
+Netgen, OpenSTA, Yosys, Icarus Verilog, the IHP SG13G2 kit in `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. `signoff run signoff/ducat.toml`
+judges the library; only a last line of SIGNOFF PASS is signed off. A last line
+of SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Views
+
+| folder | view | written by |
+|---|---|---|
+| `ducat/cells/` | hdl21 modules and stick diagrams | hand |
+| `netlists/` | schematic netlists | `ducat.build netlist` |
+| `build/gds/` | layouts (not committed) | `ducat.build gds` |
+| `lef/` | LEF abstracts | `ducat.lef` |
+| `build/extracted/` | extracted netlists (not committed) | `signoff extract` |
+| `lib/` | Liberty, one file per corner | `ducat.char` |
+| `verilog/` | Verilog models with specify blocks, from the typical Liberty | `ducat.verilog` |
+| `doc/cells/` | datasheets | `ducat.datasheet` |
+| `benches/` | the `clkbuf` and `coldrv` benches of the specification | hand |
+| `rules/row.drc` | the row rules as a KLayout DRC deck | hand |
+
+The row rules are stated once in `ducat/tech.py`, and the layout generator, the
+LEF writer and `rules/row.drc` read them from there. The NWell edge at the cell
+sides is at y = 1.75 um as in the kit's cells; 1.74 um is only an inner jog of
+`sg13g2_dfrbp_1`.
+
+## Checks of the project's own
+
+| check | what it holds | run by |
+|---|---|---|
+| `ducat.rowcheck` | site, rails, pin access, NWell and pSD edges, ties | `make test` (layouts) |
+| netlist sizes | every width and length between 0.13 um and 20 um | `ducat.build netlist`, unit tests |
+| `ducat.crosscheck` | the Liberty Z capacitance of `ducat_coldrv_4` within 10 % of the `coldrv` bench's `off_capacitance_ff` at the typical corner | `make test` (crosscheck) |
+| internal energy | one characterised energy against a hand calculation from the extracted capacitance | unit tests |
+
+## CI time
+
+CI must end within 60 minutes on 2 cores.
