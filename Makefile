@@ -56,7 +56,7 @@ build/lef/%.lef: build/gds/%.gds
 build/extracted/%.spice: build/gds/%.gds netlists/%.spice
 	signoff extract $(CONFIG) $*
 
-build/lib/ducat_%.lib: $(EXTRACTED)
+build/lib/ducat_%.lib: $(EXTRACTED) $(SOURCES)
 	$(PYTHON) -m ducat.char --corner $* --jobs $(JOBS) --out $@ $(CELLS)
 
 build/verilog/%.v: build/lib/ducat_$(TYPICAL).lib

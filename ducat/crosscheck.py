@@ -115,7 +115,9 @@ def bench_figure(text, name):
 
 
 def simulate(config, bench, corner):
-    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], capture_output=True, text=True)
+    # a folder of its own, so that the last sign-off report stays
+    out = Path("build/crosscheck") / bench
+    run = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--out", str(out)], capture_output=True, text=True)
     if run.returncode != 0:
         raise CrossCheckError(f"signoff sim {bench} at {corner} failed:\n{run.stdout}{run.stderr}")
     return run.stdout

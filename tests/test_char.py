@@ -13,6 +13,7 @@ import klayout.db as db
 
 from ducat import liberty as reader
 from ducat import tech
+from ducat import char
 from ducat.char import LOADS, SLEWS, Failure, area, corners, liberty, logic, measure, spice, tables
 from ducat.char.__main__ import main
 from ducat.char.corners import Corner
@@ -353,7 +354,7 @@ class Area(Folder):
 
 class Netlist(unittest.TestCase):
     def tribuf(self, name="char_tribuf"):
-        return types.SimpleNamespace(name=name, inputs=["A", "OE"], outputs=["Z"], function={"Z": "A"}, three_state={"Z": "!OE"})
+        return types.SimpleNamespace(name=name, inputs=["A", "OE"], outputs=["Z"], function={"Z": "A"}, three_state={"Z": "!OE"}, drive=1)
 
     def test_ports(self):
         subject = Subject(self.tribuf(), cases / "char_tribuf.spice")
@@ -368,7 +369,7 @@ class Netlist(unittest.TestCase):
             Subject(self.tribuf("char_other"), cases / "char_tribuf.spice")
 
     def test_wrong_ports(self):
-        cell = types.SimpleNamespace(name="ducat_clkbuf_4", inputs=["A"], outputs=["Y"], function={"Y": "A"})
+        cell = types.SimpleNamespace(name="ducat_clkbuf_4", inputs=["A"], outputs=["Y"], function={"Y": "A"}, drive=4)
         with self.assertRaisesRegex(Failure, "ports A X VDD VSS are not the pins of ducat_clkbuf_4 with VDD and VSS"):
             Subject(cell, cases / "char_clkbuf.spice")
 
@@ -398,7 +399,7 @@ def figure(run, rising, falling):
 
 class Collector(unittest.TestCase):
     def setUp(self):
-        cell = types.SimpleNamespace(name="char_tribuf", inputs=["A", "OE"], outputs=["Z"], function={"Z": "A"}, three_state={"Z": "!OE"})
+        cell = types.SimpleNamespace(name="char_tribuf", inputs=["A", "OE"], outputs=["Z"], function={"Z": "A"}, three_state={"Z": "!OE"}, drive=1)
         self.subject = Subject(cell, cases / "char_tribuf.spice")
         self.runs = measure.runs(self.subject, typical)
 
@@ -465,3 +466,17 @@ class Collector(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LoadGrid(unittest.TestCase):
+    def test_drive_one_is_the_kit_grid(self):
+        self.assertEqual(char.loads(1), LOADS)
+
+    def test_drive_four_matches_the_kit_buffer(self):
+        # index_2 of sg13g2_buf_4 in the kit's typical Liberty
+        self.assertEqual(char.loads(4), [0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2])
+
+    def test_max_capacitance_follows_the_grid(self):
+        found = {"name": "char_tribuf", "area": 1.0, "loads": char.loads(4), "ports": ["Z"], "inputs": {}, "leakage": [],
+                 "cell_leakage": 0.0, "outputs": {"Z": {"function": "A", "three_state": "", "timing": [], "power": []}}}
+        self.assertIn("max_capacitance : 1.2;", "\n".join(liberty.cell(found)))

@@ -10,8 +10,8 @@ module ducat_coldrv_4 (A, OE, Z);
   assign Z = ~OE ? 1'bz : A;
 
   specify
-    (A +=> Z) = (0.1362, 0.1578);
-    (OE => Z) = (0.1401, 0.1920, 0.1021, 0.1401, 0.0802, 0.1920);
+    (A +=> Z) = (0.1286, 0.1469);
+    (OE => Z) = (0.1321, 0.1809, 0.1021, 0.1321, 0.0802, 0.1809);
   endspecify
 endmodule
 `endcelldefine

@@ -22,6 +22,11 @@ class Cell:
         return self.module.name
 
     @property
+    def drive(self):
+        # the kit's naming: the drive strength ends the cell name
+        return int(self.name.rsplit("_", 1)[1])
+
+    @property
     def ports(self):
         return list(self.module.ports)
 

@@ -3,7 +3,6 @@ from ducat.char import LOADS, SLEWS
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 INPUT_ENERGY_TEMPLATE = "input_energy_7"
-MAX_CAPACITANCE = LOADS[-1]
 MAX_TRANSITION = SLEWS[-1]
 
 
@@ -15,11 +14,11 @@ def index(values):
     return '"' + ", ".join(number(value) for value in values) + '"'
 
 
-def table(kind, template, rows, indent):
+def table(kind, template, rows, indent, loads=LOADS):
     pad = " " * indent
     lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({index(SLEWS)});"]
     if template != INPUT_ENERGY_TEMPLATE:
-        lines.append(f"{pad}  index_2 ({index(LOADS)});")
+        lines.append(f"{pad}  index_2 ({index(loads)});")
     body = [f"{pad}    {index(row)}" for row in rows]
     lines += [f"{pad}  values ( \\", *[line + (", \\" if k < len(body) - 1 else " \\") for k, line in enumerate(body)], f"{pad}  );", f"{pad}}}"]
     return lines
@@ -44,7 +43,7 @@ def header(corner):
              "  default_inout_pin_cap : 0.006;",
              "  default_input_pin_cap : 0.006;",
              "  default_leakage_power_density : 0;",
-             f"  default_max_capacitance : {number(MAX_CAPACITANCE)};",
+             f"  default_max_capacitance : {number(LOADS[-1])};",
              f"  default_max_transition : {number(MAX_TRANSITION)};",
              "  default_output_pin_cap : 0;"]
     for edge in ("fall", "rise"):
@@ -93,7 +92,7 @@ def cell(found):
             lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{entry["function"]}";']
             if entry["three_state"]:
                 lines += [f'      three_state : "{entry["three_state"]}";', *capacitances(entry, 6)]
-            lines.append(f"      max_capacitance : {number(MAX_CAPACITANCE)};")
+            lines.append(f"      max_capacitance : {number(found['loads'][-1])};")
             for group in entry["timing"]:
                 lines += ["      timing () {", f'        related_pin : "{group["related"]}";']
                 if group["type"] != "combinational":
@@ -103,7 +102,7 @@ def cell(found):
                     lines.append(f'        when : "{group["when"]}";')
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     if kind in group["tables"]:
-                        lines += table(kind, DELAY_TEMPLATE, group["tables"][kind], 8)
+                        lines += table(kind, DELAY_TEMPLATE, group["tables"][kind], 8, found["loads"])
                 lines.append("      }")
             for group in entry["power"]:
                 lines += ["      internal_power () {", f'        related_pin : "{group["related"]}";']
@@ -111,7 +110,7 @@ def cell(found):
                     lines.append(f'        when : "{group["when"]}";')
                 for kind in ("rise_power", "fall_power"):
                     if kind in group["tables"]:
-                        lines += table(kind, ENERGY_TEMPLATE, group["tables"][kind], 8)
+                        lines += table(kind, ENERGY_TEMPLATE, group["tables"][kind], 8, found["loads"])
                 lines.append("      }")
             lines.append("    }")
     lines.append("  }")

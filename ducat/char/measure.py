@@ -4,7 +4,7 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
-from ducat.char import LOADS, SLEW_SPAN, SLEWS, Failure, logic
+from ducat.char import LOADS, SLEW_SPAN, SLEWS, Failure, loads, logic
 from ducat.char.spice import Run
 
 NS, PF = 1e-9, 1e-12
@@ -64,6 +64,7 @@ class Subject:
         self.functions = {pin: cell.function[pin] for pin in self.outputs}
         self.three_state = {pin: three_state.get(pin, "") for pin in self.outputs}
         self.logic = {pin: logic.Output(pin, self.inputs, self.functions[pin], self.three_state[pin]) for pin in self.outputs}
+        self.loads = loads(cell.drive)
 
     def circuit(self, corner):
         lines = [f'.include "{self.netlist.resolve()}"', f"xdut {' '.join(node(port) for port in self.ports)} {self.name}",
@@ -186,7 +187,7 @@ def state_text(state):
 
 def delay_run(subject, corner, out, pin, side, rising, i, j):
     """The arc pin to out with the side inputs held: the output rises on the first edge and falls on the second."""
-    vdd, slew, load = corner.vdd, SLEWS[i], LOADS[j]
+    vdd, slew, load = corner.vdd, SLEWS[i], subject.loads[j]
     where = f"{pin} to {out} with {state_text(side)}, slew {slew:g} ns, load {load:g} pF"
     run = Run("delay", where, "")
     sequence = Sequence(subject, corner, side | {pin: 1 - rising}, slew)
@@ -217,7 +218,7 @@ def moved(before, after):
 
 def enable_run(subject, corner, out, pin, enabling, high_side, low_side, i, j):
     """Enables the output towards 1 and towards 0, each time from the other rail."""
-    vdd, slew, load = corner.vdd, SLEWS[i], LOADS[j]
+    vdd, slew, load = corner.vdd, SLEWS[i], subject.loads[j]
     where = f"{pin} enabling {out} with {state_text(high_side)} and {state_text(low_side)}, slew {slew:g} ns, load {load:g} pF"
     run = Run("enable", where, "")
     sequence = Sequence(subject, corner, low_side | {pin: enabling}, slew)
@@ -361,7 +362,7 @@ def pairs(cases):
 
 def runs(subject, corner):
     found = []
-    grid = list(itertools.product(range(len(SLEWS)), range(len(LOADS))))
+    grid = list(itertools.product(range(len(SLEWS)), range(len(subject.loads))))
     for out, output in subject.logic.items():
         for pin, cases in output.data_arcs().items():
             for side, rising in cases:

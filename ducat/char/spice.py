@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ducat.char import Failure
 
-# the transient options of the arcs check of signoff run, so both simulate alike
+# the transient options of the arcs check of signoff run, with a tighter abstol
 TRAN_OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-10"
 # leakage currents are picoamperes, far below a transient's current tolerance
 OP_OPTIONS = "klu abstol=1e-15 vntol=1e-7 itl1=1000"

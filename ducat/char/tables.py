@@ -1,7 +1,7 @@
 import collections
 import statistics
 
-from ducat.char import LOADS, SLEWS, Failure, logic
+from ducat.char import SLEWS, Failure, logic
 from ducat.char.measure import PF, NS, pairs
 
 PJ, PW = 1e-12, 1e-12
@@ -45,11 +45,11 @@ class Collector:
         return self.found[place]
 
     def grid(self, kind, out, pin, side, name, scale):
-        return [[self.figure((kind, out, pin, side, i, j))[name] / scale for j in range(len(LOADS))] for i in range(len(SLEWS))]
+        return [[self.figure((kind, out, pin, side, i, j))[name] / scale for j in range(len(self.subject.loads))] for i in range(len(SLEWS))]
 
     def sweep(self, kind, out, pin, side, name, scale):
         """A figure that depends on the slew alone, repeated along the loads."""
-        return [[self.figure((kind, out, pin, side, i, 0))[name] / scale] * len(LOADS) for i in range(len(SLEWS))]
+        return [[self.figure((kind, out, pin, side, i, 0))[name] / scale] * len(self.subject.loads) for i in range(len(SLEWS))]
 
     def note_charges(self, figure):
         for pin, level, coulombs in figure["charges"]:
@@ -130,5 +130,5 @@ class Collector:
         for state in logic.states(subject.inputs):
             watts = self.figure(("leakage", None, None, tuple(state.items()), 0, 0))["leakage"]
             leakage.append((logic.when(state), watts / PW))
-        return {"name": subject.name, "area": area, "ports": subject.ports, "inputs": inputs, "outputs": outputs,
+        return {"name": subject.name, "area": area, "loads": subject.loads, "ports": subject.ports, "inputs": inputs, "outputs": outputs,
                 "leakage": leakage, "cell_leakage": statistics.fmean(watts for _, watts in leakage)}

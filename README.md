@@ -65,9 +65,36 @@ sides is at y = 1.75 um as in the kit's cells; 1.74 um is only an inner jog of
 |---|---|---|
 | `ducat.rowcheck` | site, rails, pin access, NWell and pSD edges, ties | `make test` (layouts) |
 | netlist sizes | every width and length between 0.13 um and 20 um | `ducat.build netlist`, unit tests |
-| `ducat.crosscheck` | the Liberty Z capacitance of `ducat_coldrv_4` within 10 % of the `coldrv` bench's `off_capacitance_ff` at the typical corner | `make test` (crosscheck) |
-| internal energy | one characterised energy against a hand calculation from the extracted capacitance | unit tests |
+| `ducat.crosscheck` | each Liberty figure that `signoff run` does not simulate, against a bench figure from `signoff sim` at the typical corner, as listed in `signoff/crosscheck.toml`: the Z capacitance of `ducat_coldrv_4` within 10 % of `off_capacitance_ff`, its disable times and OE energy within 5 %, and the clock buffer's energy of each edge within 5 % | `make test` (crosscheck), unit tests |
+| `ducat.energy` | the clock buffer's internal energy of each edge within 35 % of a hand calculation from the extracted capacitance and the kit's zero-bias model constants | `make test` (crosscheck), unit tests |
+| `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit | unit tests |
+
+The hand calculation leaves out short-circuit current and counts gate charge
+only above an assumed 0.4 V threshold. In the crosscheck step of `make test` at
+the typical corner it came out 14 % (fall) and 34 % (rise) above the
+characterised energy, which catches a factor of 2. Its two edges differ by 3 %
+where the characterised ones differ by 20 %, so it cannot catch a swapped edge,
+and the bench comparison at 5 % does that instead.
 
 ## CI time
 
-CI must end within 60 minutes on 2 cores.
+CI must end within 60 minutes on 2 cores. The table gives the wall time of each
+step of `.ci/run` on a clean clone of commit b6cef0f, on this machine with 8
+cores, and of `make test` in the same clone limited to 2 cores with
+`taskset -c 0,1` (setup was not repeated there). Another job used up to 2 cores
+of the machine during both runs.
+
+| step | 8 cores | 2 cores |
+|---|---|---|
+| `make setup` (venv and packages) | 22 s | not run |
+| layouts (netlists, GDS, LEF, row rules) | 7 s | 7 s |
+| extraction | 2 s | 2 s |
+| characterisation, 4 corners | 16 s | 40 s |
+| Verilog models | 0 s | 1 s |
+| unit tests | 14 s | 21 s |
+| cross-checks | 15 s | 16 s |
+| `signoff run` | 20 s | 46 s |
+| total | 96 s | 133 s and setup |
+
+Characterisation of the two combinational cells costs 155 transients and 6
+operating points a corner. Sequential cells will dominate this budget.
