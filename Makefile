@@ -14,7 +14,7 @@ LIBS := $(CORNERS:%=build/lib/ducat_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
 SOURCES := $(shell find ducat -name '*.py')
 
-.PHONY: all schematics views install datasheets setup test layouts extraction characterisation models rowcheck unit crosscheck signoff clean
+.PHONY: all hot schematics views install datasheets setup test layouts extraction characterisation models rowcheck unit crosscheck signoff clean
 .DELETE_ON_ERROR:
 
 # the main job: every view of every cell, copied to the committed folders
@@ -22,14 +22,19 @@ all:
 	$(MAKE) schematics
 	$(MAKE) install datasheets
 
+# the stated point beyond 125 C alone
+hot: build/lib/ducat_slow_1p08V_150C.lib
+	mkdir -p lib
+	cp $< lib/
+
 # extraction checks each layout against the committed schematic
 schematics: $(NETLISTS)
 	mkdir -p netlists
-	cp $(NETLISTS) netlists/
+	cp -p $(NETLISTS) netlists/
 
 install: views
 	mkdir -p netlists lef lib verilog
-	cp $(NETLISTS) netlists/
+	cp -p $(NETLISTS) netlists/
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/

@@ -11,6 +11,11 @@ cload X 0 {pins * pin_cap + wire_cap}
 * 500 MHz clock with 100 ps edges, 50 % duty
 va A 0 pulse(0 {vdd} 0.5n 100p 100p 0.9n 2n)
 
+* the same load from a slow input edge, 0.33 ns from 20 % to 80 %
+xslow C Y2 VDD VSS ducat_clkbuf_4
+cslow Y2 0 {pins * pin_cap + wire_cap}
+vc C 0 pulse(0 {vdd} 0.5n 549p 549p 3.5n 10n)
+
 * internal energy into 1 fF at 18.6 ps input slew, on a supply of its own
 xenergy B Y VDDE VSS ducat_clkbuf_4
 vdde VDDE 0 {vdd}
@@ -31,6 +36,9 @@ meas tran tperiod trig v(X) val=$&half rise=3 targ v(X) val=$&half rise=4
 let delay_mismatch = 200 * abs(tplh - tphl) / (tplh + tphl)
 let slew_mismatch = 200 * abs(trise - tfall) / (trise + tfall)
 let duty_error = abs(100 * thigh / tperiod - 50)
+meas tran tplhs trig v(C) val=$&half rise=1 targ v(Y2) val=$&half rise=1
+meas tran tphls trig v(C) val=$&half fall=1 targ v(Y2) val=$&half fall=1
+let slow_mismatch = 200 * abs(tplhs - tphls) / (tplhs + tphls)
 meas tran qup integ i(vdde) from=0.95n to=3n
 meas tran iup find i(vdde) at=3n
 meas tran qdown integ i(vdde) from=3.95n to=6n
@@ -40,6 +48,7 @@ let energy_fall = 1e15 * (-v(VDD)[0] * (qdown - idown * 2.05n))
 echo delay_mismatch_pct = $&delay_mismatch
 echo slew_mismatch_pct = $&slew_mismatch
 echo duty_error_pct = $&duty_error
+echo delay_mismatch_slow_input_pct = $&slow_mismatch
 echo energy_rise_fj = $&energy_rise
 echo energy_fall_fj = $&energy_fall
 .endc

@@ -5,7 +5,9 @@ Every finding of the plan's reviews is kept here with the case that shows it,
 its severity, the fix taken and the test or run that covers it. Findings R1 to
 R9 come from the first review of the plan (*Design review of the DUCAT plan*).
 Findings S1 and S2 come from the second review of the plan, whose cases were
-found by reading and had not been simulated.
+found by reading and had not been simulated. Findings F1 to F7 come from the
+review of the flow built on the clock buffer and the column driver, each shown
+by a run or a constructed case.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +113,67 @@ found by reading and had not been simulated.
        deck is to judge the same criterion. Capture-only figures stay for the
        Philips study.
      - Not built yet. The rule stands in ``case:setup_hold_delay``.
+   * - F1
+     - The drive-4 cells were characterised on the kit's drive-1 load grid
+       with ``max_capacitance`` 0.3 pF, so OpenSTA flagged the column
+       driver's 500 fF column line as a violation and extrapolated its
+       delay.
+     - medium
+     - The load grid scales with the drive as the kit's does (1 fF to 1.2 pF
+       at drive 4), and ``max_capacitance`` is the grid's last point.
+     - ``signoff run`` (arcs and liberty on the new grid) and the unit tests
+       of ``ducat.char.loads``, whose drive-4 grid equals that of
+       ``sg13g2_buf_4``.
+   * - F2
+     - The clock buffer matched rise and fall only for fast input edges. From
+       a 0.33 ns input edge (20 % to 80 %) the delay mismatch was 6.0 % at
+       the fast corner.
+     - low
+     - The first stage NMOS went from 0.40 um to 0.45 um and the output
+       NMOS from 2.52 um to 2.88 um, which centres the mismatch over input
+       slews. The ``clkbuf`` bench also drives a copy from a 0.33 ns edge,
+       bound by the project's row ``clkbuf_delay_match_slow_input`` (at most
+       5 %).
+     - The ``clkbuf`` rows at all four corners in ``signoff run``.
+   * - F3
+     - ``rules/row.drc`` held the NWell edge only outside the outline. A jog
+       of the NWell down to y = 1.45 um at a cell side passed, and an abutted
+       ``sg13g2_buf_4`` then broke NW.d.
+     - low
+     - Rule ROW.p holds the NWell bottom at y = 1.75 um within NW.d
+       (0.31 um) of each side.
+     - The ``tests.test_row_drc`` cases ``nwell_side_jog_down``,
+       ``nwell_side_jog_just_inside``, ``nwell_side_jog_just_clear`` and
+       ``nwell_right_side_jog``.
+   * - F4
+     - The hand calculation of the clock buffer's energy allows 35 %, so a
+       library with every energy table times 1.3 passes it, closer to the
+       hand figure than the true library.
+     - low
+     - None. The hand model leaves out short-circuit current and takes gate
+       charge from an assumed threshold, so it is set to catch a factor of 2.
+       The 5 % bench comparisons check each edge, and ``signoff run``
+       compares each pin's rise plus fall energy within a factor of 1.35.
+       A 1.3 times error stays a listed miss.
+     - ``tests.test_energy`` (the case ``energy_times_1p3`` is a listed
+       miss).
+   * - F5
+     - The README did not yet state the measured CI times at the commit that
+       was reviewed.
+     - low
+     - The times and the core count are in the README with the run that
+       made them.
+     - ``.ci/run`` on a clean clone.
+   * - F6
+     - The plan names ``make hot`` for the 150 C Liberty file, which the
+       Makefile lacked, and the pending list had no row for the unit test of
+       the DET cells' two edges.
+     - low
+     - ``make hot`` builds and installs the 150 C file, and the pending row
+       ``check:det_both_edges`` stands until the first DET cell.
+     - ``make hot``, and ``signoff/pending``.
+   * - F7
+     - ``ducat.crosscheck`` called ``signoff sim`` without ``--out``.
+     - low
+     - Each bench simulates in ``build/crosscheck/BENCH``.
+     - ``make test`` (the crosscheck step).

@@ -69,6 +69,9 @@ drc = {
     "NW.d": 0.31,    # min NWell space to N+ Activ
 }
 
+# the NWell edge holds its height this far in from each side, so that a neighbour's NMOS keeps NW.d
+row["nwell_side"] = drc["NW.d"]
+
 # device band of the stick template
 band = {
     # NMOS fingers grow up from this edge, PMOS fingers grow down from the other

@@ -60,6 +60,7 @@ def check_cell(path, target)
   nwell_bottom = number("nwell_bottom")
   nwell_top = number("nwell_top")
   nwell_over = number("nwell_overhang")
+  nwell_side = number("nwell_side")
   psd_bottom = number("psd_bottom")
   psd_top = number("psd_top")
   psd_tie_bottom = number("psd_tie_bottom")
@@ -153,6 +154,10 @@ def check_cell(path, target)
     "ROW.i", "NWell must cover y = #{show(nwell_bottom)} to #{show(nwell_top)} across the cell and #{show(nwell_over)} past each side")
   ((nwell & outside) ^ (well & outside)).output(
     "ROW.j", "NWell outside the outline must be exactly #{show(nwell_over)} past each side from y = #{show(nwell_bottom)} to #{show(nwell_top)}")
+
+  sides = shapes([[0, 0, nwell_side, height], [width - nwell_side, 0, width, height]])
+  ((nwell & sides) ^ (well & sides)).output(
+    "ROW.p", "Within #{show(nwell_side)} of each side the NWell must span exactly y = #{show(nwell_bottom)} to the top of the outline")
 
   ((psd & outside) ^ (implant & outside)).output(
     "ROW.k", "pSD outside the outline must be exactly #{show(psd_over)} past each side from y = #{show(psd_bottom)} to #{show(psd_top)} and y = #{show(psd_tie_bottom)} to #{show(psd_tie_top)}")

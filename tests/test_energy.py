@@ -125,3 +125,48 @@ class Table(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ClockBuffer(unittest.TestCase):
+    root = pathlib.Path(__file__).resolve().parent.parent
+    netlist = root / "build/extracted/ducat_clkbuf_4.spice"
+    typical = root / "lib/ducat_typ_1p20V_27C.lib"
+
+    @classmethod
+    def setUpClass(cls):
+        for path in (cls.netlist, cls.typical):
+            if not path.is_file():
+                raise FileNotFoundError(f"{path} is missing; run make extraction first")
+
+    def check(self, factor):
+        text = self.typical.read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "scaled.lib"
+            scaled = []
+            inside = False
+            for line in text.splitlines():
+                if "_power (energy_7x7)" in line:
+                    inside = True
+                elif inside and line.strip() == "}":
+                    inside = False
+                if inside and line.strip().startswith('"') and "index" not in line:
+                    numbers = line.strip().rstrip("\\").rstrip().rstrip(",").strip('"').split(", ")
+                    line = line[:line.index('"')] + '"' + ", ".join(f"{float(n) * factor:.6g}" for n in numbers) + '"' + line[line.rindex('"') + 1:]
+                scaled.append(line)
+            path.write_text("\n".join(scaled) + "\n")
+            return energy.main(["--lib", str(path), "--netlist", str(self.netlist), "--cell", "ducat_clkbuf_4",
+                                "--chain", "A,n1,X", "--vdd", "1.2"])
+
+    def test_true_library_passes(self):
+        self.assertEqual(self.check(1.0), 0)
+
+    def test_halved_energy_fails(self):
+        self.assertEqual(self.check(0.5), 1)
+
+    def test_doubled_energy_fails(self):
+        self.assertEqual(self.check(2.0), 1)
+
+    # a listed miss: the hand model's 35 % tolerance lets a 1.3 times error through
+    @unittest.expectedFailure
+    def test_energy_times_1p3(self):
+        self.assertEqual(self.check(1.3), 1)

@@ -311,11 +311,15 @@ CASES = {
     "nwell_overhang_short": (frame(nwell_box(left=-(row["nwell_overhang"] - 0.01))), {"ROW.i", "ROW.j"}),
     "nwell_overhang_short_right": (frame(nwell_box(right=WIDTH + row["nwell_overhang"] - STEP)), {"ROW.i", "ROW.j"}),
     "nwell_overhang_long": (frame(nwell_box(left=-(row["nwell_overhang"] + STEP))), {"ROW.j"}),
-    "nwell_bottom_high": (frame(nwell_box(bottom=row["nwell_bottom"] + STEP)), {"ROW.i", "ROW.j"}),
-    "nwell_bottom_low": (frame(nwell_box(bottom=row["nwell_bottom"] - STEP)), {"ROW.j"}),
+    "nwell_bottom_high": (frame(nwell_box(bottom=row["nwell_bottom"] + STEP)), {"ROW.i", "ROW.j", "ROW.p"}),
+    "nwell_bottom_low": (frame(nwell_box(bottom=row["nwell_bottom"] - STEP)), {"ROW.j", "ROW.p"}),
     "nwell_top_high": (frame(nwell_box(top=row["nwell_top"] + STEP)), {"ROW.j"}),
     "nwell_top_low": (frame(nwell_box(top=row["nwell_top"] - STEP)), {"ROW.i", "ROW.j"}),
     "nwell_inner_jog_down": (frame(add("NWell", box(TX, row["nwell_bottom"] - 0.01, 2 * TX, 2.0))), ok),
+    "nwell_side_jog_down": (frame(add("NWell", box(0, row["nwell_bottom"] - 0.30, 0.8, row["nwell_bottom"] + 0.05))), {"ROW.p"}),
+    "nwell_side_jog_just_inside": (frame(add("NWell", box(row["nwell_side"] - STEP, 1.45, 1.2, 2.0))), {"ROW.p"}),
+    "nwell_side_jog_just_clear": (frame(add("NWell", box(row["nwell_side"], 1.45, 1.2, 2.0))), ok),
+    "nwell_right_side_jog": (frame(add("NWell", box(WIDTH - row["nwell_side"] + STEP, 1.45, WIDTH, 2.0))), {"ROW.p"}),
     "nwell_inner_notch": (frame(nwell_hole(TX, row["nwell_bottom"], 2 * TX, row["nwell_bottom"] + STEP)), {"ROW.i"}),
     "psd_overhang_short": (frame(psd_box(0, left=-(row["psd_overhang"] - STEP))), {"ROW.k"}),
     "psd_overhang_long_tie": (frame(psd_box(1, right=WIDTH + row["psd_overhang"] + STEP)), {"ROW.k"}),
@@ -518,7 +522,7 @@ class Runner(unittest.TestCase):
 
     def test_report_missing_section(self):
         path = self.report("short", rowcheck.RULES[:-1], [])
-        with self.assertRaisesRegex(rowcheck.RowCheckError, "no section ROW.o"):
+        with self.assertRaisesRegex(rowcheck.RowCheckError, "no section ROW.p"):
             rowcheck.read_report(path)
 
     def test_report_unparsed_value(self):

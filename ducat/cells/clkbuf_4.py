@@ -15,15 +15,15 @@ class ducat_clkbuf_4:
 
     # input stage
     mp0 = pmos(w=750 * n)(d=n1, g=A, s=VDD, b=VDD)
-    mn0 = nmos(w=400 * n)(d=n1, g=A, s=VSS, b=VSS)
+    mn0 = nmos(w=450 * n)(d=n1, g=A, s=VSS, b=VSS)
 
     # output stage, the PMOS to NMOS ratio sets rise against fall
     mp1 = pmos(w=4.5 * µ, ng=6)(d=X, g=n1, s=VDD, b=VDD)
-    mn1 = nmos(w=2.52 * µ, ng=6)(d=X, g=n1, s=VSS, b=VSS)
+    mn1 = nmos(w=2.88 * µ, ng=6)(d=X, g=n1, s=VSS, b=VSS)
 
 
 # channel levels: X bus over the NMOS, A pin, n1 on the output poly bar
-x_low, a_level, n1_level, x_high = 1.21, 1.68, 2.10, 2.59
+x_low, a_level, n1_level, x_high = 1.22, 1.68, 2.10, 2.59
 
 stage = []
 for finger in range(6):

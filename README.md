@@ -59,6 +59,30 @@ LEF writer and `rules/row.drc` read them from there. The NWell edge at the cell
 sides is at y = 1.75 um as in the kit's cells; 1.74 um is only an inner jog of
 `sg13g2_dfrbp_1`.
 
+## Characterisation
+
+`ducat.char` characterises every cell from its extracted netlist at the four
+corners of the specification and writes `lib/ducat_CORNER.lib`. Delays are
+taken at 50 % and slews from 20 % to 80 %, on the kit's 7 by 7 grid of input
+slews (18.6 ps to 2.51 ns) and loads. As in the kit, the loads scale with the
+drive strength that ends the cell name, so a drive-4 cell is characterised from
+1 fF to 1.2 pF. Each kind of run is one ngspice deck, with all of its points in
+one process and one thread, in its own folder under `build/char/`.
+
+| figure | method |
+|---|---|
+| delay and slew | transient at each grid point, one edge each way |
+| three-state enable | from the opposite rail, the output released just before the edge |
+| three-state disable | OE at 50 % to the output current falling to 10 % of its enabled value, into a stiff source at mid-rail |
+| input capacitance | charge over swing |
+| three-state output capacitance | driver off, the larger of rising and falling charge over swing |
+| internal energy | supply charge less standing current and the load's C V^2 |
+| leakage by state | DC operating point |
+
+The clock buffer's rise and fall delays are matched from fast input edges up
+to 0.33 ns (20 % to 80 %). The `clkbuf` bench holds both, the latter in the
+project's own row `clkbuf_delay_match_slow_input`.
+
 ## Checks of the project's own
 
 | check | what it holds | run by |
@@ -71,10 +95,12 @@ sides is at y = 1.75 um as in the kit's cells; 1.74 um is only an inner jog of
 
 The hand calculation leaves out short-circuit current and counts gate charge
 only above an assumed 0.4 V threshold. In the crosscheck step of `make test` at
-the typical corner it came out 14 % (fall) and 34 % (rise) above the
-characterised energy, which catches a factor of 2. Its two edges differ by 3 %
-where the characterised ones differ by 20 %, so it cannot catch a swapped edge,
-and the bench comparison at 5 % does that instead.
+the typical corner it came out 13 % (fall) and 33 % (rise) above the
+characterised energy, which catches a factor of 2. Its two edges differ by 5 %
+where the characterised ones differ by 23 %, so it cannot catch a swapped edge,
+and the bench comparison at 5 % does that instead. It cannot catch an error of
+1.3 times either, which stays a listed miss (`tests.test_energy`, case
+`test_energy_times_1p3`).
 
 ## CI time
 
