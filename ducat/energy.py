@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ducat import liberty
+from ducat import liberty, netlist
 
 EPSILON_OX = 3.9 * 8.854e-12
 
@@ -33,7 +33,6 @@ MODEL = {
 RAILS = ("VDD", "VSS")
 # the hand calculation's round threshold voltage for the kit's low-voltage devices, in volts
 THRESHOLD = 0.4
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class EnergyError(Exception):
@@ -41,10 +40,10 @@ class EnergyError(Exception):
 
 
 def value(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise EnergyError(f"cannot read the number {text!r}")
-    return float(match[1]) * UNITS[match[2]]
+    try:
+        return netlist.metres(text)
+    except ValueError as error:
+        raise EnergyError(str(error)) from None
 
 
 @dataclass

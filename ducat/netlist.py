@@ -25,7 +25,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 def metres(value):
     match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", value.strip().lower())
     if match is None:
-        raise ValueError(f"cannot read the size {value!r}")
+        raise ValueError(f"cannot read the number {value!r}")
     return float(match.group(1)) * SCALE[match.group(2)]
 
 

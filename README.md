@@ -105,22 +105,24 @@ and the bench comparison at 5 % does that instead. It cannot catch an error of
 ## CI time
 
 CI must end within 60 minutes on 2 cores. The table gives the wall time of each
-step of `.ci/run` on a clean clone of commit b6cef0f, on this machine with 8
+step of `.ci/run` on a clean clone of commit 224a6fe, on this machine with 8
 cores, and of `make test` in the same clone limited to 2 cores with
-`taskset -c 0,1` (setup was not repeated there). Another job used up to 2 cores
-of the machine during both runs.
+`taskset -c 0,1` after the build folder was removed (setup was not repeated
+there). A few seconds of unit tests of another checkout ran during the 8-core
+run.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
 | `make setup` (venv and packages) | 22 s | not run |
-| layouts (netlists, GDS, LEF, row rules) | 7 s | 7 s |
-| extraction | 2 s | 2 s |
-| characterisation, 4 corners | 16 s | 40 s |
+| layouts (netlists, GDS, LEF, row rules) | 9 s | 8 s |
+| extraction | 2 s | 1 s |
+| characterisation, 4 corners | 16 s | 43 s |
 | Verilog models | 0 s | 1 s |
-| unit tests | 14 s | 21 s |
-| cross-checks | 15 s | 16 s |
-| `signoff run` | 20 s | 46 s |
-| total | 96 s | 133 s and setup |
+| unit tests | 13 s | 19 s |
+| cross-checks | 16 s | 17 s |
+| `signoff run` | 20 s | 49 s |
+| total | 98 s | 138 s and setup |
 
 Characterisation of the two combinational cells costs 155 transients and 6
-operating points a corner. Sequential cells will dominate this budget.
+operating points a corner. The plan expects the sequential cells to take most
+of this budget.
