@@ -61,7 +61,7 @@ build/lef/%.lef: build/gds/%.gds
 build/extracted/%.spice: build/gds/%.gds netlists/%.spice
 	signoff extract $(CONFIG) $*
 
-build/lib/ducat_%.lib: $(EXTRACTED) $(SOURCES)
+build/lib/ducat_%.lib: $(EXTRACTED) $(wildcard ducat/char/*.py ducat/cells/*.py)
 	$(PYTHON) -m ducat.char --corner $* --jobs $(JOBS) --out $@ $(CELLS)
 
 build/verilog/%.v: build/lib/ducat_$(TYPICAL).lib
@@ -100,7 +100,7 @@ unit: .venv/done $(GDS)
 crosscheck: .venv/done build/lib/ducat_$(TYPICAL).lib $(EXTRACTED)
 	$(PYTHON) -m ducat.crosscheck --corner $(TYPICAL) --lib build/lib/ducat_$(TYPICAL).lib
 	$(PYTHON) -m ducat.energy --lib build/lib/ducat_$(TYPICAL).lib --netlist build/extracted/ducat_clkbuf_4.spice \
-		--cell ducat_clkbuf_4 --chain A,n1,X --vdd 1.2
+		--cell ducat_clkbuf_4 --chain A,n1,X --corner $(TYPICAL)
 
 signoff:
 	cat signoff/pending

@@ -75,7 +75,7 @@ def read_checks(path):
             raise CrossCheckError(f"{path}: check {number} ({check.kind}) needs {', '.join(missing)}")
         if check.kind != "capacitance" and not (check.slew_ns > 0 and check.load_pf > 0):
             raise CrossCheckError(f"{path}: check {number} needs a positive slew_ns and load_pf")
-        check.scale
+        check.scale  # raises for a figure without a unit
         checks.append(check)
     return checks
 

@@ -1,36 +1,17 @@
-"""A hand calculation of an inverter chain's internal energy from its extracted netlist.
-
-Each switching node's capacitance is read from the extraction (wire capacitors, junction areas and
-perimeters, gate sizes) and priced with the kit's zero-bias model constants at the typical corner.
-The supply pays C V^2 for a capacitor to VSS when its node rises, for a capacitor to VDD when its
-node falls, and 2 C V^2 for a capacitor between two nodes that switch in opposite senses, on the
-edge that charges it from VDD. Short-circuit current is left out. A gate's own capacitance is Cox W (L - 2 lov), taken over
-the part of the swing above an assumed threshold of 0.4 V (the charge below it is left out), with
-Cox from the oxide thickness alone; so the figures are estimates to compare within a tolerance.
-
-The check compares them, edge by edge, with the internal energy that ducat.char wrote to Liberty.
-"""
-
 import argparse
+import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from ducat import liberty, netlist
+from ducat.char import Failure, corners
 
 EPSILON_OX = 3.9 * 8.854e-12
-
-# Zero-bias constants of the kit's PSP cards (libs.tech/ngspice/models/sg13g2_moslv_parm.lib,
-# models sg13g2_lv_nmos_psp and sg13g2_lv_pmos_psp); their typical-corner factors are 1.
-# lov is the card's expression at pre_layout=0, as the extracted netlists set it.
-MODEL = {
-    "sg13_lv_nmos": {"toxo": 2.2404e-09, "lov": 2.9423e-08 - 9e-09, "cjorbot": 0.00097636, "cjorsti": 2.5279e-11,
-                     "cjorgat": 3e-11, "bulk": "VSS"},
-    "sg13_lv_pmos": {"toxo": 1.9704e-09, "lov": 2.5254e-08 - 8.85e-09, "cjorbot": 0.00086306, "cjorsti": 3.1915e-11,
-                     "cjorgat": 2.7474e-11, "bulk": "VDD"},
-}
-RAILS = ("VDD", "VSS")
+# the kit's PSP cards for the two device kinds, and the rail that each one's bulk sits on
+CARDS = {"sg13_lv_nmos": ("sg13g2_lv_nmos_psp", "VSS"), "sg13_lv_pmos": ("sg13g2_lv_pmos_psp", "VDD")}
+CONSTANTS = ("toxo", "lov", "cjorbot", "cjorsti", "cjorgat")
 # the hand calculation's round threshold voltage for the kit's low-voltage devices, in volts
 THRESHOLD = 0.4
 
@@ -41,9 +22,51 @@ class EnergyError(Exception):
 
 def value(text):
     try:
-        return netlist.metres(text)
+        return netlist.quantity(text)
     except ValueError as error:
         raise EnergyError(str(error)) from None
+
+
+def expression(text, names):
+    """A model card's arithmetic, with the corner's factors and pre_layout=0 as the extraction sets it."""
+    unknown = [word for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", text) if word not in names]
+    if unknown:
+        raise EnergyError(f"the model expression {text!r} names {', '.join(unknown)}, which the corner does not set")
+    text = re.sub(r"(?<![\w.])[A-Za-z_]\w*", lambda word: f"({names[word[0]]})", text)
+    if not re.fullmatch(r"[0-9eE+\-*/(). ]+", text):
+        raise EnergyError(f"cannot evaluate the model expression {text!r}")
+    return float(eval(text, {"__builtins__": {}}))
+
+
+def kit_model(process):
+    """Zero-bias capacitance constants of the kit's low-voltage devices at one process corner."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise EnergyError("PDK_ROOT is not set, so the kit's model cards cannot be read")
+    models = Path(root) / "ihp-sg13g2/libs.tech/ngspice/models"
+    try:
+        cards = (models / "sg13g2_moslv_parm.lib").read_text()
+        corners = (models / "cornerMOSlv.lib").read_text()
+    except OSError as error:
+        raise EnergyError(f"cannot read the kit's models: {error}") from None
+    section = re.search(rf"(?ims)^\.lib\s+mos_{re.escape(process)}\s*$(.*?)^\.endl", corners)
+    if not section:
+        raise EnergyError(f"the kit has no corner mos_{process}")
+    names = {name: value for name, value in re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=\s*(\S+)", section[1])}
+    names["pre_layout"] = "0"
+    found = {}
+    for model, (card, bulk) in CARDS.items():
+        body = re.search(rf"(?ims)^\.model\s+{card}\s(.*?)(?=^\.model|\Z)", cards)
+        if not body:
+            raise EnergyError(f"the kit has no model card {card}")
+        entry = {"bulk": bulk}
+        for key in CONSTANTS:
+            match = re.search(rf"\b{key}\s*=\s*('[^']*'|\S+)", body[1])
+            if not match:
+                raise EnergyError(f"the model card {card} has no {key}")
+            entry[key] = expression(match[1].strip("'"), names)
+        found[model] = entry
+    return found
 
 
 @dataclass
@@ -75,7 +98,7 @@ def read(path, cell):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
-        if words[0][0] in "Xx" and len(words) >= 6 and words[5] in MODEL:
+        if words[0][0] in "Xx" and len(words) >= 6 and words[5] in CARDS:
             keys = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             try:
                 sizes = {key: value(keys[key]) for key in ("w", "l", "ad", "pd", "as", "ps")}
@@ -92,11 +115,15 @@ def read(path, cell):
     return devices, capacitors
 
 
-def capacitors(devices, wires, vdd):
-    """Every capacitor between two nets: wires, gate areas and overlaps, and junctions to the bulk."""
+def capacitors(devices, wires, vdd, model):
+    """Every capacitor between two nets: wires, gate areas and overlaps, and junctions to the bulk.
+
+    A gate's own capacitance is Cox W (L - 2 lov), with Cox from the oxide thickness alone, and
+    counts only over the part of the swing above THRESHOLD; short-circuit current is left out.
+    """
     found = list(wires)
     for device in devices:
-        card = MODEL[device.model]
+        card = model[device.model]
         cox = EPSILON_OX / card["toxo"]
         share = max(0.0, vdd - THRESHOLD) / vdd
         found.append((device.g, card["bulk"], cox * device.w * (device.l - 2 * card["lov"]) * share))
@@ -135,7 +162,7 @@ def edge_energy(parts, levels, driven, vdd):
     return joules
 
 
-def estimate(path, cell, chain, vdd):
+def estimate(path, cell, chain, vdd, model):
     """Internal energy of each output edge for a chain of inverting stages.
 
     chain lists the nets from the input to the output; the input is driven from outside.
@@ -146,7 +173,7 @@ def estimate(path, cell, chain, vdd):
     missing = [net for net in chain if net not in nets]
     if missing:
         raise EnergyError(f"{path}: {cell} has no net {', '.join(missing)}")
-    parts = capacitors(devices, wires, vdd)
+    parts = capacitors(devices, wires, vdd, model)
     found = {}
     for edge, out in (("rise", 1), ("fall", 0)):
         start = out if (len(chain) - 1) % 2 == 0 else 1 - out
@@ -196,15 +223,17 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--chain", required=True, help="nets from input to output, comma-separated")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--limits", default="signoff/ducat.limits.toml")
     parser.add_argument("--tolerance", type=float, default=35.0)
     args = parser.parse_args(argv)
     chain = args.chain.split(",")
     try:
-        hand = estimate(args.netlist, args.cell, chain, args.vdd)
+        corner = corners.find(args.corner, args.limits)
+        hand = estimate(args.netlist, args.cell, chain, corner.vdd, kit_model(corner.process))
         table = table_energy(args.lib, args.cell, chain[-1], chain[0])
         rows = compare(table, hand, args.tolerance)
-    except (EnergyError, liberty.LibertyError, OSError) as problem:
+    except (EnergyError, Failure, liberty.LibertyError, OSError) as problem:
         print(f"energy check error: {problem}", file=sys.stderr)
         return 2
     for edge, table_j, hand_j, error, met in rows:

@@ -22,7 +22,7 @@ def spice(cell):
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
-def metres(value):
+def quantity(value):
     match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([fpnum]?)", value.strip().lower())
     if match is None:
         raise ValueError(f"cannot read the number {value!r}")
@@ -38,7 +38,7 @@ def check_sizes(text, low=None, high=None):
         if not line.lower().startswith("x"):
             continue
         for key, value in re.findall(r"\b([wl])=(\S+)", line):
-            size = metres(value) * 1e6
+            size = quantity(value) * 1e6
             found += 1
             if not low <= size <= high:
                 raise ValueError(f"{line.split()[0]}: {key}={value} is {size:g} um, outside {low} to {high} um")

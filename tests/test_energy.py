@@ -1,6 +1,7 @@
 import pathlib
 import tempfile
 import unittest
+from unittest import mock
 
 from ducat import energy
 
@@ -8,6 +9,9 @@ cases = pathlib.Path(__file__).parent / "cases"
 inverter = cases / "energy_inverter.spice"
 library = cases / "crosscheck_coldrv.lib"
 vdd = 1.2
+root = pathlib.Path(__file__).resolve().parent.parent
+limits = root / "signoff/ducat.limits.toml"
+model = energy.kit_model("tt")
 femto = 1e-15
 rising = {"A": (1, 0), "Y": (0, 1)}
 falling = {"A": (0, 1), "Y": (1, 0)}
@@ -45,16 +49,16 @@ class EdgeEnergy(unittest.TestCase):
 
 class Estimate(unittest.TestCase):
     def test_wires_and_devices(self):
-        found = energy.estimate(inverter, "energy_inverter", ["A", "Y"], vdd)
+        found = energy.estimate(inverter, "energy_inverter", ["A", "Y"], vdd, model)
         devices, wires = energy.read(inverter, "energy_inverter")
-        parts = energy.capacitors(devices, [], vdd)
+        parts = energy.capacitors(devices, [], vdd, model)
         # the wires alone: 2 fF to VSS and twice the 0.5 fF from the input on the rise, 3 fF to VDD on the fall
         self.assertAlmostEqual((found["rise"] - energy.edge_energy(parts, rising, "A", vdd)) / (femto * vdd * vdd), 2.0 + 2 * 0.5)
         self.assertAlmostEqual((found["fall"] - energy.edge_energy(parts, falling, "A", vdd)) / (femto * vdd * vdd), 3.0)
 
     def test_gate_share_follows_the_threshold(self):
         devices, _ = energy.read(inverter, "energy_inverter")
-        gates = [c for c in energy.capacitors(devices, [], vdd) if c[0] == "A" and c[1] in ("VDD", "VSS")]
+        gates = [c for c in energy.capacitors(devices, [], vdd, model) if c[0] == "A" and c[1] in ("VDD", "VSS")]
         nmos = [farads for net, bulk, farads in gates if bulk == "VSS"][0]
         expected = energy.EPSILON_OX / 2.2404e-09 * 0.5e-6 * (0.13e-6 - 2 * (2.9423e-08 - 9e-09)) * (vdd - 0.4) / vdd
         self.assertAlmostEqual(nmos / expected, 1.0)
@@ -65,13 +69,48 @@ class Estimate(unittest.TestCase):
         with self.assertRaises(energy.EnergyError):
             energy.read(inverter, "ducat_clkbuf_4")
         with self.assertRaises(energy.EnergyError):
-            energy.estimate(inverter, "energy_inverter", ["A", "n1", "Y"], vdd)
+            energy.estimate(inverter, "energy_inverter", ["A", "n1", "Y"], vdd, model)
         with tempfile.TemporaryDirectory() as folder:
             for old, new in (("ad=0.2p ", ""), ("Cw2 A Y 0.5f", "Cw2 A Y half"), ("Cw2 A Y 0.5f", "R0 A Y 10")):
                 path = pathlib.Path(folder) / "case.spice"
                 path.write_text(inverter.read_text().replace(old, new))
                 with self.assertRaises(energy.EnergyError, msg=new):
                     energy.read(path, "energy_inverter")
+
+
+class KitModel(unittest.TestCase):
+    def test_typical_constants(self):
+        # the cards' values in the kit, with lov at pre_layout=0
+        self.assertAlmostEqual(model["sg13_lv_nmos"]["toxo"], 2.2404e-09)
+        self.assertAlmostEqual(model["sg13_lv_nmos"]["lov"], 2.9423e-08 - 9e-09)
+        self.assertAlmostEqual(model["sg13_lv_pmos"]["lov"], 2.5254e-08 - 8.85e-09)
+        self.assertAlmostEqual(model["sg13_lv_pmos"]["cjorbot"], 0.00086306)
+        self.assertEqual((model["sg13_lv_nmos"]["bulk"], model["sg13_lv_pmos"]["bulk"]), ("VSS", "VDD"))
+
+    def test_corner_factors_apply(self):
+        slow, fast = energy.kit_model("ss"), energy.kit_model("ff")
+        self.assertGreater(slow["sg13_lv_nmos"]["toxo"], model["sg13_lv_nmos"]["toxo"])
+        self.assertLess(fast["sg13_lv_nmos"]["toxo"], model["sg13_lv_nmos"]["toxo"])
+
+    def test_unknown_corner_or_missing_kit_fails(self):
+        with self.assertRaises(energy.EnergyError):
+            energy.kit_model("nokit")
+        with mock.patch.dict("os.environ", {"PDK_ROOT": ""}), self.assertRaises(energy.EnergyError):
+            energy.kit_model("tt")
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict("os.environ", {"PDK_ROOT": folder}):
+            with self.assertRaises(energy.EnergyError):
+                energy.kit_model("tt")
+
+    def test_garbled_expression_fails(self):
+        self.assertAlmostEqual(energy.expression("2e-08 -((1-pre_layout)*9e-09 )", {"pre_layout": "0"}), 1.1e-08)
+        for text in ("2e-08*nokit_factor", "__import__('os')", "2e-08;1"):
+            with self.assertRaises(energy.EnergyError, msg=text):
+                energy.expression(text, {"pre_layout": "0"})
+
+    def test_unknown_corner_name_stops_the_check(self):
+        args = ["--lib", str(library), "--netlist", str(inverter), "--cell", "energy_inverter", "--chain", "A,Y",
+                "--corner", "nokit", "--limits", str(limits)]
+        self.assertEqual(energy.main(args), 2)
 
 
 class Compare(unittest.TestCase):
@@ -105,8 +144,8 @@ class Table(unittest.TestCase):
             energy.table_energy(library, "ducat_coldrv_4", "Q", "OE")
 
     def test_main_exit_codes(self):
-        hand = energy.estimate(inverter, "energy_inverter", ["A", "Y"], vdd)
-        args = ["--cell", "energy_inverter", "--chain", "A,Y", "--vdd", "1.2", "--netlist"]
+        hand = energy.estimate(inverter, "energy_inverter", ["A", "Y"], vdd, model)
+        args = ["--cell", "energy_inverter", "--chain", "A,Y", "--corner", "typ_1p20V_27C", "--limits", str(limits), "--netlist"]
         with tempfile.TemporaryDirectory() as folder:
             path = pathlib.Path(folder) / "case.lib"
 
@@ -155,7 +194,7 @@ class ClockBuffer(unittest.TestCase):
                 scaled.append(line)
             path.write_text("\n".join(scaled) + "\n")
             return energy.main(["--lib", str(path), "--netlist", str(self.netlist), "--cell", "ducat_clkbuf_4",
-                                "--chain", "A,n1,X", "--vdd", "1.2"])
+                                "--chain", "A,n1,X", "--corner", "typ_1p20V_27C", "--limits", str(limits)])
 
     def test_true_library_passes(self):
         self.assertEqual(self.check(1.0), 0)
