@@ -4,6 +4,8 @@ CONFIG := signoff/ducat.toml
 CELLS := ducat_clkbuf_4 ducat_coldrv_4
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C slow_1p08V_150C
 TYPICAL := typ_1p20V_27C
+# the corners at which the kit counterparts are characterised for the datasheets
+KIT_CORNERS := $(TYPICAL) slow_1p08V_125C
 JOBS ?= $(shell nproc)
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
@@ -12,9 +14,10 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/ducat_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v)
+KIT_LIBS := $(KIT_CORNERS:%=build/kit/kit_%.lib)
 SOURCES := $(shell find ducat -name '*.py')
 
-.PHONY: all hot schematics views install datasheets setup test layouts extraction characterisation models rowcheck unit crosscheck signoff clean
+.PHONY: all hot schematics views install kit datasheets sheets setup test layouts extraction characterisation models rowcheck unit crosscheck signoff clean
 .DELETE_ON_ERROR:
 
 # the main job: every view of every cell, copied to the committed folders
@@ -67,8 +70,23 @@ build/lib/ducat_%.lib: $(EXTRACTED) $(wildcard ducat/char/*.py ducat/cells/*.py)
 build/verilog/%.v: build/lib/ducat_$(TYPICAL).lib
 	$(PYTHON) -m ducat.verilog --lib $< --out $@ $*
 
-datasheets: install
+# kit counterparts, extracted and characterised as the cells are, for the datasheets alone
+kit: $(KIT_LIBS)
+
+build/kit/extracted.done: .venv/done ducat/kit.py $(wildcard ducat/cells/*.py)
+	mkdir -p build/kit
+	$(PYTHON) -m ducat.kit extract
+	touch $@
+
+build/kit/kit_%.lib: build/kit/extracted.done $(wildcard ducat/char/*.py ducat/cells/*.py)
+	$(PYTHON) -m ducat.kit characterise --corner $* --jobs $(JOBS) --out $@
+
+datasheets: install $(KIT_LIBS)
 	$(PYTHON) -m ducat.datasheet --out doc/cells $(CELLS)
+
+# the datasheets from the committed views and this run's counterparts, for the rebuilt check
+sheets: .venv/done $(KIT_LIBS)
+	$(PYTHON) -m ducat.datasheet --out build/doc/cells $(CELLS)
 
 # the tests: every view rebuilt, unit tests, then one whole sign-off run
 define timed
@@ -80,7 +98,9 @@ test:
 	$(call timed,layouts)
 	$(call timed,extraction)
 	$(call timed,characterisation)
+	$(call timed,kit)
 	$(call timed,models)
+	$(call timed,sheets)
 	$(call timed,unit)
 	$(call timed,crosscheck)
 	$(call timed,signoff)
@@ -97,7 +117,7 @@ unit: .venv/done $(GDS)
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # Liberty figures that signoff run does not simulate, against benches and a hand calculation
-crosscheck: .venv/done build/lib/ducat_$(TYPICAL).lib $(EXTRACTED)
+crosscheck: .venv/done build/lib/ducat_$(TYPICAL).lib $(EXTRACTED) build/kit/kit_$(TYPICAL).lib
 	$(PYTHON) -m ducat.crosscheck --corner $(TYPICAL) --lib build/lib/ducat_$(TYPICAL).lib
 	$(PYTHON) -m ducat.energy --lib build/lib/ducat_$(TYPICAL).lib --netlist build/extracted/ducat_clkbuf_4.spice \
 		--cell ducat_clkbuf_4 --chain A,n1,X --corner $(TYPICAL)

@@ -16,6 +16,13 @@ xslow C Y2 VDD VSS ducat_clkbuf_4
 cslow Y2 0 {pins * pin_cap + wire_cap}
 vc C 0 pulse(0 {vdd} 0.5n 549p 549p 3.5n 10n)
 
+* the same load beside sg13g2_buf_4, both from a 96.6 ps input edge (20 % to 80 %)
+xmine D Y3 VDD VSS ducat_clkbuf_4
+cmine Y3 0 {pins * pin_cap + wire_cap}
+xkit Y4 D VDD VSS sg13g2_buf_4
+ckit Y4 0 {pins * pin_cap + wire_cap}
+vd D 0 pulse(0 {vdd} 0.5n 161p 161p 3.5n 10n)
+
 * internal energy into 1 fF at 18.6 ps input slew, on a supply of its own
 xenergy B Y VDDE VSS ducat_clkbuf_4
 vdde VDDE 0 {vdd}
@@ -39,6 +46,13 @@ let duty_error = abs(100 * thigh / tperiod - 50)
 meas tran tplhs trig v(C) val=$&half rise=1 targ v(Y2) val=$&half rise=1
 meas tran tphls trig v(C) val=$&half fall=1 targ v(Y2) val=$&half fall=1
 let slow_mismatch = 200 * abs(tplhs - tphls) / (tplhs + tphls)
+meas tran mine_rise trig v(D) val=$&half rise=1 targ v(Y3) val=$&half rise=1
+meas tran mine_fall trig v(D) val=$&half fall=1 targ v(Y3) val=$&half fall=1
+meas tran kit_rise trig v(D) val=$&half rise=1 targ v(Y4) val=$&half rise=1
+meas tran kit_fall trig v(D) val=$&half fall=1 targ v(Y4) val=$&half fall=1
+let mine_slower = (mine_rise + mine_fall + abs(mine_rise - mine_fall)) / 2
+let kit_slower = (kit_rise + kit_fall + abs(kit_rise - kit_fall)) / 2
+let to_kit = mine_slower / kit_slower
 meas tran qup integ i(vdde) from=0.95n to=3n
 meas tran iup find i(vdde) at=3n
 meas tran qdown integ i(vdde) from=3.95n to=6n
@@ -49,6 +63,7 @@ echo delay_mismatch_pct = $&delay_mismatch
 echo slew_mismatch_pct = $&slew_mismatch
 echo duty_error_pct = $&duty_error
 echo delay_mismatch_slow_input_pct = $&slow_mismatch
+echo delay_to_kit_ratio = $&to_kit
 echo energy_rise_fj = $&energy_rise
 echo energy_fall_fj = $&energy_fall
 .endc

@@ -7,7 +7,9 @@ R9 come from the first review of the plan (*Design review of the DUCAT plan*).
 Findings S1 and S2 come from the second review of the plan, whose cases were
 found by reading and had not been simulated. Findings F1 to F7 come from the
 review of the flow built on the clock buffer and the column driver, each shown
-by a run or a constructed case.
+by a run or a constructed case. Findings K1 and K2 come from measuring the first
+two cells beside the kit's on the same extraction, and M1 from a random draw of
+row-rule mutations of the two built layouts.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +179,54 @@ by a run or a constructed case.
      - low
      - Each bench simulates in ``build/crosscheck/BENCH``.
      - ``make test`` (the crosscheck step).
+   * - K1
+     - The datasheet of ``ducat_clkbuf_4`` put 134.6 and 139.3 ps beside
+       131.1 and 115.6 ps for ``sg13g2_buf_4`` from the kit's shipped
+       Liberty, so the cells looked alike. Extracted by ``signoff extract``
+       and simulated in one deck at 96.6 ps and 23.4 fF, the kit cell takes
+       115.6 and 104.1 ps and the clock buffer took 141.5 and 147.1 ps.
+     - medium
+     - ``make kit`` extracts each kit counterpart with ``signoff extract`` and
+       characterises it with ``ducat.char`` at the typical corner and at slow
+       125 C on the DUCAT cell's grid, into ``build/kit/``. The datasheets
+       compare with these, and the shipped Liberty is a further column for
+       reference. The ``kitbuf`` bench simulates ``sg13g2_buf_4`` alone at
+       96.6 ps and 93.6 fF, and both of its characterised delays there are
+       compared with the bench within 5 %.
+     - ``make test`` (the kit, sheets and crosscheck steps), the rebuilt
+       check of ``doc/cells`` in ``signoff run``, ``tests.test_kit``,
+       ``tests.test_datasheet``, and ``tests.test_crosscheck`` (class
+       ``KitCounterpart``, in which swapped edges fail).
+   * - K2
+     - On the same extraction ``ducat_clkbuf_4`` was 1.25 times the area of
+       ``sg13g2_buf_4`` (10 sites against 8) and 1.2 to 1.4 times its delay
+       from 10 to 56 fF at tt and at ss 125 C. Its first stage (0.75 and
+       0.45 um) was a third of the kit's (1.68 and 0.74 um).
+     - medium
+     - The clock buffer was re-sized and re-drawn in 8 sites: a first stage
+       of 1.36 and 0.82 um in two fingers and an output stage of 4.48 and
+       2.60 um in four. A first stage as strong as the kit's held no sizing
+       of the output stage inside every ``clkbuf`` row at all four corners
+       in the sweep of extracted candidate layouts made while re-sizing,
+       which the repository does not keep, so the first stage is smaller
+       than the kit's. The ``clkbuf`` bench gained the row
+       ``clkbuf_beside_kit``, which holds the slower edge of the clock
+       buffer to at most that of ``sg13g2_buf_4`` from a 96.6 ps edge into
+       the bench's load.
+     - The ``clkbuf`` rows at all four corners in ``signoff run``, and the
+       comparison tables of the datasheet. The run named under CI time in
+       the README gave a delay mismatch of at most 3.6 %, a slew mismatch of
+       at most 8.2 % (at the typical corner), a duty error of at most 0.3 %,
+       a mismatch from slow input edges of at most 3.6 %, and a ratio of the
+       slower edge to the kit buffer's of 0.94 to 0.96.
+   * - M1
+     - A copy of a built layout with the VSS rail's ``Metal1.pin`` shrunk to
+       a 0.16 um square in the middle of the rail passed ``rules/row.drc``,
+       while the kit's cells pin each rail across the full width.
+     - low
+     - Rule ROW.q holds each rail's pin, carrying the rail's own name, across
+       the full width and height of the rail.
+     - The ``tests.test_row_drc`` cases ``vss_pin_small``,
+       ``vdd_pin_small``, ``rail_pins_exactly_rails``,
+       ``vss_pin_short_of_width``, ``vdd_pin_low`` and
+       ``vss_rail_named_vdd``.

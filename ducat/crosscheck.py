@@ -11,7 +11,7 @@ from ducat import liberty
 # the bench figure's unit, from the end of its name
 UNITS = {"ff": 1e-15, "ps": 1e-12, "fj": 1e-15}
 KINDS = ("capacitance", "timing", "energy")
-KEYS = {"bench", "figure", "cell", "pin", "kind", "tolerance_pct", "related", "type", "table", "slew_ns", "load_pf"}
+KEYS = {"bench", "figure", "cell", "pin", "kind", "tolerance_pct", "related", "type", "table", "slew_ns", "load_pf", "lib"}
 
 
 class CrossCheckError(Exception):
@@ -31,6 +31,16 @@ class Check:
     table: str = ""
     slew_ns: float = 0.0
     load_pf: float = 0.0
+    # a Liberty file of its own, such as a kit counterpart's, with {corner} filled in; else --lib
+    lib: str = ""
+
+    def library_path(self, corner, default):
+        if not self.lib:
+            return Path(default)
+        try:
+            return Path(self.lib.format(corner=corner))
+        except (KeyError, IndexError, ValueError):
+            raise CrossCheckError(f"the library {self.lib} of {self.describe()} names no known field; only {{corner}} is filled in") from None
 
     @property
     def scale(self):
@@ -143,7 +153,7 @@ def main(argv=None):
     outcomes = []
     try:
         checks = read_checks(args.checks)
-        library = liberty.read(args.lib)
+        libraries = {}
         given = {}
         for item in args.bench_output:
             bench, _, path = item.partition("=")
@@ -155,11 +165,14 @@ def main(argv=None):
             if check.bench not in outputs:
                 outputs[check.bench] = given[check.bench] if check.bench in given else simulate(args.config, check.bench, args.corner)
             bench_value = bench_figure(outputs[check.bench], check.figure)
-            library_value = liberty_value(library, check) / check.scale
+            path = check.library_path(args.corner, args.lib)
+            if path not in libraries:
+                libraries[path] = liberty.read(path)
+            library_value = liberty_value(libraries[path], check) / check.scale
             error, met = compare(library_value, bench_value, check.tolerance_pct)
             outcomes.append(met)
             unit = check.figure.rsplit("_", 1)[-1]
-            print(f"{check.describe()}: {library_value:.4g} {unit} in {args.lib} against {check.bench}.{check.figure} = "
+            print(f"{check.describe()}: {library_value:.4g} {unit} in {path} against {check.bench}.{check.figure} = "
                   f"{bench_value:.4g} at {args.corner}: {error:+.1f} % (at most {check.tolerance_pct:g} %), "
                   f"{'met' if met else 'FAILED'}")
     except (CrossCheckError, liberty.LibertyError, OSError) as problem:

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from ducat import tech
 
 DECK = pathlib.Path(__file__).resolve().parent.parent / "rules" / "row.drc"
-RULES = tuple(f"ROW.{letter}" for letter in "abcdefghijklmnop")
+RULES = tuple(f"ROW.{letter}" for letter in "abcdefghijklmnopq")
 TIMEOUT = 120
 
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"

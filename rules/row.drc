@@ -91,7 +91,8 @@ def check_cell(path, target)
     "ROW.b", "Cell width must be a multiple of the site width = #{show(site)}")
 
   # rails
-  rails = shapes([[0, -rail / 2, width, rail / 2], [0, height - rail / 2, width, height + rail / 2]])
+  rail_boxes = { "VSS" => [0, -rail / 2, width, rail / 2], "VDD" => [0, height - rail / 2, width, height + rail / 2] }
+  rails = shapes(rail_boxes.values)
   (rails - metal1).output(
     "ROW.c", "Metal1 must cover both rails across the full width, #{show(rail)} wide centred on y = 0 and y = #{show(height)}")
 
@@ -124,6 +125,16 @@ def check_cell(path, target)
     stray_labels.insert(RBA::Box.new(text.position, text.position).enlarged(1, 1))
   end
   wrap(stray_labels).output("ROW.g", "Every label on #{spec_text('Metal1.text')} must lie on a #{spec_text('Metal1.pin')} shape")
+
+  # rail pins
+  unpinned = polygon_layer
+  rail_boxes.each do |name, corners|
+    named = RBA::Region.new
+    pin_polygons.each_with_index { |polygon, i| named.insert(polygon) if names[i] == [name] }
+    unpinned += shapes([corners]) - wrap(named)
+  end
+  unpinned.output(
+    "ROW.q", "#{spec_text('Metal1.pin')} must cover the VSS and VDD rails across the full width with the rail's own name on #{spec_text('Metal1.text')}, #{show(rail)} wide centred on y = 0 and y = #{show(height)}")
 
   # pin access
   pitch_x = (track_x / dbu).round

@@ -96,5 +96,50 @@ class CrossCheck(unittest.TestCase):
         self.assertEqual(self.run_check(checks_text=base.replace("tolerance_pct = 10", "tolerance_pct = 10\ncolour = 1")), 2)
 
 
+class KitCounterpart(unittest.TestCase):
+    """A kit counterpart's delay, from its own Liberty file, against the kitbuf bench."""
+
+    def setUp(self):
+        self.work = tempfile.TemporaryDirectory()
+        self.folder = pathlib.Path(self.work.name)
+        (self.folder / "kit_typ_1p20V_27C.lib").write_text((cases / "crosscheck_kit.lib").read_text())
+        # the main library is the column driver's, which these checks must not read
+        self.main = self.folder / "ours.lib"
+        self.main.write_text(library.read_text())
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def run_check(self, rise=166.0, fall=146.0, lib="kit_{corner}.lib", corner="typ_1p20V_27C"):
+        listed = self.folder / "checks.toml"
+        listed.write_text((cases / "crosscheck_kit.toml").read_text().replace("LIBRARY", str(self.folder / lib)))
+        output = self.folder / "bench.txt"
+        output.write_text(f"kitbuf {corner}: rise_delay_ps={rise}, fall_delay_ps={fall}\n")
+        return crosscheck.main(["--checks", str(listed), "--lib", str(self.main), "--corner", corner,
+                                "--bench-output", f"kitbuf={output}"])
+
+    def test_equal_passes(self):
+        self.assertEqual(self.run_check(), 0)
+
+    def test_swapped_edges_fail(self):
+        self.assertEqual(self.run_check(rise=146.0, fall=166.0), 1)
+
+    def test_limit_both_sides(self):
+        # 166 ps in the table: 5 % of the bench value either way
+        self.assertEqual(self.run_check(rise=158.2), 0)
+        self.assertEqual(self.run_check(rise=158.0), 1)
+        self.assertEqual(self.run_check(rise=174.7), 0)
+        self.assertEqual(self.run_check(rise=174.9), 1)
+
+    def test_halved_delay_fails(self):
+        self.assertEqual(self.run_check(fall=292.0), 1)
+
+    def test_missing_counterpart_library(self):
+        self.assertEqual(self.run_check(corner="slow_1p08V_125C"), 2)
+
+    def test_unknown_field_in_the_path(self):
+        self.assertEqual(self.run_check(lib="kit_{nokit}.lib"), 2)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,4 +1,6 @@
+import os
 import pathlib
+import re
 import unittest
 
 from ducat import liberty
@@ -7,6 +9,15 @@ from ducat.liberty import LibertyError
 here = pathlib.Path(__file__).parent
 kit = here / "fixtures" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 cases = here / "cases"
+kit_folder = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+project = here.parent / "lib"
+
+
+def tables(group):
+    found = [group] if "values" in group.complex else []
+    for child in group.groups:
+        found += tables(child)
+    return found
 
 
 class ReadTest(unittest.TestCase):
@@ -51,6 +62,78 @@ class ReadTest(unittest.TestCase):
     def test_missing_cell(self):
         with self.assertRaisesRegex(LibertyError, "no cell sg13g2_inv_1"):
             liberty.cell(self.library, "sg13g2_inv_1")
+
+
+class KitTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.paths = sorted(kit_folder.glob("*.lib"))
+        cls.libraries = {path: liberty.read(path) for path in cls.paths}
+
+    def test_six_corners(self):
+        self.assertEqual(len(self.paths), 6, f"{kit_folder} should hold the kit's six Liberty files")
+
+    def test_names_and_units(self):
+        for path, library in self.libraries.items():
+            with self.subTest(path.name):
+                self.assertEqual(library.name, path.stem)
+                self.assertEqual(liberty.unit(library, "time_unit"), 1e-9)
+                self.assertEqual(liberty.unit(library, "capacitive_load_unit"), 1e-12)
+                self.assertIn("sg13g2_ebufn_4", [cell.name for cell in library.each("cell")])
+
+    def test_every_table_reads(self):
+        for path, library in self.libraries.items():
+            with self.subTest(path.name):
+                found = tables(library)
+                self.assertEqual(len(found), len(re.findall(r"^\s*values\s*\(", path.read_text(), re.MULTILINE)))
+                for group in found:
+                    liberty.table(group)
+
+    def test_wire_load_names_stay_names(self):
+        # names such as 0_1k look like a number with a unit, yet each names a wire_load group
+        for path, library in self.libraries.items():
+            with self.subTest(path.name):
+                selection = library.each("wire_load_selection")[0]
+                names = [name for _, _, name in selection.complex["wire_load_from_area"]]
+                self.assertEqual(names[:3], ["0_1k", "0_5k", "1k"])
+                for name in names:
+                    self.assertIsNotNone(library.find("wire_load", name), name)
+
+    def test_string_continued_over_lines(self):
+        for path, library in self.libraries.items():
+            with self.subTest(path.name):
+                rows = liberty.cell(library, "sg13g2_lgcp_1").each("statetable")[0].get("table").split(",")
+                self.assertEqual([" ".join(row.split()) for row in rows], ["L L : - : L", "L H : - : H", "H - : - : N"])
+
+
+class ProjectTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.paths = sorted(project.glob("ducat_*.lib"))
+        cls.libraries = {path: liberty.read(path) for path in cls.paths}
+
+    def test_four_corners(self):
+        self.assertEqual(len(self.paths), 4)
+
+    def test_corner_named_by_the_file(self):
+        for path, library in self.libraries.items():
+            with self.subTest(path.name):
+                self.assertEqual(library.name, path.stem)
+                voltage, temperature = re.fullmatch(r"ducat_\w+?_(\d+p\d+)V_(m?\d+)C", path.stem).groups()
+                self.assertEqual(float(library.get("nom_voltage")), float(voltage.replace("p", ".")))
+                self.assertEqual(float(library.get("nom_temperature")), float(temperature.replace("m", "-")))
+
+    def test_every_arc_reads(self):
+        for path, library in self.libraries.items():
+            with self.subTest(path.name):
+                self.assertEqual([cell.name for cell in library.each("cell")], ["ducat_clkbuf_4", "ducat_coldrv_4"])
+                self.assertEqual(len(tables(library)), len(re.findall(r"^\s*values\s*\(", path.read_text(), re.MULTILINE)))
+                for cell in library.each("cell"):
+                    found = liberty.arcs(cell)
+                    self.assertTrue(found, cell.name)
+                    for arc in found:
+                        for name in arc.tables:
+                            self.assertGreater(arc.worst(name), 0, f"{cell.name} {arc.source} to {arc.sink} {name}")
 
 
 class LookupTest(unittest.TestCase):
@@ -122,6 +205,12 @@ class GarbledTest(unittest.TestCase):
 
     def test_unterminated_string(self):
         self.check("garbled_string.lib", 7, "unterminated string")
+
+    def test_missing_colon(self):
+        self.check("liberty_missing_colon.lib", 6, "expected ':' or '(' after direction")
+
+    def test_open_string_is_not_closed_by_a_later_quote(self):
+        self.check("liberty_open_string.lib", 6, "unterminated string")
 
     def test_missing_file(self):
         with self.assertRaisesRegex(LibertyError, "no such Liberty file"):

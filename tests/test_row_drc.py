@@ -53,6 +53,10 @@ class Frame:
         self.outline = [box(0, 0, width, HEIGHT)]
         self.vss_rail = box(0, -RAIL, width, RAIL)
         self.vdd_rail = box(0, HEIGHT - RAIL, width, HEIGHT + RAIL)
+        # each rail is pinned on its own Metal1 unless a case gives it another pin shape
+        self.vss_pin = None
+        self.vdd_pin = None
+        self.rail_names = ("VSS", "VDD")
         # pin shape, name, label point; the builder puts Metal1 under each
         self.pins = [(box(TX - WIRE, PIN_LEVEL - WIRE, 2 * TX + WIRE, PIN_LEVEL + WIRE), "A", (1.5 * TX, PIN_LEVEL))]
         self.metal = []
@@ -80,8 +84,10 @@ class Frame:
 
         put("prBoundary", self.outline)
         put("Metal1", [self.vss_rail, self.vdd_rail] + [shape for shape, _, _ in self.pins] + self.metal)
-        put("Metal1.pin", [self.vss_rail, self.vdd_rail] + [shape for shape, _, _ in self.pins] + self.bare_pins)
-        texts = [("VSS", (self.width / 2, 0)), ("VDD", (self.width / 2, HEIGHT))]
+        rail_pins = [self.vss_rail if self.vss_pin is None else self.vss_pin,
+                     self.vdd_rail if self.vdd_pin is None else self.vdd_pin]
+        put("Metal1.pin", rail_pins + [shape for shape, _, _ in self.pins] + self.bare_pins)
+        texts = list(zip(self.rail_names, [(self.width / 2, 0), (self.width / 2, HEIGHT)]))
         texts += [(name, point) for _, name, point in self.pins if name is not None]
         put("Metal1.text", [db.DText(name, x, y) for name, (x, y) in texts + self.labels])
         put("Activ", self.ties)
@@ -123,6 +129,34 @@ def wide_rails(case):
 def both_rails_narrow(case):
     narrow_vss_rail(case)
     case.vdd_rail = box(0, HEIGHT - RAIL + 0.01, case.width, HEIGHT + RAIL)
+
+
+def small_vss_pin(case):
+    middle = case.width / 2
+    case.vss_pin = box(middle - WIRE, -WIRE, middle + WIRE, WIRE)
+
+
+def small_vdd_pin(case):
+    middle = case.width / 2
+    case.vdd_pin = box(middle - WIRE, HEIGHT - WIRE, middle + WIRE, HEIGHT + WIRE)
+
+
+def rail_pins_on_wider_rails(case):
+    wide_rails(case)
+    case.vss_pin = box(0, -RAIL, case.width, RAIL)
+    case.vdd_pin = box(0, HEIGHT - RAIL, case.width, HEIGHT + RAIL)
+
+
+def vss_pin_short_of_width(case):
+    case.vss_pin = box(0, -RAIL, case.width - STEP, RAIL)
+
+
+def vdd_pin_low(case):
+    case.vdd_pin = box(0, HEIGHT - RAIL, case.width, HEIGHT + RAIL - STEP)
+
+
+def vss_rail_named_vdd(case):
+    case.rail_names = ("VDD", "VDD")
 
 
 def pin(x0, y0, x1, y1, name="A", point=None):
@@ -277,7 +311,8 @@ def two_top_cells(case):
 
 
 ok = set()
-rails = {"ROW.c"}
+# the frame pins each rail on its own Metal1, so a rail short of its box leaves its pin short too
+rails = {"ROW.c", "ROW.q"}
 
 # case name: (frame, the rules that must fail)
 CASES = {
@@ -338,7 +373,13 @@ CASES = {
     "vss_tie_no_contact": (frame(no_contact(0)), {"ROW.o"}),
     "vdd_tie_no_contact": (frame(no_contact(1)), {"ROW.o"}),
     "vss_contact_off_activ": (frame(contact_off_activ), {"ROW.o"}),
-    "vss_contact_off_metal": (frame(contact_off_metal), {"ROW.c", "ROW.o"}),
+    "vss_contact_off_metal": (frame(contact_off_metal), {"ROW.c", "ROW.o", "ROW.q"}),
+    "vss_pin_small": (frame(small_vss_pin), {"ROW.q"}),
+    "vdd_pin_small": (frame(small_vdd_pin), {"ROW.q"}),
+    "rail_pins_exactly_rails": (frame(rail_pins_on_wider_rails), ok),
+    "vss_pin_short_of_width": (frame(vss_pin_short_of_width), {"ROW.q"}),
+    "vdd_pin_low": (frame(vdd_pin_low), {"ROW.q"}),
+    "vss_rail_named_vdd": (frame(vss_rail_named_vdd), {"ROW.q"}),
 }
 
 BROKEN = {
@@ -406,6 +447,14 @@ class RowRules(unittest.TestCase):
         self.assertIn("(0, -0.22) to (", violation.location)
         violation = self.results["width_past_site"][0]
         self.assertIn(f"= {row['site_width']:g}", violation.message)
+
+    def test_rail_pin_names_value_and_place(self):
+        violations = [violation for violation in self.results["vss_pin_short_of_width"] if violation.rule == "ROW.q"]
+        self.assertEqual([violation.location for violation in violations],
+                         [f"({WIDTH - STEP:g}, {-RAIL:g}) to ({WIDTH:g}, {RAIL:g})"])
+        self.assertIn(f"{row['rail_width']:g} wide centred on y = 0 and y = {HEIGHT:g}", violations[0].message)
+        violations = [violation for violation in self.results["vss_rail_named_vdd"] if violation.rule == "ROW.q"]
+        self.assertEqual([violation.location for violation in violations], [f"(0, {-RAIL:g}) to ({WIDTH:g}, {RAIL:g})"])
 
     def test_missing_gds(self):
         self.assertBroken("missing", "no such file")
@@ -483,7 +532,7 @@ class Runner(unittest.TestCase):
         self.assertRegex(str(outcome), pattern)
 
     def test_numbers_come_from_tech(self):
-        self.assertEqual({violation.rule for violation in self.wider_rails}, {"ROW.c"})
+        self.assertEqual({violation.rule for violation in self.wider_rails}, {"ROW.c", "ROW.q"})
 
     def test_deck_alone(self):
         self.assertEqual(self.outcomes["alone"], [])
@@ -522,7 +571,7 @@ class Runner(unittest.TestCase):
 
     def test_report_missing_section(self):
         path = self.report("short", rowcheck.RULES[:-1], [])
-        with self.assertRaisesRegex(rowcheck.RowCheckError, "no section ROW.p"):
+        with self.assertRaisesRegex(rowcheck.RowCheckError, "no section ROW.q"):
             rowcheck.read_report(path)
 
     def test_report_unparsed_value(self):

@@ -10,7 +10,7 @@ module ducat_clkbuf_4 (A, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.1346, 0.1393);
+    (A +=> X) = (0.1036, 0.1064);
   endspecify
 endmodule
 `endcelldefine

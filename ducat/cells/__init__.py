@@ -7,19 +7,45 @@ NAMES = ["ducat_clkbuf_4", "ducat_coldrv_4"]
 
 
 @dataclass
+class KitCell:
+    """A cell of sg13g2_stdcell that a DUCAT cell is compared with, as the characteriser drives it."""
+
+    name: str
+    inputs: list
+    outputs: list
+    function: dict
+    three_state: dict = field(default_factory=dict)
+    # DUCAT pin name to the kit cell's name for the same pin, where they differ
+    pins: dict = field(default_factory=dict)
+
+    @property
+    def drive(self):
+        return int(self.name.rsplit("_", 1)[1])
+
+    def pin(self, ours):
+        return self.pins.get(ours, ours)
+
+
+@dataclass
 class Cell:
     module: object
     stick: object
     function: dict
     summary: str
     three_state: dict = field(default_factory=dict)
-    compared_with: str = ""
+    counterpart: KitCell = None
+    # the bench of the specification that loads the cell, whose load the datasheet states
+    bench: str = ""
     storage: list = field(default_factory=list)
     clock: str = None
 
     @property
     def name(self):
         return self.module.name
+
+    @property
+    def compared_with(self):
+        return self.counterpart.name if self.counterpart else ""
 
     @property
     def drive(self):
@@ -60,3 +86,12 @@ def load(name):
 
 def every():
     return [load(name) for name in NAMES]
+
+
+def counterparts():
+    """{kit cell name: (its description, the DUCAT cell that names it)} over every DUCAT cell."""
+    found = {}
+    for cell in every():
+        if cell.counterpart is not None:
+            found.setdefault(cell.counterpart.name, (cell.counterpart, cell))
+    return found

@@ -1,7 +1,7 @@
 import hdl21 as h
 from hdl21.prefix import n, µ
 
-from ducat.cells import Cell
+from ducat.cells import Cell, KitCell
 from ducat.devices import nmos, pmos
 from ducat.layout.stick import Diff, Gate, PolyBar, PolyContact, Stick, Wire
 
@@ -14,43 +14,49 @@ class ducat_clkbuf_4:
     n1 = h.Signal()
 
     # input stage
-    mp0 = pmos(w=750 * n)(d=n1, g=A, s=VDD, b=VDD)
-    mn0 = nmos(w=450 * n)(d=n1, g=A, s=VSS, b=VSS)
+    mp0 = pmos(w=1.36 * µ, ng=2)(d=n1, g=A, s=VDD, b=VDD)
+    mn0 = nmos(w=820 * n, ng=2)(d=n1, g=A, s=VSS, b=VSS)
 
     # output stage, the PMOS to NMOS ratio sets rise against fall
-    mp1 = pmos(w=4.5 * µ, ng=6)(d=X, g=n1, s=VDD, b=VDD)
-    mn1 = nmos(w=2.88 * µ, ng=6)(d=X, g=n1, s=VSS, b=VSS)
+    mp1 = pmos(w=4.48 * µ, ng=4)(d=X, g=n1, s=VDD, b=VDD)
+    mn1 = nmos(w=2.6 * µ, ng=4)(d=X, g=n1, s=VSS, b=VSS)
 
 
-# channel levels: X bus over the NMOS, A pin, n1 on the output poly bar
-x_low, a_level, n1_level, x_high = 1.22, 1.68, 2.10, 2.59
+# channel levels: A bar and contact, n1 bar, and the X straps over each row
+a_level, n1_level = 1.47, 1.68
+x_low, x_high = 1.13, 2.26
 
-stage = []
-for finger in range(6):
-    stage.append(Gate("n1", "mp1", "mn1"))
+output = []
+for finger in range(4):
+    output.append(Gate("n1", "mp1", "mn1"))
     if finger % 2 == 0:
-        stage.append(Diff("X", "X", p_place=("channel", 1), n_place=("channel", 1), snap=finger == 4))
+        # contacts at the channel side, where the X straps run, whatever the finger width
+        output.append(Diff("X", "X", p_place=("channel", 3), n_place=("channel", 2)))
     else:
-        stage.append(Diff("VDD", "VSS", p_place=("rail", 1)))
+        # the X straps pass over these sources, so their contacts keep to the rails
+        output.append(Diff("VDD", "VSS", p_place=("rail", 2), n_place=("rail", 1)))
+output[-1] = Diff("VDD", "VSS")
 
 stick = Stick(
     columns=[
-        Diff("n1", "n1", space=0.55),
+        # wide enough that the A pin clears the n1 strap, with the VSS contact kept below the pin
+        Diff("VDD", "VSS", space=0.44, n_place=("rail", 1)),
         Gate("A", "mp0", "mn0"),
-        # wide enough that the NMOS width step keeps Act.c from both gates
-        Diff("VDD", "VSS", space=0.48, p_place=("rail", 1)),
-        *stage,
+        Diff("n1", "n1"),
+        Gate("A", "mp0", "mn0"),
+        # wide enough that the width step between the stages keeps Act.c from both gates
+        Diff("VDD", "VSS", space=0.48),
+        *output,
     ],
-    contacts=[PolyContact(1, a_level), PolyContact(3, n1_level)],
-    bars=[PolyBar([3, 13], n1_level)],
+    contacts=[PolyContact(1, a_level, dx=-0.135, upright=True), PolyContact(5, n1_level)],
+    bars=[PolyBar([1, 3], a_level), PolyBar([5, 11], n1_level)],
     wires=[
-        Wire("n1", [("c0", 0.8), ("c0", 2.8)]),
-        Wire("n1", [("c0", n1_level), ("c3", n1_level)]),
-        Wire("A", [("c1", a_level), (1.56, a_level)]),
-        Wire("X", [("c4", 0.8), ("c4", x_low), ("c12", x_low)]),
-        Wire("X", [("c8", 0.8), ("c8", x_low)]),
-        Wire("X", [("c12", 0.8), ("c12", x_high)]),
-        Wire("X", [("c4", x_high), ("c12", x_high)]),
+        Wire("A", [(0.48, 1.18), (0.48, 1.76)]),
+        Wire("n1", [("c2", 0.9), ("c2", 2.6)]),
+        Wire("n1", [("c2", n1_level), ("c5", n1_level)]),
+        Wire("X", [("c6", x_low), ("c10", x_low)]),
+        Wire("X", [("c6", x_high), ("c10", x_high)]),
+        Wire("X", [("c10", x_low), ("c10", x_high)]),
     ],
 )
 
@@ -59,5 +65,6 @@ cell = Cell(
     stick=stick,
     function={"X": "A"},
     summary="clock buffer with matched rise and fall",
-    compared_with="sg13g2_buf_4",
+    counterpart=KitCell("sg13g2_buf_4", inputs=["A"], outputs=["X"], function={"X": "A"}),
+    bench="clkbuf",
 )

@@ -1,7 +1,7 @@
 import hdl21 as h
 from hdl21.prefix import n, µ
 
-from ducat.cells import Cell
+from ducat.cells import Cell, KitCell
 from ducat.devices import nmos, pmos
 from ducat.layout.stick import Diff, Gate, Jumper, PolyBar, PolyContact, Stick, Wire
 
@@ -96,5 +96,7 @@ cell = Cell(
     function={"Z": "A"},
     three_state={"Z": "!OE"},
     summary="tri-state column driver with active-high enable and an unstacked output stage",
-    compared_with="sg13g2_ebufn_4",
+    # the kit's enable is active low, so its three-state condition is the enable itself
+    counterpart=KitCell("sg13g2_ebufn_4", inputs=["A", "TE_B"], outputs=["Z"], function={"Z": "A"},
+                        three_state={"Z": "TE_B"}, pins={"OE": "TE_B"}),
 )

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from ducat.char import Failure, area, corners
-from ducat.char.characterise import characterise, report
+from ducat.char.characterise import characterise, report, write
 from ducat.char.measure import Subject
 
 
@@ -42,13 +42,9 @@ def main(argv=None):
     except Failure as error:
         print(f"ducat.char: {error}", file=sys.stderr)
         return 1
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_suffix(".partial")
-    partial.write_text(text)
-    partial.replace(out)
+    write(text, args.out)
     print(report(costs, wall, args.jobs))
-    print(f"wrote {out}")
+    print(f"wrote {args.out}")
     return 0
 
 

@@ -57,7 +57,7 @@ def simulate(part, corner):
     return began, time.monotonic(), seconds
 
 
-def characterise(subjects, corner, jobs, folder, areas):
+def characterise(subjects, corner, jobs, folder, areas, name=None):
     """subjects are Subject objects; returns (Liberty text, {(cell, kind): Cost}, wall seconds)."""
     began = time.monotonic()
     parts, planned = [], {}
@@ -93,7 +93,16 @@ def characterise(subjects, corner, jobs, folder, areas):
             found.append(Collector(subject, corner, [run for run, _ in pairs], figures).cell(areas[subject.name]))
         except Failure as error:
             raise Failure(f"{subject.name} at {corner.name}: {error}") from None
-    return liberty.library(corner, found), dict(costs), time.monotonic() - began
+    return liberty.library(corner, found, name), dict(costs), time.monotonic() - began
+
+
+def write(text, out):
+    # a partial file first, so that make never takes a cut-off Liberty file for a finished one
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_suffix(".partial")
+    partial.write_text(text)
+    partial.replace(out)
 
 
 def report(costs, wall, jobs):

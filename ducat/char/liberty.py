@@ -24,8 +24,8 @@ def table(kind, template, rows, indent, loads=LOADS):
     return lines
 
 
-def header(corner):
-    name = f"ducat_{corner.name}"
+def header(corner, name=None):
+    name = name or f"ducat_{corner.name}"
     slews = ", ".join(number(value) for value in SLEWS)
     loads = ", ".join(number(value) for value in LOADS)
     lines = [f"library ({name}) {{",
@@ -117,8 +117,8 @@ def cell(found):
     return lines
 
 
-def library(corner, cells):
-    lines = header(corner)
+def library(corner, cells, name=None):
+    lines = header(corner, name)
     for found in cells:
         lines += cell(found)
     return "\n".join(lines + ["}"]) + "\n"

@@ -52,7 +52,7 @@ def subcircuit_ports(path, name):
 class Subject:
     """A cell with its netlist, as the characteriser drives it."""
 
-    def __init__(self, cell, netlist):
+    def __init__(self, cell, netlist, drive=None):
         self.name, self.netlist = cell.name, Path(netlist)
         self.inputs, self.outputs = list(cell.inputs), list(cell.outputs)
         self.ports = subcircuit_ports(self.netlist, self.name)
@@ -64,7 +64,7 @@ class Subject:
         self.functions = {pin: cell.function[pin] for pin in self.outputs}
         self.three_state = {pin: three_state.get(pin, "") for pin in self.outputs}
         self.logic = {pin: logic.Output(pin, self.inputs, self.functions[pin], self.three_state[pin]) for pin in self.outputs}
-        self.loads = loads(cell.drive)
+        self.loads = loads(cell.drive if drive is None else drive)
 
     def circuit(self, corner):
         lines = [f'.include "{self.netlist.resolve()}"', f"xdut {' '.join(node(port) for port in self.ports)} {self.name}",

@@ -51,6 +51,8 @@ class PolyContact:
     gate: int
     y: float
     dx: float = 0.0
+    # the Metal1 end enclosure goes above and below, for a contact inside a vertical wire
+    upright: bool = False
 
 
 @dataclass
@@ -307,7 +309,10 @@ class StickLayout:
             net = column.net
             if column.split is not None and yc < nm(self.stick.split_gap):
                 net = column.split
-            self.contact(xc, yc, net)
+            if item.upright:
+                self.contact(xc, yc, net, enclose_x=0, enclose_y=nm(drc["M1.c1"]))
+            else:
+                self.contact(xc, yc, net)
 
     # wiring
 

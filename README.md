@@ -18,15 +18,24 @@ project's sign-off command.
 | `ducat_clkbuf_4` | clock buffer with matched rise and fall | A X | `sg13g2_buf_4` |
 | `ducat_coldrv_4` | tri-state column driver, active-high enable, unstacked output stage | A OE Z | `sg13g2_ebufn_4` |
 
-The datasheets are in `doc/cells/`. The cells of the plan that are not built yet
-are listed in `signoff/pending`.
+The datasheets are in `doc/cells/`. Each compares its cell with the kit cell of
+the same job, its kit counterpart, extracted and characterised by the project's
+own flow in the same run (see Kit counterparts). The cells of the plan that are
+not built yet are listed in `signoff/pending`.
+
+The clock buffer has the area of `sg13g2_buf_4` (8 sites) and a first stage of
+1.36 and 0.82 um in two fingers, which drives an output stage of 4.48 and
+2.60 um in four. Its slower edge is faster than the slower edge of the kit's
+buffer, which is not matched, and the project's row `clkbuf_beside_kit` of the
+`clkbuf` bench holds this at every corner from a 96.6 ps input edge into the
+bench's load.
 
 ## Using it
 
 Two commands set up and run everything on a fresh machine:
 
     make         # every view of every cell, copied to the committed folders, and the datasheets
-    make test    # every view rebuilt, unit tests, cross-checks, then one whole signoff run
+    make test    # every view and kit counterpart rebuilt, unit tests, cross-checks, then one whole signoff run
 
 `make setup` (run by both) creates `.venv` from `pyproject.toml` with hdl21,
 ihp-hdl21, klayout and numpy, all taken from PyPI. `.ci/run` installs the system
@@ -50,8 +59,9 @@ of SIGNOFF OPEN means that everything that failed is on the pending list.
 | `build/extracted/` | extracted netlists (not committed) | `signoff extract` |
 | `lib/` | Liberty, one file per corner | `ducat.char` |
 | `verilog/` | Verilog models with specify blocks, from the typical Liberty | `ducat.verilog` |
+| `build/kit/` | Liberty of the kit counterparts at two corners (not committed) | `ducat.kit` |
 | `doc/cells/` | datasheets | `ducat.datasheet` |
-| `benches/` | the `clkbuf` and `coldrv` benches of the specification | hand |
+| `benches/` | the `clkbuf` and `coldrv` benches of the specification, and `kitbuf` | hand |
 | `rules/row.drc` | the row rules as a KLayout DRC deck | hand |
 
 The row rules are stated once in `ducat/tech.py`, and the layout generator, the
@@ -83,23 +93,58 @@ The clock buffer's rise and fall delays are matched from fast input edges up
 to 0.33 ns (20 % to 80 %). The `clkbuf` bench holds both, the latter in the
 project's own row `clkbuf_delay_match_slow_input`.
 
+## Kit counterparts
+
+`make kit` (a step of `make test`) takes each kit cell that a DUCAT cell names as
+its counterpart, extracts it from the kit's layout and schematic with
+`signoff extract signoff/ducat.toml CELL`, and characterises it with
+`ducat.char` at the typical corner and at slow 125 C, on the load grid of the
+DUCAT cell that names it. The Liberty files go to `build/kit/kit_CORNER.lib`,
+which no view of the library reads. A counterpart's function, pins and enable
+are described once, in the module of the DUCAT cell, with the kit's names for
+pins that differ (`TE_B` of `sg13g2_ebufn_4` for `OE`). `python -m ducat.kit
+extract NAME` stops with a message for a name that no DUCAT cell gives as its
+counterpart, and for a counterpart that the kit does not hold.
+
+The datasheets put each cell beside its counterpart from this run at both
+corners, at an input slew of 96.6 ps and the second load of the drive's grid.
+The kit's shipped Liberty, made with another extraction and another
+characteriser, is a further column for reference. The `kitbuf` bench simulates
+`sg13g2_buf_4` on its own at one grid point, and `ducat.crosscheck` compares
+both of its delays there with the counterpart Liberty within 5 %.
+
+## Liberty reading
+
+The Liberty reader in `ducat.liberty` is the project's own. The package
+liberty-parser 0.0.29 from PyPI was tried in its place after
+`.venv/bin/python -m pip install liberty-parser`, with its `parse_liberty`
+called on each Liberty file that the project reads. It reads all six Liberty
+files of the kit, but it turns the wire load names 0_1k and 0_5k of their
+`wire_load_from_area` attributes into the numbers 1.0k and 5.0k and keeps the
+backslash and the newline inside continued `statetable` strings. Its groups
+carry no line numbers, and on `tests/cases/garbled_string.lib` it stops with an
+error on line 10 at the end of the file, where the own reader names line 7, on
+which the string opens. It also took about 0.7 s for each of the kit's files
+against 0.3 s for the own reader. The own reader therefore stays, and the
+package was removed from the environment again.
+
 ## Checks of the project's own
 
 | check | what it holds | run by |
 |---|---|---|
-| `ducat.rowcheck` | site, rails, pin access, NWell and pSD edges, ties | `make test` (layouts) |
+| `ducat.rowcheck` | site, rails, rail pins across the full width, pin access, NWell and pSD edges, ties | `make test` (layouts) |
 | netlist sizes | every width and length between 0.13 um and 20 um | `ducat.build netlist`, unit tests |
-| `ducat.crosscheck` | each Liberty figure that `signoff run` does not simulate, against a bench figure from `signoff sim` at the typical corner, as listed in `signoff/crosscheck.toml`: the Z capacitance of `ducat_coldrv_4` within 10 % of `off_capacitance_ff`, its disable times and OE energy within 5 %, and the clock buffer's energy of each edge within 5 % | `make test` (crosscheck), unit tests |
+| `ducat.crosscheck` | each Liberty figure that `signoff run` does not simulate, against a bench figure from `signoff sim` at the typical corner, as listed in `signoff/crosscheck.toml`: the Z capacitance of `ducat_coldrv_4` within 10 % of `off_capacitance_ff`, its disable times and OE energy within 5 %, the clock buffer's energy of each edge within 5 %, and both delays of the kit counterpart `sg13g2_buf_4` against the `kitbuf` bench within 5 % | `make test` (crosscheck), unit tests |
+| `ducat.kit` | an unknown or absent kit cell stops the counterpart step | `make test` (kit), unit tests |
 | `ducat.energy` | the clock buffer's internal energy of each edge within 35 % of a hand calculation from the extracted capacitance and the kit's zero-bias model constants | `make test` (crosscheck), unit tests |
 | `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit | unit tests |
 
 The hand calculation leaves out short-circuit current and counts gate charge
 only above an assumed 0.4 V threshold. In the crosscheck step of `make test` at
-the typical corner it came out 13 % (fall) and 33 % (rise) above the
-characterised energy, which catches a factor of 2. Its two edges differ by 5 %
-where the characterised ones differ by 23 %, so it cannot catch a swapped edge,
-and the bench comparison at 5 % does that instead. It cannot catch an error of
-1.3 times either, which stays a listed miss (`tests.test_energy`, case
+the typical corner it came out 18 % (fall) and 34 % (rise) above the
+characterised energy of the re-sized clock buffer, which catches a factor of 2.
+The bench comparisons at 5 % check each edge. The hand calculation cannot catch
+an error of 1.3 times, which stays a listed miss (`tests.test_energy`, case
 `test_energy_times_1p3`).
 
 ## CI time
