@@ -422,11 +422,11 @@ def comparison(cell, found, groups, folder, shipped, benches):
                 rows.append([f"output slew {label} (ps)"] + [text(column.timing(related, sink, kind, slews[table]), 1) for column in columns])
     if cell.bench:
         pin = cell.outputs[0]
-        farads = bench_load(pathlib.Path(benches) / f"{cell.bench}.sp", pin)
+        picofarads = bench_load(pathlib.Path(benches) / f"{cell.bench}.sp", pin)
         related = cell.inputs[0]
         for column in columns:
-            column.pair = [column.timing(related, pin, "combinational", table, farads) for table in ("cell_rise", "cell_fall")]
-        point = f"{farads * 1000:.3g} fF, the {cell.bench} bench's load"
+            column.pair = [column.timing(related, pin, "combinational", table, picofarads) for table in ("cell_rise", "cell_fall")]
+        point = f"{picofarads * 1000:.3g} fF, the {cell.bench} bench's load"
         pairs = [None if None in column.pair else column.pair for column in columns]
         rows.append([f"slower delay {related} to {pin} at {point} (ps)"] + [pair and text(max(pair), 1) for pair in pairs])
         rows.append([f"rise and fall delay mismatch at {point} (%)"] +
@@ -461,9 +461,7 @@ def comparison(cell, found, groups, folder, shipped, benches):
     if renamed:
         lines += [f"Pins are named as in {cell.name}: {', '.join(renamed)}.", ""]
     if cell.bench:
-        lines += [f"The rows at {farads * 1000:.3g} fF, the load of the {cell.bench} bench, lie between the first two loads "
-                  f"of the grid and are interpolated in the tables. The {cell.bench} bench simulates both cells at that load "
-                  f"at every corner.", ""]
+        lines += [f"The rows at {picofarads * 1000:.3g} fF, the load of the {cell.bench} bench, are interpolated in the tables.", ""]
     lines += rst_table(f"{cell.name} beside {kit.name}", header, rows)
     return lines
 

@@ -150,24 +150,26 @@ an error of 1.3 times, which stays a listed miss (`tests.test_energy`, case
 ## CI time
 
 CI must end within 60 minutes on 2 cores. The table gives the wall time of each
-step of `.ci/run` on a clean clone of commit 224a6fe, on this machine with 8
-cores, and of `make test` in the same clone limited to 2 cores with
-`taskset -c 0,1` after the build folder was removed (setup was not repeated
-there). A few seconds of unit tests of another checkout ran during the 8-core
-run.
+step of `.ci/run` on a clean clone of commit fa08120 with an empty HOME, on this
+machine with 8 cores, and of `make test` in the same clone limited to 2 cores
+with `taskset -c 0,1` after the build folder was removed (setup was not repeated
+there). A review of the same commit ran in another clone during both runs, with
+at most two make jobs, so both runs shared the machine with it.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| `make setup` (venv and packages) | 22 s | not run |
-| layouts (netlists, GDS, LEF, row rules) | 9 s | 8 s |
-| extraction | 2 s | 1 s |
-| characterisation, 4 corners | 16 s | 43 s |
+| `make setup` (venv and packages) | 27 s | not run |
+| layouts (netlists, GDS, LEF, row rules) | 10 s | 11 s |
+| extraction | 2 s | 3 s |
+| characterisation, 4 corners | 22 s | 57 s |
+| kit counterparts, 2 corners | 14 s | 29 s |
 | Verilog models | 0 s | 1 s |
-| unit tests | 13 s | 19 s |
-| cross-checks | 16 s | 17 s |
-| `signoff run` | 20 s | 49 s |
-| total | 98 s | 138 s and setup |
+| datasheets for the rebuilt check | 3 s | 2 s |
+| unit tests | 20 s | 33 s |
+| cross-checks | 26 s | 36 s |
+| `signoff run` | 26 s | 89 s |
+| total | 150 s | 261 s and setup |
 
 Characterisation of the two combinational cells costs 155 transients and 6
-operating points a corner. The plan expects the sequential cells to take most
-of this budget.
+operating points a corner, and so does that of their two kit counterparts. The
+plan expects the sequential cells to take most of this budget.
