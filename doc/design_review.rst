@@ -9,7 +9,9 @@ found by reading and had not been simulated. Findings F1 to F7 come from the
 review of the flow built on the clock buffer and the column driver, each shown
 by a run or a constructed case. Findings K1 and K2 come from measuring the first
 two cells beside the kit's on the same extraction, and M1 from a random draw of
-row-rule mutations of the two built layouts.
+row-rule mutations of the two built layouts. Findings V1 to V4 come from the
+review of the kit-counterpart flow and the re-sized clock buffer at commit
+fa08120, each shown by a run of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +232,52 @@ row-rule mutations of the two built layouts.
        ``vdd_pin_small``, ``rail_pins_exactly_rails``,
        ``vss_pin_short_of_width``, ``vdd_pin_low`` and
        ``vss_rail_named_vdd``.
+   * - V1
+     - A copy of the typical counterpart Liberty saved as the slow one, and a
+       counterpart Liberty without the A to X arc, each gave a datasheet and
+       exit 0. The first showed the typical figures of ``sg13g2_buf_4`` in
+       its slow column (166.1 ps against 240.5 ps), the second blank kit
+       entries.
+     - medium
+     - The datasheet now refuses a counterpart Liberty whose library name is
+       not that of its corner, whose voltage or temperature differs from
+       the DUCAT cell's file of the same corner, that lacks an arc of the
+       DUCAT cell, or whose delay tables lie on another grid. A missing arc
+       in the kit's shipped Liberty still leaves its column blank.
+     - ``tests.test_datasheet`` cases ``test_counterpart_of_another_corner``,
+       ``test_counterpart_at_another_temperature``,
+       ``test_counterpart_without_the_arc``,
+       ``test_counterpart_on_another_grid`` and
+       ``test_shipped_liberty_without_the_arc``.
+   * - V2
+     - The ``kitbuf`` bench checked the kit buffer's delays only at 96.6 ps and
+       93.6 fF, on the diagonal of the 7 by 7 tables, so a counterpart
+       Liberty with slews and loads swapped passed ``ducat.crosscheck``.
+     - medium
+     - The bench also drives a second copy from a 329.4 ps edge into
+       93.6 fF, off the diagonal, and both of its delays are cross-checked
+       within 5 %.
+     - ``make test`` (the crosscheck step), and the ``tests.test_crosscheck``
+       case ``test_transposed_tables_fail``.
+   * - V3
+     - At fa08120 the README's CI times still named commit 224a6fe, which
+       has neither the kit and datasheet steps nor the row
+       ``clkbuf_beside_kit``, and row K2 cited that run for its figures.
+     - low
+     - The CI times were measured again on a clean clone of fa08120, with a
+       row for each new step, and K2 names that run. The figures of K2 were
+       those of fa08120 already.
+     - The README, section CI time.
+   * - V4
+     - The datasheet's rows at 56 fF are interpolated between the grid's
+       first two loads and read 1.9 to 2.7 % below the ``clkbuf`` bench's
+       simulation of both cells at that load, and their rise and fall
+       mismatch (1.7 % at the typical corner, from a 96.6 ps edge) is easily
+       taken for the row ``clkbuf_delay_match`` (3.5 %, from the bench's own
+       edge).
+     - low
+     - The datasheet says that these rows are interpolated at the table's
+       input slew and can differ by a few per cent from a simulation at that
+       load. The binding comparison is the bench row ``clkbuf_beside_kit``,
+       which simulates both cells at that load.
+     - The ``clkbuf`` rows in ``signoff run``.

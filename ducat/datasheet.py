@@ -384,6 +384,25 @@ class Column:
         return None if value is None else float(value) * self.corner.power / 1e-9
 
 
+def same_run(mine, other, corner):
+    """A counterpart's Liberty must come from the characteriser at the DUCAT cell's corner and grid, arc for arc."""
+    library = other.corner.library
+    if library.name != f"kit_{corner}":
+        raise DatasheetError(f"{other.corner.path} holds the library {library.name}, not kit_{corner}")
+    for key in ("nom_voltage", "nom_temperature"):
+        ours, theirs = mine.corner.library.get(key), library.get(key)
+        if theirs is None or ours is None or abs(float(theirs) - float(ours)) > 1e-9:
+            raise DatasheetError(f"{other.corner.path}: {key} is {theirs}, where {mine.corner.path} has {ours}")
+    for (source, sink, kind), arc in mine.arcs.items():
+        found = other.arc(source, sink, kind)
+        if found is None:
+            raise DatasheetError(f"{other.where()} has no {kind} arc from {other.rename(source)} to {other.rename(sink)}")
+        for table in ("cell_rise", "cell_fall"):
+            if table in arc.tables and table in found.tables and arc.tables[table][0].indices != found.tables[table][0].indices:
+                raise DatasheetError(f"{other.where()}: the {table} table from {other.rename(source)} is on another grid than "
+                                     f"in {mine.corner.path}")
+
+
 def text(value, digits):
     return None if value is None else f"{value:.{digits}f}"
 
@@ -400,8 +419,10 @@ def comparison(cell, found, groups, folder, shipped, benches):
         if not path.is_file():
             raise DatasheetError(f"{path}: no such Liberty file, which holds the counterparts characterised by make kit")
         theirs = Corner(name, path)
-        columns.append(Column(by_name[name], groups[name], lambda pin: pin, slew, load))
-        columns.append(Column(theirs, theirs.cell(kit.name), kit.pin, slew, load))
+        mine = Column(by_name[name], groups[name], lambda pin: pin, slew, load)
+        other = Column(theirs, theirs.cell(kit.name), kit.pin, slew, load)
+        same_run(mine, other, name)
+        columns += [mine, other]
         header += [f"{cell.name} ({name})", f"{kit.name} ({name})"]
     reference = kit_corner(shipped)
     group = reference.library.find("cell", kit.name)
@@ -461,7 +482,8 @@ def comparison(cell, found, groups, folder, shipped, benches):
     if renamed:
         lines += [f"Pins are named as in {cell.name}: {', '.join(renamed)}.", ""]
     if cell.bench:
-        lines += [f"The rows at {picofarads * 1000:.3g} fF, the load of the {cell.bench} bench, are interpolated in the tables.", ""]
+        lines += [f"The rows at {picofarads * 1000:.3g} fF, the load of the {cell.bench} bench, are interpolated in the tables "
+                  f"at the same input slew, so they can differ by a few per cent from a simulation at that load.", ""]
     lines += rst_table(f"{cell.name} beside {kit.name}", header, rows)
     return lines
 

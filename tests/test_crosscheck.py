@@ -1,4 +1,5 @@
 import pathlib
+import re
 import tempfile
 import unittest
 
@@ -110,11 +111,12 @@ class KitCounterpart(unittest.TestCase):
     def tearDown(self):
         self.work.cleanup()
 
-    def run_check(self, rise=166.0, fall=146.0, lib="kit_{corner}.lib", corner="typ_1p20V_27C"):
+    def run_check(self, rise=166.0, fall=146.0, slow_rise=247.0, slow_fall=211.0, lib="kit_{corner}.lib", corner="typ_1p20V_27C"):
         listed = self.folder / "checks.toml"
         listed.write_text((cases / "crosscheck_kit.toml").read_text().replace("LIBRARY", str(self.folder / lib)))
         output = self.folder / "bench.txt"
-        output.write_text(f"kitbuf {corner}: rise_delay_ps={rise}, fall_delay_ps={fall}\n")
+        output.write_text(f"kitbuf {corner}: rise_delay_ps={rise}, fall_delay_ps={fall}, "
+                          f"slow_rise_delay_ps={slow_rise}, slow_fall_delay_ps={slow_fall}\n")
         return crosscheck.main(["--checks", str(listed), "--lib", str(self.main), "--corner", corner,
                                 "--bench-output", f"kitbuf={output}"])
 
@@ -133,6 +135,16 @@ class KitCounterpart(unittest.TestCase):
 
     def test_halved_delay_fails(self):
         self.assertEqual(self.run_check(fall=292.0), 1)
+
+    def test_transposed_tables_fail(self):
+        # slews and loads swapped in every table; the first point lies on the diagonal, the second does not
+        text = (cases / "crosscheck_kit.lib").read_text()
+        for rows in re.findall(r'values \((.*)\);', text):
+            grid = [row.split(", ") for row in re.findall(r'"([^"]*)"', rows)]
+            swapped = ", ".join('"' + ", ".join(column) + '"' for column in zip(*grid))
+            text = text.replace(rows, swapped)
+        (self.folder / "kit_typ_1p20V_27C.lib").write_text(text)
+        self.assertEqual(self.run_check(), 1)
 
     def test_missing_counterpart_library(self):
         self.assertEqual(self.run_check(corner="slow_1p08V_125C"), 2)

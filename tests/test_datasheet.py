@@ -91,7 +91,8 @@ class DatasheetTest(unittest.TestCase):
 
     def counterpart(self, corner, changes, text=None):
         text = kit.read_text() if text is None else text
-        for old, new in changes:
+        # ducat.kit names each counterpart library after its corner
+        for old, new in [("library (sg13g2_stdcell_typ_1p20V_25C)", f"library (kit_{corner})"), *changes]:
             text = text.replace(old, new)
         path = self.kits / f"kit_{corner}.lib"
         path.write_text(text)
@@ -348,14 +349,57 @@ class DatasheetTest(unittest.TestCase):
         def untimed(block):
             return block[:block.index("      timing () {")] + block[block.index("      internal_power () {"):]
 
+        # both columns come from one characteriser, so an arc missing from the counterpart is a fault of the run
         self.counterpart("typ_1p20V_27C", [], pin_x(kit.read_text(), untimed))
         status, path, errors = self.write("ducat_clkbuf_4", "--kit", str(kit))
+        self.assertEqual(status, 1)
+        self.assertRegex(errors, r"kit_typ_1p20V_27C\.lib: sg13g2_buf_4 has no combinational arc from A to X")
+        self.assertFalse(path.exists())
+
+    def test_shipped_liberty_without_the_arc(self):
+        self.stand_in([("sg13g2_buf_4", "ducat_clkbuf_4")])
+
+        def untimed(block):
+            return block[:block.index("      timing () {")] + block[block.index("      internal_power () {"):]
+
+        shipped = self.root / "shipped.lib"
+        shipped.write_text(pin_x(kit.read_text(), untimed))
+        status, path, errors = self.write("ducat_clkbuf_4", "--kit", str(shipped))
         self.assertEqual(status, 0, errors)
 
-        # the counterpart's typical column is blank, as a figure without a counterpart is
+        # the shipped column is blank, as a figure without a counterpart is
         text = path.read_text()
         self.assertRegex(text, row("delay A to X, rise (ps)", "189.4", "189.4", "189.4", "189.4"))
-        self.assertRegex(text, row("slower delay A to X at 56 fF, the clkbuf bench's load (ps)", "158.2", "158.2", "198.0", "158.2"))
+        self.assertRegex(text, row("slower delay A to X at 56 fF, the clkbuf bench's load (ps)", "158.2", "158.2", "158.2", "198.0"))
+
+    def test_counterpart_of_another_corner(self):
+        self.stand_in([("sg13g2_buf_4", "ducat_clkbuf_4")])
+        typical = (self.kits / "kit_typ_1p20V_27C.lib").read_text()
+        (self.kits / "kit_slow_1p08V_125C.lib").write_text(typical)
+        status, path, errors = self.write("ducat_clkbuf_4", "--kit", str(kit))
+        self.assertEqual(status, 1)
+        self.assertIn("holds the library kit_typ_1p20V_27C, not kit_slow_1p08V_125C", errors)
+        self.assertFalse(path.exists())
+
+    def test_counterpart_at_another_temperature(self):
+        self.stand_in([("sg13g2_buf_4", "ducat_clkbuf_4")])
+        self.counterpart("slow_1p08V_125C", [*slow_counterparts, ("nom_temperature : 25;", "nom_temperature : 27;")])
+        status, path, errors = self.write("ducat_clkbuf_4", "--kit", str(kit))
+        self.assertEqual(status, 1)
+        self.assertRegex(errors, r"kit_slow_1p08V_125C\.lib: nom_temperature is 27, where .*ducat_slow_1p08V_125C\.lib has 25")
+        self.assertFalse(path.exists())
+
+    def test_counterpart_on_another_grid(self):
+        self.stand_in([("sg13g2_buf_4", "ducat_clkbuf_4")])
+
+        def regridded(block):
+            return block.replace('index_2 ("0.001, 0.0936,', 'index_2 ("0.001, 0.0234,')
+
+        self.counterpart("typ_1p20V_27C", [], pin_x(kit.read_text(), regridded))
+        status, path, errors = self.write("ducat_clkbuf_4", "--kit", str(kit))
+        self.assertEqual(status, 1)
+        self.assertIn("is on another grid", errors)
+        self.assertFalse(path.exists())
 
     def test_missing_lef(self):
         self.corner("typ_1p20V_27C", [("sg13g2_buf_4", "ducat_clkbuf_4")])

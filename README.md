@@ -110,8 +110,10 @@ The datasheets put each cell beside its counterpart from this run at both
 corners, at an input slew of 96.6 ps and the second load of the drive's grid.
 The kit's shipped Liberty, made with another extraction and another
 characteriser, is a further column for reference. The `kitbuf` bench simulates
-`sg13g2_buf_4` on its own at one grid point, and `ducat.crosscheck` compares
-both of its delays there with the counterpart Liberty within 5 %.
+`sg13g2_buf_4` on its own into 93.6 fF from 96.6 ps and from 329.4 ps input
+edges, the second point off the tables' diagonal, and `ducat.crosscheck`
+compares both of its delays at each point with the counterpart Liberty within
+5 %.
 
 ## Liberty reading
 
@@ -134,7 +136,7 @@ package was removed from the environment again.
 |---|---|---|
 | `ducat.rowcheck` | site, rails, rail pins across the full width, pin access, NWell and pSD edges, ties | `make test` (layouts) |
 | netlist sizes | every width and length between 0.13 um and 20 um | `ducat.build netlist`, unit tests |
-| `ducat.crosscheck` | each Liberty figure that `signoff run` does not simulate, against a bench figure from `signoff sim` at the typical corner, as listed in `signoff/crosscheck.toml`: the Z capacitance of `ducat_coldrv_4` within 10 % of `off_capacitance_ff`, its disable times and OE energy within 5 %, the clock buffer's energy of each edge within 5 %, and both delays of the kit counterpart `sg13g2_buf_4` against the `kitbuf` bench within 5 % | `make test` (crosscheck), unit tests |
+| `ducat.crosscheck` | each Liberty figure that `signoff run` does not simulate, against a bench figure from `signoff sim` at the typical corner, as listed in `signoff/crosscheck.toml`: the Z capacitance of `ducat_coldrv_4` within 10 % of `off_capacitance_ff`, its disable times and OE energy within 5 %, the clock buffer's energy of each edge within 5 %, and both delays of the kit counterpart `sg13g2_buf_4` at two points against the `kitbuf` bench within 5 % | `make test` (crosscheck), unit tests |
 | `ducat.kit` | an unknown or absent kit cell stops the counterpart step | `make test` (kit), unit tests |
 | `ducat.energy` | the clock buffer's internal energy of each edge within 35 % of a hand calculation from the extracted capacitance and the kit's zero-bias model constants | `make test` (crosscheck), unit tests |
 | `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit | unit tests |
