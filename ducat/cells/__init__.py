@@ -3,7 +3,30 @@ from dataclasses import dataclass, field
 
 import hdl21 as h
 
-NAMES = ["ducat_clkbuf_4", "ducat_coldrv_4"]
+NAMES = ["ducat_clkbuf_4", "ducat_coldrv_4", "ducat_det2r_1"]
+
+
+@dataclass
+class Flop:
+    """The storage of a flip-flop as Liberty's ff group states it, with IQ and IQN as its state."""
+
+    clocked_on: str
+    next_state: str
+    # a dual-edge flip-flop also captures on the complement of its clock
+    clocked_on_also: str = ""
+    clear: str = ""
+
+    @property
+    def clock(self):
+        return self.clocked_on.lstrip("!")
+
+    @property
+    def edges(self):
+        """The clock edges that capture: "rising", "falling" or both."""
+        found = ["falling" if self.clocked_on.startswith("!") else "rising"]
+        if self.clocked_on_also:
+            found.append("falling" if self.clocked_on_also.startswith("!") else "rising")
+        return found
 
 
 @dataclass
@@ -17,6 +40,7 @@ class KitCell:
     three_state: dict = field(default_factory=dict)
     # DUCAT pin name to the kit cell's name for the same pin, where they differ
     pins: dict = field(default_factory=dict)
+    flop: Flop = None
 
     @property
     def drive(self):
@@ -36,8 +60,11 @@ class Cell:
     counterpart: KitCell = None
     # the bench of the specification that loads the cell, whose load the datasheet states
     bench: str = ""
+    # nets that hold state, which the layout labels and the hardening checks trace
     storage: list = field(default_factory=list)
-    clock: str = None
+    flop: Flop = None
+    # devices added to the published topology, with the reason for each
+    added: dict = field(default_factory=dict)
 
     @property
     def name(self):
