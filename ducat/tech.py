@@ -61,13 +61,18 @@ drc = {
     "M1.c1": 0.05,   # min Metal1 end enclosure of Cont
     "M1.d": 0.09,    # min Metal1 area, um2
     "V1.a": 0.19,    # Via1 size
+    "V1.c": 0.01,    # min Metal1 enclosure of Via1
     "V1.c1": 0.05,   # min Metal1 end enclosure of Via1
     "M2.a": 0.20,    # min Metal2 width
     "M2.b": 0.21,    # min Metal2 space
     "M2.c1": 0.05,   # min Metal2 end enclosure of Via1
+    "pSD.d": 0.18,   # min pSD space to unrelated N+ Activ in PWell
     "NW.c": 0.31,    # min NWell enclosure of P+ Activ
     "NW.d": 0.31,    # min NWell space to N+ Activ
 }
+
+# kit cells bring NMOS Activ this close to their sides (sg13g2_decap_4)
+row["neighbour_nmos"] = 0.12
 
 # the NWell edge holds its height this far in from each side, so that a neighbour's NMOS keeps NW.d
 row["nwell_side"] = drc["NW.d"]
@@ -90,3 +95,59 @@ min_length = 0.13
 
 # netlisted widths and lengths must lie in this range
 size_range = (0.13, 20.0)
+
+# guard rings of the storage cells: a p+ ring on VSS around the NMOS and an n+ ring on VDD around the PMOS
+ring = {
+    "width": 0.36,
+    # Activ of the vertical segments starts this far in from each cell side: the n+ ring clears the row's pSD
+    # strip at the side by pSD.d1, and the p+ ring's implant keeps pSD.b from that strip's corner
+    "pmos_side": 0.27,
+    "nmos_side": 0.49,
+    # outer segments grow from the tie diffusion under each rail
+    "vss_top": 0.21,
+    "vdd_bottom": 3.57,
+    # inner segments keep NW.f and NW.e from the NWell edge at y = 1.75
+    "nmos_inner": (1.15, 1.51),
+    "pmos_inner": (1.99, 2.35),
+    # contacts of the inner segments, off centre so that the channel keeps one Metal1 track
+    "nmos_contact_y": 1.28,
+    "pmos_contact_y": 2.06,
+    "contact_pitch": 0.48,
+    # at most this gap between ring contacts, or the wider one where a single Metal1 wire crosses
+    "contact_gap": 0.50,
+    "crossing_gap": 0.75,
+    # pSD.c1 and pSD.d1
+    "psd_margin": 0.03,
+    # least distance between the diffusions of two storage nodes of one cell
+    "storage_spacing": 1.0,
+}
+
+# device band inside the rings: pSD.j and pSD.i keep the gates 0.30 from the ring implants, and the
+# PMOS gates keep room below them for poly contacts
+ring_band = {
+    "nmos_bottom": 0.54,
+    "pmos_top": 3.24,
+    "nmos_max": 0.28,
+    "pmos_max": 0.45,
+    # Act.b from the ring's vertical segment
+    "left": ring["nmos_side"] + ring["width"] + drc["Act.b"],
+    # lower edges of the diffusion contacts: the NMOS ones sit low so that a Metal1 track runs above them,
+    # the PMOS ones low so that a track runs above them below the rail
+    "n_contact_y": 0.60,
+    "p_contact_y": 2.86,
+}
+
+# levels inside the rings, in um: Metal1 tracks, via centres and the poly bridges that reach poly contacts
+ring_levels = {
+    "n_track": (0.94, 1.10),
+    "channel_track": (1.67, 1.83),
+    "p_low_track": (2.40, 2.56),
+    "n_pad_via": 0.655,
+    "p_pad_via": 2.935,
+    "channel_via": 1.75,
+    "p_low_via": 2.505,
+    "n_bridge": 0.98,
+    "p_bridge": 2.57,
+    "n_contact": 0.55,
+    "p_contact": 2.89,
+}

@@ -1,8 +1,10 @@
 import hdl21 as h
 from hdl21.prefix import n
 
+from ducat import tech
 from ducat.cells import Cell, Flop, KitCell
 from ducat.devices import nmos, pmos
+from ducat.layout.stick import Diff, Gate, Jumper, PolyBar, PolyContact, PolyTap, Stick, Wire
 
 # the rings leave room for fingers of these widths
 wn, wp = 280 * n, 450 * n
@@ -13,8 +15,8 @@ class ducat_det2r_1:
     CLK, D, RESET_B = h.Input(), h.Input(), h.Input()
     Q, Q_N = h.Output(), h.Output()
     VDD, VSS = h.Inout(), h.Inout()
-    clkb, clkp, db, a1, a2, b1, b2, m = h.Signals(8)
-    nd, pa, na1, na2, pb, nb1, nb2, pma, nma, pmb, nmb = h.Signals(11)
+    clkb, clkp, a1, a2, b1, b2, m = h.Signals(7)
+    nx, na1, pa, ny, nb1, pb, pma, nma, pmb, nmb = h.Signals(10)
 
     # clock inverter pair
     mpc0 = pmos(w=2 * wp, ng=2)(d=clkb, g=CLK, s=VDD, b=VDD)
@@ -22,69 +24,285 @@ class ducat_det2r_1:
     mpc1 = pmos(w=2 * wp, ng=2)(d=clkp, g=clkb, s=VDD, b=VDD)
     mnc1 = nmos(w=2 * wn, ng=2)(d=clkp, g=clkb, s=VSS, b=VSS)
 
-    # input stage, a NAND of D and RESET_B in place of the inverter
-    mpd = pmos(w=wp)(d=db, g=D, s=VDD, b=VDD)
-    mnd = nmos(w=wn)(d=db, g=D, s=nd, b=VSS)
-    mpd_reset = pmos(w=wp)(d=db, g=RESET_B, s=VDD, b=VDD)
-    mnd_reset = nmos(w=wn)(d=nd, g=RESET_B, s=VSS, b=VSS)
-
-    # latch a, transparent while CLK is low
-    mpa_pass = pmos(w=wp)(d=a1, g=clkp, s=db, b=VDD)
-    mna_pass = nmos(w=wn)(d=a1, g=clkb, s=db, b=VSS)
+    # latch a, transparent while CLK is low; its forward gate is a NAND with RESET_B
+    mpa_pass = pmos(w=wp)(d=a1, g=clkp, s=D, b=VDD)
+    mna_pass = nmos(w=wn)(d=a1, g=clkb, s=D, b=VSS)
     mpa = pmos(w=wp)(d=a2, g=a1, s=VDD, b=VDD)
-    mna = nmos(w=wn)(d=a2, g=a1, s=VSS, b=VSS)
+    mna = nmos(w=wn)(d=a2, g=a1, s=nx, b=VSS)
+    mpa_reset = pmos(w=wp)(d=a2, g=RESET_B, s=VDD, b=VDD)
+    mna_reset = nmos(w=wn)(d=nx, g=RESET_B, s=VSS, b=VSS)
     mpa_hold = pmos(w=wp)(d=a1, g=clkb, s=pa, b=VDD)
     mpa_back = pmos(w=wp)(d=pa, g=a2, s=VDD, b=VDD)
-    mpa_reset = pmos(w=wp)(d=pa, g=RESET_B, s=VDD, b=VDD)
     mna_hold = nmos(w=wn)(d=a1, g=clkp, s=na1, b=VSS)
-    mna_back = nmos(w=wn)(d=na1, g=a2, s=na2, b=VSS)
-    mna_reset = nmos(w=wn)(d=na2, g=RESET_B, s=VSS, b=VSS)
+    mna_back = nmos(w=wn)(d=na1, g=a2, s=VSS, b=VSS)
 
     # latch b, transparent while CLK is high
-    mpb_pass = pmos(w=wp)(d=b1, g=clkb, s=db, b=VDD)
-    mnb_pass = nmos(w=wn)(d=b1, g=clkp, s=db, b=VSS)
+    mpb_pass = pmos(w=wp)(d=b1, g=clkb, s=D, b=VDD)
+    mnb_pass = nmos(w=wn)(d=b1, g=clkp, s=D, b=VSS)
     mpb = pmos(w=wp)(d=b2, g=b1, s=VDD, b=VDD)
-    mnb = nmos(w=wn)(d=b2, g=b1, s=VSS, b=VSS)
+    mnb = nmos(w=wn)(d=b2, g=b1, s=ny, b=VSS)
+    mpb_reset = pmos(w=wp)(d=b2, g=RESET_B, s=VDD, b=VDD)
+    mnb_reset = nmos(w=wn)(d=ny, g=RESET_B, s=VSS, b=VSS)
     mpb_hold = pmos(w=wp)(d=b1, g=clkp, s=pb, b=VDD)
     mpb_back = pmos(w=wp)(d=pb, g=b2, s=VDD, b=VDD)
-    mpb_reset = pmos(w=wp)(d=pb, g=RESET_B, s=VDD, b=VDD)
     mnb_hold = nmos(w=wn)(d=b1, g=clkb, s=nb1, b=VSS)
-    mnb_back = nmos(w=wn)(d=nb1, g=b2, s=nb2, b=VSS)
-    mnb_reset = nmos(w=wn)(d=nb2, g=RESET_B, s=VSS, b=VSS)
+    mnb_back = nmos(w=wn)(d=nb1, g=b2, s=VSS, b=VSS)
 
     # output multiplexer, a clocked inverter from each latch
-    mpma = pmos(w=wp)(d=pma, g=a1, s=VDD, b=VDD)
+    mpma = pmos(w=wp)(d=pma, g=a2, s=VDD, b=VDD)
     mpma_clock = pmos(w=wp)(d=m, g=clkb, s=pma, b=VDD)
     mnma_clock = nmos(w=wn)(d=m, g=clkp, s=nma, b=VSS)
-    mnma = nmos(w=wn)(d=nma, g=a1, s=VSS, b=VSS)
-    mpmb = pmos(w=wp)(d=pmb, g=b1, s=VDD, b=VDD)
+    mnma = nmos(w=wn)(d=nma, g=a2, s=VSS, b=VSS)
+    mpmb = pmos(w=wp)(d=pmb, g=b2, s=VDD, b=VDD)
     mpmb_clock = pmos(w=wp)(d=m, g=clkp, s=pmb, b=VDD)
     mnmb_clock = nmos(w=wn)(d=m, g=clkb, s=nmb, b=VSS)
-    mnmb = nmos(w=wn)(d=nmb, g=b1, s=VSS, b=VSS)
+    mnmb = nmos(w=wn)(d=nmb, g=b2, s=VSS, b=VSS)
 
     # outputs
-    mpqn = pmos(w=3 * 400 * n, ng=3)(d=Q_N, g=m, s=VDD, b=VDD)
+    mpqn = pmos(w=3 * wp, ng=3)(d=Q_N, g=m, s=VDD, b=VDD)
     mnqn = nmos(w=3 * wn, ng=3)(d=Q_N, g=m, s=VSS, b=VSS)
-    mpq = pmos(w=3 * 400 * n, ng=3)(d=Q, g=Q_N, s=VDD, b=VDD)
+    mpq = pmos(w=3 * wp, ng=3)(d=Q, g=Q_N, s=VDD, b=VDD)
     mnq = nmos(w=3 * wn, ng=3)(d=Q, g=Q_N, s=VSS, b=VSS)
+
+# levels inside the rings
+level = tech.ring_levels
+n_track, channel, p_low = (sum(level[k]) / 2 for k in ("n_track", "channel_track", "p_low_track"))
+n_via, p_via, low_via = level["n_pad_via"], level["p_pad_via"], level["p_low_via"]
+n_poly, p_poly, n_bridge, p_bridge = level["n_contact"], level["p_contact"], level["n_bridge"], level["p_bridge"]
+n_pad = tech.ring_band["n_contact_y"] + 0.08
+p_pad = tech.ring_band["p_contact_y"] + 0.08
+# a via on the NMOS track sits low in it, clear of the ring's strap
+track_via = level["n_track"][1] - 0.105
+# Metal2 hops below and above every jumper's end, over the rails
+bottom, top = 0.20, 3.39
+# breaks that hold one, two or three poly contacts
+single, double, triple = 1.30, 1.82, 2.32
+# on a vertical routing track, so that the pin has its two crossings
+clk_x = 1.44
+
+columns, at = [], {}
+
+
+def put(item, name=None):
+    if name:
+        at[name] = len(columns)
+    columns.append(item)
+
+
+def c(name, offset=0.0):
+    return f"c{at[name]}{offset:+.3f}" if offset else f"c{at[name]}"
+
+
+def island(name, side):
+    return f"c{at[name]}{side}"
+
+
+# clock inverter pair
+put(Diff("VDD", "VSS"))
+put(Gate("CLK", "mpc0", "mnc0"), "clk")
+put(Diff("clkb", "clkb"), "clkb")
+put(Gate("CLK", "mpc0", "mnc0"), "clk2")
+put(Diff("VDD", "VSS|VSS", space=single), "clkb_n")
+put(Gate("clkb", "mpc1", "mnc1"), "inv2")
+put(Diff("clkp", "clkp"), "clkp")
+put(Gate("clkb", "mpc1", "mnc1"), "inv2b")
+put(Diff("VDD|VDD", "VSS|VSS", space=single), "a2_mux")
+
+# multiplexer half a
+put(Gate("a2", "mpma", "mnma"), "mux_a")
+put(Diff("~", "~"))
+put(Gate("clkb", "mpma_clock", "mnma_clock", split="clkp"), "mux_a_clock")
+put(Diff("m|VDD", "m|VSS", space=triple), "m_a")
+
+# latch a: forward NAND, feedback and pass gate
+put(Gate("RESET_B", "mpa_reset", "mna_reset"), "reset_a")
+put(Diff("a2", "~"), "a2_out")
+put(Gate("a1", "mpa", "mna"), "forward_a")
+put(Diff("VDD|VDD", "a2|VSS", space=double), "latch_a")
+put(Gate("a2", "mpa_back", "mna_back"), "back_a")
+put(Diff("~", "na1|na1", space=single), "na1")
+put(Gate("clkb", "mpa_hold", "mna_hold", split="clkp"), "hold_a")
+put(Diff("a1", "a1"), "a1")
+put(Gate("clkp", "mpa_pass", "mna_pass", split="clkb"), "pass_a")
+put(Diff("D|D", "D|D", space=2.10), "d")
+
+# latch b, the mirror of latch a
+put(Gate("clkb", "mpb_pass", "mnb_pass", split="clkp"), "pass_b")
+put(Diff("b1|b1", "b1|b1", space=double), "b1")
+put(Gate("clkp", "mpb_hold", "mnb_hold", split="clkb"), "hold_b")
+put(Diff("~", "~"))
+put(Gate("b2", "mpb_back", "mnb_back"), "back_b")
+put(Diff("VDD|VDD", "VSS|b2", space=double), "latch_b")
+put(Gate("b1", "mpb", "mnb"), "forward_b")
+put(Diff("b2", "~"), "b2_out")
+put(Gate("RESET_B", "mpb_reset", "mnb_reset"), "reset_b")
+put(Diff("VDD|m", "VSS|m", space=triple), "m_b")
+
+# multiplexer half b
+put(Gate("clkp", "mpmb_clock", "mnmb_clock", split="clkb"), "mux_b_clock")
+put(Diff("~", "~"))
+put(Gate("b2", "mpmb", "mnmb"), "mux_b")
+put(Diff("VDD|VDD", "VSS|VSS", space=double), "b2_mux")
+
+# outputs
+for finger in range(3):
+    put(Gate("m", "mpqn", "mnqn"), f"qn{finger}")
+    put(Diff("Q_N" if finger % 2 == 0 else "VDD", "Q_N" if finger % 2 == 0 else "VSS"), f"qn_sd{finger}")
+columns[-1] = Diff("Q_N|VDD", "Q_N|VSS", space=single)
+for finger in range(3):
+    put(Gate("Q_N", "mpq", "mnq"), f"q{finger}")
+    put(Diff("Q" if finger % 2 == 0 else "VDD", "Q" if finger % 2 == 0 else "VSS"), f"q_sd{finger}")
+
+
+def gate(name):
+    return at[name]
+
+
+contacts, bars, wires, jumpers, taps = [], [], [], [], []
+
+
+def lateral(name, x, rows="np"):
+    # poly contacts set off into a break, with bridges over the diffusion
+    if "n" in rows:
+        contacts.append(PolyContact(gate(name), n_poly, x=x, bridge=n_bridge, upright=True))
+    if "p" in rows:
+        contacts.append(PolyContact(gate(name), p_poly, x=x, bridge=p_bridge, upright=True))
+
+
+def inline(name):
+    contacts.append(PolyContact(gate(name), p_bridge))
+
+
+def wire(net, *points):
+    wires.append(Wire(net, list(points)))
+
+
+def jumper(net, points, vias):
+    # a via on a pad's level gets a landing that grows away from the tracks
+    marks = []
+    for point in (points if vias is None else vias):
+        tag = "v" if point[1] == n_via else "^" if point[1] == p_via else ""
+        marks.append((*point, tag) if tag else point)
+    jumpers.append(Jumper(net, points, marks))
+
+
+# CLK, its pin running through both rings
+lateral("clk", clk_x)
+bars += [PolyBar([gate("clk"), gate("clk2")], n_bridge), PolyBar([gate("clk"), gate("clk2")], p_bridge)]
+wire("CLK", (clk_x, n_poly), (clk_x, p_poly))
+
+# clkb on the low PMOS track
+inline("inv2")
+inline("inv2b")
+bars.append(PolyBar([gate("inv2"), gate("inv2b")], n_bridge))
+lateral("inv2", c("clkb_n"), rows="n")
+wire("clkb", (c("clkb"), p_low), (c("clkb"), p_pad))
+jumper("clkb", [(c("clkb"), n_via), (c("clkb"), low_via)], None)
+jumper("clkb", [(c("clkb_n"), n_via), (c("clkb_n"), low_via)], None)
+lateral("mux_a_clock", c("m_a"), rows="p")
+wire("clkb", (c("m_a"), p_poly), (c("m_a"), p_low))
+inline("hold_a")
+inline("pass_b")
+lateral("pass_a", c("d", -0.25), rows="n")
+jumper("clkb", [(c("d", -0.25), n_via), (c("d", -0.25), low_via)], None)
+lateral("hold_b", c("b1", 0.25), rows="n")
+jumper("clkb", [(c("b1", 0.25), n_via), (c("b1", 0.25), low_via)], None)
+lateral("mux_b_clock", c("m_b"), rows="n")
+jumper("clkb", [(c("m_b"), n_via), (c("m_b"), low_via)], None)
+wire("clkb", (c("clkb"), p_low), (c("m_b", 0.2), p_low))
+
+# clkp on the NMOS track
+wire("clkp", (c("clkp"), n_pad), (c("clkp"), n_track))
+jumper("clkp", [(c("clkp"), n_via), (c("clkp"), p_via)], None)
+lateral("mux_a_clock", c("m_a", -0.5), rows="n")
+wire("clkp", (c("m_a", -0.5), n_poly), (c("m_a", -0.5), n_track))
+lateral("hold_a", c("na1"), rows="n")
+wire("clkp", (c("na1"), n_poly), (c("na1"), n_track))
+lateral("pass_a", c("d", 0.25), rows="p")
+lateral("pass_b", c("d", 0.25), rows="n")
+wire("clkp", (c("d", 0.25), n_poly), (c("d", 0.25), n_track))
+jumper("clkp", [(c("d", 0.25), n_via), (c("d", 0.25), p_via)], None)
+lateral("hold_b", c("b1", -0.25), rows="p")
+jumper("clkp", [(c("b1", -0.25), track_via), (c("b1", -0.25), p_via)], None)
+lateral("mux_b_clock", c("m_b", 0.5), rows="p")
+jumper("clkp", [(c("m_b", 0.5), track_via), (c("m_b", 0.5), p_via)], None)
+wire("clkp", (c("clkp"), n_track), (c("m_b", 0.5), n_track))
+
+# m on poly in the channel, from both multiplexer halves to the inverter that makes Q_N
+lateral("qn0", c("b2_mux", 0.25))
+bars += [PolyBar([gate("qn0"), gate("qn2")], n_bridge), PolyBar([gate("qn0"), gate("qn2")], p_bridge)]
+for x in (island("m_a", "L"), island("m_b", "R"), c("b2_mux", 0.25)):
+    taps.append(PolyTap("m", (x, channel)))
+    jumper("m", [(x, n_via), (x, p_via)], [(x, n_via), (x, channel), (x, p_via)])
+wires.append(Wire("m", [(island("m_a", "L"), channel), (c("b2_mux", 0.25), channel)], layer="GatPoly"))
+
+# RESET_B on the channel's Metal1 track, which is also its pin
+lateral("reset_a", c("m_a", 0.5))
+lateral("reset_b", c("m_b", -0.5))
+for x in (c("m_a", 0.5), c("m_b", -0.5)):
+    jumper("RESET_B", [(x, n_via), (x, p_via)], [(x, n_via), (x, channel), (x, p_via)])
+wire("RESET_B", (c("m_a", 0.5), channel), (c("m_b", -0.5), channel))
+
+# latch a: a2 over the top, a1 under the bottom, na1 across its break
+lateral("mux_a", c("a2_mux"))
+lateral("back_a", c("latch_a", 0.25))
+jumper("a2", [(c("a2_mux"), n_via), (c("a2_mux"), top), (c("latch_a", 0.25), top), (c("latch_a", 0.25), n_via)],
+       [(c("a2_mux"), n_via), (c("a2_mux"), p_via), (c("latch_a", 0.25), p_via), (c("latch_a", 0.25), n_via)])
+jumper("a2", [(c("a2_out"), p_via), (c("a2_out"), top)], [(c("a2_out"), p_via)])
+jumper("a2", [(island("latch_a", "L"), n_via), (island("latch_a", "L"), top)], [(island("latch_a", "L"), n_via)])
+lateral("forward_a", c("latch_a", -0.25))
+jumper("a1", [(c("latch_a", -0.25), p_via), (c("latch_a", -0.25), bottom), (c("a1"), bottom), (c("a1"), p_via)],
+       [(c("latch_a", -0.25), p_via), (c("latch_a", -0.25), n_via), (c("a1"), n_via), (c("a1"), p_via)])
+jumper("na1", [(island("na1", "L"), n_via), (island("na1", "R"), n_via)], None)
+
+# D, the pin's pad and a hop over the break's contacts
+jumper("D", [(island("d", "L"), n_via), (island("d", "L"), top), (island("d", "R"), top), (island("d", "R"), n_via)],
+       [(island("d", "L"), n_via), (island("d", "L"), p_via), (island("d", "R"), p_via), (island("d", "R"), n_via)])
+wire("D", (c("d", -0.96), p_pad), (c("d", -0.155), p_pad))
+
+# latch b: b1 over the top, b2 under the bottom
+lateral("forward_b", c("latch_b", 0.25))
+jumper("b1", [(island("b1", "L"), n_via), (island("b1", "L"), top), (c("latch_b", 0.25), top), (c("latch_b", 0.25), n_via)],
+       [(island("b1", "L"), n_via), (island("b1", "L"), p_via), (c("latch_b", 0.25), p_via), (c("latch_b", 0.25), n_via)])
+jumper("b1", [(island("b1", "R"), n_via), (island("b1", "R"), top)], [(island("b1", "R"), n_via), (island("b1", "R"), p_via)])
+lateral("back_b", c("latch_b", -0.25))
+lateral("mux_b", c("b2_mux", -0.25))
+jumper("b2", [(c("latch_b", -0.25), p_via), (c("latch_b", -0.25), bottom), (c("b2_mux", -0.25), bottom), (c("b2_mux", -0.25), p_via)],
+       [(c("latch_b", -0.25), p_via), (c("latch_b", -0.25), n_via), (c("b2_mux", -0.25), n_via), (c("b2_mux", -0.25), p_via)])
+jumper("b2", [(island("latch_b", "R"), n_via), (island("latch_b", "R"), bottom)], [(island("latch_b", "R"), n_via)])
+jumper("b2", [(c("b2_out"), p_via), (c("b2_out"), bottom)], [(c("b2_out"), p_via)])
+
+# Q_N and Q, each joined along both rows and through the rings at one column
+lateral("q0", c("qn_sd2"))
+bars += [PolyBar([gate("q0"), gate("q2")], n_bridge), PolyBar([gate("q0"), gate("q2")], p_bridge)]
+for y in (n_pad, p_pad):
+    wire("Q_N", (c("qn_sd0"), y), (c("qn_sd2"), y))
+    wire("Q", (c("q_sd0"), y), (c("q_sd2"), y))
+wire("Q_N", (c("qn_sd0"), n_pad), (c("qn_sd0"), p_pad))
+wire("Q", (c("q_sd0"), n_pad), (c("q_sd0"), p_pad))
+
+stick = Stick(columns=columns, contacts=contacts, bars=bars, wires=wires, jumpers=jumpers, taps=taps, rings=True,
+              split_gap=1.75, left=clk_x + 0.24,
+              pins={"D": (c("d", -0.5), p_pad), "RESET_B": (c("latch_a"), channel)})
 
 
 flop = Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D", clear="!RESET_B")
 
 cell = Cell(
     module=ducat_det2r_1,
-    stick=None,
+    stick=stick,
     function={"Q": "IQ", "Q_N": "IQN"},
     summary="dual-edge DET2 flip-flop with active-low asynchronous reset",
     storage=["a1", "a2", "b1", "b2"],
     flop=flop,
     added={
-        "mpd_reset": "input NAND, holds the transparent latch at 1 while RESET_B is low",
-        "mnd_reset": "input NAND, series device that RESET_B opens",
-        "mpa_reset": "latch a feedback NAND, sets a1 while RESET_B is low",
-        "mna_reset": "latch a feedback NAND, series device that RESET_B opens",
-        "mpb_reset": "latch b feedback NAND, sets b1 while RESET_B is low",
-        "mnb_reset": "latch b feedback NAND, series device that RESET_B opens",
+        "mpa_reset": "latch a forward NAND, holds a2 at 1 while RESET_B is low",
+        "mna_reset": "latch a forward NAND, series device that RESET_B opens",
+        "mpb_reset": "latch b forward NAND, holds b2 at 1 while RESET_B is low",
+        "mnb_reset": "latch b forward NAND, series device that RESET_B opens",
+    },
+    dropped={
+        "input inverter": "D drives both pass gates directly, and the latches' forward NANDs take the reset",
     },
     counterpart=KitCell("sg13g2_dfrbp_1", inputs=["CLK", "D", "RESET_B"], outputs=["Q", "Q_N"],
                         function={"Q": "IQ", "Q_N": "IQN"},

@@ -7,7 +7,7 @@ from ducat import tech
 
 drc = tech.drc
 row = tech.row
-band = tech.band
+ring = tech.ring
 
 
 def nm(value):
@@ -53,6 +53,10 @@ class PolyContact:
     dx: float = 0.0
     # the Metal1 end enclosure goes above and below, for a contact inside a vertical wire
     upright: bool = False
+    # level of the poly that joins a contact set off to the side, where it must clear the diffusion
+    bridge: float = None
+    # where the contact stands, as a wire point names it, in place of dx
+    x: object = None
 
 
 @dataclass
@@ -70,6 +74,15 @@ class Wire:
     net: str
     points: list
     width: float = 0.16
+    layer: str = "Metal1"
+
+
+@dataclass
+class PolyTap:
+    """A contact from a poly wire up to Metal1."""
+
+    net: str
+    point: tuple
 
 
 @dataclass
@@ -88,9 +101,14 @@ class Stick:
     bars: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     jumpers: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
     finger: dict = field(default_factory=dict)
     split_gap: float = 1.88
-    left: float = 0.11
+    left: float = None
+    # guard rings around both device rows, with the devices in the narrower band inside them
+    rings: bool = False
+    # for a port whose Metal1 comes in pieces joined on Metal2, a point of the one piece that is its pin
+    pins: dict = field(default_factory=dict)
 
 
 class StickLayout:
@@ -106,6 +124,10 @@ class StickLayout:
         self.cell = self.layout.create_cell(name)
         self.layer = {key: self.layout.layer(*value) for key, value in tech.layers.items()}
         self.metal = {}
+        self.band = tech.ring_band if stick.rings else tech.band
+        self.margin = self.band["left"] if stick.rings else 0.11
+        if stick.left is not None:
+            self.margin = stick.left
 
     # drawing primitives
 
@@ -146,7 +168,7 @@ class StickLayout:
         to_gate = nm(drc["Cnt.f"])
         enclose = nm(drc["Cnt.c"])
         self.x = []
-        x = nm(self.stick.left)
+        x = nm(self.margin)
         for index, column in enumerate(columns):
             if isinstance(column, Gate):
                 length = self.gate_length(index)
@@ -180,13 +202,13 @@ class StickLayout:
             self.x.append(centre)
             x += width
         self.right_edge = x
-        self.width = snap_up(x + nm(0.11), nm(row["site_width"]))
+        self.width = snap_up(x + nm(self.margin), nm(row["site_width"]))
 
     def row_extent(self, kind, width):
         if kind == "p":
-            top = nm(band["pmos_top"])
+            top = nm(self.band["pmos_top"])
             return top - nm(width), top
-        bottom = nm(band["nmos_bottom"])
+        bottom = nm(self.band["nmos_bottom"])
         return bottom, bottom + nm(width)
 
     def island_widths(self, kind):
@@ -249,6 +271,31 @@ class StickLayout:
         space = nm(drc["Cnt.b"])
         enclose = nm(drc["Cnt.c"])
         y0, y1 = self.row_extent(kind, width)
+        if self.stick.rings and net == ("VSS" if kind == "n" else "VDD"):
+            # inside a ring a source on the rail's net runs its diffusion into the ring, a butted tie
+            half = contact // 2 + nm(drc["Cnt.f"]) - nm(drc["Gat.d"])
+            if kind == "n":
+                self.box("Activ", xc - half, nm(ring["vss_top"]), xc + half, y0)
+            else:
+                self.box("Activ", xc - half, y1, xc + half, nm(ring["vdd_bottom"]))
+            return
+        if self.stick.rings:
+            # one contact on a fixed level, so that the tracks above and below it stay clear, with a wider
+            # pad of diffusion where the finger does not hold it
+            first = nm(self.band["n_contact_y" if kind == "n" else "p_contact_y"])
+            if first < y0 + enclose or first + contact > y1 - enclose:
+                half = contact // 2 + nm(drc["Cnt.f"]) - nm(drc["Gat.d"])
+                self.box("Activ", xc - half, min(y0, first - enclose), xc + half, max(y1, first + contact + enclose))
+            self.box("Cont", xc - contact // 2, first, xc + contact // 2, first + contact)
+            end = nm(drc["M1.c1"])
+            self.box("Metal1", xc - contact // 2 - end, first, xc + contact // 2 + end, first + contact, net)
+            return
+        if y1 - y0 < contact + 2 * enclose:
+            # a finger too narrow for a contact gets a wider pad of diffusion at the contact
+            grow = (contact + 2 * enclose - (y1 - y0) + 1) // 2
+            y0, y1 = y0 - grow, y1 + grow
+            half = contact // 2 + nm(drc["Cnt.f"]) - nm(drc["Gat.d"])
+            self.box("Activ", xc - half, y0, xc + half, y1)
         fit = max(1, (y1 - y0 - 2 * enclose + space) // (contact + space))
         count = fit if place is None else min(fit, place[1])
         span = count * contact + (count - 1) * space
@@ -282,7 +329,14 @@ class StickLayout:
             wp = self.finger_width(column.p)
             bottom = self.row_extent("n", wn)[0] - extension if wn else None
             top = self.row_extent("p", wp)[1] + extension if wp else None
-            if column.split is None:
+            if self.stick.rings:
+                # poly never crosses a ring, so each row's half of the gate ends at its own diffusion
+                # PMOS gates reach down to the level of the bars and bridges below them
+                p_low = min(self.row_extent("p", wp)[0] - extension, nm(tech.ring_levels["p_bridge"]) - nm(0.08)) if wp else None
+                for low, high in ((bottom, self.row_extent("n", wn)[1] + extension if wn else None), (p_low, top)):
+                    if low is not None:
+                        self.box("GatPoly", xc - gate_length // 2, low, xc + gate_length // 2, high)
+            elif column.split is None:
                 low = bottom if bottom is not None else nm(self.stick.split_gap)
                 high = top if top is not None else nm(self.stick.split_gap)
                 self.box("GatPoly", xc - gate_length // 2, low, xc + gate_length // 2, high)
@@ -300,12 +354,17 @@ class StickLayout:
         for item in self.stick.contacts:
             column = columns[item.gate]
             xg = self.x[item.gate]
-            xc = xg + nm(item.dx)
+            xc = self.resolve((item.x, 0))[0] if item.x is not None else xg + nm(item.dx)
             yc = nm(item.y)
             self.box("GatPoly", xc - pad, yc - pad, xc + pad, yc + pad)
             if xc != xg:
                 bridge = nm(0.16) // 2
-                self.box("GatPoly", min(xc, xg), yc - bridge, max(xc, xg), yc + bridge)
+                yb = yc if item.bridge is None else nm(item.bridge)
+                half_gate = self.gate_length(item.gate) // 2
+                self.box("GatPoly", min(xc, xg - half_gate), yb - bridge, max(xc, xg + half_gate), yb + bridge)
+                if yb != yc:
+                    # a riser as wide as the pad, so that no notch opens between pad and bridge
+                    self.box("GatPoly", xc - pad, min(yb - bridge, yc), xc + pad, max(yb + bridge, yc))
             net = column.net
             if column.split is not None and yc < nm(self.stick.split_gap):
                 net = column.split
@@ -316,6 +375,13 @@ class StickLayout:
 
     # wiring
 
+    def island_contact(self, index, side):
+        """x of the contact on the left or right island of a broken diffusion column."""
+        to_gate, contact = nm(drc["Cnt.f"]), nm(drc["Cnt.a"])
+        if side == "L":
+            return self.x[index - 1] + self.gate_length(index - 1) // 2 + to_gate + contact // 2
+        return self.x[index + 1] - self.gate_length(index + 1) // 2 - to_gate - contact // 2
+
     def resolve(self, point):
         x, y = point
         if isinstance(x, str):
@@ -323,7 +389,11 @@ class StickLayout:
             if "-" in base[1:]:
                 base, offset = base.split("-")
                 offset = "-" + offset
-            x = self.x[int(base[1:])] / 1000.0 + (float(offset) if offset else 0.0)
+            if base[-1] in "LR":
+                x = self.island_contact(int(base[1:-1]), base[-1]) / 1000.0
+            else:
+                x = self.x[int(base[1:])] / 1000.0
+            x += float(offset) if offset else 0.0
         return nm(x), nm(y)
 
     def add_wires(self):
@@ -336,19 +406,39 @@ class StickLayout:
             for (x0, y0), (x1, y1) in zip(points, points[1:]):
                 if x0 != x1 and y0 != y1:
                     raise ValueError(f"{self.name}: wire of {wire.net} bends off the grid")
-                self.box("Metal1", min(x0, x1) - half, min(y0, y1) - half,
+                self.box(wire.layer, min(x0, x1) - half, min(y0, y1) - half,
                          max(x0, x1) + half, max(y0, y1) + half, wire.net)
+        pad = nm(drc["Cnt.a"]) // 2 + nm(drc["Cnt.d"])
+        for tap in self.stick.taps:
+            x, y = self.resolve(tap.point)
+            self.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
+            self.contact(x, y, tap.net)
+            # a tap stands alone in its channel, so its Metal1 is wide enough for the minimum area
+            half = -(-int(nm(drc["M1.d"]) * 1000) // (2 * nm(0.21)))
+            half = -(-half // 5) * 5
+            self.box("Metal1", x - half, y - nm(0.105), x + half, y + nm(0.105), tap.net)
         via = nm(drc["V1.a"])
         half = nm(drc["M2.a"]) // 2
         end = nm(drc["M2.c1"])
         # square landings of 0.31 um meet the Metal1 minimum area as well as V1.c1
         landing = max(via // 2 + nm(drc["V1.c1"]), nm(0.155))
+        # inside rings a landing is only as tall as V1.c allows, so that it fits between the row's tracks
+        wide, tall = (via // 2 + nm(drc["V1.c1"]), via // 2 + nm(drc["V1.c"])) if self.stick.rings else (landing, landing)
         for jumper in self.stick.jumpers:
             points = [self.resolve(p) for p in jumper.points]
-            vias = points if jumper.vias is None else [self.resolve(p) for p in jumper.vias]
-            for x, y in vias:
+            marks = jumper.points if jumper.vias is None else jumper.vias
+            for mark in marks:
+                x, y = self.resolve(mark[:2])
+                # a via marked "|" stands on a contact of an upright pad, so its landing stands upright too
+                across, along = (tall, wide) if len(mark) > 2 and mark[2] == "|" else (wide, tall)
                 self.box("Via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
-                self.box("Metal1", x - landing, y - landing, x + landing, y + landing, jumper.net)
+                low, high = y - along, y + along
+                if self.stick.rings and len(mark) > 2 and mark[2] in "v^":
+                    # a landing on a lone pad grows away from the tracks to meet the Metal1 area
+                    grow = -(-int(nm(drc["M1.d"]) * 1000) // (2 * across)) - 2 * along
+                    grow = -(-grow // 5) * 5
+                    low, high = (low - grow, high) if mark[2] == "v" else (low, high + grow)
+                self.box("Metal1", x - across, low, x + across, high, jumper.net)
             if len(points) == 1:
                 x, y = points[0]
                 self.box("Metal2", x - landing, y - landing, x + landing, y + landing)
@@ -356,8 +446,11 @@ class StickLayout:
                 if x0 != x1 and y0 != y1:
                     raise ValueError(f"{self.name}: jumper of {jumper.net} bends off the grid")
                 grow = via // 2 + end
-                self.box("Metal2", min(x0, x1) - grow, min(y0, y1) - grow,
-                         max(x0, x1) + grow, max(y0, y1) + grow)
+                across = half if self.stick.rings else grow
+                if x0 == x1:
+                    self.box("Metal2", x0 - across, min(y0, y1) - grow, x0 + across, max(y0, y1) + grow)
+                else:
+                    self.box("Metal2", min(x0, x1) - grow, y0 - across, max(x0, x1) + grow, y0 + across)
 
     # row frame
 
@@ -381,9 +474,129 @@ class StickLayout:
         over = nm(row["nwell_overhang"])
         self.box("NWell", -over, nm(row["nwell_bottom"]), width + over, nm(row["nwell_top"]))
         over = nm(row["psd_overhang"])
-        self.box("pSD", -over, nm(row["psd_bottom"]), width + over, nm(row["psd_top"]))
+        if self.stick.rings:
+            self.add_ring_implant()
+        else:
+            self.box("pSD", -over, nm(row["psd_bottom"]), width + over, nm(row["psd_top"]))
         self.box("pSD", -over, nm(row["psd_tie_bottom"]), width + over, nm(row["psd_tie_top"]))
         self.box("prBoundary", 0, 0, width, nm(row["height"]))
+
+    # guard rings
+
+    def ring_boxes(self):
+        """The two rings' Activ as (kind, box) pairs: outer, two vertical and inner segments."""
+        width = self.width
+        wide = nm(ring["width"])
+        tie = nm(row["tie_half_height"])
+        height = nm(row["height"])
+        found = []
+        for kind in ("n", "p"):
+            side = nm(ring[f"{'nmos' if kind == 'n' else 'pmos'}_side"])
+            low, high = (nm(y) for y in ring[f"{'nmos' if kind == 'n' else 'pmos'}_inner"])
+            if kind == "n":
+                bottom, top, outer = -tie, high, (side, -tie, width - side, nm(ring["vss_top"]))
+            else:
+                bottom, top, outer = low, height + tie, (side, nm(ring["vdd_bottom"]), width - side, height + tie)
+            found += [(kind, outer), (kind, (side, bottom, side + wide, top)),
+                      (kind, (width - side - wide, bottom, width - side, top)), (kind, (side, low, width - side, high))]
+        return found
+
+    def add_ring_implant(self):
+        width = self.width
+        margin = nm(ring["psd_margin"])
+        over = nm(row["psd_overhang"])
+        implant = db.Region()
+        # the p+ ring around the NMOS
+        for kind, box in self.ring_boxes():
+            if kind == "n":
+                implant.insert(db.Box(*box).enlarged(margin, margin))
+        # the row's pSD strips at both sides, kept off the n+ ring
+        strip = nm(ring["pmos_side"]) - margin
+        for x0, x1 in ((-over, strip), (width - strip, width + over)):
+            implant.insert(db.Box(x0, nm(row["psd_bottom"]), x1, nm(row["psd_top"])))
+        # the PMOS devices inside the n+ ring
+        inside = nm(ring["pmos_side"]) + nm(ring["width"]) + margin
+        implant.insert(db.Box(inside, nm(ring["pmos_inner"][1]) + margin, width - inside, nm(ring["vdd_bottom"]) - margin))
+        self.cell.shapes(self.layer["pSD"]).insert(implant.merged())
+
+    def add_rings(self):
+        """Ring Activ with contacts along every segment, and Metal1 straps that open where a wire crosses."""
+        if not self.stick.rings:
+            return
+        contact = nm(drc["Cnt.a"])
+        end = nm(drc["M1.c1"])
+        space = nm(drc["M1.b"])
+        apart = nm(drc["Cnt.b"])
+        grid = 5
+        for kind, box in self.ring_boxes():
+            self.box("Activ", *box)
+        width, height = self.width, nm(row["height"])
+        wide = nm(ring["width"])
+        pitch = nm(ring["contact_gap"]) + contact
+        wires = db.Region(self.cell.begin_shapes_rec(self.layer["Metal1"])).merged()
+        for kind, net in (("n", "VSS"), ("p", "VDD")):
+            name = "nmos" if kind == "n" else "pmos"
+            side = nm(ring[f"{name}_side"])
+            y = nm(ring[f"{name}_contact_y"])
+            band = db.Box(side + wide, y - space, width - side - wide, y + contact + space)
+            crossing = (wires & db.Region(band)).merged()
+            crossings = sorted((box.left, box.right) for box in (piece.bbox() for piece in crossing.each()))
+            # vertical segments: a strap from the rail to the inner segment, with contacts on the tie pitch
+            columns = (side + wide // 2, width - side - wide // 2)
+            for x in columns:
+                low, high = (0, y + contact) if kind == "n" else (y, height)
+                self.box("Metal1", x - contact // 2, low, x + contact // 2, high, net)
+                step = y + contact // 2
+                while 0 < step < height and abs(step - (0 if kind == "n" else height)) > pitch // 2:
+                    self.box("Cont", x - contact // 2, step - contact // 2, x + contact // 2, step + contact // 2)
+                    step += -pitch if kind == "n" else pitch
+            # inner segment: strap pieces between crossings, each carrying contacts at most a gap apart
+            first, last = columns[0] + contact // 2 + apart, columns[1] - contact // 2 - apart - contact
+            start = columns[0] - contact // 2 - end
+            stops = [(left - space, right + space) for left, right in crossings] + [(columns[1] + contact // 2 + end, None)]
+            placed = [columns[0] - contact // 2]
+            for stop_left, stop_right in stops:
+                low, high = max(start + end, first), min(stop_left - end - contact, last)
+                if stop_left - start >= contact + 2 * end:
+                    length = stop_left - start
+                    # a short piece grows towards the channel to keep the Metal1 minimum area
+                    tall = max(contact, -(-int(nm(drc["M1.d"]) * 1000) // length))
+                    tall = -(-tall // grid) * grid
+                    self.box("Metal1", start, y if kind == "n" else y + contact - tall, stop_left,
+                             y + tall if kind == "n" else y + contact, net)
+                    if high >= low:
+                        span = high - low
+                        count = 1 if span < contact + apart else 1 - (-span // pitch)
+                        # a lone contact splits the gaps to its neighbours across the crossings evenly
+                        following = stop_right + end if stop_right is not None else columns[1] - contact // 2
+                        alone = min(max((placed[-1] + contact + following - contact) // 2, low), high)
+                        for k in range(count):
+                            x0 = low + span * k // (count - 1) if count > 1 else alone
+                            x0 = x0 // grid * grid
+                            self.box("Cont", x0, y, x0 + contact, y + contact)
+                            placed.append(x0)
+                if stop_right is None:
+                    break
+                start = stop_right
+            placed.append(columns[1] - contact // 2)
+            self.check_ring_gaps(kind, sorted(placed), crossings)
+
+    def check_ring_gaps(self, kind, placed, crossings):
+        contact = nm(drc["Cnt.a"])
+        for left, right in zip(placed, placed[1:]):
+            gap = right - left - contact
+            over = [c for c in crossings if c[0] < right and c[1] > left + contact]
+            limit = nm(ring["crossing_gap"]) if len(over) == 1 else nm(ring["contact_gap"])
+            if gap > limit:
+                raise ValueError(f"{self.name}: the {'NMOS' if kind == 'n' else 'PMOS'} ring has a contact gap of "
+                                 f"{gap / 1000:.3f} um at x = {left / 1000:.3f} um with {len(over)} wires crossing")
+
+    def add_storage_labels(self, storage):
+        for net in storage:
+            if net not in self.metal:
+                raise ValueError(f"{self.name}: storage node {net} has no Metal1 to label")
+            largest = max(self.metal[net].merged().each(), key=lambda polygon: polygon.area())
+            self.cell.shapes(self.layer["Metal1"]).insert(db.Text(net, db.Trans(self.label_point(largest))))
 
     def add_pins(self):
         text = self.layer["Metal1.text"]
@@ -391,6 +604,11 @@ class StickLayout:
             if net not in self.metal:
                 raise ValueError(f"{self.name}: port {net} has no Metal1")
             region = self.metal[net].merged()
+            if net in self.stick.pins:
+                x, y = self.resolve(self.stick.pins[net])
+                region = db.Region([polygon for polygon in region.each() if polygon.inside(db.Point(x, y))])
+                if region.is_empty():
+                    raise ValueError(f"{self.name}: no Metal1 of {net} at its pin point")
             if net in ("VDD", "VSS"):
                 y = 0 if net == "VSS" else nm(row["height"])
                 rail = nm(row["rail_width"]) // 2
@@ -409,12 +627,14 @@ class StickLayout:
         largest = max(pieces.each(), key=lambda piece: piece.area())
         return largest.bbox().center()
 
-    def build(self):
+    def build(self, storage=()):
         self.place_columns()
         self.add_devices()
         self.add_poly()
         self.add_wires()
         self.add_rails()
+        self.add_rings()
         self.add_wells()
         self.add_pins()
+        self.add_storage_labels(storage)
         return self.layout
