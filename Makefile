@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 CONFIG := signoff/ducat.toml
-CELLS := ducat_clkbuf_4 ducat_coldrv_4
+CELLS := ducat_clkbuf_4 ducat_coldrv_4 ducat_det2r_1
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C slow_1p08V_150C
 TYPICAL := typ_1p20V_27C
 # the corners at which the kit counterparts are characterised for the datasheets

@@ -11,7 +11,9 @@ by a run or a constructed case. Findings K1 and K2 come from measuring the first
 two cells beside the kit's on the same extraction, and M1 from a random draw of
 row-rule mutations of the two built layouts. Findings V1 to V4 come from the
 review of the kit-counterpart flow and the re-sized clock buffer at commit
-fa08120, each shown by a run of that commit.
+fa08120, each shown by a run of that commit. Findings D1 and D2 come from
+drawing the first ringed cell, ``ducat_det2r_1``, each shown by the kit's DRC
+deck on the generated layout.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +51,11 @@ fa08120, each shown by a run of that commit.
        jumper columns covered in the LEF, rings only on the storage cells and
        the guard-ringed inverter, and a deck that traces storage nets through
        every metal.
-     - Not covered yet. ``rules/hardening.drc`` and the ringed cells are on
-       the pending list.
+     - ``ducat_det2r_1`` is drawn with both rings, gaps checked by its
+       generator, and ``tests/test_storage.py`` holds the gap rule at 0.50
+       and 0.51 um and at 0.75 and 0.76 um, closed rings, no poly over a
+       ring and every storage node traced through every metal to its
+       diffusion. ``rules/hardening.drc`` is still on the pending list.
    * - R4
      - A reset-dominant hit latch reset by the count acknowledge counts one
        20 ns hit about five times.
@@ -281,3 +286,30 @@ fa08120, each shown by a run of that commit.
        load. The binding comparison is the bench row ``clkbuf_beside_kit``,
        which simulates both cells at that load.
      - The ``clkbuf`` rows in ``signoff run``.
+   * - D1
+     - The plan's estimate of 0.50 um of NMOS and 0.80 um of PMOS finger
+       inside the rings leaves out pSD.j and pSD.i, which keep gates 0.30 um
+       from the ring's implant, and the 0.44 um that a poly contact needs
+       between gate and ring. With the rings at NW.f and NW.e from the NWell
+       edge the kit's deck allows 0.28 um of NMOS and 0.45 um of PMOS, and no
+       NMOS poly contact above or below its gate.
+     - medium
+     - Fingers of 0.28 and 0.45 um, several where a device needs more, NMOS
+       poly contacts in breaks of the diffusion reached by poly bridges, and
+       narrow NMOS contacts on a widened pad of diffusion that keeps Cnt.c at
+       its corners. The cell is 30.24 um wide (63 sites), 2.2 times
+       ``sg13g2_dfrbp_1``.
+     - The kit's DRC in ``signoff run`` (drc) on ``ducat_det2r_1``, and its
+       datasheet's area.
+   * - D2
+     - Without poly across the channel and with every gate contacted in each
+       row, the two nodes of each latch (a1 and a2, b1 and b2) cross each
+       other in both rows, and the four Metal1 tracks inside the rings carry
+       clkb, clkp, RESET_B and the multiplexer's gate contacts. A high PMOS
+       track beside the VDD rail breaks M1.e (0.22 um beside a rail wider than
+       0.30 um over more than 1 um).
+     - medium
+     - m runs on poly in the channel below the RESET_B track, and the latch
+       nodes cross on short Metal2 hops above and below the rows, listed as
+       jumpers in the stick diagram and covered by obstructions in the LEF.
+     - ``signoff run`` (lef, lvs, drc, abutment) on ``ducat_det2r_1``.

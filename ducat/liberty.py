@@ -374,7 +374,18 @@ class Arc:
         return self.senses[0] if len(set(self.senses)) == 1 else "non_unate"
 
 
-table_names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+table_names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint")
+
+# the delay arcs that a clock edge starts, by the edge
+edge_kinds = {"rising_edge": "rising", "falling_edge": "falling"}
+
+# the delay arcs of the asynchronous inputs and the tables that each carries
+reset_tables = {"clear": "cell_fall", "preset": "cell_rise"}
+
+# the checks, whose tables are rise_constraint and fall_constraint
+constraint_kinds = ("setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising", "recovery_falling",
+                    "removal_rising", "removal_falling", "min_pulse_width", "minimum_period",
+                    "non_seq_setup_rising", "non_seq_setup_falling", "non_seq_hold_rising", "non_seq_hold_falling")
 
 
 def arcs(cell_group):
@@ -393,3 +404,125 @@ def arcs(cell_group):
                         for group in timing.each(name):
                             arc.tables.setdefault(name, []).append(table(group))
     return list(found.values())
+
+
+# flip-flops
+
+@dataclass
+class FlipFlop:
+    state: str
+    inverse: str
+    clocked_on: str
+    next_state: str
+    clocked_on_also: str = ""
+    clear: str = ""
+    preset: str = ""
+    clear_preset_var1: str = ""
+    clear_preset_var2: str = ""
+    line: int = 0
+
+    @property
+    def names(self):
+        return [self.state, self.inverse]
+
+
+def flip_flop(cell_group):
+    """The ff group of a cell, or None for a cell without one."""
+    found = cell_group.each("ff")
+    if not found:
+        return None
+    where = f"line {found[0].line}: {cell_group.name}"
+    if len(found) > 1:
+        raise LibertyError(f"{where} has {len(found)} ff groups, where one is read")
+    group = found[0]
+    if len(group.names) != 2 or not all(group.names):
+        raise LibertyError(f"{where}: the ff group names {len(group.names)} state variables, not the state and its complement")
+    for key in ("clocked_on", "next_state"):
+        if not group.get(key, "").strip():
+            raise LibertyError(f"{where}: the ff group has no {key}")
+    keys = ("clocked_on_also", "clear", "preset", "clear_preset_var1", "clear_preset_var2")
+    return FlipFlop(*group.names, group.get("clocked_on"), group.get("next_state"),
+                    **{key: group.get(key, "").strip() for key in keys}, line=group.line)
+
+
+def pin_edge(text, where):
+    """(pin, edge) for a pin or its complement: the edge of the pin on which the expression becomes true."""
+    rest, inverted = re.sub(r"\s+", "", text), False
+    while True:
+        if rest.startswith("!"):
+            rest, inverted = rest[1:], not inverted
+        elif rest.endswith("'"):
+            rest, inverted = rest[:-1], not inverted
+        elif rest.startswith("(") and rest.endswith(")"):
+            rest = rest[1:-1]
+        else:
+            break
+    if not re.fullmatch(r"[A-Za-z_]\w*", rest):
+        raise LibertyError(f'{where}: "{text}" is not a pin or its complement')
+    return rest, "falling" if inverted else "rising"
+
+
+def capture_edges(cell_group):
+    """[(clock, edge)] on which a cell with an ff group captures its next_state, clocked_on first; [] without one."""
+    flop = flip_flop(cell_group)
+    if flop is None:
+        return []
+    where = f"line {flop.line}: {cell_group.name}"
+    found = [pin_edge(flop.clocked_on, f"{where}, clocked_on")]
+    if flop.clocked_on_also:
+        found.append(pin_edge(flop.clocked_on_also, f"{where}, clocked_on_also"))
+        if found[0] == found[1]:
+            raise LibertyError(f"{where}: clocked_on and clocked_on_also name the same edge, the {found[0][1]} edge of {found[0][0]}")
+    inputs = {name for name, pin in pins(cell_group).items() if pin.get("direction") == "input"}
+    for clock, _ in found:
+        if clock not in inputs:
+            raise LibertyError(f"{where}: the clock {clock} is no input pin of the cell")
+    return found
+
+
+def state_outputs(cell_group, flop):
+    """The outputs whose function reads the state of the ff group."""
+    found = []
+    for pin in cell_group.each("pin"):
+        if pin.get("direction") != "output":
+            continue
+        function = pin.get("function")
+        if function is None:
+            raise LibertyError(f"line {pin.line}: the output {cell_group.name}/{pin.name} has no function, "
+                               "so it is not known whether it shows the state")
+        if set(re.findall(r"[A-Za-z_]\w*", function)) & set(flop.names):
+            found += pin.names
+    return found
+
+
+def check_edges(cell_group):
+    """The clock edges of a flip-flop, [] for a cell without an ff group. Every output that shows the state must have a
+    delay arc with all four tables from each edge that the cell captures on, and none from another edge."""
+    captures = capture_edges(cell_group)
+    if not captures:
+        return []
+    flop = flip_flop(cell_group)
+    where = f"line {cell_group.line}: {cell_group.name}"
+    outputs = state_outputs(cell_group, flop)
+    if not outputs:
+        raise LibertyError(f"{where}: no output shows the state {flop.state} or {flop.inverse}")
+    kinds = {edge: kind for kind, edge in edge_kinds.items()}
+    found = {(arc.source, arc.sink, arc.kind): arc for arc in arcs(cell_group)}
+    for sink in outputs:
+        for clock, edge in captures:
+            arc = found.get((clock, sink, kinds[edge]))
+            if arc is None:
+                raise LibertyError(f"{where} captures on the {edge} edge of {clock}, and {sink} has no {kinds[edge]} arc from {clock}")
+            absent = [name for name in table_names[:4] if name not in arc.tables]
+            if absent:
+                raise LibertyError(f"{where}: the {kinds[edge]} arc from {clock} to {sink} has no {absent[0]}")
+    for source, sink, kind in found:
+        if kind in edge_kinds and (source, edge_kinds[kind]) not in captures:
+            taken = " and ".join(f"the {edge} edge of {clock}" for clock, edge in captures)
+            raise LibertyError(f"{where}: {sink} has a {kind} arc from {source}, and the cell captures only on {taken}")
+    return captures
+
+
+def check_every_edge(library):
+    """{cell: its edges} for every cell of a library with an ff group, each held by check_edges."""
+    return {group.name: check_edges(group) for group in library.each("cell") if group.each("ff")}

@@ -10,9 +10,13 @@ polarity = {"positive_unate": "+", "negative_unate": "-", "non_unate": ""}
 
 # the timing types that the specify blocks carry
 path_kinds = ("combinational", "three_state_enable", "three_state_disable")
+edges = {"rising": "posedge", "falling": "negedge"}
 
-# storage groups are modelled with their own behaviour and timing checks, which are not written yet
-storage_kinds = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+# storage other than a single ff group is not modelled yet
+storage_kinds = ("latch", "ff_bank", "latch_bank", "statetable")
+
+# the state of clear_preset_var1 and clear_preset_var2 while both clear and preset are asserted
+both_asserted = {"L": "1'b0", "H": "1'b1", "X": "1'bx"}
 
 
 class ModelError(Exception):
@@ -113,14 +117,18 @@ def delay(value):
     return f"{value:.4f}"
 
 
-def specify_lines(cell, scale):
+def specify_lines(cell, scale, flop=None):
     found = liberty.arcs(cell)
+    known = path_kinds + tuple(liberty.edge_kinds) + tuple(liberty.reset_tables) + liberty.constraint_kinds
     for arc in found:
-        if arc.kind not in path_kinds:
+        if arc.kind not in known:
             raise ModelError(f"{cell.name}: timing_type {arc.kind} from {arc.source} to {arc.sink} is not modelled yet")
+        if flop is None and arc.kind not in path_kinds + liberty.constraint_kinds:
+            raise ModelError(f"{cell.name}: the {arc.kind} arc from {arc.source} to {arc.sink} needs an ff group")
     by_pair = {}
     for arc in found:
-        by_pair.setdefault((arc.source, arc.sink), {})[arc.kind] = arc
+        if arc.kind in path_kinds:
+            by_pair.setdefault((arc.source, arc.sink), {})[arc.kind] = arc
 
     def worst(arc, name):
         try:
@@ -147,6 +155,40 @@ def specify_lines(cell, scale):
         low_off, high_off = worst(disable, "cell_rise"), worst(disable, "cell_fall")
         six = (up, down, low_off, up, high_off, down)
         lines.append(f"    ({source} => {sink}) = ({', '.join(delay(value) for value in six)});")
+    if flop is not None:
+        lines += storage_paths(cell, flop, found, worst)
+    checks = list(dict.fromkeys(arc.kind for arc in found if arc.kind in liberty.constraint_kinds))
+    if checks:
+        lines.append(f"    // the Liberty's {', '.join(checks)} tables are not written as timing checks")
+    return lines
+
+
+def storage_paths(cell, flop, found, worst):
+    outputs = {pin.name: pin.get("function", "") for pin in cell.each("pin") if pin.get("direction") == "output"}
+    names = [name for pin in cell.each("pin") for name in pin.names] + flop.names
+    data = verilog_expression(flop.next_state, names, f"{cell.name}, next_state")
+    asserted = assertions(cell, flop)
+    lines = []
+    for arc in found:
+        if arc.kind in liberty.edge_kinds:
+            # the data path's polarity holds only for an output that is the state or its complement
+            function = re.sub(r"\s+", "", outputs.get(arc.sink, ""))
+            sense = {flop.state: "+", f"!{flop.state}": "-", flop.inverse: "-", f"!{flop.inverse}": "+"}.get(function, "")
+            edge = edges[liberty.edge_kinds[arc.kind]]
+            rise, fall = worst(arc, "cell_rise"), worst(arc, "cell_fall")
+            lines.append(f"    ({edge} {arc.source} => ({arc.sink} {sense}: {data})) = ({delay(rise)}, {delay(fall)});")
+        elif arc.kind in liberty.reset_tables:
+            # clear makes the output fall and preset makes it rise, so the arc's sense gives the edge of its input
+            if arc.sense not in ("positive_unate", "negative_unate"):
+                raise ModelError(f"{cell.name}: the {arc.kind} arc from {arc.source} to {arc.sink} is {arc.sense}, "
+                                 "so the edge that starts it is not known")
+            falls = arc.kind == "clear"
+            edge = "falling" if falls == (arc.sense == "positive_unate") else "rising"
+            if (arc.source, edge) not in asserted.values():
+                raise ModelError(f"{cell.name}: the {arc.kind} arc to {arc.sink} starts on the {edge} edge of {arc.source}, "
+                                 "which asserts neither clear nor preset of the ff group")
+            value = worst(arc, liberty.reset_tables[arc.kind])
+            lines.append(f"    ({edges[edge]} {arc.source} => ({arc.sink} +: 1'b{0 if falls else 1})) = {delay(value)};")
     return lines
 
 
@@ -172,12 +214,76 @@ def behaviour_lines(cell, names):
     return lines
 
 
+def assertions(cell, flop):
+    """{"clear" or "preset": (pin, the edge that asserts it)} of an ff group."""
+    found = {}
+    for key in ("clear", "preset"):
+        condition = getattr(flop, key)
+        if condition:
+            try:
+                found[key] = liberty.pin_edge(condition, f"{cell.name}, {key}")
+            except LibertyError as error:
+                raise ModelError(f"{error}, which the model does not carry") from None
+    return found
+
+
+def branches(flop, cases):
+    """An if chain over (condition, state, complement), the last condition None for the final else."""
+    lines = []
+    for at, (condition, state, inverse) in enumerate(cases):
+        if condition is None:
+            opening = "end else begin" if at else "begin"
+        else:
+            opening = f"{'end else if' if at else 'if'} ({condition}) begin"
+        lines += [f"    {opening}", f"      {flop.state} <= {state};", f"      {flop.inverse} <= {inverse};"]
+    return lines + ["    end"]
+
+
+def storage_lines(cell, flop, names):
+    where = f"{cell.name}, ff ({flop.state}, {flop.inverse})"
+    clash = [name for name in flop.names if name in names]
+    if clash:
+        raise ModelError(f"{where}: the state {clash[0]} has the name of a pin")
+    try:
+        captures = liberty.capture_edges(cell)
+    except LibertyError as error:
+        raise ModelError(f"{error}, which the model does not carry") from None
+    asserted = assertions(cell, flop)
+    names = names + flop.names
+    data = verilog_expression(flop.next_state, names, f"{where}, next_state")
+    conditions = {key: verilog_expression(getattr(flop, key), names, f"{where}, {key}") for key in asserted}
+    values = {"clear": ("1'b0", "1'b1"), "preset": ("1'b1", "1'b0")}
+
+    cases = []
+    if len(asserted) == 2:
+        var = [flop.clear_preset_var1, flop.clear_preset_var2]
+        if not all(value in both_asserted for value in var):
+            raise ModelError(f"{where}: with clear and preset, clear_preset_var1 and clear_preset_var2 must each be L, H or X, "
+                             f"not {var[0] or 'absent'} and {var[1] or 'absent'}")
+        cases.append((f"{conditions['clear']} & {conditions['preset']}", *(both_asserted[value] for value in var)))
+    resets = [(conditions[key], *values[key]) for key in asserted]
+    cases += resets + [(None, data, f"~{data}")]
+
+    events = [f"{edges[edge]} {pin}" for pin, edge in captures + list(asserted.values())]
+    lines = [f"  reg {flop.state}, {flop.inverse};", "", f"  always @({' or '.join(events)})", *branches(flop, cases)]
+    if len(asserted) == 2:
+        # The block above wakes only on an assertion, so a release that leaves the other input asserted is taken here.
+        releases = [f"{edges['rising' if edge == 'falling' else 'falling']} {pin}" for pin, edge in asserted.values()]
+        lines += ["", f"  always @({' or '.join(releases)})", *branches(flop, resets)]
+    return lines + [""]
+
+
 def module(cell, scale):
     for kind in storage_kinds:
         if cell.each(kind):
             raise ModelError(f"{cell.name}: {kind} groups are not modelled yet")
     if cell.each("bus") or cell.each("bundle"):
         raise ModelError(f"{cell.name}: buses and bundles are not modelled yet")
+    try:
+        flop = liberty.flip_flop(cell)
+        liberty.check_edges(cell)
+    except LibertyError as error:
+        raise ModelError(str(error)) from None
     pins = [(name, pin.get("direction")) for pin in cell.each("pin") for name in pin.names
             if pin.get("direction") != "internal"]
     if not pins:
@@ -192,8 +298,11 @@ def module(cell, scale):
     if unknown:
         raise ModelError(f"{cell.name}: pin {unknown[0]} has no direction")
     lines.append("")
+    if flop is not None:
+        lines += storage_lines(cell, flop, names)
+        names = names + flop.names
     lines += behaviour_lines(cell, names)
-    paths = specify_lines(cell, scale)
+    paths = specify_lines(cell, scale, flop)
     if paths:
         lines += ["", "  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]

@@ -1,9 +1,11 @@
+import collections
 import contextlib
 import io
 import math
 import os
 import pathlib
 import shutil
+import statistics
 import tempfile
 import types
 import unittest
@@ -14,7 +16,8 @@ import klayout.db as db
 from ducat import liberty as reader
 from ducat import tech
 from ducat import char
-from ducat.char import LOADS, SLEWS, Failure, area, corners, liberty, logic, measure, spice, tables
+from ducat.cells import Flop
+from ducat.char import LOADS, SLEWS, Failure, area, characterise, corners, liberty, logic, measure, sequential, spice, tables
 from ducat.char.__main__ import main
 from ducat.char.corners import Corner
 from ducat.char.measure import SETTLED, Subject, Window
@@ -458,10 +461,291 @@ class Collector(unittest.TestCase):
         with self.assertRaisesRegex(Failure, "off capacitance needs a rising and a falling measurement"):
             self.cell([], [1e-15])
 
+    def test_no_flop_parts(self):
+        text = "\n".join(liberty.cell(self.cell([2e-15, 5e-15], [1e-15, 3e-15])))
+        for word in ("ff (", "clock :", "nextstate_type", "rising_edge", "falling_edge", "clear", "preset"):
+            self.assertNotIn(word, text)
+
     def test_input_without_charges(self):
         self.subject.inputs.append("B")
         with self.assertRaisesRegex(Failure, "no run measured the capacitance of B"):
             self.cell([1e-15], [1e-15])
+
+
+def det_cell(name="char_detr", flop=None, function=None, inputs=("CLK", "D", "RESET_B")):
+    flop = Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D", clear="!RESET_B") if flop is None else flop
+    return types.SimpleNamespace(name=name, inputs=list(inputs), outputs=["Q", "Q_N"], drive=1, flop=flop,
+                                 function=function or {"Q": "IQ", "Q_N": "IQN"})
+
+
+single_edge = Flop(clocked_on="CLK", next_state="D", clear="!RESET_B")
+
+
+def storage(flop):
+    return logic.Storage(flop, ["CLK", "D", "RESET_B"], {"Q": "IQ", "Q_N": "IQN"})
+
+
+class FlopDescription(unittest.TestCase):
+    def test_both_edges(self):
+        found = storage(Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D", clear="!RESET_B"))
+        self.assertEqual((found.clock, found.captures, found.timing_types), ("CLK", [1, 0], ["rising_edge", "falling_edge"]))
+        self.assertEqual(found.start(), ({"CLK": 0, "D": 0, "RESET_B": 0}, 0))
+
+    def test_single_edges(self):
+        self.assertEqual(storage(single_edge).timing_types, ["rising_edge"])
+        falling = storage(Flop(clocked_on="!CLK", next_state="D"))
+        self.assertEqual(falling.timing_types, ["falling_edge"])
+        self.assertEqual(falling.start(), ({"CLK": 1, "D": 0, "RESET_B": 0}, None))
+
+    def test_capture_and_clear(self):
+        found = storage(single_edge)
+        levels = {"CLK": 0, "D": 1, "RESET_B": 1}
+        self.assertEqual(found.move(levels, 0, "CLK", 1), (levels | {"CLK": 1}, 1))
+        self.assertEqual(found.move(levels | {"CLK": 1}, 1, "CLK", 0), (levels, 1))
+        self.assertEqual(found.move(levels, 1, "RESET_B", 0), (levels | {"RESET_B": 0}, 0))
+        self.assertEqual(found.move(levels | {"RESET_B": 0}, 0, "CLK", 1), (levels | {"RESET_B": 0, "CLK": 1}, 0))
+        self.assertEqual(found.move(levels, None, "CLK", 1), (levels | {"CLK": 1}, 1))
+        self.assertEqual(found.shown(levels, None), {"Q": None, "Q_N": None})
+
+    def test_garbled(self):
+        cases = {"clocked_on": [("CLK &", "function"), ("CLK&D", "not a pin or its complement"), ("NOCLK", "NOCLK, which is not an input"),
+                                ("", "has no clocked_on"), (None, "has no clocked_on")],
+                 "next_state": [("D |", "function"), ("", "has no next_state"), ("NOKIT", "NOKIT, which is not an input"),
+                                ("CLK", "reads the clock CLK")],
+                 "clocked_on_also": [("CLK", "same edge of CLK"), ("!D", "names the clock D"), ("!(", "function")],
+                 "clear": [("!RESET_B &", "function"), ("!NOKIT", "NOKIT, which is not an input"), ("IQ", "reads the stored state")]}
+        for key, texts in cases.items():
+            for text, message in texts:
+                flop = Flop(clocked_on="CLK", next_state="D", clocked_on_also="!CLK", clear="!RESET_B")
+                setattr(flop, key, text)
+                with self.subTest(key=key, text=text), self.assertRaisesRegex(Failure, message):
+                    storage(flop)
+
+    def test_garbled_through_subject(self):
+        cell = det_cell(flop=Flop(clocked_on="CLK &", next_state="D"))
+        with self.assertRaisesRegex(Failure, "the flop description of char_detr: cannot read the function 'CLK &'"):
+            Subject(cell, cases / "char_detr.spice")
+
+    def test_missing_description(self):
+        for flop in (None, "CLK"):
+            cell = det_cell()
+            cell.flop = flop
+            with self.subTest(flop=flop), self.assertRaisesRegex(Failure, "reads the stored state, and char_detr has no flop description"
+                                                                 if flop is None else "has no clocked_on"):
+                Subject(cell, cases / "char_detr.spice")
+
+    def test_no_output_shows_the_state(self):
+        with self.assertRaisesRegex(Failure, "no output shows the stored state"):
+            Subject(det_cell(function={"Q": "D", "Q_N": "!D"}), cases / "char_detr.spice")
+
+    def test_three_state_flop(self):
+        cell = det_cell()
+        cell.three_state = {"Q": "!D"}
+        with self.assertRaisesRegex(Failure, "three-state output"):
+            Subject(cell, cases / "char_detr.spice")
+
+
+class Planner(unittest.TestCase):
+    def test_probes_of_each_edge(self):
+        for flop, edges in ((det_cell().flop, {0, 1}), (single_edge, {1})):
+            found = storage(flop)
+            for out in ("Q", "Q_N"):
+                probes = sequential.clock_probes(found, out)
+                with self.subTest(flop=flop, out=out):
+                    self.assertEqual({probe.level for probe in probes}, edges)
+                    self.assertEqual(len(probes), 2 * len(edges))
+                    self.assertTrue(all(probe.before["RESET_B"] == 1 and probe.before["D"] != probe.state for probe in probes))
+
+    def test_clear_from_every_side_state(self):
+        found = storage(single_edge)
+        for out, level in (("Q", 0), ("Q_N", 1)):
+            probes = sequential.clear_probes(found, out)
+            self.assertEqual(sorted((probe.before["CLK"], probe.before["D"]) for probe in probes), [(0, 0), (0, 1), (1, 0), (1, 1)])
+            self.assertTrue(all((probe.pin, probe.level, probe.state) == ("RESET_B", 0, 1) for probe in probes))
+            self.assertTrue(all(sequential.switches(found, probe) == {"Q": 0, "Q_N": 1} for probe in probes))
+
+    def test_plan_reaches_every_probe(self):
+        for flop in (det_cell().flop, single_edge, Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D")):
+            found = storage(flop)
+            probes = sequential.clock_probes(found, "Q") + sequential.clear_probes(found, "Q")
+            levels, state = found.start()
+            met = []
+            for pin, level, probe in sequential.plan(found, probes):
+                if probe is not None:
+                    self.assertEqual((levels, state, pin, level), (probe.before, probe.state, probe.pin, probe.level))
+                    met.append(probe)
+                levels, state = found.move(levels, state, pin, level)
+            with self.subTest(flop=flop):
+                self.assertEqual(sorted(met, key=repr), sorted(probes, key=repr))
+
+    def test_quiet_clock(self):
+        probes = sequential.quiet_probes(storage(det_cell().flop))
+        self.assertEqual(sorted((probe.level, probe.state, probe.before["D"]) for probe in probes), [(0, 0, 0), (0, 1, 1), (1, 0, 0), (1, 1, 1)])
+
+    def test_leakage_states(self):
+        found = storage(single_edge)
+        states = sequential.resting_states(found)
+        self.assertEqual(len(states), 12)
+        self.assertTrue(all(state == 0 for levels, state in states if levels["RESET_B"] == 0))
+        self.assertEqual(sequential.leakage_when(found, *states[0]), "!CLK&!D&!RESET_B&!Q&Q_N")
+        self.assertEqual(sequential.leakage_when(found, *states[2]), "!CLK&!D&RESET_B&Q&!Q_N")
+        unreset = logic.Storage(Flop(clocked_on="CLK", next_state="D"), ["CLK", "D"], {"Q": "IQ", "Q_N": "IQN"})
+        self.assertEqual(len(sequential.resting_states(unreset)), 8)
+
+    def test_runs(self):
+        subject = Subject(det_cell(), cases / "char_detr.spice")
+        kinds = collections.Counter(run.kind for run in measure.runs(subject, typical))
+        # at the lightest load one run measures both outputs
+        self.assertEqual(kinds, {"delay": len(SLEWS) * (1 + 2 * (len(LOADS) - 1)), "clock": len(SLEWS), "leakage": 12})
+
+
+def flop_figure(subject, run, slow=None, reverse=False):
+    """A made-up figure of the right shape for each run of a flip-flop; the side state slow clears more slowly."""
+    storage, (kind, out, _, _, i, j) = subject.storage, run.place
+    if kind == "leakage":
+        levels, state = run.state
+        return run.derive((1 + sum(levels.values()) + 4 * state) * 1e-12)
+    charges = [(pin, level, (2.4 if level else 1.2) * 1e-15) for pin in subject.inputs for level in (0, 1)] if (i, j) == (0, 0) else []
+    if kind == "clock":
+        return {"rise_power": [(i + 1) * 1e-15, (i + 3) * 1e-15], "fall_power": [5e-15], "charges": charges}
+    events = []
+    for output in subject.outputs if out is None else [out]:
+        for probe in sequential.clock_probes(storage, output) + sequential.clear_probes(storage, output):
+            direction = sequential.switches(storage, probe)[output]
+            clears = probe.pin != storage.clock
+            delay = (i + 1) * 1e-10 + j * 1e-11 + probe.level * 2e-12 + direction * 1e-12 + clears * 5e-12
+            if clears and probe.before == slow:
+                delay += 3e-11
+            events.append({"kind": "clear" if clears else "clock", "out": output, "pin": probe.pin, "edge": probe.level, "rise": direction,
+                           "delay": delay, "slew": delay / 2, "side": probe.before, "energy": (1 + probe.level + 2 * direction) * 1e-15})
+    return {"events": events[::-1] if reverse else events, "charges": charges}
+
+
+class FlopCollector(unittest.TestCase):
+    def cell(self, flop=None, keep=lambda run, figure: figure, **options):
+        subject = Subject(det_cell(flop=flop), cases / "char_detr.spice")
+        runs = measure.runs(subject, typical)
+        figures = [keep(run, flop_figure(subject, run, **options)) for run in runs]
+        return tables.Collector(subject, typical, runs, figures).cell(20.0)
+
+    def library(self, flop=None):
+        text = liberty.library(typical, [self.cell(flop)])
+        return text, reader.cell(reader.parse(text), "char_detr")
+
+    def test_both_edges(self):
+        text, cell = self.library()
+        self.assertEqual(reader.check_edges(cell), [("CLK", "rising"), ("CLK", "falling")])
+        kinds = {(arc.source, arc.sink, arc.kind, arc.sense) for arc in reader.arcs(cell)}
+        self.assertEqual(kinds, {("CLK", "Q", "rising_edge", "non_unate"), ("CLK", "Q", "falling_edge", "non_unate"),
+                                 ("CLK", "Q_N", "rising_edge", "non_unate"), ("CLK", "Q_N", "falling_edge", "non_unate"),
+                                 ("RESET_B", "Q", "clear", "positive_unate"), ("RESET_B", "Q_N", "preset", "negative_unate")})
+        self.assertNotIn("when", "".join(line for line in text.splitlines() if "timing" in line))
+
+    def test_single_edge(self):
+        text, cell = self.library(single_edge)
+        self.assertEqual(reader.check_edges(cell), [("CLK", "rising")])
+        self.assertNotIn("falling_edge", text)
+
+    def test_tables(self):
+        found = self.cell()["outputs"]["Q"]["timing"]
+        rising, falling, clear = found
+        self.assertEqual([group["type"] for group in found], ["rising_edge", "falling_edge", "clear"])
+        self.assertEqual(set(rising["tables"]), {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+        self.assertEqual(set(clear["tables"]), {"cell_fall", "fall_transition"})
+        self.assertAlmostEqual(rising["tables"]["cell_rise"][2][3], 0.3 + 0.03 + 0.002 + 0.001)
+        self.assertAlmostEqual(falling["tables"]["cell_fall"][0][0], 0.1)
+        self.assertAlmostEqual(clear["tables"]["fall_transition"][0][0], 0.0525)
+
+    def test_slowest_side_state(self):
+        for slow in ({"CLK": 0, "D": 0, "RESET_B": 1}, {"CLK": 1, "D": 1, "RESET_B": 1}):
+            for reverse in (False, True):
+                clear = self.cell(slow=slow, reverse=reverse)["outputs"]["Q_N"]["timing"][-1]
+                with self.subTest(slow=slow, reverse=reverse):
+                    self.assertEqual(clear["type"], "preset")
+                    self.assertAlmostEqual(clear["tables"]["cell_rise"][1][1], 0.2 + 0.01 + 0.001 + 0.005 + 0.03)
+                    self.assertAlmostEqual(clear["tables"]["rise_transition"][1][1], (0.2 + 0.01 + 0.001 + 0.005 + 0.03) / 2)
+
+    def test_missing_edge(self):
+        def drop(run, figure):
+            if "events" in figure and run.place[4:] == (2, 3):
+                figure["events"] = [event for event in figure["events"] if event["edge"] == 1 or event["kind"] == "clear"]
+            return figure
+
+        with self.assertRaisesRegex(Failure, "no run measured Q rising on the falling edge of CLK"):
+            self.cell(keep=drop)
+
+    def test_pins(self):
+        found = self.cell()["inputs"]
+        self.assertTrue(found["CLK"]["clock"])
+        self.assertEqual(found["D"]["nextstate_type"], "data")
+        self.assertNotIn("clock", found["RESET_B"])
+        self.assertNotIn("nextstate_type", found["RESET_B"])
+        self.assertAlmostEqual(found["RESET_B"]["rise_capacitance"], 2e-3, delta=1e-12)
+        self.assertAlmostEqual(found["RESET_B"]["fall_capacitance"], 1e-3, delta=1e-12)
+        power = found["CLK"]["power"][0]["tables"]
+        self.assertAlmostEqual(power["rise_power"][4], 6e-3)
+        self.assertAlmostEqual(power["fall_power"][4], 5e-3)
+        text, cell = self.library()
+        pins = reader.pins(cell)
+        self.assertEqual(pins["CLK"].get("clock"), "true")
+        self.assertEqual(pins["D"].get("nextstate_type"), "data")
+
+    def test_output_energy(self):
+        power = self.cell()["outputs"]["Q"]["power"]
+        self.assertEqual([(group["related"], group["when"]) for group in power], [("CLK", None)])
+        # the mean of the rising and the falling clock edge
+        self.assertAlmostEqual(power[0]["tables"]["rise_power"][3][3], 3.5e-3)
+        self.assertAlmostEqual(power[0]["tables"]["fall_power"][3][3], 1.5e-3)
+
+    def test_leakage(self):
+        found = self.cell(single_edge)
+        self.assertEqual(len(found["leakage"]), 12)
+        self.assertEqual(found["leakage"][0], ("!CLK&!D&!RESET_B&!Q&Q_N", 1.0))
+        self.assertIn(("CLK&D&RESET_B&Q&!Q_N", 8.0), found["leakage"])
+        self.assertAlmostEqual(found["cell_leakage"], statistics.fmean(watts for _, watts in found["leakage"]))
+
+    def test_ff_group(self):
+        for flop, lines in ((None, ['clocked_on : "CLK";', 'clocked_on_also : "!CLK";', 'next_state : "D";', 'clear : "!RESET_B";']),
+                            (single_edge, ['clocked_on : "CLK";', 'next_state : "D";', 'clear : "!RESET_B";'])):
+            text = "\n".join(liberty.cell(self.cell(flop)))
+            with self.subTest(flop=flop):
+                self.assertIn("\n".join(["    ff (IQ, IQN) {", *(f"      {line}" for line in lines), "    }", "  }"]), text)
+
+
+class FlopSimulation(Folder):
+    def subject(self, name):
+        cell = det_cell(name=name, flop=Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D"), inputs=("CLK", "D"))
+        return Subject(cell, cases / f"{name}.spice")
+
+    def simulate(self, subject, runs):
+        part = characterise.Part(subject, runs[0].kind, 0, runs, self.folder / runs[0].kind)
+        characterise.simulate(part, typical)
+        return [run.derive(values) for run, values in zip(runs, part.values)]
+
+    def test_both_edges(self):
+        subject = self.subject("char_det")
+        figure, = self.simulate(subject, [sequential.delay_run(subject, typical, ["Q", "Q_N"], 0, 0)])
+        found = {(event["out"], event["edge"], event["rise"]): event["delay"] for event in figure["events"]}
+        self.assertEqual(set(found), {(out, edge, rise) for out in ("Q", "Q_N") for edge in (0, 1) for rise in (0, 1)})
+        self.assertTrue(all(20e-12 < delay < 0.5e-9 for delay in found.values()), found)
+        # Q_N follows Q through one inverter
+        self.assertTrue(all(found["Q_N", edge, 1 - rise] > found["Q", edge, rise] for edge in (0, 1) for rise in (0, 1)))
+
+    def test_output_never_moves(self):
+        subject = self.subject("char_stuck")
+        message = (r"char_stuck at typ_1p20V_27C, delay runs: ngspice: Q and Q_N, .*: Q rising on the (rising|falling) edge of CLK .* failed, "
+                   r"since Q does not rise through 50 %, so the cell does not capture as its flop description says")
+        # the lightest grid point alone, which is where every table starts
+        alone = [sequential.delay_run(subject, typical, ["Q", "Q_N"], 0, 0)]
+        with mock.patch.object(sequential, "runs", return_value=alone), self.assertRaisesRegex(Failure, message):
+            characterise.characterise([subject], typical, 1, self.folder, {"char_stuck": 1.0})
+
+    def test_leakage_keeps_each_state(self):
+        subject = self.subject("char_det")
+        runs = [run for run in measure.runs(subject, typical) if run.kind == "leakage" and run.state[0] == {"CLK": 1, "D": 0}]
+        found = self.simulate(subject, runs)
+        self.assertEqual([figure["when"] for figure in found], ["CLK&!D&!Q&Q_N", "CLK&!D&Q&!Q_N"])
+        self.assertTrue(all(1e-12 < figure["leakage"] < 1e-9 for figure in found), found)
 
 
 if __name__ == "__main__":

@@ -155,3 +155,51 @@ class KitCounterpart(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class DualEdge(unittest.TestCase):
+    """The DET2 flip-flop's clock-to-output delays of both edges, as listed for the det2r bench."""
+
+    def setUp(self):
+        self.work = tempfile.TemporaryDirectory()
+        self.folder = pathlib.Path(self.work.name)
+        listed = (pathlib.Path(__file__).parent.parent / "signoff" / "crosscheck.toml").read_text()
+        self.checks = self.folder / "checks.toml"
+        self.checks.write_text("".join("[[check]]" + block for block in listed.split("[[check]]")[1:] if 'bench = "det2r"' in block))
+        self.lib = self.folder / "det.lib"
+        self.lib.write_text((cases / "datasheet_det2r_1.lib").read_text())
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def run_check(self, rise=210.0, fall=240.0, complement=270.0):
+        output = self.folder / "bench.txt"
+        output.write_text(f"det2r typ_1p20V_27C: rising_q_rise_ps={rise}, falling_q_fall_ps={fall}, falling_qn_rise_ps={complement}\n")
+        return crosscheck.main(["--checks", str(self.checks), "--lib", str(self.lib), "--corner", "typ_1p20V_27C",
+                                "--bench-output", f"det2r={output}"])
+
+    def test_listed_checks_cover_both_edges(self):
+        text = self.checks.read_text()
+        self.assertIn('type = "rising_edge"', text)
+        self.assertIn('type = "falling_edge"', text)
+
+    def test_equal_passes(self):
+        self.assertEqual(self.run_check(), 0)
+
+    def test_swapped_edges_fail(self):
+        text = self.lib.read_text().replace("rising_edge", "EDGE").replace("falling_edge", "rising_edge").replace("EDGE", "falling_edge")
+        self.lib.write_text(text)
+        self.assertEqual(self.run_check(), 1)
+
+    def test_limit_both_sides(self):
+        # 240 ps in the table: 5 % of the bench value either way
+        self.assertEqual(self.run_check(fall=228.6), 0)
+        self.assertEqual(self.run_check(fall=228.5), 1)
+        self.assertEqual(self.run_check(fall=252.6), 0)
+        self.assertEqual(self.run_check(fall=252.7), 1)
+
+    def test_missing_bench_figure_fails(self):
+        output = self.folder / "bench.txt"
+        output.write_text("det2r typ_1p20V_27C: rising_q_rise_ps=210\n")
+        self.assertNotEqual(crosscheck.main(["--checks", str(self.checks), "--lib", str(self.lib), "--corner", "typ_1p20V_27C",
+                                             "--bench-output", f"det2r={output}"]), 0)

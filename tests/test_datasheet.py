@@ -1,11 +1,13 @@
 import contextlib
+import dataclasses
 import io
 import pathlib
 import re
 import tempfile
 import unittest
+from unittest import mock
 
-from ducat import cells, datasheet, layout, lef
+from ducat import cells, datasheet, layout, lef, netlist
 
 here = pathlib.Path(__file__).parent
 kit = here / "fixtures" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -417,6 +419,217 @@ class DatasheetTest(unittest.TestCase):
         status, path, errors = self.write("ducat_clkbuf_4", "--kit", str(other))
         self.assertEqual(status, 1)
         self.assertIn("is at 1.5 V, not 1.20 V", errors)
+
+
+def slow(text, *changes):
+    """A typical case Liberty moved to the slow corner, with changes to tell its columns apart."""
+    for old, new in [("_typ_1p20V_27C)", "_slow_1p08V_125C)"), ("nom_voltage : 1.2;", "nom_voltage : 1.08;"),
+                     ("nom_temperature : 27;", "nom_temperature : 125;"), *changes]:
+        assert old in text, old
+        text = text.replace(old, new)
+    return text
+
+
+def without_arc(text, pin, kind):
+    """The text without the timing group of one kind on one pin."""
+    start = text.index(f"    pin ({pin}) {{")
+    kind_at = text.index(f"timing_type : {kind};", start)
+    group = text.rindex("      timing () {", start, kind_at)
+    end = text.index("\n      }\n", kind_at) + len("\n      }\n")
+    return text[:group] + text[end:]
+
+
+class FlipFlopTest(unittest.TestCase):
+    """ducat_det2r_1 from hand-written Liberty at both corners beside a single-edge sg13g2_dfrbp_1."""
+
+    def setUp(self):
+        self.work = tempfile.TemporaryDirectory()
+        self.root = pathlib.Path(self.work.name)
+        for folder in ("lib", "kit", "lef", "netlists"):
+            (self.root / folder).mkdir()
+        self.out = self.root / "doc"
+        (self.root / "lef" / "ducat_det2r_1.lef").write_text((cases / "datasheet_det2r_1.lef").read_text())
+        self.netlist = self.root / "netlists" / "ducat_det2r_1.spice"
+        self.netlist.write_text(netlist.spice(cells.load("ducat_det2r_1")))
+        self.ours = (cases / "datasheet_det2r_1.lib").read_text()
+        self.theirs = (cases / "datasheet_dfrbp_1.lib").read_text()
+        # the slow copies differ in the falling-edge fall delay of ducat_det2r_1 and the rise delay of sg13g2_dfrbp_1
+        self.libraries(self.ours, slow(self.ours, ('"0.144, 0.24"', '"0.144, 0.34"')))
+        self.counterparts(self.theirs, slow(self.theirs, ('"0.174, 0.29"', '"0.174, 0.39"')))
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def libraries(self, typical, slow_text):
+        (self.root / "lib" / "ducat_typ_1p20V_27C.lib").write_text(typical)
+        (self.root / "lib" / "ducat_slow_1p08V_125C.lib").write_text(slow_text)
+
+    def counterparts(self, typical, slow_text):
+        (self.root / "kit" / "kit_typ_1p20V_27C.lib").write_text(typical)
+        (self.root / "kit" / "kit_slow_1p08V_125C.lib").write_text(slow_text)
+
+    def write(self, *extra):
+        stderr = io.StringIO()
+        with contextlib.redirect_stderr(stderr):
+            status = datasheet.main(["--out", str(self.out), "--lib", str(self.root / "lib"), "--lef", str(self.root / "lef"),
+                                     "--counterparts", str(self.root / "kit"), "--netlists", str(self.root / "netlists"),
+                                     *extra, "ducat_det2r_1"])
+        return status, self.out / "ducat_det2r_1.rst", stderr.getvalue()
+
+    def written(self):
+        status, path, errors = self.write()
+        self.assertEqual(status, 0, errors)
+        return path.read_text()
+
+    def refused(self, message):
+        status, path, errors = self.write()
+        self.assertEqual(status, 1)
+        self.assertIn(message, errors)
+        self.assertFalse(path.exists())
+
+    def test_function_and_pins(self):
+        text = self.written()
+        self.assertIn('``ff (IQ, IQN) { clocked_on : "CLK"; clocked_on_also : "!CLK"; next_state : "D"; clear : "!RESET_B"; }``', text)
+        self.assertIn("IQ takes ``D`` on the rising and the falling edge of CLK. While ``!RESET_B`` is true, IQ is 0 and IQN is 1", text)
+        self.assertRegex(text, r"CLK +input, clock +2\.10\n")
+        self.assertRegex(text, r"RESET_B +input +1\.80\n")
+
+    def test_both_edges_at_both_corners(self):
+        text = self.written()
+        self.assertRegex(text, r"CLK rising edge to Q, rise +210\.0 +210\.0\n")
+        self.assertRegex(text, r"CLK falling edge to Q, fall +240\.0 +340\.0\n")
+        self.assertRegex(text, r"CLK falling edge to Q_N, rise +270\.0 +270\.0\n")
+        self.assertRegex(text, r"RESET_B to Q, clear, fall +310\.0 +310\.0\n")
+        self.assertRegex(text, r"RESET_B to Q_N, preset, rise +320\.0 +320\.0\n")
+        self.assertNotIn("does not show", text)
+
+    def test_beside_the_single_edge_kit_cell(self):
+        text = self.written()
+        self.assertIn("sg13g2_dfrbp_1 captures on the rising edge of CLK only. It has no delay from the falling edge of CLK, "
+                      "and its entries in those rows read none.", text)
+        self.assertRegex(text, row("area (um2)", "58.06", "52.62", "58.06", "52.62", "52.62"))
+        # the shipped column is the kit's own table at 96.6 ps and 23.4 fF, a grid point
+        self.assertRegex(text, row("delay CLK rising edge to Q, rise (ps)", "210.0", "290.0", "210.0", "390.0", "286.6"))
+        self.assertRegex(text, row("delay CLK rising edge to Q, fall (ps)", "220.0", "270.0", "220.0", "270.0", "261.6"))
+        self.assertRegex(text, row("delay CLK falling edge to Q, rise (ps)", "230.0", "none", "230.0", "none", "none"))
+        self.assertRegex(text, row("delay CLK falling edge to Q, fall (ps)", "240.0", "none", "340.0", "none", "none"))
+        self.assertRegex(text, row("delay CLK falling edge to Q_N, fall (ps)", "280.0", "none", "280.0", "none", "none"))
+        self.assertRegex(text, row("delay RESET_B to Q, clear, fall (ps)", "310.0", "350.0", "310.0", "350.0", "336.5"))
+        self.assertRegex(text, row("delay RESET_B to Q_N, preset, rise (ps)", "320.0", "330.0", "320.0", "330.0", "329.3"))
+        self.assertRegex(text, row("capacitance of CLK (fF)", "2.10", "2.80", "2.10", "2.80", "2.80"))
+        self.assertRegex(text, row("energy CLK to Q, Q rising (fJ)", "6.00", "8.00", "6.00", "8.00", "46.55"))
+
+    def test_beside_a_dual_edge_counterpart(self):
+        # a counterpart that captures on both edges has no entry that reads none, and no sentence says so
+        both = self.ours.replace("ducat_det2r_1", "sg13g2_dfrbp_1").replace("library (ducat_", "library (kit_")
+        self.counterparts(both, slow(both))
+        text = self.written()
+        self.assertRegex(text, row("delay CLK falling edge to Q, fall (ps)", "240.0", "240.0", "340.0", "240.0", "none"))
+        self.assertNotIn("captures on the rising edge of CLK only", text)
+
+    def test_device_count(self):
+        cell = cells.load("ducat_det2r_1")
+        count = len(cell.devices())
+        text = self.written()
+        self.assertIn("The DET2 flip-flop of *Low Power, Testable Dual Edge Triggered Flip-Flops* (section 3.5, Table 4) has 34.", text)
+        self.assertRegex(text, r"DET2 in \*Low Power, Testable Dual Edge Triggered Flip-Flops\* +34\n")
+        self.assertRegex(text, rf"\n   ducat_det2r_1 +{count}\n")
+        self.assertIn(f"ducat_det2r_1 adds these {len(cell.added)} devices to the topology of DET2.", text)
+        for device, reason in cell.added.items():
+            self.assertRegex(text, rf"\n   {device} +{re.escape(reason)}\n")
+        for part in cell.dropped:
+            self.assertRegex(text, rf"\n   {part} +")
+        self.assertIn("netlists/ducat_det2r_1.spice", text.splitlines()[0])
+
+    def stand_in(self, extra, dropped):
+        """ducat_det2r_1 with the first devices of its netlist named as added, as many as the count of DET2 leaves
+        and extra more, and with dropped as its parts left out."""
+        cell = cells.load("ducat_det2r_1")
+        names = list(cell.devices())
+        added = {name: "stand-in" for name in names[:len(names) - 34 + extra]}
+        return mock.patch("ducat.datasheet.cells.load", return_value=dataclasses.replace(cell, added=added, dropped=dropped))
+
+    def add_devices(self, number):
+        lines = [f"xmextra{k} m VDD VDD VDD sg13_lv_pmos w=450n l=130n ng=1 m=1" for k in range(number)]
+        self.netlist.write_text(self.netlist.read_text().replace("\n.ENDS", "\n" + "\n".join(lines) + "\n.ENDS"))
+
+    def test_count_without_parts_left_out(self):
+        with self.stand_in(0, {}):
+            text = self.written()
+        self.assertNotIn("left out", text)
+
+    def test_device_beyond_the_count(self):
+        self.add_devices(1)
+        with self.stand_in(0, {}):
+            self.refused(f"ducat_det2r_1 has {len(cells.load('ducat_det2r_1').devices()) + 1} transistors, where the 34 of DET2, "
+                         "the ")
+
+    def test_device_of_the_topology_missing_from_the_netlist(self):
+        with self.stand_in(0, {}):
+            last = list(cells.load("ducat_det2r_1").devices())[-1]
+            self.netlist.write_text(re.sub(rf"(?m)^x{last} .*\n", "", self.netlist.read_text()))
+            self.refused(f"ducat_det2r_1 has {len(cells.load('ducat_det2r_1').devices()) - 1} transistors, where the 34 of DET2")
+
+    def test_added_device_missing_from_the_netlist(self):
+        device = list(cells.load("ducat_det2r_1").added)[-1]
+        self.netlist.write_text(re.sub(rf"(?m)^x{device} .*\n", "", self.netlist.read_text()))
+        self.refused(f"ducat_det2r_1 names {device} as added to DET2, and the netlist has no such device")
+
+    def test_parts_left_out(self):
+        # two devices more are named as added than the netlist holds beyond DET2, so the part left out holds 2
+        with self.stand_in(2, {"stand-in part": (2, "stand-in reason")}):
+            text = self.written()
+        self.assertIn("leaves these parts of DET2 out", text)
+        self.assertRegex(text, r"\n   stand-in part +2 +stand-in reason\n")
+
+    def test_part_left_out_one_short(self):
+        with self.stand_in(2, {"stand-in part": (1, "stand-in reason")}):
+            self.refused("and the 1 named as left out make")
+
+    def test_part_left_out_one_over(self):
+        with self.stand_in(2, {"stand-in part": (3, "stand-in reason")}):
+            self.refused("and the 3 named as left out make")
+
+    def test_missing_netlist(self):
+        self.netlist.unlink()
+        self.refused("ducat_det2r_1.spice: no such netlist")
+
+    def test_netlist_of_another_cell(self):
+        self.netlist.write_text(self.netlist.read_text().replace(".SUBCKT ducat_det2r_1", ".SUBCKT nokit_det2r_1"))
+        self.refused("there is no subcircuit ducat_det2r_1")
+
+    def test_falling_edge_missing_in_the_typical_library(self):
+        self.libraries(without_arc(self.ours, "Q", "falling_edge"), slow(self.ours))
+        self.refused("captures on the falling edge of CLK, and Q has no falling_edge arc from CLK")
+
+    def test_falling_edge_missing_in_the_slow_library(self):
+        self.libraries(self.ours, slow(without_arc(self.ours, "Q_N", "falling_edge")))
+        self.refused("ducat_slow_1p08V_125C.lib: line 25: ducat_det2r_1 captures on the falling edge of CLK, "
+                     "and Q_N has no falling_edge arc from CLK")
+
+    def test_rising_edge_missing(self):
+        self.libraries(without_arc(self.ours, "Q_N", "rising_edge"), slow(self.ours))
+        self.refused("captures on the rising edge of CLK, and Q_N has no rising_edge arc from CLK")
+
+    def test_counterpart_of_another_corner(self):
+        self.counterparts(self.theirs, self.theirs)
+        self.refused("holds the library kit_typ_1p20V_27C, not kit_slow_1p08V_125C")
+
+    def test_counterpart_without_its_edge(self):
+        self.counterparts(without_arc(self.theirs, "Q", "rising_edge"), slow(self.theirs))
+        self.refused("kit_typ_1p20V_27C.lib: sg13g2_dfrbp_1 has no rising_edge arc from CLK to Q")
+
+    def test_counterpart_without_ff_group(self):
+        plain = self.theirs.replace('    ff (IQ, IQN) { clocked_on : "CLK"; next_state : "D"; clear : "!RESET_B"; }\n', "")
+        self.counterparts(plain, slow(plain))
+        self.refused("sg13g2_dfrbp_1 has no ff group, so the clock edges that it captures on are not known")
+
+    def test_checks_in_the_liberty(self):
+        check = ('      timing () {\n        related_pin : "CLK";\n        timing_type : setup_falling;\n'
+                 '        rise_constraint (scalar) { values ("0.05"); }\n      }\n')
+        typical = self.ours.replace("      capacitance : 0.0015;\n", "      capacitance : 0.0015;\n" + check)
+        self.libraries(typical, slow(typical))
+        self.assertIn("The Liberty files also hold setup_falling tables, which this datasheet does not show.", self.written())
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ from ducat.char.measure import Subject
 
 here = pathlib.Path(__file__).parent
 fixtures = here / "fixtures"
-shipped = liberty.read(fixtures / "sg13g2_stdcell_typ_1p20V_25C.lib")
+# the kit's own, since the fixture holds only the buffers
+shipped = liberty.read(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
 limits = here.parent / "signoff" / "ducat.limits.toml"
 
 # a counterpart that a DUCAT cell could name but that the kit does not have
@@ -51,13 +52,15 @@ class Folder(unittest.TestCase):
 
 
 class Counterparts(unittest.TestCase):
-    def test_both_kit_cells(self):
+    def test_every_kit_cell(self):
         found = cells.counterparts()
-        self.assertEqual(sorted(found), ["sg13g2_buf_4", "sg13g2_ebufn_4"])
+        self.assertEqual(sorted(found), ["sg13g2_buf_4", "sg13g2_dfrbp_1", "sg13g2_ebufn_4"])
         self.assertEqual(found["sg13g2_buf_4"][1].name, "ducat_clkbuf_4")
         self.assertEqual(found["sg13g2_ebufn_4"][1].name, "ducat_coldrv_4")
+        self.assertEqual(found["sg13g2_dfrbp_1"][1].name, "ducat_det2r_1")
         self.assertEqual(found["sg13g2_buf_4"][0].pins, {})
         self.assertEqual(found["sg13g2_ebufn_4"][0].drive, 4)
+        self.assertEqual(found["sg13g2_dfrbp_1"][0].drive, 1)
 
     def test_pin_map_of_the_enable_buffer(self):
         description, ours = cells.counterparts()["sg13g2_ebufn_4"]
@@ -77,6 +80,11 @@ class Counterparts(unittest.TestCase):
                 for output in description.outputs:
                     self.assertEqual(description.function[output], pins[output].get("function"))
                     self.assertEqual(description.three_state.get(output), pins[output].get("three_state"))
+                flop = liberty.flip_flop(liberty.cell(shipped, name))
+                self.assertEqual(description.flop is None, flop is None)
+                if flop is not None:
+                    for key in ("clocked_on", "clocked_on_also", "next_state", "clear"):
+                        self.assertEqual(getattr(description.flop, key), getattr(flop, key))
 
     def test_named_by_the_cells(self):
         self.assertEqual(cells.load("ducat_clkbuf_4").compared_with, "sg13g2_buf_4")
@@ -86,7 +94,7 @@ class Counterparts(unittest.TestCase):
     def test_every_counterpart_by_default(self):
         pairs = kit.resolve([])
         self.assertEqual([(description.name, ours.name) for description, ours in pairs],
-                         [("sg13g2_buf_4", "ducat_clkbuf_4"), ("sg13g2_ebufn_4", "ducat_coldrv_4")])
+                         [("sg13g2_buf_4", "ducat_clkbuf_4"), ("sg13g2_ebufn_4", "ducat_coldrv_4"), ("sg13g2_dfrbp_1", "ducat_det2r_1")])
 
 
 class Refusals(Folder):
@@ -95,7 +103,7 @@ class Refusals(Folder):
             code, stderr = self.run_main("extract", "sg13g2_nocell_1")
         self.assertEqual(code, 1)
         self.assertIn("sg13g2_nocell_1 is not the kit counterpart of any DUCAT cell", stderr)
-        self.assertIn("the counterparts are sg13g2_buf_4, sg13g2_ebufn_4", stderr)
+        self.assertIn("the counterparts are sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_ebufn_4", stderr)
 
     def test_unknown_name_among_known(self):
         with self.assertRaisesRegex(Failure, "sg13g2_nocell_1 is not the kit counterpart"):
@@ -190,6 +198,13 @@ class Subjects(Folder):
         described = KitCell("sg13g2_ebufn_4", inputs=["A", "OE"], outputs=["Z"], function={"Z": "A"}, three_state={"Z": "OE"})
         with self.assertRaisesRegex(Failure, "ports Z A TE_B VDD VSS are not the pins of sg13g2_ebufn_4"):
             Subject(described, fixtures / "sg13g2_ebufn_4.spice", drive=4)
+
+    def test_flip_flop_in_the_kit_port_order(self):
+        description = cells.counterparts()["sg13g2_dfrbp_1"][0]
+        subject = Subject(description, self.netlist("sg13g2_dfrbp_1", "Q Q_N CLK D RESET_B VDD VSS"), drive=1)
+        self.assertEqual(subject.ports, ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"])
+        self.assertEqual(subject.storage.timing_types, ["rising_edge"])
+        self.assertEqual(subject.storage.start(), ({"CLK": 0, "D": 0, "RESET_B": 0}, 0))
 
     def test_netlist_without_the_cell(self):
         path = self.netlist("sg13g2_nocell_2", "A X VDD VSS")

@@ -3,7 +3,7 @@ import pathlib
 import re
 import unittest
 
-from ducat import liberty
+from ducat import cells, liberty
 from ducat.liberty import LibertyError
 
 here = pathlib.Path(__file__).parent
@@ -126,14 +126,87 @@ class ProjectTest(unittest.TestCase):
     def test_every_arc_reads(self):
         for path, library in self.libraries.items():
             with self.subTest(path.name):
-                self.assertEqual([cell.name for cell in library.each("cell")], ["ducat_clkbuf_4", "ducat_coldrv_4"])
+                names = [cell.name for cell in library.each("cell")]
+                self.assertLessEqual({"ducat_clkbuf_4", "ducat_coldrv_4"}, set(names))
+                self.assertEqual([name for name in names if name not in cells.NAMES], [])
                 self.assertEqual(len(tables(library)), len(re.findall(r"^\s*values\s*\(", path.read_text(), re.MULTILINE)))
                 for cell in library.each("cell"):
                     found = liberty.arcs(cell)
                     self.assertTrue(found, cell.name)
                     for arc in found:
-                        for name in arc.tables:
-                            self.assertGreater(arc.worst(name), 0, f"{cell.name} {arc.source} to {arc.sink} {name}")
+                        # a hold or removal time may be negative, a delay or slew never
+                        for name in liberty.table_names[:4]:
+                            if name in arc.tables:
+                                self.assertGreater(arc.worst(name), 0, f"{cell.name} {arc.source} to {arc.sink} {name}")
+
+
+class FlipFlopTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = liberty.cell(liberty.read(kit_folder / "sg13g2_stdcell_typ_1p20V_25C.lib"), "sg13g2_dfrbp_1")
+        cls.cases = liberty.read(cases / "det_cases.lib")
+
+    def kinds(self, group):
+        return {(arc.source, arc.sink, arc.kind): arc for arc in liberty.arcs(group)}
+
+    def test_kit_ff_group(self):
+        flop = liberty.flip_flop(self.kit)
+        self.assertEqual((flop.state, flop.inverse, flop.clocked_on, flop.next_state, flop.clear), ("IQ", "IQN", "CLK", "D", "!RESET_B"))
+        self.assertEqual((flop.clocked_on_also, flop.preset), ("", ""))
+        self.assertEqual(liberty.capture_edges(self.kit), [("CLK", "rising")])
+
+    def test_kit_edge_clear_and_preset_arcs(self):
+        found = self.kinds(self.kit)
+        self.assertEqual(sorted(found[("CLK", "Q", "rising_edge")].tables),
+                         ["cell_fall", "cell_rise", "fall_transition", "rise_transition"])
+        clear, preset = found[("RESET_B", "Q", "clear")], found[("RESET_B", "Q_N", "preset")]
+        self.assertEqual((clear.sense, sorted(clear.tables)), ("positive_unate", ["cell_fall", "fall_transition"]))
+        self.assertEqual((preset.sense, sorted(preset.tables)), ("negative_unate", ["cell_rise", "rise_transition"]))
+        # the shipped table's second slew and load, 96.6 ps and 23.4 fF, are grid points
+        self.assertEqual(found[("CLK", "Q", "rising_edge")].worst("cell_rise"), 0.286641)
+
+    def test_kit_constraint_groups(self):
+        found = self.kinds(self.kit)
+        for key in [("CLK", "D", "setup_rising"), ("CLK", "D", "hold_rising"), ("CLK", "RESET_B", "recovery_rising"),
+                    ("CLK", "RESET_B", "removal_rising"), ("CLK", "CLK", "min_pulse_width")]:
+            self.assertIn(key, found)
+        self.assertEqual(sorted(found[("CLK", "D", "hold_rising")].tables), ["fall_constraint", "rise_constraint"])
+        self.assertLess(found[("CLK", "D", "hold_rising")].worst("rise_constraint"), 0)
+
+    def test_both_edges_and_their_checks(self):
+        found = self.kinds(liberty.cell(self.cases, "det_reset"))
+        self.assertEqual(found[("CLK", "Q", "rising_edge")].worst("cell_rise"), 0.21)
+        self.assertEqual(found[("CLK", "Q", "falling_edge")].worst("cell_fall"), 0.24)
+        self.assertEqual(found[("CLK", "Q_N", "falling_edge")].worst("cell_rise"), 0.27)
+        self.assertEqual(found[("RESET_B", "Q", "clear")].worst("cell_fall"), 0.31)
+        self.assertEqual(found[("RESET_B", "Q_N", "preset")].worst("cell_rise"), 0.32)
+        # constraint tables take the slew on both axes
+        self.assertEqual(found[("CLK", "D", "setup_falling")].worst("rise_constraint"), 0.07)
+        self.assertEqual(found[("CLK", "D", "hold_falling")].worst("fall_constraint"), -0.03)
+        self.assertEqual(found[("CLK", "RESET_B", "recovery_falling")].worst("rise_constraint"), 0.09)
+        self.assertEqual(found[("CLK", "RESET_B", "removal_rising")].worst("rise_constraint"), -0.04)
+        self.assertEqual(found[("RESET_B", "RESET_B", "min_pulse_width")].worst("fall_constraint"), 0.2)
+
+    def test_dual_edge_ff_group(self):
+        group = liberty.cell(self.cases, "det_reset")
+        self.assertEqual(liberty.flip_flop(group).clocked_on_also, "!CLK")
+        self.assertEqual(liberty.capture_edges(group), [("CLK", "rising"), ("CLK", "falling")])
+        self.assertEqual(liberty.capture_edges(liberty.cell(self.cases, "set_falling")), [("CLK", "falling")])
+
+    def test_cell_without_ff_group(self):
+        library = liberty.read(cases / "ducat_cases.lib")
+        self.assertIsNone(liberty.flip_flop(liberty.cell(library, "case_inverter")))
+        self.assertEqual(liberty.capture_edges(liberty.cell(library, "case_inverter")), [])
+
+    def test_pin_edges(self):
+        for text, wanted in [("CLK", ("CLK", "rising")), ("!CLK", ("CLK", "falling")), ("CLK'", ("CLK", "falling")),
+                             ("(!CLK)", ("CLK", "falling")), ("!(!CLK)", ("CLK", "rising")), (" ! RESET_B ", ("RESET_B", "falling"))]:
+            self.assertEqual(liberty.pin_edge(text, "test"), wanted, text)
+
+    def test_expression_is_no_pin_edge(self):
+        for text in ("CLK & EN", "(A)|(B)", "", "!"):
+            with self.assertRaisesRegex(LibertyError, "is not a pin or its complement"):
+                liberty.pin_edge(text, "test")
 
 
 class LookupTest(unittest.TestCase):

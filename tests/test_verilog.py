@@ -1,5 +1,6 @@
 import contextlib
 import io
+import os
 import pathlib
 import re
 import subprocess
@@ -14,6 +15,12 @@ kit = here / "fixtures" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 cases = here / "cases" / "ducat_cases.lib"
 
 bench = here / "cases" / "kit_models_bench.v"
+det_cases = here / "cases" / "det_cases.lib"
+det_bench = here / "cases" / "det_models_bench.v"
+function_bench = here / "cases" / "det_function_bench.v"
+kit_typical = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
+    "sg13g2_stdcell_typ_1p20V_25C.lib"
+project_typical = [here.parent / "lib" / "ducat_typ_1p20V_27C.lib", here.parent / "build" / "lib" / "ducat_typ_1p20V_27C.lib"]
 
 
 def write(lib, names, folder):
@@ -22,6 +29,17 @@ def write(lib, names, folder):
     with contextlib.redirect_stderr(stderr):
         status = verilog.main(["--lib", str(lib), "--out", str(out), *names])
     return status, out, stderr.getvalue()
+
+
+def simulate(models, testbench, folder, cell=None):
+    compiled = pathlib.Path(folder) / "bench.vvp"
+    defines = [f"-DCELL={cell}"] if cell else []
+    result = subprocess.run(["iverilog", "-g2012", "-gspecify", *defines, "-o", str(compiled), str(models), str(testbench)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        return result.stderr
+    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    return result.stdout + result.stderr
 
 
 def delays(text, source, sink):
@@ -127,10 +145,12 @@ class CaseModelTest(unittest.TestCase):
         self.assertIn("no three_state_disable arc", errors)
         self.assertFalse(path.exists())
 
-    def test_flip_flop_is_refused(self):
+    def test_flip_flop_without_its_slews_is_refused(self):
+        # case_flop captures on both edges and has a rising_edge arc without slews and no falling_edge arc
         status, path, errors = write(cases, ["case_flop"], self.folder.name)
         self.assertEqual(status, 1)
-        self.assertIn("ff groups are not modelled yet", errors)
+        self.assertIn("the rising_edge arc from CLK to Q has no rise_transition", errors)
+        self.assertFalse(path.exists())
 
     def test_missing_cell_fails(self):
         status, path, errors = write(cases, ["nokit_buf_1"], self.folder.name)
@@ -144,6 +164,173 @@ class CaseModelTest(unittest.TestCase):
         self.assertEqual(result.returncode, 1)
         self.assertIn("no such Liberty file", result.stderr)
         self.assertFalse(out.exists())
+
+
+class FlipFlopModelTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        status, cls.path, errors = write(det_cases, ["det_reset", "det_plain", "det_preset", "set_rising", "set_falling"], cls.folder.name)
+        assert status == 0, errors
+        cls.text = cls.path.read_text()
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def module(self, name):
+        return re.search(rf"module {name} \(.*?endmodule", self.text, re.DOTALL).group()
+
+    def test_iverilog_compiles(self):
+        result = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(self.path)], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_yosys_reads_the_specify_blocks(self):
+        result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {self.path}"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def test_both_edges_clear_and_delays_in_simulation(self):
+        self.assertIn("bench passed", simulate(self.path, det_bench, self.folder.name))
+
+    def test_function_bench_on_the_case(self):
+        self.assertIn("bench passed", simulate(self.path, function_bench, self.folder.name, "det_reset"))
+
+    def test_function_bench_fails_a_single_edge_model(self):
+        # the bench must tell a flip-flop that ignores the falling edge from a DET
+        text = self.path.read_text().replace("always @(posedge CLK or negedge CLK or negedge RESET_B)",
+                                             "always @(posedge CLK or negedge RESET_B)", 1)
+        single = pathlib.Path(self.folder.name) / "single.v"
+        single.write_text(text)
+        self.assertIn("wrong q", simulate(single, function_bench, self.folder.name, "det_reset"))
+
+    def test_capture_on_both_edges_and_clear(self):
+        module = self.module("det_reset")
+        self.assertIn("  reg IQ, IQN;\n", module)
+        self.assertIn("  always @(posedge CLK or negedge CLK or negedge RESET_B)\n"
+                      "    if (~RESET_B) begin\n      IQ <= 1'b0;\n      IQN <= 1'b1;\n"
+                      "    end else begin\n      IQ <= D;\n      IQN <= ~D;\n    end\n", module)
+        self.assertIn("  assign Q = IQ;\n  assign Q_N = IQN;\n", module)
+
+    def test_both_edges_in_the_specify_block(self):
+        module = self.module("det_reset")
+        for line in ["(posedge CLK => (Q +: D)) = (0.2100, 0.2200);", "(negedge CLK => (Q +: D)) = (0.2300, 0.2400);",
+                     "(posedge CLK => (Q_N -: D)) = (0.2500, 0.2600);", "(negedge CLK => (Q_N -: D)) = (0.2700, 0.2800);",
+                     "(negedge RESET_B => (Q +: 1'b0)) = 0.3100;", "(negedge RESET_B => (Q_N +: 1'b1)) = 0.3200;"]:
+            self.assertIn(f"    {line}\n", module)
+
+    def test_checks_are_read_and_not_written(self):
+        module = self.module("det_reset")
+        self.assertIn("// the Liberty's setup_rising, setup_falling, hold_rising, hold_falling, recovery_rising, recovery_falling, "
+                      "removal_rising, removal_falling, min_pulse_width tables are not written as timing checks", module)
+        self.assertNotIn("$setuphold", module)
+
+    def test_without_reset(self):
+        module = self.module("det_plain")
+        self.assertIn("  always @(posedge CLK or negedge CLK)\n    begin\n      IQ <= D;", module)
+        self.assertNotIn("RESET_B", module)
+
+    def test_preset(self):
+        module = self.module("det_preset")
+        self.assertIn("  always @(posedge CLK or negedge CLK or negedge SET_B)\n    if (~SET_B) begin\n      IQ <= 1'b1;", module)
+        self.assertIn("(negedge SET_B => (Q +: 1'b1)) = 0.3300;", module)
+        self.assertIn("(negedge SET_B => (Q_N +: 1'b0)) = 0.3400;", module)
+
+    def test_single_edge_has_its_own_edge_only(self):
+        rising, falling = self.module("set_rising"), self.module("set_falling")
+        self.assertIn("always @(posedge CLK or negedge RESET_B)", rising)
+        self.assertIn("(posedge CLK => (Q +: D)) = (0.2100, 0.2200);", rising)
+        self.assertNotIn("negedge CLK", rising)
+        self.assertIn("always @(negedge CLK)", falling)
+        self.assertIn("(negedge CLK => (Q +: D)) = (0.2300, 0.2400);", falling)
+        self.assertNotIn("posedge CLK", falling)
+
+
+class FlipFlopRefusedTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def refused(self, name, message):
+        status, path, errors = write(det_cases, [name], self.folder.name)
+        self.assertEqual(status, 1)
+        self.assertIn(message, errors)
+        self.assertFalse(path.exists())
+
+    def test_missing_falling_edge(self):
+        self.refused("det_no_falling", "captures on the falling edge of CLK, and Q_N has no falling_edge arc from CLK")
+
+    def test_missing_rising_edge(self):
+        self.refused("det_no_rising", "captures on the rising edge of CLK, and Q has no rising_edge arc from CLK")
+
+    def test_arc_from_an_edge_that_does_not_capture(self):
+        self.refused("set_extra_edge", "Q has a falling_edge arc from CLK, and the cell captures only on the rising edge")
+
+    def test_gated_clock(self):
+        self.refused("det_gated", '"CLK & EN" is not a pin or its complement')
+
+    def test_clear_without_sense(self):
+        self.refused("det_clear_non_unate", "the clear arc from RESET_B to Q is non_unate")
+
+    def test_clear_on_its_release(self):
+        self.refused("det_clear_wrong_edge", "starts on the rising edge of RESET_B, which asserts neither clear nor preset")
+
+    def test_latch(self):
+        self.refused("det_latch", "latch groups are not modelled yet")
+
+    def test_garbled_table(self):
+        status, path, errors = write(here / "cases" / "det_garbled.lib", ["det_garbled"], self.folder.name)
+        self.assertEqual(status, 1)
+        self.assertIn("'fast' is not a number", errors)
+
+
+class KitFlipFlopTest(unittest.TestCase):
+    def test_every_kit_flip_flop(self):
+        # single-edge flip-flops with clear, with clear and preset, and with scan, as the kit ships them
+        library = liberty.read(kit_typical)
+        names = [cell.name for cell in library.each("cell") if cell.each("ff")]
+        self.assertEqual(len(names), 9)
+        with tempfile.TemporaryDirectory() as folder:
+            status, path, errors = write(kit_typical, names, folder)
+            self.assertEqual(status, 0, errors)
+            text = path.read_text()
+            result = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(path)], capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {path}"], capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            # the function bench on the single-edge sg13g2_dfrbp_1 must fail at the falling edge
+            self.assertIn("wrong q", simulate(path, function_bench, folder, "sg13g2_dfrbp_1"))
+        self.assertIn("(posedge CLK => (Q +: D)) = (0.2866, 0.2616);", text)
+        self.assertIn("(negedge RESET_B => (Q +: 1'b0)) = 0.3365;", text)
+        self.assertIn("(negedge RESET_B => (Q_N +: 1'b1)) = 0.3293;", text)
+        # with both asserted sg13g2_sdfbbp_1 holds 1, as its clear_preset_var1 says, and a release leaves the other in force
+        self.assertIn("    if (~RESET_B & ~SET_B) begin\n      IQ <= 1'b1;\n      IQN <= 1'b0;\n", text)
+        self.assertIn("  always @(posedge RESET_B or posedge SET_B)\n    if (~RESET_B) begin", text)
+
+
+class ProjectFlipFlopTest(unittest.TestCase):
+    def test_dual_edge_cells_of_the_typical_liberty(self):
+        # Every DET cell with the pins of ducat_det2r_1 in the project's typical Liberty is modelled and simulated.
+        # While none is characterised this runs on nothing, which tests.test_det_edges lists as an expected failure.
+        for lib in project_typical:
+            if not lib.is_file():
+                continue
+            library = liberty.read(lib)
+            for group in library.each("cell"):
+                flop = liberty.flip_flop(group)
+                if flop is None or not flop.clocked_on_also or set(liberty.pins(group)) != {"CLK", "D", "RESET_B", "Q", "Q_N"}:
+                    continue
+                with self.subTest(lib=str(lib), cell=group.name), tempfile.TemporaryDirectory() as folder:
+                    status, path, errors = write(lib, [group.name], folder)
+                    self.assertEqual(status, 0, errors)
+                    text = path.read_text()
+                    for output, sense in (("Q", "+"), ("Q_N", "-")):
+                        for edge in ("posedge", "negedge"):
+                            self.assertIn(f"({edge} CLK => ({output} {sense}: D))", text)
+                    result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {path}"], capture_output=True, text=True)
+                    self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+                    self.assertIn("bench passed", simulate(path, function_bench, folder, group.name))
 
 
 class ExpressionTest(unittest.TestCase):

@@ -63,7 +63,8 @@ class Cell:
     # nets that hold state, which the layout labels and the hardening checks trace
     storage: list = field(default_factory=list)
     flop: Flop = None
-    # devices added to the published topology, and parts of it left out, with the reason for each
+    # devices added to the published topology with the reason for each, and parts of it left out as
+    # {part: (transistors, reason)}
     added: dict = field(default_factory=dict)
     dropped: dict = field(default_factory=dict)
 

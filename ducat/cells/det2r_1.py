@@ -73,8 +73,9 @@ n_pad = tech.ring_band["n_contact_y"] + 0.08
 p_pad = tech.ring_band["p_contact_y"] + 0.08
 # a via on the NMOS track sits low in it, clear of the ring's strap
 track_via = level["n_track"][1] - 0.105
-# Metal2 hops below and above every jumper's end, over the rails
-bottom, top = 0.20, 3.39
+# Metal2 hops below and above every jumper's end, over the rails; the lower one keeps M2.b from its mirror
+# image in the row below, and the jumpers that it passes under end flat
+bottom, top = 0.205, 3.39
 # breaks that hold one, two or three poly contacts
 single, double, triple = 1.30, 1.82, 2.32
 # on a vertical routing track, so that the pin has its two crossings
@@ -177,11 +178,13 @@ def wire(net, *points):
     wires.append(Wire(net, list(points)))
 
 
-def jumper(net, points, vias):
+def jumper(net, points, vias, flat=False):
     # a via on a pad's level gets a landing that grows away from the tracks
     marks = []
     for point in (points if vias is None else vias):
         tag = "v" if point[1] == n_via else "^" if point[1] == p_via else ""
+        if flat and point[1] == n_via:
+            tag += "_"
         marks.append((*point, tag) if tag else point)
     jumpers.append(Jumper(net, points, marks))
 
@@ -208,7 +211,7 @@ jumper("clkb", [(c("d", -0.25), n_via), (c("d", -0.25), low_via)], None)
 lateral("hold_b", c("b1", 0.25), rows="n")
 jumper("clkb", [(c("b1", 0.25), n_via), (c("b1", 0.25), low_via)], None)
 lateral("mux_b_clock", c("m_b"), rows="n")
-jumper("clkb", [(c("m_b"), n_via), (c("m_b"), low_via)], None)
+jumper("clkb", [(c("m_b"), n_via), (c("m_b"), low_via)], None, flat=True)
 wire("clkb", (c("clkb"), p_low), (c("m_b", 0.2), p_low))
 
 # clkp on the NMOS track
@@ -233,21 +236,21 @@ lateral("qn0", c("b2_mux", 0.25))
 bars += [PolyBar([gate("qn0"), gate("qn2")], n_bridge), PolyBar([gate("qn0"), gate("qn2")], p_bridge)]
 for x in (island("m_a", "L"), island("m_b", "R"), c("b2_mux", 0.25)):
     taps.append(PolyTap("m", (x, channel)))
-    jumper("m", [(x, n_via), (x, p_via)], [(x, n_via), (x, channel), (x, p_via)])
+    jumper("m", [(x, n_via), (x, p_via)], [(x, n_via), (x, channel), (x, p_via)], flat=True)
 wires.append(Wire("m", [(island("m_a", "L"), channel), (c("b2_mux", 0.25), channel)], layer="GatPoly"))
 
 # RESET_B on the channel's Metal1 track, which is also its pin
 lateral("reset_a", c("m_a", 0.5))
 lateral("reset_b", c("m_b", -0.5))
 for x in (c("m_a", 0.5), c("m_b", -0.5)):
-    jumper("RESET_B", [(x, n_via), (x, p_via)], [(x, n_via), (x, channel), (x, p_via)])
+    jumper("RESET_B", [(x, n_via), (x, p_via)], [(x, n_via), (x, channel), (x, p_via)], flat=True)
 wire("RESET_B", (c("m_a", 0.5), channel), (c("m_b", -0.5), channel))
 
 # latch a: a2 over the top, a1 under the bottom, na1 across its break
 lateral("mux_a", c("a2_mux"))
 lateral("back_a", c("latch_a", 0.25))
 jumper("a2", [(c("a2_mux"), n_via), (c("a2_mux"), top), (c("latch_a", 0.25), top), (c("latch_a", 0.25), n_via)],
-       [(c("a2_mux"), n_via), (c("a2_mux"), p_via), (c("latch_a", 0.25), p_via), (c("latch_a", 0.25), n_via)])
+       [(c("a2_mux"), n_via), (c("a2_mux"), p_via), (c("latch_a", 0.25), p_via), (c("latch_a", 0.25), n_via)], flat=True)
 jumper("a2", [(c("a2_out"), p_via), (c("a2_out"), top)], [(c("a2_out"), p_via)])
 jumper("a2", [(island("latch_a", "L"), n_via), (island("latch_a", "L"), top)], [(island("latch_a", "L"), n_via)])
 lateral("forward_a", c("latch_a", -0.25))
@@ -263,7 +266,7 @@ wire("D", (c("d", -0.96), p_pad), (c("d", -0.155), p_pad))
 # latch b: b1 over the top, b2 under the bottom
 lateral("forward_b", c("latch_b", 0.25))
 jumper("b1", [(island("b1", "L"), n_via), (island("b1", "L"), top), (c("latch_b", 0.25), top), (c("latch_b", 0.25), n_via)],
-       [(island("b1", "L"), n_via), (island("b1", "L"), p_via), (c("latch_b", 0.25), p_via), (c("latch_b", 0.25), n_via)])
+       [(island("b1", "L"), n_via), (island("b1", "L"), p_via), (c("latch_b", 0.25), p_via), (c("latch_b", 0.25), n_via)], flat=True)
 jumper("b1", [(island("b1", "R"), n_via), (island("b1", "R"), top)], [(island("b1", "R"), n_via), (island("b1", "R"), p_via)])
 lateral("back_b", c("latch_b", -0.25))
 lateral("mux_b", c("b2_mux", -0.25))
@@ -302,7 +305,7 @@ cell = Cell(
         "mnb_reset": "latch b forward NAND, series device that RESET_B opens",
     },
     dropped={
-        "input inverter": "D drives both pass gates directly, and the latches' forward NANDs take the reset",
+        "input inverter": (2, "D drives both pass gates directly, and the latches' forward NANDs take the reset"),
     },
     counterpart=KitCell("sg13g2_dfrbp_1", inputs=["CLK", "D", "RESET_B"], outputs=["Q", "Q_N"],
                         function={"Q": "IQ", "Q_N": "IQN"},

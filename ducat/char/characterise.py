@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ducat.char import Failure, liberty, spice
+from ducat.char import Failure, liberty, sequential, spice
 from ducat.char.measure import Subject, runs
 from ducat.char.tables import Collector
 
@@ -50,6 +50,10 @@ def split(subject, corner, found, jobs, folder):
 
 def simulate(part, corner):
     context = f"{part.subject.name} at {corner.name}, {part.kind} runs"
+    if part.kind == "leakage" and part.subject.storage is not None:
+        began = time.monotonic()
+        part.values, seconds = sequential.leakage(part.subject, corner, part.runs, part.folder, context)
+        return began, time.monotonic(), seconds
     text = spice.deck(f"ducat.char {part.subject.name} {part.kind} {part.number} at {corner.name}", corner,
                       part.subject.circuit(corner), part.runs, spice.OP_OPTIONS if part.kind == "leakage" else spice.TRAN_OPTIONS)
     began = time.monotonic()
@@ -77,7 +81,7 @@ def characterise(subjects, corner, jobs, folder, areas, name=None):
                 start, end, seconds = future.result()
                 cost = costs[part.subject.name, part.kind]
                 cost.transients += sum(run.analysis.startswith("tran") for run in part.runs)
-                cost.operating_points += sum(run.analysis == "op" for run in part.runs)
+                cost.operating_points += sum(run.analysis == "op" or run.held for run in part.runs)
                 cost.seconds += seconds
                 cost.began = start if cost.began is None else min(cost.began, start)
                 cost.ended = end if cost.ended is None else max(cost.ended, end)

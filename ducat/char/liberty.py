@@ -4,6 +4,7 @@ DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 INPUT_ENERGY_TEMPLATE = "input_energy_7"
 MAX_TRANSITION = SLEWS[-1]
+FF_ORDER = ("clocked_on", "clocked_on_also", "next_state", "clear")
 
 
 def number(value):
@@ -76,8 +77,12 @@ def cell(found):
     for pin in found["ports"]:
         if pin in found["inputs"]:
             entry = found["inputs"][pin]
-            lines += [f"    pin ({pin}) {{", "      direction : input;", *capacitances(entry, 6),
-                      f"      max_transition : {number(MAX_TRANSITION)};"]
+            lines += [f"    pin ({pin}) {{", "      direction : input;"]
+            if entry.get("clock"):
+                lines.append("      clock : true;")
+            if entry.get("nextstate_type"):
+                lines.append(f"      nextstate_type : {entry['nextstate_type']};")
+            lines += [*capacitances(entry, 6), f"      max_transition : {number(MAX_TRANSITION)};"]
             for group in entry["power"]:
                 lines.append("      internal_power () {")
                 if group["when"]:
@@ -113,6 +118,10 @@ def cell(found):
                         lines += table(kind, ENERGY_TEMPLATE, group["tables"][kind], 8, found["loads"])
                 lines.append("      }")
             lines.append("    }")
+    if found.get("ff"):
+        lines.append("    ff (IQ, IQN) {")
+        lines += [f'      {name} : "{found["ff"][name]}";' for name in FF_ORDER if name in found["ff"]]
+        lines.append("    }")
     lines.append("  }")
     return lines
 

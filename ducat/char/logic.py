@@ -156,3 +156,100 @@ class Output:
                         raise Failure(f"{pin} enables {self.pin} at both levels, which ducat.char does not time")
                     cases.append((side, self.function(on)))
         return arcs
+
+
+# the stored state and its complement, as Liberty's ff group names them
+STATE, INVERSE = "IQ", "IQN"
+
+
+def reads_state(text):
+    return bool({STATE, INVERSE} & Expression(text).names())
+
+
+def clock_edge(text, inputs, key):
+    """(clock pin, its level after the edge) of a clocked_on expression, which is a pin or its complement."""
+    tree, level = Expression(text).tree, 1
+    while tree[0] == "not":
+        tree, level = tree[1], 1 - level
+    if tree[0] != "pin":
+        raise Failure(f"{key} {text!r} is not a pin or its complement")
+    if tree[1] not in inputs:
+        raise Failure(f"{key} {text!r} names {tree[1]}, which is not an input")
+    return tree[1], level
+
+
+class Storage:
+    """A flip-flop as its ff group states it: the clock edges that capture next_state, and the clear."""
+
+    def __init__(self, flop, inputs, functions):
+        self.inputs = list(inputs)
+        texts = {key: getattr(flop, key, None) for key in ("clocked_on", "next_state", "clocked_on_also", "clear")}
+        for key, text in texts.items():
+            if text is None and key in ("clocked_on_also", "clear"):
+                texts[key] = text = ""
+            if not isinstance(text, str) or (key in ("clocked_on", "next_state") and not text.strip()):
+                raise Failure(f"the flop description has no {key}")
+        self.clock, first = clock_edge(texts["clocked_on"], self.inputs, "clocked_on")
+        self.captures = [first]
+        if texts["clocked_on_also"].strip():
+            clock, level = clock_edge(texts["clocked_on_also"], self.inputs, "clocked_on_also")
+            if clock != self.clock:
+                raise Failure(f"clocked_on_also names the clock {clock}, and clocked_on names {self.clock}")
+            if level == first:
+                raise Failure(f"clocked_on and clocked_on_also name the same edge of {clock}")
+            self.captures.append(level)
+        self.next_state = Expression(texts["next_state"])
+        self.clear = Expression(texts["clear"]) if texts["clear"].strip() else None
+        known = set(self.inputs) | {STATE, INVERSE}
+        for key, expression in (("next_state", self.next_state), ("clear", self.clear)):
+            names = expression.names() if expression else set()
+            if names - known:
+                raise Failure(f"{key} {expression.text!r} names {', '.join(sorted(names - known))}, which is not an input")
+            if self.clock in names:
+                raise Failure(f"{key} {expression.text!r} reads the clock {self.clock}")
+        if self.clear and self.clear.names() & {STATE, INVERSE}:
+            raise Failure(f"clear {self.clear.text!r} reads the stored state")
+        self.functions = {pin: Expression(text) for pin, text in functions.items()}
+        for pin, expression in self.functions.items():
+            if expression.names() - known:
+                raise Failure(f"the function of {pin} names {', '.join(sorted(expression.names() - known))}, which is not an input")
+        if not any(expression.names() & {STATE, INVERSE} for expression in self.functions.values()):
+            raise Failure(f"no output shows the stored state {STATE} or {INVERSE}")
+        self.flop = texts
+
+    @property
+    def timing_types(self):
+        return ["rising_edge" if level else "falling_edge" for level in self.captures]
+
+    def value(self, expression, levels, state):
+        """The expression with the stored state, or None where it depends on a state that is not known."""
+        found = {expression(levels | {STATE: q, INVERSE: 1 - q}) for q in ((0, 1) if state is None else (state,))}
+        return found.pop() if len(found) == 1 else None
+
+    def cleared(self, levels):
+        return self.clear is not None and bool(self.clear(levels))
+
+    def move(self, levels, state, pin, level):
+        """(levels, state) after one input moves to a level."""
+        after = levels | {pin: level}
+        if self.cleared(after):
+            return after, 0
+        if pin == self.clock and levels[pin] != level and level in self.captures:
+            return after, self.value(self.next_state, levels, state)
+        return after, state
+
+    def shown(self, levels, state):
+        return {pin: self.value(expression, levels, state) for pin, expression in self.functions.items()}
+
+    def start(self):
+        """Inputs low, the clock before its first capturing edge, and the clear asserted where there is one."""
+        levels = dict.fromkeys(self.inputs, 0) | {self.clock: 1 - self.captures[0]}
+        if self.clear is not None:
+            pins = sorted(self.clear.names())
+            for chosen in states(pins):
+                if self.clear(levels | chosen):
+                    levels |= chosen
+                    break
+            else:
+                raise Failure(f"clear {self.clear.text!r} is never true")
+        return levels, 0 if self.cleared(levels) else None

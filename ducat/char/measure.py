@@ -63,8 +63,22 @@ class Subject:
         three_state = getattr(cell, "three_state", {}) or {}
         self.functions = {pin: cell.function[pin] for pin in self.outputs}
         self.three_state = {pin: three_state.get(pin, "") for pin in self.outputs}
-        self.logic = {pin: logic.Output(pin, self.inputs, self.functions[pin], self.three_state[pin]) for pin in self.outputs}
         self.loads = loads(cell.drive if drive is None else drive)
+        flop = getattr(cell, "flop", None)
+        reading = [pin for pin in self.outputs if logic.reads_state(self.functions[pin])]
+        self.storage = None
+        if flop is None:
+            if reading:
+                raise Failure(f"the function of {reading[0]} reads the stored state, and {self.name} has no flop description")
+            self.logic = {pin: logic.Output(pin, self.inputs, self.functions[pin], self.three_state[pin]) for pin in self.outputs}
+            return
+        if any(self.three_state.values()):
+            raise Failure(f"{self.name} stores a state and has a three-state output, which ducat.char does not time")
+        try:
+            self.storage = logic.Storage(flop, self.inputs, self.functions)
+        except Failure as error:
+            raise Failure(f"the flop description of {self.name}: {error}") from None
+        self.logic = {}
 
     def circuit(self, corner):
         lines = [f'.include "{self.netlist.resolve()}"', f"xdut {' '.join(node(port) for port in self.ports)} {self.name}",
@@ -361,6 +375,10 @@ def pairs(cases):
 
 
 def runs(subject, corner):
+    if subject.storage is not None:
+        from ducat.char import sequential
+
+        return sequential.runs(subject, corner)
     found = []
     grid = list(itertools.product(range(len(SLEWS)), range(len(subject.loads))))
     for out, output in subject.logic.items():

@@ -53,6 +53,10 @@ class Run:
     def __init__(self, kind, label, analysis):
         self.kind, self.label, self.analysis = kind, label, analysis
         self.sources, self.values, self.commands, self.measures, self.after = {}, {}, [], [], []
+        # what a failed measurement means, by its index
+        self.hints = {}
+        # the run leaves a state that an operating point then measures
+        self.held = False
 
     def measure(self, what, command):
         self.measures.append(what)
@@ -91,27 +95,27 @@ def deck(title, corner, circuit, runs, options):
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
-def simulate(text, folder, context, runs):
+def simulate(text, folder, context, runs, name="deck"):
     """Runs one deck in its own folder with one ngspice thread; returns (values of each run, seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     environment = os.environ | {"PDK": "ihp-sg13g2", "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     began = time.monotonic()
     try:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise Failure(f"{context}: stdbuf or ngspice is not on PATH") from None
     seconds = time.monotonic() - began
     log = done.stdout
-    (folder / "deck.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     problems = errors(log)
     if problems:
-        raise Failure(f"{context}: ngspice: {explain(problems[0], runs)} (see {folder / 'deck.log'})")
+        raise Failure(f"{context}: ngspice: {explain(problems[0], runs)} (see {folder / f'{name}.log'})")
     if done.returncode != 0:
-        raise Failure(f"{context}: ngspice exited with code {done.returncode} (see {folder / 'deck.log'})")
+        raise Failure(f"{context}: ngspice exited with code {done.returncode} (see {folder / f'{name}.log'})")
     return results(log, runs, context), seconds
 
 
@@ -134,8 +138,10 @@ def errors(log):
 def explain(line, runs):
     match = MEASURE.search(line)
     if match and int(match[1]) < len(runs) and int(match[2]) < len(runs[int(match[1])].measures):
-        run = runs[int(match[1])]
-        return f"{run.label}: {run.measures[int(match[2])]} failed: {line}"
+        run, k = runs[int(match[1])], int(match[2])
+        if k in run.hints:
+            return f"{run.label}: {run.measures[k]} failed, since {run.hints[k]}: {line}"
+        return f"{run.label}: {run.measures[k]} failed: {line}"
     return line
 
 

@@ -109,6 +109,8 @@ class Collector:
 
     def cell(self, area):
         subject = self.subject
+        if subject.storage is not None:
+            return self.flop_cell(area)
         outputs = {}
         for out, output in subject.logic.items():
             timing, power = self.data(out, output)
@@ -132,3 +134,98 @@ class Collector:
             leakage.append((logic.when(state), watts / PW))
         return {"name": subject.name, "area": area, "loads": subject.loads, "ports": subject.ports, "inputs": inputs, "outputs": outputs,
                 "leakage": leakage, "cell_leakage": statistics.fmean(watts for _, watts in leakage)}
+
+    # flip-flops
+
+    def events(self, out, i, j, wanted):
+        figure = self.figure(("delay", None if j == 0 else out, None, None, i, j))
+        return [event for event in figure["events"] if event["out"] == out and wanted(event)]
+
+    def slowest(self, out, wanted, what):
+        """Tables of the slowest event at each grid point, with the slew of that same event."""
+        delays, slews = [], []
+        for i in range(len(SLEWS)):
+            delays.append([])
+            slews.append([])
+            for j in range(len(self.subject.loads)):
+                found = self.events(out, i, j, wanted)
+                if not found:
+                    raise Failure(f"no run measured {what}")
+                event = max(found, key=lambda event: event["delay"])
+                delays[-1].append(event["delay"] / NS)
+                slews[-1].append(event["slew"] / NS)
+        return delays, slews
+
+    def clock_energy(self):
+        """The clock pin's own energy of each edge at each slew, the mean over the states measured."""
+        found = {1: [], 0: []}
+        for i in range(len(SLEWS)):
+            figure = self.figure(("clock", None, None, None, i, 0))
+            for level, name in ((1, "rise_power"), (0, "fall_power")):
+                if not figure[name]:
+                    raise Failure(f"no run measured the clock's own energy of its {name.removesuffix('_power')} edge")
+                found[level].append(statistics.fmean(figure[name]))
+            self.note_charges(figure)
+        return found
+
+    def output_energy(self, out):
+        """Each output edge as the supplies give it, the mean over the clock edges that make it."""
+        tables = {}
+        for direction, name in ((1, "rise_power"), (0, "fall_power")):
+            rows = []
+            for i in range(len(SLEWS)):
+                row = []
+                for j in range(len(self.subject.loads)):
+                    found = self.events(out, i, j, lambda event: event["kind"] == "clock" and event["rise"] == direction)
+                    if not found:
+                        raise Failure(f"no run measured the energy of {out} {'rising' if direction else 'falling'}")
+                    row.append(statistics.fmean(event["energy"] for event in found) / PJ)
+                rows.append(row)
+            tables[name] = rows
+        return tables
+
+    def flop_cell(self, area):
+        subject, storage = self.subject, self.subject.storage
+        clock = storage.clock
+        own = self.clock_energy()
+        self.note_charges(self.figure(("delay", None, None, None, 0, 0)))
+        outputs = {}
+        for out in subject.outputs:
+            timing = []
+            for level, kind in zip(storage.captures, storage.timing_types):
+                tables = {}
+                for direction, table in ((1, "rise"), (0, "fall")):
+                    what = f"{out} {'rising' if direction else 'falling'} on the {'rising' if level else 'falling'} edge of {clock}"
+                    tables[f"cell_{table}"], tables[f"{table}_transition"] = self.slowest(
+                        out, lambda event: (event["kind"], event["edge"], event["rise"]) == ("clock", level, direction), what)
+                timing.append({"related": clock, "sense": "non_unate", "type": kind, "when": None,
+                               "tables": {name: tables[name] for name in TIMING}})
+            clearing = self.events(out, 0, 0, lambda event: event["kind"] == "clear")
+            for pin, edge, direction in sorted({(event["pin"], event["edge"], event["rise"]) for event in clearing}):
+                table = "rise" if direction else "fall"
+                case = ("clear", pin, edge, direction)
+                delays, slews = self.slowest(out, lambda event: (event["kind"], event["pin"], event["edge"], event["rise"]) == case,
+                                             f"{out} {'rising' if direction else 'falling'} as {pin} clears the cell")
+                timing.append({"related": pin, "sense": sense(1 if edge == direction else 0), "type": "preset" if direction else "clear",
+                               "when": None, "tables": {f"cell_{table}": delays, f"{table}_transition": slews}})
+            power = [{"related": clock, "when": None, "tables": self.output_energy(out)}]
+            outputs[out] = {"function": subject.functions[out], "three_state": "", "timing": timing, "power": power}
+        inputs = {}
+        data = storage.next_state.names()
+        for pin in subject.inputs:
+            if pin not in self.charges:
+                raise Failure(f"no run measured the capacitance of {pin}")
+            capacitance = pin_capacitance(self.charges[pin], self.corner.vdd)
+            entry = {name: farads / PF for name, farads in capacitance.items()} | {"power": []}
+            if pin == clock:
+                entry |= {"clock": True, "power": [{"when": None, "tables": {"rise_power": [joules / PJ for joules in own[1]],
+                                                                             "fall_power": [joules / PJ for joules in own[0]]}}]}
+            if pin in data:
+                entry["nextstate_type"] = "data"
+            inputs[pin] = entry
+        leakage = [(figure["when"], figure["leakage"] / PW) for place, figure in self.found.items() if place[0] == "leakage"]
+        if not leakage:
+            raise Failure("no run measured the leakage")
+        flop = {name: text for name, text in storage.flop.items() if text}
+        return {"name": subject.name, "area": area, "loads": subject.loads, "ports": subject.ports, "inputs": inputs, "outputs": outputs,
+                "leakage": leakage, "cell_leakage": statistics.fmean(watts for _, watts in leakage), "ff": flop}

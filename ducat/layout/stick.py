@@ -430,27 +430,42 @@ class StickLayout:
             for mark in marks:
                 x, y = self.resolve(mark[:2])
                 # a via marked "|" stands on a contact of an upright pad, so its landing stands upright too
-                across, along = (tall, wide) if len(mark) > 2 and mark[2] == "|" else (wide, tall)
+                across, along = (tall, wide) if len(mark) > 2 and "|" in mark[2] else (wide, tall)
                 self.box("Via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
                 low, high = y - along, y + along
-                if self.stick.rings and len(mark) > 2 and mark[2] in "v^":
+                tag = mark[2] if len(mark) > 2 else ""
+                if self.stick.rings and ("v" in tag or "^" in tag):
                     # a landing on a lone pad grows away from the tracks to meet the Metal1 area
                     grow = -(-int(nm(drc["M1.d"]) * 1000) // (2 * across)) - 2 * along
                     grow = -(-grow // 5) * 5
-                    low, high = (low - grow, high) if mark[2] == "v" else (low, high + grow)
+                    low, high = (low - grow, high) if "v" in tag else (low, high + grow)
                 self.box("Metal1", x - across, low, x + across, high, jumper.net)
             if len(points) == 1:
                 x, y = points[0]
                 self.box("Metal2", x - landing, y - landing, x + landing, y + landing)
+            # a via marked "_" takes its end enclosure to the sides, so that a hop below can pass closer
+            flat = {self.resolve(mark[:2]) for mark in marks if len(mark) > 2 and "_" in mark[2]}
+            placed = {self.resolve(mark[:2]) for mark in marks}
+            for x, y in flat:
+                self.box("Metal2", x - via // 2 - end, y - half, x + via // 2 + end, y + half)
             for (x0, y0), (x1, y1) in zip(points, points[1:]):
                 if x0 != x1 and y0 != y1:
                     raise ValueError(f"{self.name}: jumper of {jumper.net} bends off the grid")
                 grow = via // 2 + end
                 across = half if self.stick.rings else grow
+
+                def beyond(point):
+                    # inside rings only a via needs the end enclosure; a bend needs the half width
+                    if not self.stick.rings:
+                        return grow
+                    return half if point in flat or point not in placed else grow
+
                 if x0 == x1:
-                    self.box("Metal2", x0 - across, min(y0, y1) - grow, x0 + across, max(y0, y1) + grow)
+                    low, high = min(y0, y1), max(y0, y1)
+                    self.box("Metal2", x0 - across, low - beyond((x0, low)), x0 + across, high + beyond((x0, high)))
                 else:
-                    self.box("Metal2", min(x0, x1) - grow, y0 - across, max(x0, x1) + grow, y0 + across)
+                    left, right = min(x0, x1), max(x0, x1)
+                    self.box("Metal2", left - beyond((left, y0)), y0 - across, right + beyond((right, y0)), y0 + across)
 
     # row frame
 

@@ -1,0 +1,135 @@
+import os
+import pathlib
+import unittest
+
+from ducat import cells, liberty
+from ducat.liberty import LibertyError
+
+here = pathlib.Path(__file__).parent
+root = here.parent
+cases = here / "cases" / "det_cases.lib"
+kit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
+    "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+# the committed typical Liberty, and the one that make builds when it is there
+typical = [root / "lib" / "ducat_typ_1p20V_27C.lib", root / "build" / "lib" / "ducat_typ_1p20V_27C.lib"]
+
+both = [("CLK", "rising"), ("CLK", "falling")]
+
+
+def project_libraries():
+    # the committed file must be there, so a missing one fails
+    return {path: liberty.read(path) for path in typical[:1] + [path for path in typical[1:] if path.is_file()]}
+
+
+def dual_edge(group):
+    flop = liberty.flip_flop(group)
+    return flop is not None and bool(flop.clocked_on_also)
+
+
+class ProjectTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.libraries = project_libraries()
+
+    def test_every_flip_flop_has_its_edges(self):
+        for path, library in self.libraries.items():
+            with self.subTest(path=str(path)):
+                for name, edges in liberty.check_every_edge(library).items():
+                    if dual_edge(liberty.cell(library, name)):
+                        self.assertEqual(sorted(edges), sorted(both), name)
+
+    def test_dual_edge_as_the_cell_states(self):
+        # a DUCAT cell whose metadata captures on both edges must be written with clocked_on_also, and the reverse
+        for path, library in self.libraries.items():
+            for group in library.each("cell"):
+                if group.name not in cells.NAMES:
+                    continue
+                with self.subTest(path=str(path), cell=group.name):
+                    flop = cells.load(group.name).flop
+                    self.assertEqual(dual_edge(group), flop is not None and bool(flop.clocked_on_also))
+
+    def test_typical_liberty_holds_a_dual_edge_cell(self):
+        found = [group.name for library in self.libraries.values() for group in library.each("cell") if dual_edge(group)]
+        self.assertTrue(found, f"no DET cell in {', '.join(str(path) for path in self.libraries)}")
+
+
+class CaseTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.library = liberty.read(cases)
+
+    def check(self, name):
+        return liberty.check_edges(liberty.cell(self.library, name))
+
+    def refused(self, name, message):
+        with self.assertRaisesRegex(LibertyError, message):
+            self.check(name)
+
+    def test_both_edges_to_both_outputs(self):
+        self.assertEqual(self.check("det_reset"), both)
+
+    def test_without_reset(self):
+        self.assertEqual(self.check("det_plain"), both)
+
+    def test_falling_edge_missing_for_one_output(self):
+        self.refused("det_no_falling", "captures on the falling edge of CLK, and Q_N has no falling_edge arc from CLK")
+
+    def test_rising_edge_missing(self):
+        self.refused("det_no_rising", "captures on the rising edge of CLK, and Q has no rising_edge arc from CLK")
+
+    def test_single_edge_on_the_rising_edge(self):
+        self.assertEqual(self.check("set_rising"), [("CLK", "rising")])
+
+    def test_single_edge_on_the_falling_edge(self):
+        self.assertEqual(self.check("set_falling"), [("CLK", "falling")])
+
+    def test_single_edge_with_an_arc_from_the_other_edge(self):
+        self.refused("set_extra_edge", "Q has a falling_edge arc from CLK, and the cell captures only on the rising edge of CLK")
+
+    def test_edge_arc_without_its_slew(self):
+        self.refused("det_no_transition", "the falling_edge arc from CLK to Q has no fall_transition")
+
+    def test_same_edge_twice(self):
+        self.refused("det_same_edge", "clocked_on and clocked_on_also name the same edge, the rising edge of CLK")
+
+    def test_gated_clock(self):
+        self.refused("det_gated", '"CLK & EN" is not a pin or its complement')
+
+    def test_clock_that_is_no_pin(self):
+        self.refused("det_clock_not_a_pin", "the clock CK is no input pin")
+
+    def test_output_without_function(self):
+        self.refused("det_no_function", "Q_N has no function")
+
+    def test_ff_group_without_next_state(self):
+        self.refused("det_no_next_state", "the ff group has no next_state")
+
+    def test_cell_without_ff_group(self):
+        library = liberty.read(here / "cases" / "ducat_cases.lib")
+        self.assertEqual(liberty.check_edges(liberty.cell(library, "case_inverter")), [])
+
+    def test_library_stops_at_the_first_bad_cell(self):
+        self.assertRaisesRegex(LibertyError, "det_no_falling", liberty.check_every_edge, self.library)
+
+    def test_garbled_table(self):
+        library = liberty.read(here / "cases" / "det_garbled.lib")
+        with self.assertRaisesRegex(LibertyError, "'fast' is not a number"):
+            liberty.check_edges(liberty.cell(library, "det_garbled"))
+
+    def test_missing_liberty(self):
+        with self.assertRaisesRegex(LibertyError, "no such Liberty file"):
+            liberty.read(here / "cases" / "det_nokit.lib")
+
+
+class KitTest(unittest.TestCase):
+    def test_kit_flip_flops_capture_on_the_rising_edge(self):
+        found = liberty.check_every_edge(liberty.read(kit))
+        self.assertIn("sg13g2_dfrbp_1", found)
+        self.assertEqual(len(found), 9)
+        for name, edges in found.items():
+            self.assertEqual(edges, [("CLK", "rising")], name)
+
+
+if __name__ == "__main__":
+    unittest.main()
