@@ -243,26 +243,27 @@ an error of 1.3 times, which stays a listed miss (`tests.test_energy`, case
 ## CI time
 
 CI must end within 60 minutes on 2 cores. The table gives the wall time of each
-step of `.ci/run` on a clean clone of commit fa08120 with an empty HOME, on this
-machine with 8 cores, and of `make test` in the same clone limited to 2 cores
-with `taskset -c 0,1` after the build folder was removed (setup was not repeated
-there). A review of the same commit ran in another clone during both runs, with
-at most two make jobs, so both runs shared the machine with it.
+step of `.ci/run` on clean clones of commit 1b0f210 with an empty HOME, on this
+machine: once with its 8 cores, and once with the whole run limited to 2 cores
+by `taskset -c 0,1`. A review of the same commit ran beside both, on other
+cores, with simulations of its own on two of them.
 
 | step | 8 cores | 2 cores |
 |---|---|---|
-| `make setup` (venv and packages) | 27 s | not run |
-| layouts (netlists, GDS, LEF, row rules) | 10 s | 11 s |
-| extraction | 2 s | 3 s |
-| characterisation, 4 corners | 22 s | 57 s |
-| kit counterparts, 2 corners | 14 s | 29 s |
-| Verilog models | 0 s | 1 s |
-| datasheets for the rebuilt check | 3 s | 2 s |
-| unit tests | 20 s | 33 s |
-| cross-checks | 26 s | 36 s |
-| `signoff run` | 26 s | 89 s |
-| total | 150 s | 261 s and setup |
+| `make setup` (venv and packages) | 20 s | 22 s |
+| layouts (netlists, GDS, LEF, row rules) | 11 s | 13 s |
+| extraction | 3 s | 3 s |
+| characterisation, 4 corners | 166 s | 608 s |
+| kit counterparts, 2 corners | 61 s | 231 s |
+| Verilog models | 1 s | 0 s |
+| datasheets for the rebuilt check | 2 s | 2 s |
+| unit tests | 23 s | 41 s |
+| cross-checks | 29 s | 36 s |
+| `signoff run` | 178 s | 587 s |
+| total of `make test` | 474 s | 1522 s |
 
-Characterisation of the two combinational cells costs 155 transients and 6
-operating points a corner, and so does that of their two kit counterparts. The
-plan expects the sequential cells to take most of this budget.
+The flip-flop now takes most of the time. Its delay tables cost 91 transients
+a corner, and `sg13g2_dfrbp_1` as its counterpart about as many. Of
+`signoff run` on 8 cores, the arcs check took 158 s and the two planted faults
+20 s. The constraint tables of the flip-flop are not characterised yet and are
+not in these figures.
