@@ -17,7 +17,7 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 KIT_LIBS := $(KIT_CORNERS:%=build/kit/kit_%.lib)
 SOURCES := $(shell find ducat -name '*.py')
 
-.PHONY: all hot schematics views install kit datasheets sheets setup test layouts extraction characterisation models rowcheck unit crosscheck signoff clean
+.PHONY: all hot schematics views install kit datasheets sheets setup test layouts access extraction characterisation models rowcheck unit crosscheck signoff clean
 .DELETE_ON_ERROR:
 
 # the main job: every view of every cell, copied to the committed folders
@@ -96,6 +96,7 @@ endef
 
 test:
 	$(call timed,layouts)
+	$(call timed,access)
 	$(call timed,extraction)
 	$(call timed,characterisation)
 	$(call timed,kit)
@@ -109,6 +110,10 @@ layouts: $(NETLISTS) $(GDS) $(LEFS) rowcheck
 extraction: $(EXTRACTED)
 characterisation: $(LIBS)
 models: $(MODELS)
+
+# every signal pin of every cell routed by OpenROAD at each offset of the Metal2 grid, in both row orientations
+access: .venv/done $(LEFS)
+	$(PYTHON) -m ducat.access --out build/access $(LEFS:%=--lef %) $(CELLS)
 
 rowcheck: .venv/done $(GDS)
 	$(PYTHON) -m ducat.rowcheck --reports build/rowcheck $(GDS)

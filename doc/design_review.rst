@@ -13,7 +13,8 @@ row-rule mutations of the two built layouts. Findings V1 to V4 come from the
 review of the kit-counterpart flow and the re-sized clock buffer at commit
 fa08120, each shown by a run of that commit. Findings D1 and D2 come from
 drawing the first ringed cell, ``ducat_det2r_1``, each shown by the kit's DRC
-deck on the generated layout.
+deck on the generated layout. Findings W1 to W3 come from the review of that
+cell at commit 1b0f210, each shown by a run of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -313,3 +314,34 @@ deck on the generated layout.
        nodes cross on short Metal2 hops above and below the rows, listed as
        jumpers in the stick diagram and covered by obstructions in the LEF.
      - ``signoff run`` (lef, lvs, drc, abutment) on ``ducat_det2r_1``.
+   * - W1
+     - One ``ducat_det2r_1`` placed with OpenROAD on the ``ihp-sg13g2``
+       platform of OpenROAD-flow-scripts and routed on Metal2 to Metal5 stops
+       with DRT-0073, no access point for D. The pin is 0.16 um tall except
+       at the landing of its own jumper, which a Metal2 obstruction covers,
+       and the hop of D over the break lies 0.21 um above it. The row rules
+       passed it, since they count track crossings only.
+     - high
+     - The hop of D runs below the rows, and the pin carries a 0.29 um pad
+       whose via landing keeps Metal2 spacing from the jumpers beside it.
+       ``ducat.access`` routes every signal pin of every cell at seven
+       offsets of the Metal2 grid in both row orientations and fails on a
+       pin without an access point or on a violation.
+     - ``make test`` (access), and ``tests.test_access``, in which the LEF
+       of commit 1b0f210 fails on D.
+   * - W2
+     - The unit test that every DET cell carries both edges' arcs read only
+       the typical Liberty, so a slow-corner file without the falling-edge
+       arc of Q_N passed, and ``signoff run`` does not check missing arcs of
+       a cell whose Liberty function reads its state.
+     - medium
+     - The test reads the committed and the built Liberty of every corner.
+     - ``tests.test_det_edges``, case
+       ``test_slow_corner_missing_a_falling_edge_fails``.
+   * - W3
+     - The README's CI times still named commit fa08120, from before the
+       flip-flop.
+     - low
+     - The CI times were measured on clean clones of 1b0f210 on 8 and on 2
+       cores.
+     - The README, section CI time.

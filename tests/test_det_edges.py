@@ -11,15 +11,17 @@ cases = here / "cases" / "det_cases.lib"
 kit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
     "sg13g2_stdcell_typ_1p20V_25C.lib"
 
-# the committed typical Liberty, and the one that make builds when it is there
-typical = [root / "lib" / "ducat_typ_1p20V_27C.lib", root / "build" / "lib" / "ducat_typ_1p20V_27C.lib"]
+# every corner's committed Liberty, and the ones that make builds when they are there
+corners = ["typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C", "slow_1p08V_150C"]
+committed = [root / "lib" / f"ducat_{corner}.lib" for corner in corners]
+built = [root / "build" / "lib" / f"ducat_{corner}.lib" for corner in corners]
 
 both = [("CLK", "rising"), ("CLK", "falling")]
 
 
 def project_libraries():
-    # the committed file must be there, so a missing one fails
-    return {path: liberty.read(path) for path in typical[:1] + [path for path in typical[1:] if path.is_file()]}
+    # the committed files must be there, so a missing one fails
+    return {path: liberty.read(path) for path in committed + [path for path in built if path.is_file()]}
 
 
 def dual_edge(group):
@@ -49,9 +51,21 @@ class ProjectTest(unittest.TestCase):
                     flop = cells.load(group.name).flop
                     self.assertEqual(dual_edge(group), flop is not None and bool(flop.clocked_on_also))
 
-    def test_typical_liberty_holds_a_dual_edge_cell(self):
-        found = [group.name for library in self.libraries.values() for group in library.each("cell") if dual_edge(group)]
-        self.assertTrue(found, f"no DET cell in {', '.join(str(path) for path in self.libraries)}")
+    def test_every_corner_is_read(self):
+        self.assertTrue(set(committed) <= set(self.libraries))
+
+    def test_every_liberty_holds_a_dual_edge_cell(self):
+        for path, library in self.libraries.items():
+            with self.subTest(path=str(path)):
+                self.assertTrue([group.name for group in library.each("cell") if dual_edge(group)], f"no DET cell in {path}")
+
+    def test_slow_corner_missing_a_falling_edge_fails(self):
+        text = committed[1].read_text()
+        start = text.index("pin (Q_N)", text.index("cell (ducat_det2r_1)"))
+        at = text.index("timing_type : falling_edge;", start)
+        broken = text[:at] + "timing_type : rising_edge;" + text[at + len("timing_type : falling_edge;"):]
+        with self.assertRaises(LibertyError):
+            liberty.check_every_edge(liberty.parse(broken, "slow corner without a falling edge of Q_N"))
 
 
 class CaseTest(unittest.TestCase):

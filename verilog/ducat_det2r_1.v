@@ -22,11 +22,11 @@ module ducat_det2r_1 (CLK, D, RESET_B, Q, Q_N);
   assign Q_N = IQN;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.4364, 0.5312);
-    (negedge CLK => (Q +: D)) = (0.5690, 0.4046);
+    (posedge CLK => (Q +: D)) = (0.4368, 0.5317);
+    (negedge CLK => (Q +: D)) = (0.5695, 0.4049);
     (negedge RESET_B => (Q +: 1'b0)) = 0.4230;
-    (posedge CLK => (Q_N -: D)) = (0.5279, 0.4308);
-    (negedge CLK => (Q_N -: D)) = (0.4016, 0.5599);
+    (posedge CLK => (Q_N -: D)) = (0.5285, 0.4311);
+    (negedge CLK => (Q_N -: D)) = (0.4019, 0.5605);
     (negedge RESET_B => (Q_N +: 1'b1)) = 0.4197;
   endspecify
 endmodule

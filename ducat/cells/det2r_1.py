@@ -207,7 +207,7 @@ wire("clkb", (c("m_a"), p_poly), (c("m_a"), p_low))
 inline("hold_a")
 inline("pass_b")
 lateral("pass_a", c("d", -0.25), rows="n")
-jumper("clkb", [(c("d", -0.25), n_via), (c("d", -0.25), low_via)], None)
+jumper("clkb", [(c("d", -0.25), n_via), (c("d", -0.25), low_via)], None, flat=True)
 lateral("hold_b", c("b1", 0.25), rows="n")
 jumper("clkb", [(c("b1", 0.25), n_via), (c("b1", 0.25), low_via)], None)
 lateral("mux_b_clock", c("m_b"), rows="n")
@@ -224,7 +224,7 @@ wire("clkp", (c("na1"), n_poly), (c("na1"), n_track))
 lateral("pass_a", c("d", 0.25), rows="p")
 lateral("pass_b", c("d", 0.25), rows="n")
 wire("clkp", (c("d", 0.25), n_poly), (c("d", 0.25), n_track))
-jumper("clkp", [(c("d", 0.25), n_via), (c("d", 0.25), p_via)], None)
+jumper("clkp", [(c("d", 0.25), n_via), (c("d", 0.25), p_via)], None, flat=True)
 lateral("hold_b", c("b1", -0.25), rows="p")
 jumper("clkp", [(c("b1", -0.25), track_via), (c("b1", -0.25), p_via)], None)
 lateral("mux_b_clock", c("m_b", 0.5), rows="p")
@@ -258,10 +258,12 @@ jumper("a1", [(c("latch_a", -0.25), p_via), (c("latch_a", -0.25), bottom), (c("a
        [(c("latch_a", -0.25), p_via), (c("latch_a", -0.25), n_via), (c("a1"), n_via), (c("a1"), p_via)])
 jumper("na1", [(island("na1", "L"), n_via), (island("na1", "R"), n_via)], None)
 
-# D, the pin's pad and a hop over the break's contacts
-jumper("D", [(island("d", "L"), n_via), (island("d", "L"), top), (island("d", "R"), top), (island("d", "R"), n_via)],
+# D, the pin's pad and a hop under the break's contacts, which leaves the Metal2 above the pin free
+jumper("D", [(island("d", "L"), p_via), (island("d", "L"), bottom), (island("d", "R"), bottom), (island("d", "R"), p_via)],
        [(island("d", "L"), n_via), (island("d", "L"), p_via), (island("d", "R"), p_via), (island("d", "R"), n_via)])
 wire("D", (c("d", -0.96), p_pad), (c("d", -0.155), p_pad))
+# a pad on the pin that holds a router's via on the Metal2 track grid, its landing clear of the jumpers beside it
+wires.append(Wire("D", [(c("d", -0.3), 2.975), (c("d", -0.3), 3.055)], width=0.29))
 
 # latch b: b1 over the top, b2 under the bottom
 lateral("forward_b", c("latch_b", 0.25))

@@ -124,9 +124,10 @@ the channel between the rings, and below and beside the PMOS contacts. The
 NMOS and PMOS halves of a net join through Metal2 jumpers, and where the two
 nodes of a latch cross each other they do so on short Metal2 hops over the
 rails. Every Metal2 shape is a jumper that the stick diagram lists, and the LEF
-covers each with an obstruction. The pins are Metal1, and only the jumper of D
-passes over its own pin. CLK crosses the rings on Metal1 through a widened
-contact gap.
+covers each with an obstruction. The pins are Metal1, and the pin of D has a
+pad for a via whose Metal2 landing keeps clear of the jumpers beside it, so the
+router reaches it. CLK crosses the rings on Metal1 through a widened contact
+gap.
 
 The generator refuses a ring whose contact gaps break the rule, and
 `tests/test_storage.py` checks that the rings are closed and that no poly
@@ -230,6 +231,7 @@ package was removed from the environment again.
 | `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit; a flip-flop whose output does not follow its flop description stops it too | unit tests |
 | `ducat.liberty.check_every_edge` | every DET cell of the typical Liberty has arcs from both clock edges to every output that shows its state | unit tests |
 | `ducat.layout.labels` | each storage node named in a module is a labelled net that reaches diffusion, and storage diffusions keep 1.0 um | unit tests |
+| `ducat.access` | every signal pin of every cell is routed by OpenROAD's detailed router on the `ihp-sg13g2` platform of OpenROAD-flow-scripts, Metal2 to Metal5, with each cell at seven offsets of the Metal2 track grid in both row orientations, with no pin left without an access point and no violation | `make test` (access), unit tests |
 | ring contact gaps | at most 0.50 um, or 0.75 um where exactly one Metal1 wire crosses, on both inner ring segments | the layout generator, unit tests |
 
 The hand calculation leaves out short-circuit current and counts gate charge
