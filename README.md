@@ -245,27 +245,30 @@ an error of 1.3 times, which stays a listed miss (`tests.test_energy`, case
 ## CI time
 
 CI must end within 60 minutes on 2 cores. The table gives the wall time of each
-step of `.ci/run` on clean clones of commit 1b0f210 with an empty HOME, on this
-machine: once with its 8 cores, and once with the whole run limited to 2 cores
-by `taskset -c 0,1`. A review of the same commit ran beside both, on other
-cores, with simulations of its own on two of them.
+step of `.ci/run` on clean clones with an empty HOME, on this machine: on its 8
+cores at commit 2c36eea, and limited to 2 cores by `taskset -c 0,1` at commit
+1b0f210, which lacks the access step and the later D pin pad. A review of
+1b0f210 ran beside the 2-core run on two other cores. The access step alone
+took 64 s on the same two cores (`taskset -c 0,1 python -m ducat.access` on the
+three cells of 2c36eea), because the detailed router runs on one core.
 
-| step | 8 cores | 2 cores |
+| step | 8 cores (2c36eea) | 2 cores (1b0f210) |
 |---|---|---|
-| `make setup` (venv and packages) | 20 s | 22 s |
+| `make setup` (venv and packages) | 23 s | 22 s |
 | layouts (netlists, GDS, LEF, row rules) | 11 s | 13 s |
+| pin access routed by OpenROAD | 61 s | not in that commit |
 | extraction | 3 s | 3 s |
-| characterisation, 4 corners | 166 s | 608 s |
-| kit counterparts, 2 corners | 61 s | 231 s |
-| Verilog models | 1 s | 0 s |
-| datasheets for the rebuilt check | 2 s | 2 s |
-| unit tests | 23 s | 41 s |
-| cross-checks | 29 s | 36 s |
-| `signoff run` | 178 s | 587 s |
-| total of `make test` | 474 s | 1522 s |
+| characterisation, 4 corners | 182 s | 608 s |
+| kit counterparts, 2 corners | 73 s | 231 s |
+| Verilog models | 0 s | 0 s |
+| datasheets for the rebuilt check | 3 s | 2 s |
+| unit tests | 45 s | 41 s |
+| cross-checks | 36 s | 36 s |
+| `signoff run` | 199 s | 587 s |
+| total of `make test` | 613 s | 1522 s |
 
 The flip-flop now takes most of the time. Its delay tables cost 91 transients
 a corner, and `sg13g2_dfrbp_1` as its counterpart about as many. Of
-`signoff run` on 8 cores, the arcs check took 158 s and the two planted faults
-20 s. The constraint tables of the flip-flop are not characterised yet and are
-not in these figures.
+`signoff run` at 2c36eea on 8 cores, the arcs check took 177 s and the two
+planted faults 21 s. The constraint tables of the flip-flop are not
+characterised yet and are not in these figures.
