@@ -37,16 +37,17 @@ def signal_pins(lef, name):
 
 def design(lefs, cells):
     """A top module with each cell at every offset of the Metal2 grid, in both row orientations, and its placements."""
-    sizes = {}
+    sizes, holder = {}, {}
     for lef in lefs:
-        sizes |= macro_sizes(lef)
+        for name, width in macro_sizes(lef).items():
+            sizes[name], holder[name] = width, lef
     ports, lines, places = [], [], []
     height = tech.row["height"]
     widest = 0.0
     for row, name in enumerate(cells):
         if name not in sizes:
             raise AccessError(f"no LEF given holds {name}")
-        pins = next(signal_pins(lef, name) for lef in lefs if name in macro_sizes(lef))
+        pins = signal_pins(holder[name], name)
         x = MARGIN
         for offset in range(OFFSETS):
             for flip in (0, 1):

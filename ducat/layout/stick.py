@@ -18,6 +18,11 @@ def snap_up(value, pitch):
     return int(math.ceil(value / pitch - 1e-9)) * pitch
 
 
+def area_length(other):
+    """The length in nm that a Metal1 shape this wide needs for M1.d, on the 5 nm grid."""
+    return snap_up(nm(drc["M1.d"]) * 1000 / other, 5)
+
+
 @dataclass
 class Diff:
     """A diffusion column: the net in the PMOS and NMOS rows.
@@ -290,12 +295,6 @@ class StickLayout:
             end = nm(drc["M1.c1"])
             self.box("Metal1", xc - contact // 2 - end, first, xc + contact // 2 + end, first + contact, net)
             return
-        if y1 - y0 < contact + 2 * enclose:
-            # a finger too narrow for a contact gets a wider pad of diffusion at the contact
-            grow = (contact + 2 * enclose - (y1 - y0) + 1) // 2
-            y0, y1 = y0 - grow, y1 + grow
-            half = contact // 2 + nm(drc["Cnt.f"]) - nm(drc["Gat.d"])
-            self.box("Activ", xc - half, y0, xc + half, y1)
         fit = max(1, (y1 - y0 - 2 * enclose + space) // (contact + space))
         count = fit if place is None else min(fit, place[1])
         span = count * contact + (count - 1) * space
@@ -414,8 +413,7 @@ class StickLayout:
             self.box("GatPoly", x - pad, y - pad, x + pad, y + pad)
             self.contact(x, y, tap.net)
             # a tap stands alone in its channel, so its Metal1 is wide enough for the minimum area
-            half = -(-int(nm(drc["M1.d"]) * 1000) // (2 * nm(0.21)))
-            half = -(-half // 5) * 5
+            half = area_length(2 * nm(0.21))
             self.box("Metal1", x - half, y - nm(0.105), x + half, y + nm(0.105), tap.net)
         via = nm(drc["V1.a"])
         half = nm(drc["M2.a"]) // 2
@@ -429,15 +427,13 @@ class StickLayout:
             marks = jumper.points if jumper.vias is None else jumper.vias
             for mark in marks:
                 x, y = self.resolve(mark[:2])
-                # a via marked "|" stands on a contact of an upright pad, so its landing stands upright too
-                across, along = (tall, wide) if len(mark) > 2 and "|" in mark[2] else (wide, tall)
+                across, along = wide, tall
                 self.box("Via1", x - via // 2, y - via // 2, x + via // 2, y + via // 2)
                 low, high = y - along, y + along
                 tag = mark[2] if len(mark) > 2 else ""
                 if self.stick.rings and ("v" in tag or "^" in tag):
                     # a landing on a lone pad grows away from the tracks to meet the Metal1 area
-                    grow = -(-int(nm(drc["M1.d"]) * 1000) // (2 * across)) - 2 * along
-                    grow = -(-grow // 5) * 5
+                    grow = area_length(2 * across) - 2 * along
                     low, high = (low - grow, high) if "v" in tag else (low, high + grow)
                 self.box("Metal1", x - across, low, x + across, high, jumper.net)
             if len(points) == 1:
@@ -575,8 +571,7 @@ class StickLayout:
                 if stop_left - start >= contact + 2 * end:
                     length = stop_left - start
                     # a short piece grows towards the channel to keep the Metal1 minimum area
-                    tall = max(contact, -(-int(nm(drc["M1.d"]) * 1000) // length))
-                    tall = -(-tall // grid) * grid
+                    tall = max(contact, area_length(length))
                     self.box("Metal1", start, y if kind == "n" else y + contact - tall, stop_left,
                              y + tall if kind == "n" else y + contact, net)
                     if high >= low:
