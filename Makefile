@@ -36,11 +36,12 @@ schematics: $(NETLISTS)
 	cp -p $(NETLISTS) netlists/
 
 install: views
-	mkdir -p netlists lef lib verilog
+	mkdir -p netlists lef lib verilog reports
 	cp -p $(NETLISTS) netlists/
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
+	cp build/reports/constraints_$(TYPICAL).csv reports/
 
 views: $(NETLISTS) $(GDS) $(LEFS) $(LIBS) $(MODELS)
 
@@ -64,8 +65,10 @@ build/lef/%.lef: build/gds/%.gds
 build/extracted/%.spice: build/gds/%.gds netlists/%.spice
 	signoff extract $(CONFIG) $*
 
+# the typical corner also writes the capture-only setup and hold of the Philips study
 build/lib/ducat_%.lib: $(EXTRACTED) $(wildcard ducat/char/*.py ducat/cells/*.py)
-	$(PYTHON) -m ducat.char --corner $* --jobs $(JOBS) --out $@ $(CELLS)
+	$(PYTHON) -m ducat.char --corner $* --jobs $(JOBS) --out $@ \
+		$(if $(filter $(TYPICAL),$*),--capture-report build/reports/constraints_$*.csv) $(CELLS)
 
 build/verilog/%.v: build/lib/ducat_$(TYPICAL).lib
 	$(PYTHON) -m ducat.verilog --lib $< --out $@ $*

@@ -14,7 +14,9 @@ review of the kit-counterpart flow and the re-sized clock buffer at commit
 fa08120, each shown by a run of that commit. Findings D1 and D2 come from
 drawing the first ringed cell, ``ducat_det2r_1``, each shown by the kit's DRC
 deck on the generated layout. Findings W1 to W3 come from the review of that
-cell at commit 1b0f210, each shown by a run of that commit.
+cell at commit 1b0f210, each shown by a run of that commit. Finding C1 comes
+from the first runs of the independent constraints deck against the first
+constraint tables of ``ducat_det2r_1``.
 
 .. list-table::
    :header-rows: 1
@@ -32,9 +34,16 @@ cell at commit 1b0f210, each shown by a run of that commit.
      - Each constraint trial starts from a stored state set by ``.ic`` and
        simulates one capturing edge, bisection is seeded from the
        neighbouring point, and constraint tables are 3 by 3. The cost is
-       counted in simulated events.
-     - Not covered yet. The budget is measured with the first flip-flop
-       (``ducat_det2r_1``), which is on the pending list.
+       counted in simulated events. Measured on ``ducat_det2r_1`` at slow
+       125 C on 2 cores, the first method took 1,537 constraint transients
+       and 331 s of ngspice time, and the delay tables 315 s. Brackets
+       predicted from three searched neighbours and fast slews on the edges
+       between measured states of the delay runs cut this to 1,333
+       transients and 274 s, and 271 s. The projection for the six
+       sequential cells of the plan at four corners is still about five
+       times the 16 minutes budgeted, so the finding is not closed.
+     - The budget runs stated in the README (Characterisation cost), and
+       the pending row ``check:characterisation_cost``.
    * - R2
      - The kit's stacked tri-state buffers keep off capacitance times enable
        time near 28 fF ns into 500 fF at ss and 125 C, so the first column
@@ -118,11 +127,16 @@ cell at commit 1b0f210, each shown by a run of that commit.
        fail in silicon. A separate deck that judges capture at plus and minus
        5 ps shares the criterion and cannot see it.
      - medium
-     - The sequential characteriser is to require clock-to-Q within 10 % of
-       its early-data value at the Liberty setup and hold, and the separate
-       deck is to judge the same criterion. Capture-only figures stay for the
-       Philips study.
-     - Not built yet. The rule stands in ``case:setup_hold_delay``.
+     - A setup, hold or recovery trial of ``ducat.char`` passes only where Q
+       is past 50 % towards the new value 1.1 times the early-data
+       clock-to-Q after the clock edge, stays there and ends within 10 % of
+       the rail. The independent deck ``tests/cases/constraints.sp`` judges
+       the same. Capture-only figures are kept in
+       ``reports/constraints_typ_1p20V_27C.csv`` for the Philips study.
+     - The ``constraints`` bench in ``signoff run`` at every corner
+       (``constraints.crosscheck_misses`` = 0), and its unit tests, in which
+       a halved setup, setup and hold swapped between the clock edges and
+       capture-only values each give misses.
    * - F1
      - The drive-4 cells were characterised on the kit's drive-1 load grid
        with ``max_capacitance`` 0.3 pF, so OpenSTA flagged the column
@@ -345,3 +359,21 @@ cell at commit 1b0f210, each shown by a run of that commit.
      - The CI times were measured on clean clones of 1b0f210 on 8 and on 2
        cores.
      - The README, section CI time.
+   * - C1
+     - The first constraints deck found the setup of D falling before the
+       falling edge of CLK in ``ducat_det2r_1``, at 18.6 ps on D and
+       0.516 ns on CLK, 4 to 8 ps smaller than it passes, at every corner
+       (-144.3 ps in the Liberty of slow 125 C, where the deck passed only
+       from -136.3 ps), so the bench failed at the value plus 5 ps at both
+       slow corners.
+     - medium
+     - The two started differently. The characteriser held every node of a
+       stored state by ``.ic``, so a node that no device drives kept the
+       level that the walk to the state left on it, while the deck started
+       such nodes from their leakage level, and the deck's setup and
+       recovery references had the data at its new value from the start,
+       where the characteriser's change it 2 ns before the clock edge. The
+       characteriser now holds only the storage nodes and the outputs by
+       ``.ic`` and gives every other node as a ``.nodeset``, and the deck's
+       setup and recovery references change the data 2 ns before the edge.
+     - The ``constraints`` bench at all four corners in ``signoff run``.

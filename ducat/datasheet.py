@@ -9,7 +9,8 @@ import sys
 from ducat import cells, lef, liberty, netlist
 from ducat.char import SLEWS
 from ducat.char import loads as char_loads
-from ducat.liberty import LibertyError, stated_load, stated_slew
+from ducat.char.constraints import PUSH_OUT, RESOLUTION
+from ducat.liberty import LibertyError, constraint_slew, stated_load, stated_slew
 
 corners = ["typ_1p20V_27C", "slow_1p08V_125C", "fast_1p32V_m40C", "slow_1p08V_150C"]
 typical = "typ_1p20V_27C"
@@ -31,6 +32,11 @@ edges = {
     "preset": {"cell_rise": "preset, rise"},
 }
 slews = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+
+# the checks that the datasheet shows, and the side of the clock edge that the constrained edge comes on
+check_sides = {"setup": "before", "hold": "after", "recovery": "before", "removal": "after"}
+constraint_edges = {"rise_constraint": "rise", "fall_constraint": "fall"}
+pulse_levels = {"rise_constraint": "high", "fall_constraint": "low"}
 
 # transistor counts of the published topologies, from Table 4 of the Philips paper
 published = {"ducat_det2r_1": ("DET2", 34)}
@@ -285,9 +291,13 @@ def datasheet(name, library_folder="lib", lef_folder="lef", kit=None, counterpar
     lines += rst_table("Delay in ps", header, [[table[typ.name][key][0]] + [picoseconds(table[c.name][key][1]) for c in found] for key in keys])
     with_slew = [key for key in keys if table[typ.name][key][2] is not None]
     lines += rst_table("Output slew in ps", header, [[table[typ.name][key][0]] + [picoseconds(table[c.name][key][2]) for c in found] for key in with_slew])
-    constraints = checks(typ_cell)
-    if constraints:
-        lines += [f"The Liberty files also hold {', '.join(constraints)} tables, which this datasheet does not show.", ""]
+    shown_checks = []
+    if flop is not None:
+        section, shown_checks = timing_checks(found, groups)
+        lines += section
+    unshown = [kind for kind in checks(typ_cell) if kind not in shown_checks]
+    if unshown:
+        lines += [f"The Liberty files also hold {', '.join(unshown)} tables, which this datasheet does not show.", ""]
 
     # three-state outputs
     for output in cell.outputs:
@@ -320,6 +330,147 @@ def datasheet(name, library_folder="lib", lef_folder="lef", kit=None, counterpar
     if cell.counterpart:
         lines += comparison(cell, found, groups, counterparts, kit, benches)
     return "\n".join(lines)
+
+
+# timing checks
+
+def constraints(corner, group):
+    try:
+        return liberty.check_constraints(group)
+    except LibertyError as error:
+        raise DatasheetError(f"{corner.path}: {error}") from None
+
+
+def check_label(check, table):
+    kind, _, edge = check.kind.rpartition("_")
+    return f"{kind} of {check.pin}, {check.clock} {edge} edge, {check.pin} {constraint_edges[table]}"
+
+
+def check_at_point(corner, arc, table):
+    """A check at the stated point in ps, the largest over the arc's when conditions."""
+    where = f"{corner.path}: the {arc.kind} check of {arc.sink} against {arc.source}"
+    try:
+        return max(liberty.entry(found, constraint_slew, where) for found in arc.tables[table]) * corner.time / 1e-12
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def constraint_grid(corner, arc, table):
+    """(constrained slews, related slews, rows) of a check, rows by the constrained slew, the largest over when conditions."""
+    where = f"{corner.path}: the {table} of the {arc.kind} check of {arc.sink} against {arc.source}"
+    wanted = ["constrained_pin_transition", "related_pin_transition"]
+    grids = []
+    for found in arc.tables[table]:
+        if sorted(found.variables) != wanted:
+            raise DatasheetError(f"{where} is a table of {', '.join(found.variables) or 'no variable'}, where the datasheet shows "
+                                 "one of constrained_pin_transition and related_pin_transition")
+        rows = found.values if found.variables[0] == wanted[0] else [list(column) for column in zip(*found.values)]
+        grids.append((found.index(wanted[0]), found.index(wanted[1]), rows))
+    if any(grid[:2] != grids[0][:2] for grid in grids):
+        raise DatasheetError(f"{where}: its timing groups are on different grids")
+    constrained, related, _ = grids[0]
+    rows = [[max(grid[2][i][j] for grid in grids) * corner.time / 1e-12 for j in range(len(related))] for i in range(len(constrained))]
+    return constrained, related, rows
+
+
+def pulse_grid(corner, arc, table):
+    """(slews, widths in ps) of a minimum pulse width, the largest over when conditions."""
+    where = f"{corner.path}: the {table} of the min_pulse_width of {arc.sink}"
+    grids = []
+    for found in arc.tables[table]:
+        if found.variables != ["constrained_pin_transition"]:
+            raise DatasheetError(f"{where} is a table of {', '.join(found.variables) or 'no variable'}, where the datasheet shows "
+                                 "one of constrained_pin_transition")
+        grids.append((found.indices[0], found.values[0]))
+    if any(grid[0] != grids[0][0] for grid in grids):
+        raise DatasheetError(f"{where}: its timing groups are on different grids")
+    return grids[0][0], [max(grid[1][i] for grid in grids) * corner.time / 1e-12 for i in range(len(grids[0][0]))]
+
+
+def slew_text(value, corner):
+    return f"{value * corner.time / 1e-12:g}"
+
+
+def timing_checks(found, groups):
+    """The Timing checks section of a flip-flop and the timing types that it shows."""
+    typ = found[0]
+    group = groups[typ.name]
+    required = {corner.name: constraints(corner, groups[corner.name]) for corner in found}
+    by_corner = {corner.name: {(arc.source, arc.sink, arc.kind): arc for arc in liberty.arcs(groups[corner.name])} for corner in found}
+    arcs = by_corner[typ.name]
+    flop = flip_flop(typ, group)
+    output = liberty.state_outputs(group, flop)[0]
+    clocks = [clock for clock, _ in capture_edges(typ, group)]
+    asserted = [pin for pin, _ in liberty.releases(group, flop)]
+
+    lines = heading("Timing checks", "-")
+    lines += [
+        f"The checks are taken at 50 % of the supply. Each is the least time at which a trial of the characteriser passes, "
+        f"found by bisection to {RESOLUTION / 1e-12:g} ps. A setup, hold or recovery trial passes where {output} takes the new "
+        f"value within {PUSH_OUT:g} times its clock-to-{output} delay with the data long before the edge, and keeps it. A removal "
+        f"trial passes where the clock edge is ignored. A negative time lets the constrained edge come on the other side of the "
+        f"clock edge.",
+        "",
+        f"The tables of {typ.name} are from {source(typ.path)}. Rows give the slew of the constrained pin and columns the slew of "
+        f"{' and '.join(dict.fromkeys(clocks))}. Rise and fall are the edges of the constrained pin. The first entry, at "
+        f"{constraint_slew * 1000:g} ps on both pins, is the stated point, at which the Verilog model takes the larger of the rise "
+        f"and fall entries as the limit of each check.",
+        "",
+    ]
+    for check in required[typ.name]:
+        arc = arcs[(check.clock, check.pin, check.kind)]
+        kind, _, edge = check.kind.rpartition("_")
+        rows, columns = [], None
+        for table in constraint_edges:
+            if table not in arc.tables:
+                continue
+            constrained, related, values = constraint_grid(typ, arc, table)
+            if columns is not None and related != columns:
+                raise DatasheetError(f"{typ.path}: the rise_constraint and fall_constraint of the {check.kind} check of {check.pin} "
+                                     "are on different grids of the clock's slew")
+            columns = related
+            for slew, row in zip(constrained, values):
+                rows.append([constraint_edges[table], slew_text(slew, typ)] + [picoseconds(value) for value in row])
+        header = [f"edge of {check.pin}", f"slew of {check.pin} (ps)"] + [f"{check.clock} slew {slew_text(slew, typ)} ps" for slew in columns]
+        title = f"{kind.capitalize()} of {check.pin} {check_sides[kind]} the {edge} edge of {check.clock} in ps at {typ.name}"
+        lines += rst_table(title, header, rows)
+
+    # pulse widths
+    rows, columns = [], None
+    for pin in list(dict.fromkeys(clocks)) + asserted:
+        arc = arcs.get((pin, pin, "min_pulse_width"))
+        if arc is None:
+            raise DatasheetError(f"{typ.path}: {group.name} has no min_pulse_width of {pin}")
+        for table, level in pulse_levels.items():
+            if table not in arc.tables:
+                continue
+            slews, widths = pulse_grid(typ, arc, table)
+            if columns is not None and slews != columns:
+                raise DatasheetError(f"{typ.path}: the minimum pulse widths of {group.name} are on different grids")
+            columns = slews
+            rows.append([f"{pin} {level}"] + [picoseconds(width) for width in widths])
+    lines += [f"A pulse is timed between its two 50 % points and is never shorter than the full ramp of the pin, so that it "
+              f"reaches the rail. High and low name the level of the pulse, and the columns give the slew of the pin.", ""]
+    lines += rst_table(f"Minimum pulse width in ps at {typ.name}", ["pulse"] + [f"slew {slew_text(slew, typ)} ps" for slew in columns], rows)
+
+    # every corner at the stated point
+    rows = []
+    for check in required[typ.name]:
+        for table in constraint_edges:
+            if table not in arcs[(check.clock, check.pin, check.kind)].tables:
+                continue
+            values = []
+            for corner in found:
+                arc = by_corner[corner.name].get((check.clock, check.pin, check.kind))
+                if arc is None or table not in arc.tables:
+                    raise DatasheetError(f"{corner.path}: {group.name} has no {table} in the {check.kind} check of {check.pin}")
+                values.append(picoseconds(check_at_point(corner, arc, table)))
+            rows.append([check_label(check, table)] + values)
+    lines += [f"The checks at the stated point, {constraint_slew * 1000:g} ps on both pins, are from the Liberty files listed under "
+              "Timing.", ""]
+    lines += rst_table("Checks at the stated point in ps", ["check"] + [corner.name for corner in found], rows)
+    shown = list(dict.fromkeys(check.kind for check in required[typ.name])) + ["min_pulse_width"]
+    return lines, shown
 
 
 def threshold_text(library):
@@ -538,6 +689,58 @@ class Column:
         # the costliest of the when conditions, as for the delays
         return max(values) * self.energy / 1e-15 if values else None
 
+    def captures_check(self, clock, kind):
+        return (self.rename(clock), kind.rpartition("_")[2]) in self.edges
+
+    def check(self, clock, pin, kind, table):
+        """A check at the stated point in ps, "none" for a clock edge that the cell does not capture on."""
+        arc = self.arc(clock, pin, kind)
+        if arc is None or table not in arc.tables:
+            return "none" if self.edges and not self.captures_check(clock, kind) else None
+        return text(check_at_point(self.corner, arc, table), 1)
+
+    def clock_energy(self, clock, table):
+        """The clock pin's own internal energy of one edge in fJ with the data held, the costliest over the when conditions
+        that hold it; a pin whose groups have no when condition is taken as characterised with the data held."""
+        pin = self.pins.get(self.rename(clock))
+        if pin is None:
+            return None
+        found = [group for group in pin.each("internal_power") if liberty.related(group) in ([], [self.rename(clock)])]
+        conditioned = [group for group in found if group.get("when")]
+        if conditioned:
+            found = [group for group in conditioned if self.holds_data(group.get("when"), group.line)]
+        try:
+            values = [liberty.table(entry).at(constraint_slew, stated_load) for group in found for entry in group.each(table)]
+        except LibertyError as error:
+            raise DatasheetError(f"{self.where()}: {error}") from None
+        return max(values) * self.energy / 1e-15 if values else None
+
+    def holds_data(self, when, line):
+        """Whether a when condition holds the data at the stored state with the clear and preset released."""
+        where = f"{self.where()}, line {line}"
+        if re.search(r"[|+^]", when):
+            raise DatasheetError(f'{where}: the when condition "{when}" is not a product of pins')
+        levels = {}
+        for word in re.findall(r"[!]?\s*[A-Za-z_]\w*'?", when):
+            name = re.sub(r"[!'\s]", "", word)
+            levels[name] = int(not (word.startswith("!") or word.endswith("'")))
+        flop = liberty.flip_flop(self.group)
+        try:
+            data, data_edge = liberty.pin_edge(flop.next_state, f"{self.where()}, next_state")
+            released = liberty.releases(self.group, flop)
+        except LibertyError as error:
+            raise DatasheetError(f"{error}, so the clock energy with the data held is not known") from None
+        state = levels.get(flop.state, 1 - levels[flop.inverse] if flop.inverse in levels else None)
+        for pin in self.group.each("pin"):
+            function = re.sub(r"\s+", "", pin.get("function", ""))
+            shown = {flop.state: 0, f"!{flop.state}": 1, flop.inverse: 1, f"!{flop.inverse}": 0}.get(function)
+            if shown is not None and pin.name in levels and state is None:
+                state = levels[pin.name] ^ shown
+        if data not in levels or state is None:
+            return False
+        cleared = any(levels.get(pin) == int(edge == "falling") for pin, edge in released)
+        return not cleared and levels[data] ^ (data_edge == "falling") == state
+
     def area(self):
         value = self.group.get("area")
         if value is None:
@@ -558,8 +761,20 @@ def same_run(mine, other, corner):
         ours, theirs = mine.corner.library.get(key), library.get(key)
         if theirs is None or ours is None or abs(float(theirs) - float(ours)) > 1e-9:
             raise DatasheetError(f"{other.corner.path}: {key} is {theirs}, where {mine.corner.path} has {ours}")
+    if mine.edges:
+        try:
+            liberty.check_constraints(other.group)
+        except LibertyError as error:
+            raise DatasheetError(f"{other.corner.path}: {error}") from None
     for (source, sink, kind), arc in mine.arcs.items():
         if kind in liberty.constraint_kinds:
+            found = other.arc(source, sink, kind)
+            if found is None:
+                continue
+            for table in ("rise_constraint", "fall_constraint"):
+                if table in arc.tables and table in found.tables and arc.tables[table][0].indices != found.tables[table][0].indices:
+                    raise DatasheetError(f"{other.where()}: the {table} of the {kind} check of {other.rename(sink)} is on another "
+                                         f"grid than in {mine.corner.path}")
             continue
         if kind in liberty.edge_kinds:
             if other.captures(source, kind) is None:
@@ -573,6 +788,10 @@ def same_run(mine, other, corner):
             if table in arc.tables and table in found.tables and arc.tables[table][0].indices != found.tables[table][0].indices:
                 raise DatasheetError(f"{other.where()}: the {table} table from {other.rename(source)} is on another grid than "
                                      f"in {mine.corner.path}")
+
+
+def count(captures):
+    return {1: "one capture", 2: "two captures"}.get(captures, f"{captures} captures")
 
 
 def text(value, digits):
@@ -661,6 +880,54 @@ def comparison(cell, found, groups, folder, shipped, benches):
         lines += [f"The rows at {picofarads * 1000:.3g} fF, the load of the {cell.bench} bench, are interpolated in the tables "
                   f"at the same input slew, so they can differ by a few per cent from a simulation at that load.", ""]
     lines += rst_table(f"{cell.name} beside {kit.name}", header, rows)
+    if ours.edges:
+        lines += check_comparison(cell, columns, header)
+    return lines
+
+
+def check_comparison(cell, columns, header):
+    """Setup, hold and clock energy of a flip-flop beside its counterpart's, at the stated point."""
+    kit = cell.counterpart
+    ours = columns[0]
+    required = constraints(ours.corner, ours.group)
+    rows = []
+    for check in required:
+        if check.kind.rpartition("_")[0] not in ("setup", "hold"):
+            continue
+        for table in constraint_edges:
+            values = [column.check(check.clock, check.pin, check.kind, table) for column in columns]
+            for column, value in zip(columns[1:-1], values[1:-1]):
+                if value is None:
+                    raise DatasheetError(f"{column.where()} has no {table} in the {check.kind} check of {kit.pin(check.pin)} "
+                                         f"against {kit.pin(check.clock)}")
+            rows.append([f"{check_label(check, table)} (ps)"] + values)
+    clocks = list(dict.fromkeys(clock for clock, _ in ours.edges))
+    for clock in clocks:
+        energies = []
+        for table, edge in (("rise_power", "rising"), ("fall_power", "falling")):
+            values = [column.clock_energy(clock, table) for column in columns]
+            for column, value in zip(columns[:-1], values[:-1]):
+                if value is None:
+                    raise DatasheetError(f"{column.where()} has no {table} of its clock pin {column.rename(clock)} itself")
+            energies.append(values)
+            rows.append([f"clock energy, {clock} {edge} edge, data held (fJ)"] + [text(value, 2) for value in values])
+        per_capture = []
+        for column, rise, fall in zip(columns, *energies):
+            captures = len([edge for found, edge in column.edges if found == column.rename(clock)])
+            per_capture.append(None if rise is None or fall is None or not captures else text((rise + fall) / captures, 2))
+        rows.append(["clock energy per capture, data held (fJ)"] + per_capture)
+
+    point = f"{constraint_slew * 1000:g} ps"
+    lines = [
+        f"Setup and hold are taken at {point} on the data pin and on the clock, the first entry of each table. Rise and fall are "
+        f"the edges of the data pin. Clock energy is the internal energy of the clock pin itself at a slew of {point}, with the "
+        f"data held at the stored value. In the kit's Liberty it is the costliest of the when conditions that hold the data "
+        f"with the clear released. {cell.name} captures on {edge_text(ours.edges)}, so one clock cycle spends both edges' "
+        f"energies on {count(len(ours.edges))}, where {kit.name} spends them on {count(len(columns[1].edges))}. The last row "
+        f"divides the energy of one cycle by the captures that it makes.",
+        "",
+    ]
+    lines += rst_table(f"Checks and clock energy of {cell.name} beside {kit.name}", header, rows)
     return lines
 
 

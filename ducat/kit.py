@@ -94,7 +94,7 @@ def main(argv=None):
         if not args.corner or not args.out:
             raise Failure("characterise needs --corner and --out")
         corner = corners.find(args.corner, args.limits)
-        text, costs, wall = run(pairs, corner, args.jobs, args.netlists, args.runs)
+        text, costs, wall, _ = run(pairs, corner, args.jobs, args.netlists, args.runs)
     except Failure as error:
         print(f"ducat.kit: {error}", file=sys.stderr)
         return 1

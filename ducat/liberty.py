@@ -6,6 +6,8 @@ from dataclasses import dataclass, field
 # the stated point of every table: the kit's second input slew and second load
 stated_slew = 0.0966
 stated_load = 0.0234
+# the stated point of the constraint tables: the kit's first slew, on the constrained and the related pin alike
+constraint_slew = 0.0186
 
 prefixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -523,6 +525,125 @@ def check_edges(cell_group):
     return captures
 
 
+# checks
+
+# the checks that refer to one clock edge, by their kind without the edge
+edge_checks = ("setup", "hold", "recovery", "removal")
+edge_tables = {"rising": "rise", "falling": "fall"}
+
+
+@dataclass
+class Check:
+    pin: str
+    clock: str
+    kind: str
+    tables: tuple
+
+    @property
+    def edge(self):
+        return self.kind.rsplit("_", 1)[1]
+
+
+def names_in(text):
+    return list(dict.fromkeys(re.findall(r"[A-Za-z_]\w*", text)))
+
+
+def data_pins(cell_group, flop):
+    """The inputs that the state is taken from: those named in next_state and those of nextstate_type data, less the clocks."""
+    where = f"line {flop.line}: {cell_group.name}"
+    found = pins(cell_group)
+    inputs = [name for name, pin in found.items() if pin.get("direction") == "input"]
+    clocks = {clock for clock, _ in capture_edges(cell_group)}
+    named = []
+    for name in names_in(flop.next_state):
+        if name in flop.names:
+            continue
+        if name not in inputs:
+            raise LibertyError(f'{where}: next_state "{flop.next_state}" names {name}, which is no input pin of the cell')
+        named.append(name)
+    typed = [name for name in inputs if found[name].get("nextstate_type", "").strip('"') == "data"]
+    return [name for name in inputs if (name in named or name in typed) and name not in clocks]
+
+
+def releases(cell_group, flop):
+    """[(pin, edge)] on which each clear and preset of a flip-flop is released, clear first."""
+    where = f"line {flop.line}: {cell_group.name}"
+    found = []
+    for key in ("clear", "preset"):
+        condition = getattr(flop, key)
+        if condition:
+            pin, edge = pin_edge(condition, f"{where}, {key}")
+            release = "rising" if edge == "falling" else "falling"
+            if (pin, release) not in found:
+                found.append((pin, release))
+    return found
+
+
+def required_checks(cell_group):
+    """The checks that a flip-flop must carry on each edge that it captures on, [] for a cell without an ff group: the setup
+    and hold of every data pin, for either edge of it, and the recovery and removal of every clear and preset, for its release."""
+    captures = capture_edges(cell_group)
+    if not captures:
+        return []
+    flop = flip_flop(cell_group)
+    data = data_pins(cell_group, flop)
+    released = releases(cell_group, flop)
+    found = []
+    for clock, edge in captures:
+        for kind in ("setup", "hold"):
+            found += [Check(pin, clock, f"{kind}_{edge}", ("rise_constraint", "fall_constraint")) for pin in data]
+        for kind in ("recovery", "removal"):
+            found += [Check(pin, clock, f"{kind}_{edge}", (f"{edge_tables[release]}_constraint",)) for pin, release in released]
+    return found
+
+
+def check_constraints(cell_group):
+    """The checks of a flip-flop, each held by required_checks with the tables of its edges, [] for a cell without an ff
+    group. A setup, hold, recovery or removal from a clock edge that the cell does not capture on fails."""
+    required = required_checks(cell_group)
+    if not required:
+        return []
+    where = f"line {cell_group.line}: {cell_group.name}"
+    found = {(arc.source, arc.sink, arc.kind): arc for arc in arcs(cell_group)}
+    for check in required:
+        arc = found.get((check.clock, check.pin, check.kind))
+        if arc is None:
+            raise LibertyError(f"{where} captures on the {check.edge} edge of {check.clock}, and {check.pin} has no "
+                               f"{check.kind} check against {check.clock}")
+        absent = [name for name in check.tables if name not in arc.tables]
+        if absent:
+            raise LibertyError(f"{where}: the {check.kind} check of {check.pin} against {check.clock} has no {absent[0]}")
+    captures = capture_edges(cell_group)
+    for source, sink, kind in found:
+        name, _, side = kind.rpartition("_")
+        if name in edge_checks and (source, side) not in captures:
+            taken = " and ".join(f"the {edge} edge of {clock}" for clock, edge in captures)
+            raise LibertyError(f"{where}: {sink} has a {kind} check against {source}, and the cell captures only on {taken}")
+    return required
+
+
+def entry(table, slew=constraint_slew, where="the table"):
+    """A constraint table's entry at one slew on every axis, which must be a point of its grid."""
+    point = []
+    for variable, index in zip(table.variables, table.indices):
+        if "transition" not in variable:
+            raise LibertyError(f"{where}: the variable {variable} is no slew")
+        matches = [at for at, value in enumerate(index) if abs(value - slew) <= 1e-9 * max(1.0, abs(slew))]
+        if not matches:
+            raise LibertyError(f"{where}: {slew:g} is no point of the {variable} axis ({', '.join(f'{value:g}' for value in index)})")
+        point.append(matches[0])
+    if not point:
+        return table.values[0][0]
+    if len(point) == 1:
+        return table.values[0][point[0]]
+    return table.values[point[0]][point[1]]
+
+
 def check_every_edge(library):
-    """{cell: its edges} for every cell of a library with an ff group, each held by check_edges."""
-    return {group.name: check_edges(group) for group in library.each("cell") if group.each("ff")}
+    """{cell: its edges} for every cell of a library with an ff group, each held by check_edges and check_constraints."""
+    found = {}
+    for group in library.each("cell"):
+        if group.each("ff"):
+            found[group.name] = check_edges(group)
+            check_constraints(group)
+    return found

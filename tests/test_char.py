@@ -17,7 +17,7 @@ from ducat import liberty as reader
 from ducat import tech
 from ducat import char
 from ducat.cells import Flop
-from ducat.char import LOADS, SLEWS, Failure, area, characterise, corners, liberty, logic, measure, sequential, spice, tables
+from ducat.char import Failure, LOADS, SLEWS, area, characterise, constraints, corners, liberty, logic, measure, sequential, spice, tables
 from ducat.char.__main__ import main
 from ducat.char.corners import Corner
 from ducat.char.measure import SETTLED, Subject, Window
@@ -737,7 +737,8 @@ class FlopSimulation(Folder):
                    r"since Q does not rise through 50 %, so the cell does not capture as its flop description says")
         # the lightest grid point alone, which is where every table starts
         alone = [sequential.delay_run(subject, typical, ["Q", "Q_N"], 0, 0)]
-        with mock.patch.object(sequential, "runs", return_value=alone), self.assertRaisesRegex(Failure, message):
+        with mock.patch.object(sequential, "runs", return_value=alone), mock.patch.object(constraints, "families", return_value=[]), \
+                self.assertRaisesRegex(Failure, message):
             characterise.characterise([subject], typical, 1, self.folder, {"char_stuck": 1.0})
 
     def test_leakage_keeps_each_state(self):

@@ -439,7 +439,25 @@ def without_arc(text, pin, kind):
     return text[:group] + text[end:]
 
 
-class FlipFlopTest(unittest.TestCase):
+def without_checks(text):
+    """The text without any constraint group, as a Liberty file written before the constraint tables."""
+    for pin, kinds in (("D", ("setup", "hold")), ("RESET_B", ("recovery", "removal"))):
+        for kind in kinds:
+            for edge in ("rising", "falling"):
+                if f"timing_type : {kind}_{edge};" in text:
+                    text = without_arc(text, pin, f"{kind}_{edge}")
+    return text
+
+
+def in_table(text, title):
+    """The lines of the table of a title, up to its closing rule."""
+    start = text.index(f".. table:: {title}\n")
+    lines = text[start:].splitlines()
+    rules = [at for at, line in enumerate(lines) if line.startswith("   ==")]
+    return "\n".join(lines[:rules[2] + 1])
+
+
+class FlipFlopCase(unittest.TestCase):
     """ducat_det2r_1 from hand-written Liberty at both corners beside a single-edge sg13g2_dfrbp_1."""
 
     def setUp(self):
@@ -487,6 +505,8 @@ class FlipFlopTest(unittest.TestCase):
         self.assertIn(message, errors)
         self.assertFalse(path.exists())
 
+
+class FlipFlopTest(FlipFlopCase):
     def test_function_and_pins(self):
         text = self.written()
         self.assertIn('``ff (IQ, IQN) { clocked_on : "CLK"; clocked_on_also : "!CLK"; next_state : "D"; clear : "!RESET_B"; }``', text)
@@ -604,7 +624,7 @@ class FlipFlopTest(unittest.TestCase):
 
     def test_falling_edge_missing_in_the_slow_library(self):
         self.libraries(self.ours, slow(without_arc(self.ours, "Q_N", "falling_edge")))
-        self.refused("ducat_slow_1p08V_125C.lib: line 25: ducat_det2r_1 captures on the falling edge of CLK, "
+        self.refused("ducat_slow_1p08V_125C.lib: line 39: ducat_det2r_1 captures on the falling edge of CLK, "
                      "and Q_N has no falling_edge arc from CLK")
 
     def test_rising_edge_missing(self):
@@ -624,12 +644,220 @@ class FlipFlopTest(unittest.TestCase):
         self.counterparts(plain, slow(plain))
         self.refused("sg13g2_dfrbp_1 has no ff group, so the clock edges that it captures on are not known")
 
-    def test_checks_in_the_liberty(self):
-        check = ('      timing () {\n        related_pin : "CLK";\n        timing_type : setup_falling;\n'
+    def test_checks_that_are_not_shown(self):
+        check = ('      timing () {\n        related_pin : "RESET_B";\n        timing_type : non_seq_setup_rising;\n'
                  '        rise_constraint (scalar) { values ("0.05"); }\n      }\n')
         typical = self.ours.replace("      capacitance : 0.0015;\n", "      capacitance : 0.0015;\n" + check)
         self.libraries(typical, slow(typical))
-        self.assertIn("The Liberty files also hold setup_falling tables, which this datasheet does not show.", self.written())
+        self.assertIn("The Liberty files also hold non_seq_setup_rising tables, which this datasheet does not show.", self.written())
+
+    def test_every_check_shown(self):
+        self.assertNotIn("does not show", self.written())
+
+
+class TimingCheckTest(FlipFlopCase):
+    """The timing checks of ducat_det2r_1 and their comparison with sg13g2_dfrbp_1, from the hand-written cases."""
+
+    def test_setup_table_by_both_slews(self):
+        # rows step by 100 and 200 ps with the slew of D, columns by -10 ps with the slew of CLK
+        table = in_table(self.written(), "Setup of D before the rising edge of CLK in ps at typ_1p20V_27C")
+        self.assertRegex(table, row("edge of D", "slew of D (ps)", "CLK slew 18.6 ps", "CLK slew 516.36 ps", "CLK slew 2507.4 ps"))
+        self.assertRegex(table, row("rise", "18.6", "61.2", "51.2", "41.2"))
+        self.assertRegex(table, row("rise", "516.36", "161.2", "151.2", "141.2"))
+        self.assertRegex(table, row("rise", "2507.4", "361.2", "351.2", "341.2"))
+        self.assertRegex(table, row("fall", "18.6", "54.3", "44.3", "34.3"))
+        self.assertEqual(len(re.findall(r"(?m)^   (rise|fall) ", table)), 6)
+
+    def test_table_with_the_related_slew_first(self):
+        # the same setup table written with the slew of CLK as variable_1 reads turned
+        turned = self.ours.replace("    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n",
+                                   "    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;\n")
+        self.assertNotEqual(turned, self.ours)
+        self.libraries(turned, slow(turned))
+        table = in_table(self.written(), "Setup of D before the rising edge of CLK in ps at typ_1p20V_27C")
+        self.assertRegex(table, row("rise", "18.6", "61.2", "161.2", "361.2"))
+        self.assertRegex(table, row("rise", "516.36", "51.2", "151.2", "351.2"))
+
+    def test_every_check_of_both_edges(self):
+        text = self.written()
+        for title, first in [("Hold of D after the rising edge of CLK", ("-21.4", "-12.5")),
+                             ("Setup of D before the falling edge of CLK", ("71.6", "83.7")),
+                             ("Hold of D after the falling edge of CLK", ("-13.8", "-34.9")),
+                             ("Recovery of RESET_B before the rising edge of CLK", ("81.1",)),
+                             ("Removal of RESET_B after the rising edge of CLK", ("-41.3",)),
+                             ("Recovery of RESET_B before the falling edge of CLK", ("92.2",)),
+                             ("Removal of RESET_B after the falling edge of CLK", ("-52.4",))]:
+            with self.subTest(title=title):
+                table = in_table(text, f"{title} in ps at typ_1p20V_27C")
+                for edge, value in zip(("rise", "fall"), first):
+                    self.assertRegex(table, re.compile(rf"^   {edge} +18\.6 +{re.escape(value)} ", re.MULTILINE))
+                self.assertEqual(len(re.findall(r"(?m)^   (rise|fall) ", table)), 3 * len(first))
+
+    def test_pulse_widths(self):
+        table = in_table(self.written(), "Minimum pulse width in ps at typ_1p20V_27C")
+        self.assertRegex(table, row("pulse", "slew 18.6 ps", "slew 516.36 ps", "slew 2507.4 ps"))
+        self.assertRegex(table, row("CLK high", "150.0", "860.0", "4180.0"))
+        self.assertRegex(table, row("CLK low", "160.0", "870.0", "4190.0"))
+        self.assertRegex(table, row("RESET_B low", "200.0", "860.0", "4180.0"))
+
+    def test_checks_at_every_corner(self):
+        changed = slow(self.ours, ('"0.144, 0.24"', '"0.144, 0.34"'), ('"0.0837, 0.0737', '"0.0937, 0.0737'))
+        self.libraries(self.ours, changed)
+        table = in_table(self.written(), "Checks at the stated point in ps")
+        self.assertRegex(table, row("check", "typ_1p20V_27C", "slow_1p08V_125C"))
+        self.assertRegex(table, row("setup of D, CLK falling edge, D fall", "83.7", "93.7"))
+        self.assertRegex(table, row("setup of D, CLK falling edge, D rise", "71.6", "71.6"))
+        self.assertRegex(table, row("removal of RESET_B, CLK rising edge, RESET_B rise", "-41.3", "-41.3"))
+        self.assertEqual(len(re.findall(r"(?m)^   (setup|hold|recovery|removal) of ", table)), 12)
+
+    def test_the_stated_point_is_named(self):
+        text = self.written()
+        self.assertIn("The first entry, at 18.6 ps on both pins, is the stated point, at which the Verilog model takes the larger "
+                      "of the rise and fall entries as the limit of each check.", text)
+        self.assertIn("within 1.1 times its clock-to-Q delay", text)
+
+    def test_largest_of_two_when_conditions(self):
+        # a second setup group of the rising edge under a when condition, larger at the first entry of the rise table
+        # and smaller at that of the fall table, before the other group and after it
+        other = ('      timing () {\n        related_pin : "CLK";\n        timing_type : setup_rising;\n        when : "RESET_B";\n'
+                 '        rise_constraint (constraint_3x3) { values ("0.0712, 0.0512, 0.0412", "0.1612, 0.1512, 0.1412", '
+                 '"0.3612, 0.3512, 0.3412"); }\n'
+                 '        fall_constraint (constraint_3x3) { values ("0.0443, 0.0443, 0.0343", "0.1543, 0.1443, 0.1343", '
+                 '"0.3543, 0.3443, 0.3343"); }\n      }\n')
+        first = self.ours.replace("      nextstate_type : data;\n      capacitance : 0.0015;\n",
+                                  "      nextstate_type : data;\n      capacitance : 0.0015;\n" + other)
+        last = self.ours.replace("\n    }\n    pin (RESET_B) {", "\n" + other.rstrip("\n") + "\n    }\n    pin (RESET_B) {", 1)
+        for typical in (first, last):
+            with self.subTest(first=typical is first):
+                self.assertNotEqual(typical, self.ours)
+                self.libraries(typical, slow(typical))
+                text = self.written()
+                table = in_table(text, "Setup of D before the rising edge of CLK in ps at typ_1p20V_27C")
+                self.assertRegex(table, row("rise", "18.6", "71.2", "51.2", "41.2"))
+                self.assertRegex(table, row("fall", "18.6", "54.3", "44.3", "34.3"))
+                self.assertRegex(in_table(text, "Checks at the stated point in ps"), row("setup of D, CLK rising edge, D rise", "71.2", "71.2"))
+
+    def test_missing_check_in_the_typical_library(self):
+        self.libraries(without_arc(self.ours, "D", "hold_falling"), slow(self.ours))
+        self.refused("ducat_typ_1p20V_27C.lib: line 39: ducat_det2r_1 captures on the falling edge of CLK, and D has no hold_falling "
+                     "check against CLK")
+
+    def test_missing_check_in_the_slow_library(self):
+        self.libraries(self.ours, slow(without_arc(self.ours, "RESET_B", "recovery_rising")))
+        self.refused("ducat_slow_1p08V_125C.lib: line 39: ducat_det2r_1 captures on the rising edge of CLK, and RESET_B has no "
+                     "recovery_rising check against CLK")
+
+    def test_liberty_from_before_the_checks(self):
+        self.libraries(without_checks(self.ours), slow(without_checks(self.ours)))
+        self.refused("D has no setup_rising check against CLK")
+
+    def test_missing_pulse_width(self):
+        typical = without_arc(self.ours, "RESET_B", "min_pulse_width")
+        self.libraries(typical, slow(typical))
+        self.refused("ducat_typ_1p20V_27C.lib: ducat_det2r_1 has no min_pulse_width of RESET_B")
+
+    def test_check_without_a_grid(self):
+        typical = self.ours.replace('rise_constraint (constraint_3x3) { values ("0.0922, 0.0822, 0.0722", "0.1922, 0.1822, 0.1722", '
+                                    '"0.3922, 0.3822, 0.3722"); }', 'rise_constraint (scalar) { values ("0.0922"); }')
+        self.assertNotEqual(typical, self.ours)
+        self.libraries(typical, slow(typical))
+        self.refused("the rise_constraint of the recovery_falling check of RESET_B against CLK is a table of no variable")
+
+    def test_checks_beside_the_kit(self):
+        slow_theirs = slow(self.theirs, ('"0.174, 0.29"', '"0.174, 0.39"'), ('"0.1149, 0.1049', '"0.1249, 0.1049'))
+        self.counterparts(self.theirs, slow_theirs)
+        table = in_table(self.written(), "Checks and clock energy of ducat_det2r_1 beside sg13g2_dfrbp_1")
+        # the shipped column is the kit's own tables at 18.6 ps: setup 0.112479 and 0.114924, hold -0.0562394 and -0.0317875
+        self.assertRegex(table, row("setup of D, CLK rising edge, D rise (ps)", "61.2", "112.5", "61.2", "112.5", "112.5"))
+        self.assertRegex(table, row("setup of D, CLK rising edge, D fall (ps)", "54.3", "114.9", "54.3", "124.9", "114.9"))
+        self.assertRegex(table, row("hold of D, CLK rising edge, D rise (ps)", "-21.4", "-56.2", "-21.4", "-56.2", "-56.2"))
+        self.assertRegex(table, row("hold of D, CLK rising edge, D fall (ps)", "-12.5", "-31.8", "-12.5", "-31.8", "-31.8"))
+        self.assertRegex(table, row("setup of D, CLK falling edge, D fall (ps)", "83.7", "none", "83.7", "none", "none"))
+        self.assertRegex(table, row("hold of D, CLK falling edge, D rise (ps)", "-13.8", "none", "-13.8", "none", "none"))
+        self.assertNotIn("recovery", table)
+
+    def test_clock_energy_beside_the_kit(self):
+        # In the kit's Liberty the costliest groups that hold D at Q with RESET_B high are D and Q high as CLK rises,
+        # 0.0110653 pJ against 0.0108187 pJ, and as CLK falls, 0.0207225 pJ against 0.0107149 pJ. The group of D low and
+        # Q high, 0.0404243 pJ as CLK falls, captures a change and is left out, as is the group without a when condition.
+        table = in_table(self.written(), "Checks and clock energy of ducat_det2r_1 beside sg13g2_dfrbp_1")
+        self.assertRegex(table, row("clock energy, CLK rising edge, data held (fJ)", "29.70", "9.30", "29.70", "9.30", "11.07"))
+        self.assertRegex(table, row("clock energy, CLK falling edge, data held (fJ)", "21.00", "13.30", "21.00", "13.30", "20.72"))
+        # both edges for two captures against both edges for one
+        self.assertRegex(table, row("clock energy per capture, data held (fJ)", "25.35", "22.60", "25.35", "22.60", "31.79"))
+
+    def test_both_edges_said_plainly(self):
+        self.assertIn("ducat_det2r_1 captures on the rising and the falling edge of CLK, so one clock cycle spends both edges' "
+                      "energies on two captures, where sg13g2_dfrbp_1 spends them on one capture.", self.written())
+
+    def shipped(self, clock_power):
+        """A stand-in for the kit's Liberty at 1.20 V: the counterpart case with other clock energies."""
+        start = self.theirs.index("      internal_power () {\n        rise_power (input_energy_3)")
+        end = self.theirs.index("\n    }\n    pin (D) {")
+        path = self.root / "shipped.lib"
+        path.write_text(self.theirs[:start] + clock_power + self.theirs[end:])
+        return path
+
+    def test_clock_energy_of_the_held_conditions(self):
+        def power(when, rise, fall):
+            return (f'      internal_power () {{\n        when : "{when}";\n        rise_power (scalar) {{ values ("{rise}"); }}\n'
+                    f'        fall_power (scalar) {{ values ("{fall}"); }}\n      }}\n')
+
+        # held with D high and with D low, the costlier rise second and the costlier fall first, then a capture, a clear
+        # and a group without a condition, each costlier still
+        groups = (power("D&RESET_B&Q&!Q_N", 0.011, 0.012) + power("!D&RESET_B&!Q&Q_N", 0.013, 0.010)
+                  + power("!D&RESET_B&Q&!Q_N", 0.05, 0.05) + power("D&!RESET_B&!Q&Q_N", 0.06, 0.06)
+                  + '      internal_power () {\n        rise_power (scalar) { values ("0.07"); }\n'
+                  '        fall_power (scalar) { values ("0.07"); }\n      }')
+        status, path, errors = self.write("--kit", str(self.shipped(groups)))
+        self.assertEqual(status, 0, errors)
+        table = in_table(path.read_text(), "Checks and clock energy of ducat_det2r_1 beside sg13g2_dfrbp_1")
+        self.assertRegex(table, row("clock energy, CLK rising edge, data held (fJ)", "29.70", "9.30", "29.70", "9.30", "13.00"))
+        self.assertRegex(table, row("clock energy, CLK falling edge, data held (fJ)", "21.00", "13.30", "21.00", "13.30", "12.00"))
+        self.assertRegex(table, row("clock energy per capture, data held (fJ)", "25.35", "22.60", "25.35", "22.60", "25.00"))
+
+    def test_clock_energy_under_a_sum_of_conditions(self):
+        groups = ('      internal_power () {\n        when : "D|Q";\n        rise_power (scalar) { values ("0.01"); }\n'
+                  '        fall_power (scalar) { values ("0.01"); }\n      }')
+        status, path, errors = self.write("--kit", str(self.shipped(groups)))
+        self.assertEqual(status, 1)
+        self.assertIn('the when condition "D|Q" is not a product of pins', errors)
+        self.assertFalse(path.exists())
+
+    def test_shipped_liberty_without_the_checks(self):
+        # the shipped column is blank, as a figure without a counterpart is
+        path = self.shipped('      internal_power () {\n        rise_power (scalar) { values ("0.01"); }\n'
+                            '        fall_power (scalar) { values ("0.02"); }\n      }')
+        path.write_text(without_checks(path.read_text()))
+        status, out, errors = self.write("--kit", str(path))
+        self.assertEqual(status, 0, errors)
+        table = in_table(out.read_text(), "Checks and clock energy of ducat_det2r_1 beside sg13g2_dfrbp_1")
+        self.assertRegex(table, row("setup of D, CLK rising edge, D rise (ps)", "61.2", "112.5", "61.2", "112.5"))
+        self.assertRegex(table, row("setup of D, CLK falling edge, D rise (ps)", "71.6", "none", "71.6", "none", "none"))
+        self.assertRegex(table, row("clock energy per capture, data held (fJ)", "25.35", "22.60", "25.35", "22.60", "30.00"))
+
+    def test_counterpart_without_the_checks(self):
+        self.counterparts(without_checks(self.theirs), slow(self.theirs))
+        self.refused("kit_typ_1p20V_27C.lib: line 39: sg13g2_dfrbp_1 captures on the rising edge of CLK, and D has no setup_rising "
+                     "check against CLK")
+
+    def test_slow_counterpart_without_its_hold(self):
+        self.counterparts(self.theirs, slow(without_arc(self.theirs, "D", "hold_rising")))
+        self.refused("kit_slow_1p08V_125C.lib: line 39: sg13g2_dfrbp_1 captures on the rising edge of CLK, and D has no hold_rising "
+                     "check against CLK")
+
+    def test_counterpart_check_on_another_grid(self):
+        regridded = self.theirs.replace('index_2 ("0.0186, 0.51636, 2.5074");', 'index_2 ("0.0186, 0.51636, 1.263");')
+        self.assertNotEqual(regridded, self.theirs)
+        self.counterparts(regridded, slow(regridded))
+        self.refused("kit_typ_1p20V_27C.lib: sg13g2_dfrbp_1: the rise_constraint of the setup_rising check of D is on another grid")
+
+    def test_counterpart_without_its_clock_energy(self):
+        start = self.theirs.index("      internal_power () {\n        rise_power (input_energy_3)")
+        end = self.theirs.index("\n    }\n    pin (D) {")
+        plain = self.theirs[:start].rstrip("\n") + self.theirs[end:]
+        self.counterparts(plain, slow(plain))
+        self.refused("kit_typ_1p20V_27C.lib: sg13g2_dfrbp_1 has no rise_power of its clock pin CLK itself")
 
 
 if __name__ == "__main__":

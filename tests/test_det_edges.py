@@ -8,6 +8,7 @@ from ducat.liberty import LibertyError
 here = pathlib.Path(__file__).parent
 root = here.parent
 cases = here / "cases" / "det_cases.lib"
+check_cases = here / "cases" / "det_checks.lib"
 kit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
     "sg13g2_stdcell_typ_1p20V_25C.lib"
 
@@ -37,9 +38,20 @@ class ProjectTest(unittest.TestCase):
     def test_every_flip_flop_has_its_edges(self):
         for path, library in self.libraries.items():
             with self.subTest(path=str(path)):
-                for name, edges in liberty.check_every_edge(library).items():
-                    if dual_edge(liberty.cell(library, name)):
-                        self.assertEqual(sorted(edges), sorted(both), name)
+                for group in library.each("cell"):
+                    edges = liberty.check_edges(group)
+                    if dual_edge(group):
+                        self.assertEqual(sorted(edges), sorted(both), group.name)
+
+    def test_every_flip_flop_has_its_checks(self):
+        for path, library in self.libraries.items():
+            with self.subTest(path=str(path)):
+                for name in liberty.check_every_edge(library):
+                    group = liberty.cell(library, name)
+                    if dual_edge(group):
+                        kinds = {(check.pin, check.kind) for check in liberty.check_constraints(group)}
+                        wanted = {("D", f"{kind}_{edge}") for kind in ("setup", "hold") for edge in ("rising", "falling")}
+                        self.assertTrue(wanted <= kinds, name)
 
     def test_dual_edge_as_the_cell_states(self):
         # a DUCAT cell whose metadata captures on both edges must be written with clocked_on_also, and the reverse
@@ -64,7 +76,7 @@ class ProjectTest(unittest.TestCase):
         start = text.index("pin (Q_N)", text.index("cell (ducat_det2r_1)"))
         at = text.index("timing_type : falling_edge;", start)
         broken = text[:at] + "timing_type : rising_edge;" + text[at + len("timing_type : falling_edge;"):]
-        with self.assertRaises(LibertyError):
+        with self.assertRaisesRegex(LibertyError, "captures on the falling edge of CLK, and Q_N has no falling_edge arc from CLK"):
             liberty.check_every_edge(liberty.parse(broken, "slow corner without a falling edge of Q_N"))
 
 
@@ -134,6 +146,71 @@ class CaseTest(unittest.TestCase):
     def test_missing_liberty(self):
         with self.assertRaisesRegex(LibertyError, "no such Liberty file"):
             liberty.read(here / "cases" / "det_nokit.lib")
+
+
+class CheckCaseTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.library = liberty.read(check_cases)
+
+    def check(self, name):
+        return [(check.pin, check.clock, check.kind) for check in liberty.check_constraints(liberty.cell(self.library, name))]
+
+    def refused(self, name, message):
+        with self.assertRaisesRegex(LibertyError, message):
+            self.check(name)
+
+    def test_every_check_of_both_edges(self):
+        found = self.check("det_checked")
+        for edge in ("rising", "falling"):
+            for pin, kind in (("D", "setup"), ("D", "hold"), ("RESET_B", "recovery"), ("RESET_B", "removal")):
+                self.assertIn((pin, "CLK", f"{kind}_{edge}"), found)
+        self.assertEqual(len(found), 8)
+
+    def test_each_check_missing_on_either_edge(self):
+        for kind in ("setup", "hold", "recovery", "removal"):
+            pin = "D" if kind in ("setup", "hold") else "RESET_B"
+            for edge in ("rising", "falling"):
+                with self.subTest(kind=kind, edge=edge):
+                    self.refused(f"det_no_{kind}_{edge}", f"det_no_{kind}_{edge} captures on the {edge} edge of CLK, "
+                                                          f"and {pin} has no {kind}_{edge} check against CLK")
+
+    def test_setup_without_the_table_of_a_falling_input(self):
+        self.refused("det_setup_without_fall", "the setup_rising check of D against CLK has no fall_constraint")
+
+    def test_hold_without_the_table_of_a_rising_input(self):
+        self.refused("det_hold_without_rise", "the hold_falling check of D against CLK has no rise_constraint")
+
+    def test_recovery_with_the_table_of_the_assertion_alone(self):
+        # RESET_B is released as it rises, so its recovery needs a rise_constraint
+        self.refused("det_recovery_of_the_assertion", "the recovery_rising check of RESET_B against CLK has no rise_constraint")
+
+    def test_single_edge_with_its_own_checks(self):
+        self.assertEqual(self.check("set_checked"), [("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
+                                                     ("RESET_B", "CLK", "recovery_rising"), ("RESET_B", "CLK", "removal_rising")])
+
+    def test_single_edge_with_checks_of_the_other_edge(self):
+        self.refused("set_setup_of_the_other_edge", "D has a setup_falling check against CLK, and the cell captures only on the rising edge")
+
+    def test_pin_of_nextstate_type_data(self):
+        self.refused("det_typed_data_unchecked", "captures on the rising edge of CLK, and SD has no setup_rising check against CLK")
+
+    def test_scan_input_of_next_state(self):
+        self.refused("det_scan_no_hold_falling", "captures on the falling edge of CLK, and SD has no hold_falling check against CLK")
+
+    def test_garbled_check(self):
+        self.refused("det_garbled_setup", "'early' is not a number")
+
+    def test_cell_without_ff_group(self):
+        library = liberty.read(here / "cases" / "ducat_cases.lib")
+        self.assertEqual(liberty.check_constraints(liberty.cell(library, "case_inverter")), [])
+
+    def test_library_stops_at_the_first_cell_without_a_check(self):
+        self.assertRaisesRegex(LibertyError, "det_no_setup_rising", liberty.check_every_edge, self.library)
+
+    def test_edges_are_checked_before_the_checks(self):
+        # det_no_falling of det_cases.lib lacks both an arc and its checks, and the arc is named
+        self.assertRaisesRegex(LibertyError, "Q_N has no falling_edge arc", liberty.check_every_edge, liberty.read(cases))
 
 
 class KitTest(unittest.TestCase):

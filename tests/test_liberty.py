@@ -180,12 +180,15 @@ class FlipFlopTest(unittest.TestCase):
         self.assertEqual(found[("CLK", "Q_N", "falling_edge")].worst("cell_rise"), 0.27)
         self.assertEqual(found[("RESET_B", "Q", "clear")].worst("cell_fall"), 0.31)
         self.assertEqual(found[("RESET_B", "Q_N", "preset")].worst("cell_rise"), 0.32)
-        # constraint tables take the slew on both axes
-        self.assertEqual(found[("CLK", "D", "setup_falling")].worst("rise_constraint"), 0.07)
-        self.assertEqual(found[("CLK", "D", "hold_falling")].worst("fall_constraint"), -0.03)
-        self.assertEqual(found[("CLK", "RESET_B", "recovery_falling")].worst("rise_constraint"), 0.09)
-        self.assertEqual(found[("CLK", "RESET_B", "removal_rising")].worst("rise_constraint"), -0.04)
-        self.assertEqual(found[("RESET_B", "RESET_B", "min_pulse_width")].worst("fall_constraint"), 0.2)
+        # constraint tables take the slew on both axes, the first entry here
+        first = {key: {name: liberty.entry(tables[0]) for name, tables in arc.tables.items()}
+                 for key, arc in found.items() if arc.kind in liberty.constraint_kinds}
+        self.assertEqual(first[("CLK", "D", "setup_falling")], {"rise_constraint": 0.071, "fall_constraint": 0.083})
+        self.assertEqual(first[("CLK", "D", "hold_falling")], {"rise_constraint": -0.013, "fall_constraint": -0.034})
+        self.assertEqual(first[("CLK", "RESET_B", "recovery_rising")], {"rise_constraint": 0.081})
+        self.assertEqual(first[("CLK", "RESET_B", "removal_rising")], {"rise_constraint": -0.041, "fall_constraint": -0.046})
+        self.assertEqual(first[("RESET_B", "RESET_B", "min_pulse_width")], {"fall_constraint": 0.2})
+        self.assertEqual(first[("CLK", "CLK", "min_pulse_width")], {"rise_constraint": 0.15, "fall_constraint": 0.16})
 
     def test_dual_edge_ff_group(self):
         group = liberty.cell(self.cases, "det_reset")
@@ -207,6 +210,78 @@ class FlipFlopTest(unittest.TestCase):
         for text in ("CLK & EN", "(A)|(B)", "", "!"):
             with self.assertRaisesRegex(LibertyError, "is not a pin or its complement"):
                 liberty.pin_edge(text, "test")
+
+
+class CheckTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.cases = liberty.read(cases / "det_cases.lib")
+        cls.checks = liberty.read(cases / "det_checks.lib")
+
+    def table(self, library, cell, pin, kind, name):
+        for timing in liberty.pins(liberty.cell(library, cell))[pin].each("timing"):
+            if timing.get("timing_type") == kind:
+                return liberty.table(timing.each(name)[0])
+
+    def test_entry_of_each_axis(self):
+        # rows are the slew of D, columns that of CLK, and the table steps by 0.1 ns a row and by -0.01 ns a column
+        table = self.table(self.cases, "det_reset", "D", "setup_rising", "rise_constraint")
+        self.assertEqual(table.variables, ["constrained_pin_transition", "related_pin_transition"])
+        self.assertEqual(liberty.entry(table), 0.061)
+        self.assertAlmostEqual(liberty.entry(table, 2.5074), 0.241)
+        self.assertEqual(table.values[1][0], 0.161)
+        self.assertEqual(table.values[0][1], 0.051)
+
+    def test_entry_with_the_related_pin_first(self):
+        table = self.table(self.cases, "det_plain", "D", "setup_rising", "rise_constraint")
+        self.assertEqual(table.variables, ["related_pin_transition", "constrained_pin_transition"])
+        self.assertEqual(liberty.entry(table), 0.04)
+        self.assertEqual(liberty.entry(table, 0.0966), 0.07)
+
+    def test_entry_of_a_pulse_width(self):
+        table = self.table(self.cases, "det_reset", "RESET_B", "min_pulse_width", "fall_constraint")
+        self.assertEqual(liberty.entry(table), 0.2)
+        self.assertEqual(liberty.entry(table, 0.51636), 0.5)
+
+    def test_entry_of_a_scalar(self):
+        self.assertEqual(liberty.entry(liberty.Table([], [], [[0.05]])), 0.05)
+
+    def test_entry_off_the_grid_fails(self):
+        table = self.table(self.checks, "det_setup_off_grid", "D", "setup_rising", "rise_constraint")
+        with self.assertRaisesRegex(LibertyError, r"0\.0186 is no point of the constrained_pin_transition axis \(0\.05, 0\.51636, 2\.5074\)"):
+            liberty.entry(table)
+        with self.assertRaisesRegex(LibertyError, "0.1 is no point"):
+            liberty.entry(self.table(self.cases, "det_reset", "D", "setup_rising", "rise_constraint"), 0.1)
+
+    def test_entry_of_a_load_fails(self):
+        with self.assertRaisesRegex(LibertyError, "the variable total_output_net_capacitance is no slew"):
+            liberty.entry(liberty.Table(["input_net_transition", "total_output_net_capacitance"], [[0.0186], [0.0186]], [[1.0]]))
+
+    def test_data_pins(self):
+        for library, name, wanted in [(self.cases, "det_reset", ["D"]), (self.checks, "det_scan_no_hold_falling", ["D", "SE", "SD"]),
+                                      (self.checks, "det_typed_data_unchecked", ["D", "SD"])]:
+            group = liberty.cell(library, name)
+            self.assertEqual(liberty.data_pins(group, liberty.flip_flop(group)), wanted, name)
+
+    def test_releases(self):
+        for name, wanted in [("det_reset", [("RESET_B", "rising")]), ("det_preset", [("SET_B", "rising")]), ("det_plain", [])]:
+            group = liberty.cell(self.cases, name)
+            self.assertEqual(liberty.releases(group, liberty.flip_flop(group)), wanted, name)
+
+    def test_required_checks_of_both_edges(self):
+        found = [(check.pin, check.clock, check.kind, check.tables) for check in liberty.required_checks(liberty.cell(self.cases, "det_reset"))]
+        both, rise = ("rise_constraint", "fall_constraint"), ("rise_constraint",)
+        self.assertEqual(found, [("D", "CLK", "setup_rising", both), ("D", "CLK", "hold_rising", both),
+                                 ("RESET_B", "CLK", "recovery_rising", rise), ("RESET_B", "CLK", "removal_rising", rise),
+                                 ("D", "CLK", "setup_falling", both), ("D", "CLK", "hold_falling", both),
+                                 ("RESET_B", "CLK", "recovery_falling", rise), ("RESET_B", "CLK", "removal_falling", rise)])
+
+    def test_kit_checks(self):
+        group = liberty.cell(liberty.read(kit_folder / "sg13g2_stdcell_typ_1p20V_25C.lib"), "sg13g2_sdfbbp_1")
+        found = [(check.pin, check.kind) for check in liberty.check_constraints(group)]
+        self.assertEqual(found, [("D", "setup_rising"), ("SCD", "setup_rising"), ("SCE", "setup_rising"), ("D", "hold_rising"),
+                                 ("SCD", "hold_rising"), ("SCE", "hold_rising"), ("RESET_B", "recovery_rising"),
+                                 ("SET_B", "recovery_rising"), ("RESET_B", "removal_rising"), ("SET_B", "removal_rising")])
 
 
 class LookupTest(unittest.TestCase):

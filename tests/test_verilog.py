@@ -16,6 +16,7 @@ cases = here / "cases" / "ducat_cases.lib"
 
 bench = here / "cases" / "kit_models_bench.v"
 det_cases = here / "cases" / "det_cases.lib"
+det_checks = here / "cases" / "det_checks.lib"
 det_bench = here / "cases" / "det_models_bench.v"
 function_bench = here / "cases" / "det_function_bench.v"
 kit_typical = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
@@ -45,6 +46,27 @@ def simulate(models, testbench, folder, cell=None):
 def delays(text, source, sink):
     match = re.search(rf"\({source} [+-]?=> {sink}\) = \(([^)]*)\);", text)
     return [float(value) for value in match.group(1).split(",")]
+
+
+def limits(text):
+    """{(pin, timing type): limit} of the $setuphold and $recrem lines of a model."""
+    sides = {"posedge": "rising", "negedge": "falling"}
+    found = {}
+    for edge, clock, pin, setup, hold in re.findall(r"\$setuphold\((posedge|negedge) (\w+), (\w+), ([-\d.]+), ([-\d.]+)\);", text):
+        found[(pin, f"setup_{sides[edge]}")], found[(pin, f"hold_{sides[edge]}")] = float(setup), float(hold)
+    pattern = r"\$recrem\(posedge (\w+), (posedge|negedge) (\w+), ([-\d.]+), ([-\d.]+)\);"
+    for pin, edge, clock, recovery, removal in re.findall(pattern, text):
+        found[(pin, f"recovery_{sides[edge]}")], found[(pin, f"removal_{sides[edge]}")] = float(recovery), float(removal)
+    return found
+
+
+def within_tables(test, text, cell):
+    # signoff holds each setup and hold of a specify block within the range of its tables, and every limit is held so here
+    for (pin, kind), value in limits(text).items():
+        arc = {(arc.sink, arc.kind): arc for arc in liberty.arcs(cell)}[(pin, kind)]
+        tables = [table for name in ("rise_constraint", "fall_constraint") for table in arc.tables.get(name, [])]
+        low, high = min(table.low() for table in tables), max(table.high() for table in tables)
+        test.assertTrue(low - 5e-5 <= value <= high + 5e-5, f"{cell.name} {kind} of {pin}: {value} outside {low} to {high}")
 
 
 class KitModelTest(unittest.TestCase):
@@ -218,11 +240,54 @@ class FlipFlopModelTest(unittest.TestCase):
                      "(negedge RESET_B => (Q +: 1'b0)) = 0.3100;", "(negedge RESET_B => (Q_N +: 1'b1)) = 0.3200;"]:
             self.assertIn(f"    {line}\n", module)
 
-    def test_checks_are_read_and_not_written(self):
+    def test_header_states_the_point_of_the_checks(self):
+        lines = self.text.splitlines()
+        self.assertEqual(lines[3], "// each setup, hold, recovery and removal limit is the larger of its rise and fall constraint "
+                                   "at 0.0186 ns slew")
+        self.assertEqual(lines[4], "// on the constrained and the related pin, the first entry of its table, the largest over when conditions")
+
+    def test_checks_of_both_edges(self):
+        # setup: rise 0.061 above fall 0.052 on the rising edge, fall 0.083 above rise 0.071 on the falling edge;
+        # hold: fall -0.012 above rise -0.021, then rise -0.013 above fall -0.034;
+        # recovery: rise alone, then fall 0.097 above rise 0.092; removal: rise -0.041 above fall -0.046, then rise alone
         module = self.module("det_reset")
-        self.assertIn("// the Liberty's setup_rising, setup_falling, hold_rising, hold_falling, recovery_rising, recovery_falling, "
-                      "removal_rising, removal_falling, min_pulse_width tables are not written as timing checks", module)
-        self.assertNotIn("$setuphold", module)
+        self.assertIn("    (negedge RESET_B => (Q_N +: 1'b1)) = 0.3200;\n"
+                      "    $setuphold(posedge CLK, D, 0.0610, -0.0120);\n"
+                      "    $setuphold(negedge CLK, D, 0.0830, -0.0130);\n"
+                      "    $recrem(posedge RESET_B, posedge CLK, 0.0810, -0.0410);\n"
+                      "    $recrem(posedge RESET_B, negedge CLK, 0.0970, -0.0520);\n"
+                      "    // the Liberty's min_pulse_width tables are not written as timing checks\n"
+                      "  endspecify\n", module)
+
+    def test_checks_with_the_related_pin_first(self):
+        # the 2 by 2 tables of det_plain name the related slew first, and their first entry is the same
+        module = self.module("det_plain")
+        self.assertIn("    $setuphold(posedge CLK, D, 0.0400, -0.0160);\n    $setuphold(negedge CLK, D, 0.0500, -0.0210);\n", module)
+        self.assertNotIn("$recrem", module)
+        self.assertNotIn("not written", module)
+
+    def test_checks_of_a_preset(self):
+        module = self.module("det_preset")
+        self.assertIn("    $recrem(posedge SET_B, posedge CLK, 0.0700, -0.0233);\n", module)
+        self.assertIn("    $recrem(posedge SET_B, negedge CLK, 0.0800, -0.0267);\n", module)
+
+    def test_checks_of_a_single_edge(self):
+        rising, falling = self.module("set_rising"), self.module("set_falling")
+        self.assertEqual(re.findall(r"\$\w+\(.*", rising), ["$setuphold(posedge CLK, D, 0.0300, -0.0110);",
+                                                               "$recrem(posedge RESET_B, posedge CLK, 0.0400, -0.0133);"])
+        self.assertEqual(re.findall(r"\$\w+\(.*", falling), ["$setuphold(negedge CLK, D, 0.0350, -0.0135);"])
+
+    def test_every_limit_within_its_tables(self):
+        library = liberty.read(det_cases)
+        for name in ("det_reset", "det_plain", "det_preset", "set_rising", "set_falling"):
+            with self.subTest(cell=name):
+                within_tables(self, self.module(name), liberty.cell(library, name))
+
+    def test_model_behaviour_is_kept(self):
+        # the checks add no register and no event to the model
+        module = self.module("det_reset")
+        self.assertEqual(re.findall(r"\breg\b.*", module), ["reg IQ, IQN;"])
+        self.assertEqual(re.findall(r"always @.*", module), ["always @(posedge CLK or negedge CLK or negedge RESET_B)"])
 
     def test_without_reset(self):
         module = self.module("det_plain")
@@ -285,6 +350,57 @@ class FlipFlopRefusedTest(unittest.TestCase):
         self.assertIn("'fast' is not a number", errors)
 
 
+class CheckCaseTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def refused(self, name, message):
+        status, path, errors = write(det_checks, [name], self.folder.name)
+        self.assertEqual(status, 1)
+        self.assertIn(message, errors)
+        self.assertFalse(path.exists())
+
+    def test_every_check_present(self):
+        status, path, errors = write(det_checks, ["det_checked", "set_checked"], self.folder.name)
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(len(re.findall(r"\$setuphold", path.read_text())), 3)
+
+    def test_largest_over_when_conditions(self):
+        # the larger setup, fall 0.066, is in the group after the other, and the larger hold, rise -0.009, in the group before
+        status, path, errors = write(det_checks, ["det_two_conditions"], self.folder.name)
+        self.assertEqual(status, 0, errors)
+        self.assertIn("    $setuphold(posedge CLK, D, 0.0660, -0.0090);\n", path.read_text())
+
+    def test_setup_missing_on_either_edge(self):
+        self.refused("det_no_setup_rising", "captures on the rising edge of CLK, and D has no setup_rising check against CLK")
+        self.refused("det_no_setup_falling", "captures on the falling edge of CLK, and D has no setup_falling check against CLK")
+
+    def test_hold_missing_on_either_edge(self):
+        self.refused("det_no_hold_rising", "captures on the rising edge of CLK, and D has no hold_rising check against CLK")
+        self.refused("det_no_hold_falling", "captures on the falling edge of CLK, and D has no hold_falling check against CLK")
+
+    def test_recovery_or_removal_missing(self):
+        self.refused("det_no_recovery_falling", "RESET_B has no recovery_falling check against CLK")
+        self.refused("det_no_removal_rising", "RESET_B has no removal_rising check against CLK")
+
+    def test_setup_without_one_of_its_tables(self):
+        self.refused("det_setup_without_fall", "the setup_rising check of D against CLK has no fall_constraint")
+        self.refused("det_hold_without_rise", "the hold_falling check of D against CLK has no rise_constraint")
+
+    def test_scan_input_without_its_hold(self):
+        self.refused("det_scan_no_hold_falling", "SD has no hold_falling check against CLK")
+
+    def test_table_without_the_stated_point(self):
+        self.refused("det_setup_off_grid", "det_setup_off_grid: the setup_rising check of D against CLK: 0.0186 is no point of the "
+                                           "constrained_pin_transition axis")
+
+    def test_garbled_check(self):
+        self.refused("det_garbled_setup", "'early' is not a number")
+
+
 class KitFlipFlopTest(unittest.TestCase):
     def test_every_kit_flip_flop(self):
         # single-edge flip-flops with clear, with clear and preset, and with scan, as the kit ships them
@@ -301,36 +417,50 @@ class KitFlipFlopTest(unittest.TestCase):
             self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
             # the function bench on the single-edge sg13g2_dfrbp_1 must fail at the falling edge
             self.assertIn("wrong q", simulate(path, function_bench, folder, "sg13g2_dfrbp_1"))
+            for name in names:
+                module = re.search(rf"module {name} \(.*?endmodule", text, re.DOTALL).group()
+                within_tables(self, module, liberty.cell(library, name))
         self.assertIn("(posedge CLK => (Q +: D)) = (0.2866, 0.2616);", text)
         self.assertIn("(negedge RESET_B => (Q +: 1'b0)) = 0.3365;", text)
         self.assertIn("(negedge RESET_B => (Q_N +: 1'b1)) = 0.3293;", text)
         # with both asserted sg13g2_sdfbbp_1 holds 1, as its clear_preset_var1 says, and a release leaves the other in force
         self.assertIn("    if (~RESET_B & ~SET_B) begin\n      IQ <= 1'b1;\n      IQN <= 1'b0;\n", text)
         self.assertIn("  always @(posedge RESET_B or posedge SET_B)\n    if (~RESET_B) begin", text)
+        # setup: the larger of rise 0.112479 and fall 0.114924, hold: of rise -0.0562394 and fall -0.0317875
+        self.assertIn("    $setuphold(posedge CLK, D, 0.1149, -0.0318);\n", text)
+        self.assertIn("    $setuphold(posedge CLK, SCE, ", text)
+        self.assertIn("    $recrem(posedge SET_B, posedge CLK, ", text)
+
+
+def project_cells(test, lib):
+    """Every DET cell with the pins of ducat_det2r_1 in a Liberty file, modelled and simulated."""
+    library = liberty.read(lib)
+    for group in library.each("cell"):
+        flop = liberty.flip_flop(group)
+        if flop is None or not flop.clocked_on_also or set(liberty.pins(group)) != {"CLK", "D", "RESET_B", "Q", "Q_N"}:
+            continue
+        with test.subTest(lib=str(lib), cell=group.name), tempfile.TemporaryDirectory() as folder:
+            status, path, errors = write(lib, [group.name], folder)
+            test.assertEqual(status, 0, errors)
+            text = path.read_text()
+            for output, sense in (("Q", "+"), ("Q_N", "-")):
+                for edge in ("posedge", "negedge"):
+                    test.assertIn(f"({edge} CLK => ({output} {sense}: D))", text)
+            for edge in ("posedge", "negedge"):
+                test.assertIn(f"$setuphold({edge} CLK, D, ", text)
+                test.assertIn(f"$recrem(posedge RESET_B, {edge} CLK, ", text)
+            within_tables(test, text, group)
+            result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {path}"], capture_output=True, text=True)
+            test.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            test.assertIn("bench passed", simulate(path, function_bench, folder, group.name))
 
 
 class ProjectFlipFlopTest(unittest.TestCase):
     def test_dual_edge_cells_of_the_typical_liberty(self):
-        # Every DET cell with the pins of ducat_det2r_1 in the project's typical Liberty is modelled and simulated.
-        # While none is characterised this runs on nothing, which tests.test_det_edges lists as an expected failure.
+        # the committed file must be there, and the built one is read where make has written it
         for lib in project_typical:
-            if not lib.is_file():
-                continue
-            library = liberty.read(lib)
-            for group in library.each("cell"):
-                flop = liberty.flip_flop(group)
-                if flop is None or not flop.clocked_on_also or set(liberty.pins(group)) != {"CLK", "D", "RESET_B", "Q", "Q_N"}:
-                    continue
-                with self.subTest(lib=str(lib), cell=group.name), tempfile.TemporaryDirectory() as folder:
-                    status, path, errors = write(lib, [group.name], folder)
-                    self.assertEqual(status, 0, errors)
-                    text = path.read_text()
-                    for output, sense in (("Q", "+"), ("Q_N", "-")):
-                        for edge in ("posedge", "negedge"):
-                            self.assertIn(f"({edge} CLK => ({output} {sense}: D))", text)
-                    result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {path}"], capture_output=True, text=True)
-                    self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-                    self.assertIn("bench passed", simulate(path, function_bench, folder, group.name))
+            if lib == project_typical[0] or lib.is_file():
+                project_cells(self, lib)
 
 
 class ExpressionTest(unittest.TestCase):

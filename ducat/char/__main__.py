@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from ducat.char import Failure, area, corners
-from ducat.char.characterise import characterise, report, write
+from ducat.char.characterise import capture_report, characterise, report, write
 from ducat.char.measure import Subject
 
 
@@ -27,6 +27,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--runs", default="build/char")
+    parser.add_argument("--capture-report", help="also search the capture-only setup and hold, and write them here")
     args = parser.parse_args(argv)
     try:
         corner = corners.find(args.corner, args.limits)
@@ -38,11 +39,14 @@ def main(argv=None):
                 areas[name] = area.area(name, Path(args.gds) / f"{name}.gds")
             except Failure as error:
                 raise Failure(f"{name} at {corner.name}: {error}") from None
-        text, costs, wall = characterise(subjects, corner, args.jobs, args.runs, areas)
+        text, costs, wall, searched = characterise(subjects, corner, args.jobs, args.runs, areas, capture=bool(args.capture_report))
     except Failure as error:
         print(f"ducat.char: {error}", file=sys.stderr)
         return 1
     write(text, args.out)
+    if args.capture_report:
+        write(capture_report(corner, searched), args.capture_report)
+        print(f"wrote {args.capture_report}")
     print(report(costs, wall, args.jobs))
     print(f"wrote {args.out}")
     return 0

@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ducat.char import Failure, liberty, sequential, spice
+from ducat.char import Failure, constraints, liberty, sequential, spice
 from ducat.char.measure import Subject, runs
 from ducat.char.tables import Collector
 
@@ -16,6 +16,7 @@ SINGLE = ("disable", "capacitance", "leakage")
 @dataclass
 class Cost:
     transients: int = 0
+    events: int = 0
     operating_points: int = 0
     seconds: float = 0.0
     began: float = None
@@ -34,6 +35,11 @@ class Part:
     runs: list
     folder: Path
     values: list = field(default_factory=list)
+    # a constraint table's search, with the .ic lines of its stored state
+    family: constraints.Family = None
+    state: list = None
+    transients: int = 0
+    events: int = 0
 
 
 def split(subject, corner, found, jobs, folder):
@@ -48,8 +54,13 @@ def split(subject, corner, found, jobs, folder):
     return parts
 
 
-def simulate(part, corner):
+def simulate(part, corner, capture=False):
     context = f"{part.subject.name} at {corner.name}, {part.kind} runs"
+    if part.family is not None:
+        began = time.monotonic()
+        seconds, part.transients, part.events = constraints.search(part.family, part.subject, corner, part.state, part.folder,
+                                                                  context, capture)
+        return began, time.monotonic(), seconds
     if part.kind == "leakage" and part.subject.storage is not None:
         began = time.monotonic()
         part.values, seconds = sequential.leakage(part.subject, corner, part.runs, part.folder, context)
@@ -58,29 +69,58 @@ def simulate(part, corner):
                       part.subject.circuit(corner), part.runs, spice.OP_OPTIONS if part.kind == "leakage" else spice.TRAN_OPTIONS)
     began = time.monotonic()
     part.values, seconds = spice.simulate(text, part.folder, context, part.runs)
+    part.transients = sum(run.analysis.startswith("tran") for run in part.runs)
+    part.events = sum(run.events for run in part.runs)
     return began, time.monotonic(), seconds
 
 
-def characterise(subjects, corner, jobs, folder, areas, name=None):
-    """subjects are Subject objects; returns (Liberty text, {(cell, kind): Cost}, wall seconds)."""
+def searches(subject, corner, folder, costs):
+    """The stored states of every constraint table, set by one deck, and a part for each table's search."""
+    chosen = constraints.families(subject.storage)
+    if not chosen:
+        return [], []
+    base = Path(folder) / corner.name / subject.name
     began = time.monotonic()
-    parts, planned = [], {}
+    try:
+        states, seconds, events = constraints.set_states(subject, corner, chosen, base / "states", f"{subject.name} at {corner.name}")
+    except Failure as error:
+        raise Failure(f"{subject.name} at {corner.name}: {error}") from None
+    cost = costs[subject.name, "state"]
+    cost.transients, cost.events, cost.seconds = len(states), events, seconds
+    cost.began, cost.ended = began, time.monotonic()
+    parts = []
+    for k, family in enumerate(chosen):
+        parts.append(Part(subject, family.kind, k, [], base / f"{family.kind}-{k}", family=family,
+                          state=states[constraints.state_key(family)]))
+    return chosen, parts
+
+
+def characterise(subjects, corner, jobs, folder, areas, name=None, capture=False):
+    """subjects are Subject objects; returns (Liberty text, {(cell, kind): Cost}, wall seconds, {cell: searched families}).
+    With capture, setup and hold also get the capture-only offset for the Philips study."""
+    began = time.monotonic()
+    parts, planned, searched = [], {}, {}
+    costs = collections.defaultdict(Cost)
     for subject in subjects:
         try:
             planned[subject.name] = runs(subject, corner)
         except Failure as error:
             raise Failure(f"{subject.name} at {corner.name}: {error}") from None
         parts += split(subject, corner, planned[subject.name], jobs, folder)
-    parts.sort(key=lambda part: -len(part.runs) * (3 if part.kind == "enable" else 1))
-    costs = collections.defaultdict(Cost)
+        if subject.storage is not None:
+            searched[subject.name], found = searches(subject, corner, folder, costs)
+            parts += found
+    # a table search is about as long as thirty delay runs, so it starts early
+    parts.sort(key=lambda part: -(30 if part.family else len(part.runs) * (3 if part.kind == "enable" else 1)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(simulate, part, corner): part for part in parts}
+        futures = {pool.submit(simulate, part, corner, capture): part for part in parts}
         try:
             for future in concurrent.futures.as_completed(futures):
                 part = futures[future]
                 start, end, seconds = future.result()
                 cost = costs[part.subject.name, part.kind]
-                cost.transients += sum(run.analysis.startswith("tran") for run in part.runs)
+                cost.transients += part.transients
+                cost.events += part.events
                 cost.operating_points += sum(run.analysis == "op" or run.held for run in part.runs)
                 cost.seconds += seconds
                 cost.began = start if cost.began is None else min(cost.began, start)
@@ -90,14 +130,16 @@ def characterise(subjects, corner, jobs, folder, areas, name=None):
             raise
     found = []
     for subject in subjects:
-        mine = [part for part in parts if part.subject is subject]
+        mine = [part for part in parts if part.subject is subject and part.family is None]
         pairs = [(run, values) for part in mine for run, values in zip(part.runs, part.values)]
         try:
             figures = [run.derive(values) for run, values in pairs]
-            found.append(Collector(subject, corner, [run for run, _ in pairs], figures).cell(areas[subject.name]))
+            collector = Collector(subject, corner, [run for run, _ in pairs], figures)
+            collector.constraints = constraints.tables(searched.get(subject.name, []))
+            found.append(collector.cell(areas[subject.name]))
         except Failure as error:
             raise Failure(f"{subject.name} at {corner.name}: {error}") from None
-    return liberty.library(corner, found, name), dict(costs), time.monotonic() - began
+    return liberty.library(corner, found, name), dict(costs), time.monotonic() - began, searched
 
 
 def write(text, out):
@@ -110,9 +152,22 @@ def write(text, out):
 
 
 def report(costs, wall, jobs):
-    lines = [f"{'cell':<20} {'kind':<12} {'transients':>10} {'op points':>9} {'wall s':>8} {'ngspice s':>10}"]
+    lines = [f"{'cell':<20} {'kind':<12} {'transients':>10} {'events':>8} {'op points':>9} {'wall s':>8} {'ngspice s':>10}"]
     for (name, kind), cost in sorted(costs.items()):
-        lines.append(f"{name:<20} {kind:<12} {cost.transients:>10} {cost.operating_points:>9} {cost.wall:>8.1f} {cost.seconds:>10.1f}")
+        lines.append(f"{name:<20} {kind:<12} {cost.transients:>10} {cost.events:>8} {cost.operating_points:>9} {cost.wall:>8.1f} "
+                     f"{cost.seconds:>10.1f}")
     total = sum(cost.transients for cost in costs.values())
-    lines.append(f"{total} transients in {wall:.1f} s wall time with {jobs} workers")
+    events = sum(cost.events for cost in costs.values())
+    seconds = sum(cost.seconds for cost in costs.values())
+    lines.append(f"{total} transients, {events} input edges, {seconds:.1f} ngspice s in {wall:.1f} s wall time with {jobs} workers")
     return "\n".join(lines)
+
+
+def capture_report(corner, searched):
+    lines = [f"# generated by ducat.char at {corner.name}: each setup and hold entry by the push-out criterion, "
+             "and the capture-only offset of the Philips study",
+             "cell,timing_type,table,constrained_slew_ns,related_slew_ns,criterion_ns,capture_only_ns"]
+    for name, chosen in sorted(searched.items()):
+        for row in constraints.capture_rows(name, chosen):
+            lines.append(",".join([*row[:3], *(f"{value:.6g}" for value in row[3:])]))
+    return "\n".join(lines) + "\n"

@@ -3,6 +3,10 @@ from ducat.char import LOADS, SLEWS
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 INPUT_ENERGY_TEMPLATE = "input_energy_7"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+PULSE_TEMPLATE = "pulse_3"
+# the kit's first, second and last constraint slews
+CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
 MAX_TRANSITION = SLEWS[-1]
 FF_ORDER = ("clocked_on", "clocked_on_also", "next_state", "clear")
 
@@ -17,8 +21,11 @@ def index(values):
 
 def table(kind, template, rows, indent, loads=LOADS):
     pad = " " * indent
-    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({index(SLEWS)});"]
-    if template != INPUT_ENERGY_TEMPLATE:
+    first = CONSTRAINT_SLEWS if template in (CONSTRAINT_TEMPLATE, PULSE_TEMPLATE) else SLEWS
+    lines = [f"{pad}{kind} ({template}) {{", f"{pad}  index_1 ({index(first)});"]
+    if template == CONSTRAINT_TEMPLATE:
+        lines.append(f"{pad}  index_2 ({index(CONSTRAINT_SLEWS)});")
+    elif template not in (INPUT_ENERGY_TEMPLATE, PULSE_TEMPLATE):
         lines.append(f"{pad}  index_2 ({index(loads)});")
     body = [f"{pad}    {index(row)}" for row in rows]
     lines += [f"{pad}  values ( \\", *[line + (", \\" if k < len(body) - 1 else " \\") for k, line in enumerate(body)], f"{pad}  );", f"{pad}}}"]
@@ -61,6 +68,28 @@ def header(corner, name=None):
               "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{slews}");', f'    index_2 ("{loads}");', "  }",
               f"  power_lut_template ({INPUT_ENERGY_TEMPLATE}) {{", "    variable_1 : input_transition_time;",
               f'    index_1 ("{slews}");', "  }"]
+    constrained = ", ".join(number(value) for value in CONSTRAINT_SLEWS)
+    lines += [f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;", f'    index_1 ("{constrained}");', f'    index_2 ("{constrained}");', "  }",
+              f"  lu_table_template ({PULSE_TEMPLATE}) {{", "    variable_1 : constrained_pin_transition;",
+              f'    index_1 ("{constrained}");', "  }"]
+    return lines
+
+
+def constraint_groups(groups, indent):
+    pad = " " * indent
+    lines = []
+    for group in groups:
+        lines += [f"{pad}timing () {{", f'{pad}  related_pin : "{group["related"]}";', f"{pad}  timing_type : {group['type']};"]
+        for kind in ("rise_constraint", "fall_constraint"):
+            if kind not in group["tables"]:
+                continue
+            rows = group["tables"][kind]
+            if group["type"] == "min_pulse_width":
+                lines += table(kind, PULSE_TEMPLATE, [rows], indent + 2)
+            else:
+                lines += table(kind, CONSTRAINT_TEMPLATE, rows, indent + 2)
+        lines.append(f"{pad}}}")
     return lines
 
 
@@ -91,6 +120,7 @@ def cell(found):
                     if kind in group["tables"]:
                         lines += table(kind, INPUT_ENERGY_TEMPLATE, [group["tables"][kind]], 8)
                 lines.append("      }")
+            lines += constraint_groups(entry.get("constraints", []), 6)
             lines.append("    }")
         elif pin in found["outputs"]:
             entry = found["outputs"][pin]

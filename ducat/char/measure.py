@@ -64,6 +64,8 @@ class Subject:
         self.functions = {pin: cell.function[pin] for pin in self.outputs}
         self.three_state = {pin: three_state.get(pin, "") for pin in self.outputs}
         self.loads = loads(cell.drive if drive is None else drive)
+        # named storage nodes, which a constraint trial sets by .ic
+        self.storage_nodes = list(getattr(cell, "storage", None) or [])
         flop = getattr(cell, "flop", None)
         reading = [pin for pin in self.outputs if logic.reads_state(self.functions[pin])]
         self.storage = None
@@ -110,14 +112,14 @@ class Sequence:
         self.points = {pin: [(0.0, levels[pin] * self.vdd)] for pin in subject.inputs}
         self.pulls = {}
 
-    def edge(self, changes, settle):
-        start = self.time
+    def edge(self, changes, settle, ramp=None):
+        start, ramp = self.time, self.ramp if ramp is None else ramp
         for pin, level in changes.items():
             if level != self.levels[pin]:
-                self.points[pin] += [(start, self.levels[pin] * self.vdd), (start + self.ramp, level * self.vdd)]
+                self.points[pin] += [(start, self.levels[pin] * self.vdd), (start + ramp, level * self.vdd)]
                 self.levels[pin] = level
-        self.time = start + self.ramp + settle
-        return Window(start, self.time, start + self.ramp / 2)
+        self.time = start + ramp + settle
+        return Window(start, self.time, start + ramp / 2)
 
     def pull(self, pin, siemens, target):
         """siemens and target are [(time, value)] steps for the output's pull."""

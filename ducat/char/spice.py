@@ -57,6 +57,8 @@ class Run:
         self.hints = {}
         # the run leaves a state that an operating point then measures
         self.held = False
+        # input edges that the run simulates
+        self.events = 0
 
     def measure(self, what, command):
         self.measures.append(what)

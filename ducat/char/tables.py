@@ -38,6 +38,8 @@ class Collector:
         self.found = {run.place: figure for run, figure in zip(runs, figures)}
         self.charges = collections.defaultdict(lambda: {0: [], 1: []})
         self.input_power = collections.defaultdict(dict)
+        # {pin: [timing groups]} of setup, hold, recovery, removal and pulse width
+        self.constraints = {}
 
     def figure(self, place):
         if place not in self.found:
@@ -222,6 +224,7 @@ class Collector:
                                                                              "fall_power": [joules / PJ for joules in own[0]]}}]}
             if pin in data:
                 entry["nextstate_type"] = "data"
+            entry["constraints"] = self.constraints.get(pin, [])
             inputs[pin] = entry
         leakage = [(figure["when"], figure["leakage"] / PW) for place, figure in self.found.items() if place[0] == "leakage"]
         if not leakage:

@@ -1,4 +1,4 @@
-/* ducat_det2r_1 at the typical corner, both edges, with clear, written for the unit tests */
+/* a hand-written case for the unit tests: ducat_det2r_1 at the typical corner, both edges, with clear and the checks of both edges */
 library (ducat_typ_1p20V_27C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -22,6 +22,20 @@ library (ducat_typ_1p20V_27C) {
     index_1 ("0.0186, 0.0966");
     index_2 ("0.001, 0.0234");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+    index_2 ("0.0186, 0.51636, 2.5074");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+  }
+  power_lut_template (input_energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.51636, 2.5074");
+  }
   cell (ducat_det2r_1) {
     area : 58.0608;
     cell_leakage_power : 500;
@@ -38,14 +52,74 @@ library (ducat_typ_1p20V_27C) {
       direction : input;
       clock : true;
       capacitance : 0.0021;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) { values ("0.15, 0.86, 4.18"); }
+        fall_constraint (pulse_3) { values ("0.16, 0.87, 4.19"); }
+      }
+      internal_power () {
+        rise_power (input_energy_3) { values ("0.0297, 0.0295, 0.0339"); }
+        fall_power (input_energy_3) { values ("0.021, 0.0208, 0.0252"); }
+      }
     }
     pin (D) {
       direction : input;
+      nextstate_type : data;
       capacitance : 0.0015;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) { values ("0.0612, 0.0512, 0.0412", "0.1612, 0.1512, 0.1412", "0.3612, 0.3512, 0.3412"); }
+        fall_constraint (constraint_3x3) { values ("0.0543, 0.0443, 0.0343", "0.1543, 0.1443, 0.1343", "0.3543, 0.3443, 0.3343"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) { values ("-0.0214, -0.0314, -0.0414", "0.0786, 0.0686, 0.0586", "0.2786, 0.2686, 0.2586"); }
+        fall_constraint (constraint_3x3) { values ("-0.0125, -0.0225, -0.0325", "0.0875, 0.0775, 0.0675", "0.2875, 0.2775, 0.2675"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_3x3) { values ("0.0716, 0.0616, 0.0516", "0.1716, 0.1616, 0.1516", "0.3716, 0.3616, 0.3516"); }
+        fall_constraint (constraint_3x3) { values ("0.0837, 0.0737, 0.0637", "0.1837, 0.1737, 0.1637", "0.3837, 0.3737, 0.3637"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_3x3) { values ("-0.0138, -0.0238, -0.0338", "0.0862, 0.0762, 0.0662", "0.2862, 0.2762, 0.2662"); }
+        fall_constraint (constraint_3x3) { values ("-0.0349, -0.0449, -0.0549", "0.0651, 0.0551, 0.0451", "0.2651, 0.2551, 0.2451"); }
+      }
     }
     pin (RESET_B) {
       direction : input;
       capacitance : 0.0018;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) { values ("0.0811, 0.0711, 0.0611", "0.1811, 0.1711, 0.1611", "0.3811, 0.3711, 0.3611"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) { values ("-0.0413, -0.0513, -0.0613", "0.0587, 0.0487, 0.0387", "0.2587, 0.2487, 0.2387"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_falling;
+        rise_constraint (constraint_3x3) { values ("0.0922, 0.0822, 0.0722", "0.1922, 0.1822, 0.1722", "0.3922, 0.3822, 0.3722"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_falling;
+        rise_constraint (constraint_3x3) { values ("-0.0524, -0.0624, -0.0724", "0.0476, 0.0376, 0.0276", "0.2476, 0.2376, 0.2276"); }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (pulse_3) { values ("0.2, 0.86, 4.18"); }
+      }
     }
     pin (Q) {
       direction : output;

@@ -1,4 +1,4 @@
-/* the counterpart sg13g2_dfrbp_1 at the typical corner, rising edge only, written for the unit tests */
+/* a hand-written case for the unit tests: the counterpart sg13g2_dfrbp_1 at the typical corner, rising edge only, with the checks of that edge */
 library (kit_typ_1p20V_27C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -22,6 +22,20 @@ library (kit_typ_1p20V_27C) {
     index_1 ("0.0186, 0.0966");
     index_2 ("0.001, 0.0234");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+    index_2 ("0.0186, 0.51636, 2.5074");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+  }
+  power_lut_template (input_energy_3) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.51636, 2.5074");
+  }
   cell (sg13g2_dfrbp_1) {
     area : 52.6176;
     cell_leakage_power : 560;
@@ -38,14 +52,52 @@ library (kit_typ_1p20V_27C) {
       direction : input;
       clock : true;
       capacitance : 0.0028;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) { values ("0.11, 0.86, 4.18"); }
+        fall_constraint (pulse_3) { values ("0.13, 0.86, 4.18"); }
+      }
+      internal_power () {
+        rise_power (input_energy_3) { values ("0.0093, 0.0089, 0.0181"); }
+        fall_power (input_energy_3) { values ("0.0133, 0.013, 0.0223"); }
+      }
     }
     pin (D) {
       direction : input;
+      nextstate_type : data;
       capacitance : 0.0016;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) { values ("0.1125, 0.1025, 0.0925", "0.2125, 0.2025, 0.1925", "0.4125, 0.4025, 0.3925"); }
+        fall_constraint (constraint_3x3) { values ("0.1149, 0.1049, 0.0949", "0.2149, 0.2049, 0.1949", "0.4149, 0.4049, 0.3949"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) { values ("-0.0562, -0.0662, -0.0762", "0.0438, 0.0338, 0.0238", "0.2438, 0.2338, 0.2238"); }
+        fall_constraint (constraint_3x3) { values ("-0.0318, -0.0418, -0.0518", "0.0682, 0.0582, 0.0482", "0.2682, 0.2582, 0.2482"); }
+      }
     }
     pin (RESET_B) {
       direction : input;
       capacitance : 0.0019;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) { values ("0.1198, 0.1098, 0.0998", "0.2198, 0.2098, 0.1998", "0.4198, 0.4098, 0.3998"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) { values ("-0.1027, -0.1127, -0.1227", "-0.0027, -0.0127, -0.0227", "0.1973, 0.1873, 0.1773"); }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (pulse_3) { values ("0.21, 0.86, 4.18"); }
+      }
     }
     pin (Q) {
       direction : output;

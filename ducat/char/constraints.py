@@ -1,0 +1,492 @@
+import itertools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ducat.char import SLEW_SPAN, SLEWS, Failure, logic, sequential, spice
+from ducat.char.measure import NS, node
+from ducat.char.spice import Run
+
+# the kit's first, second and last constraint slews (ns), for 3 by 3 tables
+CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
+RESOLUTION = 1e-12
+# clock-to-Q may grow by this share over its value with early data before a trial fails
+PUSH_OUT = 1.1
+# the window ends this many reference delays after the last input edge
+WINDOW = 3.0
+# an output must end this close to its rail, as a share of the swing
+END_SHARE = 0.1
+# the first edge starts this long after the stored state is released
+LEAD = 50e-12
+# a pulse that the reference trial holds for this long is taken as wide
+WIDE = 2e-9
+# a search that never brackets its threshold within this many doublings fails
+EXPANSIONS = 8
+# the bracket around a neighbour's value: a fixed span and a share of the slew step between the points
+SPAN = 10e-12
+SPAN_PER_SLEW = 0.25
+# the bracket around a value predicted from three neighbours, which take the step of one slew from the other's
+PREDICTED_SPAN = 15e-12
+# the first grid point of a table starts from this span, at least, around zero or the ramp
+FIRST_SPAN = 0.2e-9
+STATE_REST = 1.0e-9
+# the longest time step of a trial
+STEP = 10e-12
+# trtol=1 halves the time of a trial but moves a hold at the slow corner by up to 7 ps, more than the cross-check's 5 ps
+SEARCH_OPTIONS = spice.TRAN_OPTIONS
+CAPTURE_KINDS = ("setup", "hold")
+VECTORS = ("x", "ref", "tq", "lo", "hi", "span", "ok", "tries", "done", "failed", "trials", "found", "unbracketed", "captured",
+           "captured_failed", "rc", "rp", "tr", "tc", "tcap", "tlast", "tend", "tdl", "tfinal", "tstep", "floor", "shift",
+           "start_r", "start_c", "end_r", "end_c", "t1", "t2", "t3", "t4")
+
+
+def ramp(slew):
+    return slew * NS / SLEW_SPAN
+
+
+@dataclass
+class Family:
+    """One table of constraints: which edges a trial makes, from which stored state, and what passes."""
+
+    kind: str
+    timing_type: str
+    table: str
+    pin: str
+    related: str
+    levels: dict
+    state: int
+    # (pin, level) of the related edge and of the constrained edge, or of a pulse's two edges
+    first: tuple
+    second: tuple
+    observed: str
+    # the output's level once the trial passes
+    expected: int
+    # a pulse's capture is at its first or its second edge
+    capture_at: int = 0
+    case: str = ""
+    # the output's level after a capture with the data long before, which the reference trial times
+    reference_level: int = None
+    results: dict = field(default_factory=dict)
+
+    @property
+    def captured(self):
+        return self.expected if self.reference_level is None else self.reference_level
+
+    @property
+    def name(self):
+        return f"{self.timing_type} {self.table} of {self.pin}" + (f", {self.case}" if self.case else "")
+
+    @property
+    def pulse(self):
+        return self.kind == "pulse"
+
+    @property
+    def sign(self):
+        # the constrained edge comes before the related one for setup and recovery
+        return -1 if self.kind in ("setup", "recovery") else 1
+
+    def points(self):
+        """Grid points in a snake, so that each is next to the one before it."""
+        columns = [0] if self.pulse else list(range(len(CONSTRAINT_SLEWS)))
+        found = []
+        for i in range(len(CONSTRAINT_SLEWS)):
+            found += [(i, j) for j in (columns if i % 2 == 0 else columns[::-1])]
+        return found
+
+
+def observed_output(storage):
+    for pin, expression in storage.functions.items():
+        if expression.text.strip() == logic.STATE:
+            return pin
+    for pin, expression in storage.functions.items():
+        if expression.names() & {logic.STATE, logic.INVERSE}:
+            return pin
+    raise Failure("no output shows the stored state")
+
+
+def side_levels(storage, fixed):
+    """Every assignment of the inputs that fixed leaves open, in a fixed order."""
+    others = [pin for pin in storage.inputs if pin not in fixed]
+    for levels in logic.states(others):
+        yield levels | fixed
+
+
+def reached(storage, levels, state):
+    return sequential.key(levels, state) in sequential.reachable(storage)
+
+
+def capture_families(storage, out):
+    clock, found = storage.clock, []
+    data = sorted(storage.next_state.names() - {logic.STATE, logic.INVERSE})
+    for level, pin, rising in itertools.product(storage.captures, data, (1, 0)):
+        edge = "rising" if level else "falling"
+        table = "rise_constraint" if rising else "fall_constraint"
+        for kind in CAPTURE_KINDS:
+            chosen = None
+            for levels in side_levels(storage, {clock: 1 - level, pin: 1 - rising}):
+                if storage.cleared(levels):
+                    continue
+                for state in (0, 1):
+                    late = storage.value(storage.next_state, levels | {pin: rising}, state)
+                    early = storage.value(storage.next_state, levels, state)
+                    captured = late if kind == "setup" else early
+                    if late != early and captured != state and reached(storage, levels, state):
+                        chosen = (levels, state, captured)
+                        break
+                if chosen:
+                    break
+            if not chosen:
+                raise Failure(f"no stored state lets {pin} {'rising' if rising else 'falling'} decide the {edge} edge of {clock}")
+            levels, state, captured = chosen
+            shown = storage.shown(*storage.move(levels | ({pin: rising} if kind == "setup" else {}), state, clock, level))[out]
+            found.append(Family(kind, f"{kind}_{edge}", table, pin, clock, levels, state, (clock, level), (pin, rising), out, shown))
+    return found
+
+
+def clear_families(storage, out):
+    if storage.clear is None:
+        return []
+    clock, found = storage.clock, []
+    for pin in sorted(storage.clear.names()):
+        for level in storage.captures:
+            edge = "rising" if level else "falling"
+            chosen = None
+            for levels in side_levels(storage, {clock: 1 - level}):
+                released = 1 - levels[pin]
+                if not storage.cleared(levels) or storage.cleared(levels | {pin: released}):
+                    continue
+                after = levels | {pin: released}
+                if storage.value(storage.next_state, after, 0) == 1 and reached(storage, levels, 0):
+                    chosen = (levels, released)
+                    break
+            if not chosen:
+                raise Failure(f"no state lets the release of {pin} decide the {edge} edge of {clock}")
+            levels, released = chosen
+            table = "rise_constraint" if released else "fall_constraint"
+            cleared = storage.shown(levels, 0)[out]
+            captured = storage.shown(*storage.move(levels | {pin: released}, 0, clock, level))[out]
+            found.append(Family("recovery", f"recovery_{edge}", table, pin, clock, levels, 0, (clock, level), (pin, released), out, captured))
+            found.append(Family("removal", f"removal_{edge}", table, pin, clock, levels, 0, (clock, level), (pin, released), out, cleared,
+                                reference_level=captured))
+    return found
+
+
+def pulse_families(storage, out):
+    clock, found = storage.clock, []
+    data = sorted(storage.next_state.names() - {logic.STATE, logic.INVERSE})
+    for start in (0, 1):
+        table = "rise_constraint" if start == 0 else "fall_constraint"
+        capture_at = 0 if (1 - start) in storage.captures else 1
+        for new in (1, 0):
+            chosen = None
+            for levels in side_levels(storage, {clock: start}):
+                if storage.cleared(levels) or not data:
+                    continue
+                state = 1 - new
+                if storage.value(storage.next_state, levels, state) == new and reached(storage, levels, state):
+                    chosen = levels
+                    break
+            if chosen is None:
+                raise Failure(f"no state lets a pulse of {clock} capture {new}")
+            after = storage.move(chosen, 1 - new, clock, 1 - start)
+            if capture_at:
+                after = storage.move(*after, clock, start)
+            shown = storage.shown(*after)[out]
+            found.append(Family("pulse", "min_pulse_width", table, clock, clock, chosen, 1 - new, (clock, 1 - start), (clock, start),
+                                out, shown, capture_at, f"capturing {new}"))
+    if storage.clear is not None:
+        for pin in sorted(storage.clear.names()):
+            for level in (0, 1):
+                chosen = None
+                for levels in side_levels(storage, {clock: level}):
+                    if storage.cleared(levels):
+                        continue
+                    asserted = 1 - levels[pin]
+                    if not storage.cleared(levels | {pin: asserted}):
+                        continue
+                    if storage.value(storage.next_state, levels, 1) == 1 and reached(storage, levels, 1):
+                        chosen = (levels, asserted)
+                        break
+                if chosen is None:
+                    raise Failure(f"no state lets a pulse of {pin} clear a stored 1 with {clock} at {level}")
+                levels, asserted = chosen
+                table = "rise_constraint" if asserted else "fall_constraint"
+                found.append(Family("pulse", "min_pulse_width", table, pin, pin, levels, 1, (pin, asserted), (pin, 1 - asserted),
+                                    out, storage.shown(levels | {pin: asserted}, 0)[out], 0, f"{clock} at {level}"))
+    return found
+
+
+def families(storage):
+    out = observed_output(storage)
+    return capture_families(storage, out) + clear_families(storage, out) + pulse_families(storage, out)
+
+
+# stored states, each set by a transient and handed to the trials as .ic lines
+
+def state_key(family):
+    return sequential.key(family.levels, family.state)
+
+
+def set_states(subject, corner, chosen, folder, context):
+    """Runs one deck that walks to every start state and writes its node voltages; returns {state key: .ic lines}."""
+    storage, keys = subject.storage, []
+    for family in chosen:
+        if state_key(family) not in keys:
+            keys.append(state_key(family))
+    runs = []
+    for at, (levels, state) in enumerate(keys):
+        levels = dict(levels)
+        run = Run("state", f"setting {sequential.state_text(levels, state)}", "")
+        path = sequential.route(storage, storage.start(), sequential.key(levels, state))
+        if path is None:
+            raise Failure(f"no sequence of input edges reaches {sequential.state_text(levels, state)}")
+        _, run.check = sequential.walk(subject, corner, run, [(pin, level, None) for pin, level in path], SLEWS[0], {}, rest=STATE_REST)
+        run.after.append(f"wrnodev state{at}.nodes")
+        runs.append(run)
+    text = spice.deck(f"ducat.char {subject.name} stored states at {corner.name}", corner, subject.circuit(corner), runs, spice.TRAN_OPTIONS)
+    values, seconds = spice.simulate(text, folder, f"{context}, stored states", runs, name="states")
+    found = {}
+    inputs = {node(pin) for pin in subject.inputs} | {"vdd", "vss"}
+    # The storage nodes and the outputs are held by .ic. Every other node only starts from its .nodeset, so that a
+    # node that no device drives in this state takes its leakage level, as after a long idle, and not the level
+    # that the walk happened to leave on it.
+    fixed = [f"xdut.{name}" for name in subject.storage_nodes] + [node(pin) for pin in subject.outputs]
+    for at, (run, measured) in enumerate(zip(runs, values)):
+        run.check(measured)
+        path = Path(folder) / f"state{at}.nodes"
+        if not path.is_file():
+            raise Failure(f"{context}: {run.label}: ngspice wrote no {path}")
+        voltages = {name: volts for name, volts in sequential.NODE.findall(path.read_text())
+                    if name not in inputs and not name.startswith("g_") and not name.startswith("t_")}
+        missing = [name for name in fixed if name not in voltages]
+        if not any(name.startswith("xdut.") for name in voltages):
+            raise Failure(f"{context}: {run.label}: {path} holds no node of the cell")
+        if missing:
+            raise Failure(f"{context}: {run.label}: {path} holds no voltage of {missing[0]}")
+        found[keys[at]] = ([f".ic v({name})={voltages[name]}" for name in fixed] +
+                           [f".nodeset v({name})={volts}" for name, volts in voltages.items() if name not in fixed])
+    return found, seconds, sum(run.events for run in runs)
+
+
+# the search, as an ngspice control script
+
+class Script:
+    """Control lines of one family's deck; persistent vectors live in the const plot, since every tran makes a new plot."""
+
+    def __init__(self, family, subject, corner, capture):
+        self.family, self.subject, self.vdd = family, subject, corner.vdd
+        self.capture = capture and family.kind in CAPTURE_KINDS
+        self.lines = ["setplot const"] + [f"let {name} = 0" for name in VECTORS]
+        self.lines += [f"let v_{i}_{j} = 0" for i, j in family.points()]
+
+    def add(self, *lines):
+        self.lines += lines
+
+    def sources(self, reference):
+        """alter lines of every input source for the trial at offset x (reference: the data long before)."""
+        family, vdd = self.family, self.vdd
+        related, level = family.first
+        moving, after = family.second
+        lines = []
+        if family.pulse:
+            if reference:
+                self.add("let x = floor + wide")
+            self.add("let tr = lead + rc / 2", "let tc = tr + x", "let tlast = tc + rc / 2")
+            self.add(f"let tcap = {'tr' if family.capture_at == 0 else 'tc'}")
+            before = (1 - level) * vdd
+            points = f"0 {before:g} $&t1 {before:g} $&t2 {level * vdd:g} $&t3 {level * vdd:g} $&t4 {before:g} $&tend {before:g}"
+            self.add("let t1 = tr - rc / 2", "let t2 = tr + rc / 2", "let t3 = tc - rc / 2", "let t4 = tc + rc / 2")
+            moved = {related: points}
+        else:
+            # with early data the constrained edge comes a wide interval before the related one
+            sign = -1 if reference else family.sign
+            if reference:
+                self.add("let x = wide")
+            self.add(f"let start_r = -rc / 2", f"let start_c = {sign} * x - rp / 2",
+                     "let shift = lead - (start_r + start_c - abs(start_r - start_c)) / 2",
+                     "let tr = shift", f"let tc = shift + {sign} * x",
+                     "let end_r = tr + rc / 2", "let end_c = tc + rp / 2",
+                     "let tlast = (end_r + end_c + abs(end_r - end_c)) / 2", "let tcap = tr")
+            self.add("let t1 = tr - rc / 2", "let t2 = tr + rc / 2", "let t3 = tc - rp / 2", "let t4 = tc + rp / 2")
+            moved = {related: f"0 {(1 - level) * vdd:g} $&t1 {(1 - level) * vdd:g} $&t2 {level * vdd:g} $&tend {level * vdd:g}"}
+            start = family.levels[moving] * vdd
+            if reference and family.kind == "hold":
+                moved[moving] = f"0 {start:g} $&tend {start:g}"
+            else:
+                moved[moving] = f"0 {start:g} $&t3 {start:g} $&t4 {after * vdd:g} $&tend {after * vdd:g}"
+        if reference:
+            self.add("let tend = tlast + wide")
+        else:
+            self.add(f"let tend = tlast + {WINDOW:g} * ref")
+        for pin in self.subject.inputs:
+            points = moved.get(pin, f"0 {family.levels[pin] * vdd:g} $&tend {family.levels[pin] * vdd:g}")
+            lines.append(f"alter @vin_{node(pin)}[pwl] = [ {points} ]")
+        self.add(*lines)
+        self.add(f"let tstep = {STEP:g}", "tran $&tstep $&tend 0 $&tstep")
+
+    def reference(self):
+        family, vdd = self.family, self.vdd
+        self.sources(True)
+        direction = "rise" if family.captured else "fall"
+        self.add(f"meas tran tq when v({node(family.observed)})={vdd / 2:g} {direction}=1 td=$&tcap",
+                 "let ref = tq - tcap", "destroy all")
+
+    def trial(self, capture_only=False):
+        family, vdd, out = self.family, self.vdd, node(self.family.observed)
+        self.sources(False)
+        self.add("let tdl = tcap + push_out * ref", "let tfinal = tend - 1p", "let trials = trials + 1")
+        self.add(f"meas tran qend find v({out}) at=$&tfinal")
+        high = family.expected == 1
+        if family.kind == "removal":
+            self.add(f"meas tran qx {'min' if high else 'max'} v({out}) from=$&tr to=$&tfinal")
+            self.add(f"let ok = ({self.judge('qx', high)}) & ({self.settled(high)})")
+        elif capture_only:
+            self.add(f"let ok = ({self.settled(high)})")
+        else:
+            self.add(f"meas tran qdl find v({out}) at=$&tdl", f"meas tran qx {'min' if high else 'max'} v({out}) from=$&tdl to=$&tfinal")
+            self.add(f"let ok = ({self.judge('qdl', high)}) & ({self.judge('qx', high)}) & ({self.settled(high)})")
+        self.add("destroy all")
+
+    def judge(self, name, high):
+        return f"{name} {'gt' if high else 'lt'} {self.vdd / 2:g}"
+
+    def settled(self, high):
+        return f"qend gt {(1 - END_SHARE) * self.vdd:g}" if high else f"qend lt {END_SHARE * self.vdd:g}"
+
+    def search(self, capture_only=False):
+        """Brackets the smallest passing offset x between lo (fails) and hi (passes), then halves the bracket."""
+        self.add("let tries = 0", "let failed = 0", "let done = 0", "let x = hi")
+        self.trial(capture_only)
+        self.add("while ok eq 0", f"if tries ge {EXPANSIONS}", "let failed = 1", "break", "end",
+                 "let lo = hi", "let span = 2 * span", "let hi = hi + span", "let x = hi")
+        self.trial(capture_only)
+        self.add("let tries = tries + 1", "end")
+        self.add("if failed eq 0", "let x = lo")
+        self.trial(capture_only)
+        self.add("while ok eq 1", "if lo le floor", "let hi = lo", "let done = 1", "break", "end",
+                 "let hi = lo", "let span = 2 * span", "let lo = hi - span", "if lo lt floor", "let lo = floor", "end", "let x = lo")
+        self.trial(capture_only)
+        self.add("end", "end")
+        self.add("if (failed eq 0) & (done eq 0)", f"while hi - lo gt {RESOLUTION:g}", "let x = (lo + hi) / 2")
+        self.trial(capture_only)
+        self.add("if ok eq 1", "let hi = x", "else", "let lo = x", "end", "end", "end")
+
+
+def predictors(i, j, done):
+    """((i, j'), (i', j), (i', j')) of searched neighbours, so that the value at (i, j) is v(i, j') + v(i', j) - v(i', j')."""
+    for other in (i - 1, i + 1):
+        for column in (j - 1, j + 1):
+            if {(i, column), (other, j), (other, column)} <= done:
+                return (i, column), (other, j), (other, column)
+    return None
+
+
+def deck(family, subject, corner, state_lines, capture):
+    """The family's deck and the pseudo-runs that name what each point prints."""
+    script = Script(family, subject, corner, capture)
+    script.add(f"let lead = {LEAD:g}", f"let push_out = {PUSH_OUT:g}", f"let wide = {WIDE:g}")
+    runs, previous, done = [], None, set()
+    for i, j in family.points():
+        constrained = CONSTRAINT_SLEWS[i]
+        related = CONSTRAINT_SLEWS[0 if family.pulse else j]
+        run = Run(family.kind, f"{family.name} at {constrained:g} ns and {related:g} ns", "")
+        for what in ("reference delay", "offset", "unbracketed", "trials"):
+            run.measures.append(what)
+        if script.capture:
+            run.measures += ["capture-only offset", "capture-only unbracketed"]
+        script.add(f"* {run.label}", f"let rc = {ramp(related):.6g}", f"let rp = {ramp(constrained):.6g}",
+                   f"let floor = {'rp + 1p' if family.pulse else '-1'}")
+        if family.pulse:
+            script.add("let rc = rp")
+        script.reference()
+        if previous is None:
+            seed = "floor" if family.pulse else "0"
+            script.add(f"let span = {FIRST_SPAN:g} + ref", f"let hi = {seed} + span", f"let lo = {seed} - span")
+        elif (neighbours := predictors(i, j, done)) is not None:
+            beside, above, diagonal = (f"v_{k}_{m}" for k, m in neighbours)
+            script.add(f"let span = {PREDICTED_SPAN:g}", f"let found = {beside} + {above} - {diagonal}",
+                       "let hi = found + span", "let lo = found - span")
+        else:
+            step = max(abs(CONSTRAINT_SLEWS[i] - CONSTRAINT_SLEWS[previous[0]]), abs(CONSTRAINT_SLEWS[j] - CONSTRAINT_SLEWS[previous[1]]))
+            span = SPAN + SPAN_PER_SLEW * step * NS
+            script.add(f"let span = {span:.6g}", f"let found = v_{previous[0]}_{previous[1]}", "let hi = found + span",
+                       "let lo = found - span")
+        script.add("if lo lt floor", "let lo = floor", "end", "if hi le floor", "let hi = floor + span", "end")
+        script.search()
+        at = len(runs)
+        script.add("let found = hi", "let unbracketed = failed", f"let v_{i}_{j} = found")
+        done.add((i, j))
+        script.add(f"echo ducat {at} 0 $&ref", f"echo ducat {at} 1 $&found", f"echo ducat {at} 2 $&unbracketed",
+                   f"echo ducat {at} 3 $&trials", "let trials = 0")
+        if script.capture:
+            script.add("let hi = found", "let span = 10p + 0.1 * ref", "let lo = found - span", "if lo lt floor", "let lo = floor", "end")
+            script.search(capture_only=True)
+            script.add("let captured = hi", "let captured_failed = failed",
+                       f"echo ducat {at} 4 $&captured", f"echo ducat {at} 5 $&captured_failed")
+        runs.append(run)
+        previous = (i, j)
+    extra = Run("trials", "capture-only trials", "")
+    extra.measures.append("trials")
+    script.add(f"echo ducat {len(runs)} 0 $&trials")
+    runs.append(extra)
+    circuit = subject.circuit(corner) + state_lines
+    lines = [f"* ducat.char {subject.name} {family.name} at {corner.name}", *spice.header(corner), *circuit,
+             f".option noinit {SEARCH_OPTIONS}", ".control", *script.lines, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", runs
+
+
+def search(family, subject, corner, state_lines, folder, context, capture):
+    """Runs the family's deck; returns (ngspice seconds, transients, input edges simulated)."""
+    text, runs = deck(family, subject, corner, state_lines, capture)
+    values, seconds = spice.simulate(text, folder, f"{context}, {family.name}", runs, name="search")
+    results, trials = {}, int(values[-1][0])
+    # a reference trial of a hold moves the clock alone
+    single = 0
+    for (i, j), run, found in zip(family.points(), runs, values):
+        if found[0] <= 0:
+            raise Failure(f"{context}: {run.label}: the reference clock-to-output delay is {found[0]:.4g} s")
+        if found[2]:
+            raise Failure(f"{context}: {run.label}: no offset up to {found[1] / NS:.4g} ns lets the cell pass")
+        entry = {"value": found[1], "reference": found[0]}
+        trials += int(found[3]) + 1
+        single += family.kind == "hold"
+        if len(found) > 4:
+            if found[5]:
+                raise Failure(f"{context}: {run.label}: the capture-only search found no bracket")
+            entry["capture_only"] = found[4]
+        results[i, j] = entry
+    family.results = results
+    return seconds, trials, 2 * trials - single
+
+
+# tables
+
+def tables(found):
+    """{pin: [timing groups]} from searched families; a pulse table is the worst of its cases."""
+    groups = {}
+    for family in found:
+        pin = family.pin
+        key = (family.related, family.timing_type)
+        group = groups.setdefault(pin, {}).setdefault(key, {"related": family.related, "type": family.timing_type, "tables": {}})
+        if family.pulse:
+            row = [family.results[i, 0]["value"] / NS for i in range(len(CONSTRAINT_SLEWS))]
+            known = group["tables"].get(family.table)
+            group["tables"][family.table] = row if known is None else [max(a, b) for a, b in zip(known, row)]
+        else:
+            if family.table in group["tables"]:
+                raise Failure(f"two searches give the {family.table} of {family.timing_type} of {pin}")
+            group["tables"][family.table] = [[family.results[i, j]["value"] / NS for j in range(len(CONSTRAINT_SLEWS))]
+                                             for i in range(len(CONSTRAINT_SLEWS))]
+    return {pin: list(kinds.values()) for pin, kinds in groups.items()}
+
+
+def capture_rows(name, found):
+    rows = []
+    for family in found:
+        if family.kind not in CAPTURE_KINDS:
+            continue
+        for (i, j), entry in sorted(family.results.items()):
+            if "capture_only" in entry:
+                rows.append((name, family.timing_type, family.table, CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j],
+                             entry["value"] / NS, entry["capture_only"] / NS))
+    return rows

@@ -1,0 +1,208 @@
+import pathlib
+import shutil
+import tempfile
+import types
+import unittest
+from unittest import mock
+
+from ducat.cells import Flop
+from ducat.char import Failure, characterise, constraints, liberty, logic
+from ducat.char.corners import Corner
+from ducat.char.measure import Subject
+from ducat.liberty import parse, table
+
+cases = pathlib.Path(__file__).parent / "cases"
+typical = Corner("typ_1p20V_27C", "tt", 1.2, 27.0)
+dual_edge = Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D", clear="!RESET_B")
+single_edge = Flop(clocked_on="CLK", next_state="D", clear="!RESET_B")
+
+
+def storage(flop, inputs=("CLK", "D", "RESET_B")):
+    return logic.Storage(flop, list(inputs), {"Q": "IQ", "Q_N": "IQN"})
+
+
+def kinds(found):
+    return sorted((family.timing_type, family.table, family.pin, family.case) for family in found)
+
+
+class Families(unittest.TestCase):
+    def test_dual_edge(self):
+        found = constraints.families(storage(dual_edge))
+        self.assertEqual(len(found), 18)
+        for edge in ("rising", "falling"):
+            for kind in ("setup", "hold"):
+                self.assertEqual({family.table for family in found if family.timing_type == f"{kind}_{edge}"},
+                                 {"rise_constraint", "fall_constraint"})
+            for kind in ("recovery", "removal"):
+                self.assertEqual([(family.pin, family.table) for family in found if family.timing_type == f"{kind}_{edge}"],
+                                 [("RESET_B", "rise_constraint")])
+        pulses = [(family.pin, family.table, family.capture_at) for family in found if family.pulse]
+        self.assertEqual(sorted(pulses), sorted([("CLK", "rise_constraint", 0)] * 2 + [("CLK", "fall_constraint", 0)] * 2
+                                                + [("RESET_B", "fall_constraint", 0)] * 2))
+
+    def test_single_edge(self):
+        found = constraints.families(storage(single_edge))
+        self.assertEqual(len(found), 12)
+        self.assertFalse([family for family in found if family.timing_type.endswith("falling")])
+        # a low clock pulse of a rising-edge flop captures on its second edge
+        self.assertEqual({family.capture_at for family in found if family.pin == "CLK" and family.table == "fall_constraint"}, {1})
+        self.assertEqual({family.capture_at for family in found if family.pin == "CLK" and family.table == "rise_constraint"}, {0})
+
+    def test_states_and_outcomes(self):
+        found = {(family.timing_type, family.table): family for family in constraints.families(storage(dual_edge))}
+        setup = found["setup_rising", "rise_constraint"]
+        self.assertEqual((setup.levels, setup.state, setup.expected), ({"CLK": 0, "D": 0, "RESET_B": 1}, 0, 1))
+        hold = found["hold_falling", "fall_constraint"]
+        # D is 1 at the edge and falls after it, so the falling edge must capture 1 over a stored 0
+        self.assertEqual((hold.levels, hold.state, hold.expected, hold.second), ({"CLK": 1, "D": 1, "RESET_B": 1}, 0, 1, ("D", 0)))
+        removal = found["removal_rising", "rise_constraint"]
+        self.assertEqual((removal.expected, removal.captured, removal.sign), (0, 1, 1))
+        recovery = found["recovery_falling", "rise_constraint"]
+        self.assertEqual((recovery.levels["RESET_B"], recovery.expected, recovery.sign), (0, 1, -1))
+
+    def test_no_data_pin(self):
+        with self.assertRaisesRegex(Failure, "no state lets a pulse of CLK capture 1"):
+            constraints.families(storage(Flop(clocked_on="CLK", next_state="1"), ("CLK", "RESET_B")))
+
+    def test_snake(self):
+        family = constraints.families(storage(dual_edge))[0]
+        self.assertEqual(family.points(), [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)])
+        pulse = next(family for family in constraints.families(storage(dual_edge)) if family.pulse)
+        self.assertEqual(pulse.points(), [(0, 0), (1, 0), (2, 0)])
+
+
+class Predictors(unittest.TestCase):
+    def test_three_neighbours(self):
+        done = {(0, 0), (0, 1), (0, 2), (1, 2)}
+        self.assertEqual(constraints.predictors(1, 1, done), ((1, 2), (0, 1), (0, 2)))
+
+    def test_missing_neighbour(self):
+        self.assertIsNone(constraints.predictors(1, 2, {(0, 0), (0, 1), (0, 2)}))
+        self.assertIsNone(constraints.predictors(0, 1, {(0, 0)}))
+
+
+def searched(family, values):
+    family.results = {(i, j): {"value": value * 1e-9} for (i, j), value in values.items()}
+    return family
+
+
+def grid(base):
+    return {(i, j): base + i + j / 10 for i in range(3) for j in range(3)}
+
+
+class Tables(unittest.TestCase):
+    def setUp(self):
+        self.found = constraints.families(storage(dual_edge))
+
+    def pick(self, timing_type, table, case=""):
+        return next(family for family in self.found if (family.timing_type, family.table, family.case) == (timing_type, table, case))
+
+    def test_setup_rows_are_the_constrained_slew(self):
+        family = searched(self.pick("setup_rising", "rise_constraint"), grid(0.1))
+        groups = constraints.tables([family])
+        self.assertEqual(groups["D"][0]["related"], "CLK")
+        self.assertEqual(groups["D"][0]["type"], "setup_rising")
+        rows = groups["D"][0]["tables"]["rise_constraint"]
+        self.assertAlmostEqual(rows[2][1], 2.2)
+        self.assertAlmostEqual(rows[1][2], 1.3)
+
+    def test_pulse_is_the_worst_case_in_both_orders(self):
+        first = searched(self.pick("min_pulse_width", "rise_constraint", "capturing 1"), {(0, 0): 0.2, (1, 0): 0.9, (2, 0): 4.2})
+        second = searched(self.pick("min_pulse_width", "rise_constraint", "capturing 0"), {(0, 0): 0.25, (1, 0): 0.8, (2, 0): 4.2})
+        for order in ([first, second], [second, first]):
+            with self.subTest(order=[family.case for family in order]):
+                row = constraints.tables(order)["CLK"][0]["tables"]["rise_constraint"]
+                self.assertEqual([round(value, 6) for value in row], [0.25, 0.9, 4.2])
+
+    def test_two_searches_of_one_table_fail(self):
+        family = searched(self.pick("hold_rising", "fall_constraint"), grid(0.0))
+        with self.assertRaisesRegex(Failure, "two searches give the fall_constraint of hold_rising of D"):
+            constraints.tables([family, family])
+
+    def test_liberty_groups(self):
+        chosen = [searched(self.pick("setup_falling", "rise_constraint"), grid(0.1)),
+                  searched(self.pick("min_pulse_width", "fall_constraint", "CLK at 0"), {(0, 0): 0.15, (1, 0): 0.9, (2, 0): 4.2})]
+        entry = {"capacitance": 0.001, "rise_capacitance": 0.001, "fall_capacitance": 0.001, "power": []}
+        found = {"name": "case_dff", "area": 1.0, "cell_leakage": 0.0, "leakage": [], "ports": ["D", "RESET_B", "Q"],
+                 "inputs": {"D": entry | {"constraints": constraints.tables(chosen)["D"]},
+                            "RESET_B": entry | {"constraints": constraints.tables(chosen)["RESET_B"]}},
+                 "outputs": {}, "loads": [0.001] * 7}
+        text = "\n".join(liberty.header(typical) + liberty.cell(found) + ["}"]) + "\n"
+        library = parse(text)
+        cell = library.find("cell", "case_dff")
+        timing = cell.find("pin", "D").each("timing")[0]
+        self.assertEqual(timing.get("timing_type"), "setup_falling")
+        setup = table(timing.find("rise_constraint", "constraint_3x3"))
+        self.assertEqual(setup.variables, ["constrained_pin_transition", "related_pin_transition"])
+        self.assertEqual([round(value, 6) for value in setup.values[2]], [2.1, 2.2, 2.3])
+        pulse = cell.find("pin", "RESET_B").each("timing")[0]
+        self.assertEqual(pulse.get("timing_type"), "min_pulse_width")
+        self.assertEqual(table(pulse.find("fall_constraint", "pulse_3")).values, [[0.15, 0.9, 4.2]])
+        self.assertIn("variable_1 : constrained_pin_transition;", text)
+
+
+class Search(unittest.TestCase):
+    """One grid point of a dual-edge flip-flop without reset, through ngspice."""
+
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+        cell = types.SimpleNamespace(name="char_det", inputs=["CLK", "D"], outputs=["Q", "Q_N"], drive=1,
+                                     flop=Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D"),
+                                     function={"Q": "IQ", "Q_N": "IQN"})
+        self.subject = Subject(cell, cases / "char_det.spice")
+        self.found = constraints.families(self.subject.storage)
+        self.family = next(family for family in self.found if (family.timing_type, family.table) == ("setup_rising", "rise_constraint"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def search(self, capture=False):
+        states, _, _ = constraints.set_states(self.subject, typical, [self.family], self.folder / "states", "case")
+        with mock.patch.object(constraints, "CONSTRAINT_SLEWS", [0.0186]):
+            return constraints.search(self.family, self.subject, typical, states[constraints.state_key(self.family)],
+                                      self.folder / "search", "case", capture)
+
+    def test_setup_with_capture_only(self):
+        seconds, transients, events = self.search(capture=True)
+        entry = self.family.results[0, 0]
+        self.assertTrue(20e-12 < entry["reference"] < 1e-9, entry)
+        self.assertTrue(-300e-12 < entry["value"] < 300e-12, entry)
+        # capture alone asks less of the data than capture within the push-out
+        self.assertLess(entry["capture_only"], entry["value"])
+        self.assertEqual(events, 2 * transients)
+
+    def test_unreachable_criterion_fails(self):
+        with mock.patch.object(constraints, "PUSH_OUT", 0.5), mock.patch.object(constraints, "EXPANSIONS", 2), \
+                self.assertRaisesRegex(Failure, "no offset up to .* lets the cell pass"):
+            self.search()
+
+    def test_reference_without_delay_fails(self):
+        rows = [[0.0, 1e-10, 0.0, 5.0]] * 9 + [[0.0]]
+        with mock.patch.object(constraints.spice, "simulate", return_value=(rows, 0.0)), \
+                self.assertRaisesRegex(Failure, "the reference clock-to-output delay is 0 s"):
+            constraints.search(self.family, self.subject, typical, [], self.folder / "garbled", "case", False)
+
+
+if __name__ == "__main__":
+    unittest.main()
+
+
+class Reports(unittest.TestCase):
+    def test_capture_report_rows(self):
+        found = constraints.families(storage(dual_edge))
+        setup = next(family for family in found if (family.timing_type, family.table) == ("setup_rising", "rise_constraint"))
+        removal = next(family for family in found if family.kind == "removal")
+        setup.results = {(i, j): {"value": 0.1e-9, "capture_only": -0.05e-9} for i in range(3) for j in range(3)}
+        removal.results = {(i, j): {"value": 0.2e-9} for i in range(3) for j in range(3)}
+        text = characterise.capture_report(typical, {"case_dff": [setup, removal]})
+        lines = text.splitlines()
+        self.assertTrue(lines[0].startswith("# generated by ducat.char at typ_1p20V_27C"))
+        self.assertEqual(lines[1], "cell,timing_type,table,constrained_slew_ns,related_slew_ns,criterion_ns,capture_only_ns")
+        self.assertEqual(len(lines), 2 + 9)
+        self.assertEqual(lines[3], "case_dff,setup_rising,rise_constraint,0.0186,0.51636,0.1,-0.05")
+
+    def test_cost_report_counts_edges(self):
+        costs = {("case_dff", "setup"): characterise.Cost(transients=10, events=20, seconds=2.0),
+                 ("case_dff", "delay"): characterise.Cost(transients=3, events=30, seconds=1.5)}
+        text = characterise.report(costs, 4.0, 2)
+        self.assertIn("13 transients, 50 input edges, 3.5 ngspice s in 4.0 s wall time with 2 workers", text)

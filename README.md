@@ -160,23 +160,113 @@ one process and one thread, in its own folder under `build/char/`.
 Flip-flops are characterised from a stored state reached by a planned sequence
 of input edges, with RESET_B low at the start. One transient at each grid point
 holds every capturing clock edge that moves the output (both edges for a DET
-cell) and every clearing edge of RESET_B from each side state. Each table
-takes the slowest event at each point. The clock pin's energy is measured with
-D equal to the stored state, for each edge, and the output energy per output
-edge is the whole event less the load's C V^2, as in the kit's Liberty.
-Leakage is measured for every input vector and stored state, each state set by
-a transient and held at the operating point. Constraint tables (setup, hold,
-recovery, removal and pulse width) are not characterised yet and stand in
-`signoff/pending`.
+cell) and every clearing edge of RESET_B from each side state. The edges that
+only lead from one measured state to the next take the fastest slew of the
+grid, and each table takes the slowest event at each point. The clock pin's
+energy is measured with D equal to the stored state, for each edge, and the
+output energy per output edge is the whole event less the load's C V^2, as in
+the kit's Liberty. Leakage is measured for every input vector and stored state,
+each state set by a transient and held at the operating point. Two faults of
+the specification for `ducat_det2r_1`, CLK and its complement swapped at the
+output multiplexer and one clocked inverter's output cut, are patches in
+`tests/faults/` that change the module and the stick diagram alike, so that LVS
+still matches and `signoff run` finds them in its logic check.
 
-The delay tables of `ducat_det2r_1` at slow_1p08V_125C took 91 transients and
-12 operating points, 91.5 s of wall time and 181 s of ngspice time on two
-cores (`taskset -c 0,1 python -m ducat.char --corner slow_1p08V_125C --jobs 2`,
-run on the cell's schematic netlist while its layout was drawn). Its two
-faults of the specification, CLK and its complement swapped at the output
-multiplexer and one clocked inverter's output cut, are patches in
-`tests/faults/` that change the module and the stick diagram alike, so that
-LVS still matches and `signoff run` finds them in its logic check.
+### Timing checks
+
+Setup and hold of D on each capturing clock edge, recovery and removal of
+RESET_B on each edge, and the minimum pulse widths of CLK high, CLK low and
+RESET_B low are searched at every corner. Setup, hold, recovery and removal are
+3 by 3 tables over the slews of the constrained pin (rows) and of the clock
+(columns) at 18.6 ps, 0.516 ns and 2.51 ns, the kit's first, second and last
+constraint slews. Pulse widths are tables of three points over the pin's own
+slew, as in the kit, and a pulse is never narrower than its own ramp, so it
+always reaches the rail.
+
+| check | the stored state before the edge | a trial passes where |
+|---|---|---|
+| setup, recovery | the value that D (or the release of RESET_B) changes | Q is past 50 % towards the new value 1.1 times the early-data clock-to-Q after the clock edge, stays past 50 % and ends within 10 % of the rail |
+| hold | the value other than the one D holds at the edge | the same, for the value of D at the edge |
+| removal | cleared, with D = 1 | Q stays below 50 % and ends within 10 % of 0 |
+| CLK pulse | the value other than D, which is held | Q takes the captured value in the same time and keeps it after the second edge |
+| RESET_B pulse | 1, with CLK low and with CLK high | Q falls in 1.1 times the clear delay of a long pulse and stays low |
+
+The early-data clock-to-Q is simulated at each grid point from the same stored
+state, with the data edge (or the release of RESET_B) 2 ns before the clock
+edge, and for a hold with D keeping its value. One transient walks to each
+stored state and writes the voltage of every node of the cell. Each trial
+starts from it, with the storage nodes and the outputs held by `.ic` lines and
+every other node given as a `.nodeset`, and simulates one capturing edge in a
+window that ends three early-data delays after the last input edge. A node
+that no device drives in that state, such as the node between the two series
+devices of a clocked inverter that is off, so starts from its leakage level as
+after a long idle, and not from the level that the walk happened to leave on
+it. Taken from the walk, such nodes moved a setup of `ducat_det2r_1` by up to
+3 ps. Each table is one ngspice deck
+whose control script runs the whole search to 1 ps. The first grid point is
+bracketed around zero, or the ramp for a pulse. Each later point is bracketed
+within 15 ps of the value that three searched neighbours predict
+(v(i, j') + v(i', j) - v(i', j')), or else around its neighbour's value, and a
+bracket that misses is doubled. The kit counterpart `sg13g2_dfrbp_1` gets the
+same tables for its rising edge.
+
+At the typical corner the search also finds the capture-only offset of each
+setup and hold entry, the method of *Low Power, Testable Dual Edge Triggered
+Flip-Flops* (section 3.2), at which Q merely ends at the new value.
+`reports/constraints_typ_1p20V_27C.csv` holds it beside the Liberty value for
+the Philips study. In the `make` run of this commit the two differ by 3 to
+245 ps for `ducat_det2r_1`, 38 ps at the median, which is the margin that
+finding S2 of the design review asks for.
+
+### Characterisation cost
+
+The cost of sequential characterisation was measured on `ducat_det2r_1` at
+slow_1p08V_125C on two cores (`taskset -c 0,1 python -m ducat.char --corner
+slow_1p08V_125C --jobs 2 ducat_det2r_1`, on its extracted netlist), first with
+the method as planned and then with the changes described below. Input edges
+count every edge of every input source that a transient simulates, which is
+what sets ngspice's time.
+
+| table kind | transients | input edges | ngspice s, first | transients | input edges | ngspice s, as changed |
+|---|---|---|---|---|---|---|
+| delay and slew, both edges | 91 | 2,184 | 314.7 | 91 | 2,184 | 270.6 |
+| clock energy | 7 | 49 | 4.5 | 7 | 49 | 4.5 |
+| stored states (one deck) | 10 | 27 | 2.8 | 10 | 27 | 2.7 |
+| leakage (12 operating points) | 0 | 0 | 3.9 | 0 | 0 | 3.9 |
+| setup, 4 tables | 478 | 956 | 112.4 | 403 | 806 | 83.2 |
+| hold, 4 tables | 467 | 898 | 94.9 | 416 | 796 | 73.2 |
+| recovery, 2 tables | 239 | 478 | 48.3 | 201 | 402 | 45.2 |
+| removal, 2 tables | 239 | 478 | 48.1 | 199 | 398 | 48.1 |
+| pulse width, 3 tables from 6 cases | 114 | 228 | 25.1 | 114 | 228 | 24.2 |
+| total | 1,645 | 5,298 | 654.5 | 1,441 | 4,890 | 555.6 |
+| wall time on 2 cores | | | 329.6 s | | | 281.5 s |
+
+Two things changed after the first run. A grid point whose three searched
+neighbours predict its value is bracketed within 15 ps of the prediction
+rather than around its neighbour's value, which saves about 13 % of the
+constraint trials. The edges of a delay run that only lead from one measured
+state to the next take the fastest slew of the grid rather than the grid
+point's slew, which saves about 14 % of the delay runs' time and moved no
+delay or slew by more than 1 ps. A looser truncation tolerance for the search
+(trtol=1 against 0.15) halved the time of a trial at the typical corner but
+moved a hold at the slow corner by up to 7 ps, more than the 5 ps of the
+cross-check, so it was not taken. The delay runs' ngspice time varies by about
+10 % between runs on a loaded machine, so part of their difference is noise.
+
+Over the four corners, `make characterisation JOBS=2` under `taskset -c 2,3`
+took 1,266 s of wall time and 2,505 s of ngspice time for the three cells
+(365, 303, 317 and 281 s of wall time at typ, slow 125 C, fast and slow 150 C),
+of which `ducat_det2r_1` took about 2,430 s, among them about 150 s for the
+capture-only searches at the typical corner. A constraint trial took 0.20 s at
+the slow corner and a grid point 11.3 trials with its reference, where the plan
+assumed 0.1 s and 6 trials, and the delay tables of one flip-flop took about
+19 CPU minutes over the four corners, where the plan assumed 10 for every
+cell. Scaled to the plan's 52 constraint tables and six sequential cells, each
+with delay tables as long as those of `ducat_det2r_1`, the four corners would
+take about 12,000 s of ngspice time, about 100 minutes on two cores, against the
+16 minutes that the plan budgets for characterisation. The projection does not
+fit, the changes above are not enough, and `check:characterisation_cost` stays
+on the pending list with these figures.
 
 The clock buffer's rise and fall delays are matched from fast input edges up
 to 0.33 ns (20 % to 80 %). The `clkbuf` bench holds both, the latter in the
@@ -229,7 +319,8 @@ package was removed from the environment again.
 | `ducat.kit` | an unknown or absent kit cell stops the counterpart step | `make test` (kit), unit tests |
 | `ducat.energy` | the clock buffer's internal energy of each edge within 35 % of a hand calculation from the extracted capacitance and the kit's zero-bias model constants | `make test` (crosscheck), unit tests |
 | `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit; a flip-flop whose output does not follow its flop description stops it too | unit tests |
-| `ducat.liberty.check_every_edge` | every DET cell of the typical Liberty has arcs from both clock edges to every output that shows its state | unit tests |
+| `ducat.liberty.check_every_edge` | every DET cell of the typical Liberty has arcs from both clock edges to every output that shows its state, and every flip-flop has the setup and hold of each data pin and the recovery and removal of its clear on each capturing edge | unit tests |
+| `constraints` bench (`ducat.constraint_deck`, `tests/cases/constraints.sp`) | every setup, hold, recovery, removal and pulse width of `ducat_det2r_1` at one grid point (18.6 ps on the constrained pin, 0.516 ns on the clock) passes at its Liberty value plus 5 ps and fails at minus 5 ps, judged by the characteriser's criterion in a deck written by hand, at every corner | `signoff run` (row `constraint_crosscheck`), unit tests |
 | `ducat.layout.labels` | each storage node named in a module is a labelled net that reaches diffusion, and storage diffusions keep 1.0 um | unit tests |
 | `ducat.access` | every signal pin of every cell is routed by OpenROAD's detailed router on the `ihp-sg13g2` platform of OpenROAD-flow-scripts, Metal2 to Metal5, with each cell at seven offsets of the Metal2 track grid in both row orientations, with no pin left without an access point and no violation | `make test` (access), unit tests |
 | ring contact gaps | at most 0.50 um, or 0.75 um where exactly one Metal1 wire crosses, on both inner ring segments | the layout generator, unit tests |
