@@ -16,7 +16,10 @@ drawing the first ringed cell, ``ducat_det2r_1``, each shown by the kit's DRC
 deck on the generated layout. Findings W1 to W3 come from the review of that
 cell at commit 1b0f210, each shown by a run of that commit. Finding C1 comes
 from the first runs of the independent constraints deck against the first
-constraint tables of ``ducat_det2r_1``.
+constraint tables of ``ducat_det2r_1``. Findings T1 to T5 come from the
+review of the constraint tables before commit b2a30fd, each shown by a run of
+the reviewer's own deck, which walks each state from reset without ``.ic`` and
+bisects to 0.25 ps, or by reading the committed files.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +380,49 @@ constraint tables of ``ducat_det2r_1``.
        ``.ic`` and gives every other node as a ``.nodeset``, and the deck's
        setup and recovery references change the data 2 ns before the edge.
      - The ``constraints`` bench at all four corners in ``signoff run``.
+   * - T1
+     - A stored state depended on the walk that reached it. Taken from the
+       walk by ``.ic``, nodes that no device drives kept its levels
+       (``xdut.pb`` 0.63 V where the operating point gives 1.08 V at slow
+       150 C), so the recovery of RESET_B before the falling edge at 2.51 ns
+       on both pins came out -129.6 ps, against -139.5 ps from the operating
+       point, and a setup at slow 150 C moved by 21 ps between two walks to
+       the same state.
+     - medium
+     - The fix of C1: only the storage nodes and the outputs are held by
+       ``.ic``, and every other node starts from the operating point. The
+       tables of b2a30fd give -139.0 ps for that recovery, and the
+       reviewer's four other cases are within 1 ps of the operating point.
+     - The ``constraints`` bench at all four corners. A slow-slew point of
+       the bench was suggested and is not added, since the bench tests one
+       grid point.
+   * - T2
+     - The README's CI times still gave 608 s of characterisation on 2
+       cores, from before the constraint tables.
+     - medium
+     - ``make test`` was timed again on clean clones on 8 and on 2 cores.
+     - The README, section CI time.
+   * - T3
+     - The README gave the capture-only margin as 40 to 230 ps, where the
+       report holds 3.4 to 243.0 ps.
+     - low
+     - The range is restated from the report of the ``make`` run of b2a30fd.
+     - The README, section Timing checks.
+   * - T4
+     - The pending rows ``ducat:spec:constraint_crosscheck`` and
+       ``case:setup_hold_delay`` still said that the flip-flop had no
+       constraint tables, and the S2 row claimed a bench run that no run
+       showed yet.
+     - low
+     - Both rows are removed now that the bench passes at all four corners
+       in ``signoff run``.
+     - ``.ci/run`` on a clean clone of b2a30fd.
+   * - T5
+     - The projected characterisation time for the six sequential cells is
+       about 100 minutes on 2 cores against the 16 that the plan budgets, so
+       the method has not been changed far enough.
+     - medium
+     - None yet. The delay runs take half of the time and a grid point of
+       the search 11.3 trials against the plan's 6. The pending row
+       ``check:characterisation_cost`` stands with the measured figures.
+     - The budget runs in the README, section Characterisation cost.

@@ -86,10 +86,12 @@ of SIGNOFF OPEN means that everything that failed is on the pending list.
 | `lef/` | LEF abstracts | `ducat.lef` |
 | `build/extracted/` | extracted netlists (not committed) | `signoff extract` |
 | `lib/` | Liberty, one file per corner | `ducat.char` |
-| `verilog/` | Verilog models with specify blocks, from the typical Liberty | `ducat.verilog` |
+| `verilog/` | Verilog models with specify blocks and timing checks, from the typical Liberty | `ducat.verilog` |
+| `reports/constraints_typ_1p20V_27C.csv` | each setup and hold at the typical corner beside its capture-only offset, for the Philips study | `ducat.char` |
 | `build/kit/` | Liberty of the kit counterparts at two corners (not committed) | `ducat.kit` |
 | `doc/cells/` | datasheets | `ducat.datasheet` |
 | `benches/` | the `clkbuf` and `coldrv` benches of the specification, `kitbuf` and `det2r` | hand |
+| `tests/cases/constraints.sp` | the deck of the `constraints` bench, run by `ducat.constraint_deck` | hand |
 | `rules/row.drc` | the row rules as a KLayout DRC deck | hand |
 
 The row rules are stated once in `ducat/tech.py`, and the layout generator, the
