@@ -380,6 +380,10 @@ bisects to 0.25 ps, or by reading the committed files.
        ``.ic`` and gives every other node as a ``.nodeset``, and the deck's
        setup and recovery references change the data 2 ns before the edge.
      - The ``constraints`` bench at all four corners in ``signoff run``.
+       With every setup, hold, recovery and removal value of the grid point
+       moved by 4 ps either way, the bench of e44f273 still found no miss
+       at typ, slow 125 C and slow 150 C, so the deck's pass boundary lies
+       within 1 ps of each of those values there.
    * - T1
      - A stored state depended on the walk that reached it. Taken from the
        walk by ``.ic``, nodes that no device drives kept its levels
@@ -406,7 +410,8 @@ bisects to 0.25 ps, or by reading the committed files.
      - The README gave the capture-only margin as 40 to 230 ps, where the
        report holds 3.4 to 243.0 ps.
      - low
-     - The range is restated from the report of the ``make`` run of b2a30fd.
+     - The range is restated from the report of the ``make`` run, which now
+       holds the first row of each setup and hold table (3.4 to 130.9 ps).
      - The README, section Timing checks.
    * - T4
      - The pending rows ``ducat:spec:constraint_crosscheck`` and

@@ -392,7 +392,9 @@ def deck(family, subject, corner, state_lines, capture):
         run = Run(family.kind, f"{family.name} at {constrained:g} ns and {related:g} ns", "")
         for what in ("reference delay", "offset", "unbracketed", "trials"):
             run.measures.append(what)
-        if script.capture:
+        # the capture-only offsets of the study are taken along the first row, the fastest data edge
+        capture = script.capture and i == 0
+        if capture:
             run.measures += ["capture-only offset", "capture-only unbracketed"]
         script.add(f"* {run.label}", f"let rc = {ramp(related):.6g}", f"let rp = {ramp(constrained):.6g}",
                    f"let floor = {'rp + 1p' if family.pulse else '-1'}")
@@ -418,7 +420,7 @@ def deck(family, subject, corner, state_lines, capture):
         done.add((i, j))
         script.add(f"echo ducat {at} 0 $&ref", f"echo ducat {at} 1 $&found", f"echo ducat {at} 2 $&unbracketed",
                    f"echo ducat {at} 3 $&trials", "let trials = 0")
-        if script.capture:
+        if capture:
             script.add("let hi = found", "let span = 10p + 0.1 * ref", "let lo = found - span", "if lo lt floor", "let lo = floor", "end")
             script.search(capture_only=True)
             script.add("let captured = hi", "let captured_failed = failed",

@@ -49,7 +49,12 @@ cell, `ducat_det2r_1` is 30.72 um wide (116.1 um2), 2.2 times
 `sg13g2_dfrbp_1` characterised by the same flow. Its devices are 0.28 um (NMOS)
 and 0.45 um (PMOS) wide where the rings leave no more, the two clock inverters
 take about 190 ps of the path, and Q follows Q_N through a second inverter. D
-loads 9.5 fF, because it drives both pass gates directly.
+loads 9.5 fF, because it drives both pass gates directly. In the `make` run of
+commit b2a30fd the clock pin's own energy with the data held, 29.7 fJ on the
+rising and 21.0 fJ on the falling edge at the typical corner, comes to 25.4 fJ
+per capture against 22.6 fJ for `sg13g2_dfrbp_1` from the same flow, so the
+saving of a DET cell lies in the clock net, which switches at half the rate,
+and not in the cell.
 
 | pin | direction | function |
 |---|---|---|
@@ -87,7 +92,7 @@ of SIGNOFF OPEN means that everything that failed is on the pending list.
 | `build/extracted/` | extracted netlists (not committed) | `signoff extract` |
 | `lib/` | Liberty, one file per corner | `ducat.char` |
 | `verilog/` | Verilog models with specify blocks and timing checks, from the typical Liberty | `ducat.verilog` |
-| `reports/constraints_typ_1p20V_27C.csv` | each setup and hold at the typical corner beside its capture-only offset, for the Philips study | `ducat.char` |
+| `reports/constraints_typ_1p20V_27C.csv` | the first row of each setup and hold table at the typical corner beside its capture-only offset, for the Philips study | `ducat.char` |
 | `build/kit/` | Liberty of the kit counterparts at two corners (not committed) | `ducat.kit` |
 | `doc/cells/` | datasheets | `ducat.datasheet` |
 | `benches/` | the `clkbuf` and `coldrv` benches of the specification, `kitbuf` and `det2r` | hand |
@@ -213,12 +218,22 @@ bracket that misses is doubled. The kit counterpart `sg13g2_dfrbp_1` gets the
 same tables for its rising edge.
 
 At the typical corner the search also finds the capture-only offset of each
-setup and hold entry, the method of *Low Power, Testable Dual Edge Triggered
-Flip-Flops* (section 3.2), at which Q merely ends at the new value.
+setup and hold entry along the first row of the tables (the fastest edge of
+D), the method of *Low Power, Testable Dual Edge Triggered Flip-Flops*
+(section 3.2), at which Q merely ends at the new value.
 `reports/constraints_typ_1p20V_27C.csv` holds it beside the Liberty value for
 the Philips study. In the `make` run of this commit the two differ by 3 to
-245 ps for `ducat_det2r_1`, 38 ps at the median, which is the margin that
-finding S2 of the design review asks for.
+131 ps for `ducat_det2r_1`, 8 ps at the median, which is the margin that
+finding S2 of the design review asks for. The other two rows are left out of
+the report to save about 90 s of CI time on two cores.
+
+The `constraints` bench tests every check of `ducat_det2r_1` at one grid point
+at its Liberty value plus and minus 5 ps, in a deck written by hand (see
+Checks of the project's own). With every setup, hold, recovery and removal
+value of that point moved by 4 ps either way, the bench of commit e44f273
+still found no miss at typ, slow 125 C and slow 150 C, so the deck's pass
+boundary lies within 1 ps of the characterised values there. Pulse widths
+were not moved.
 
 ### Characterisation cost
 
@@ -259,7 +274,11 @@ Over the four corners, `make characterisation JOBS=2` under `taskset -c 2,3`
 took 1,266 s of wall time and 2,505 s of ngspice time for the three cells
 (365, 303, 317 and 281 s of wall time at typ, slow 125 C, fast and slow 150 C),
 of which `ducat_det2r_1` took about 2,430 s, among them about 150 s for the
-capture-only searches at the typical corner. A constraint trial took 0.20 s at
+capture-only searches of every setup and hold entry at the typical corner.
+That run still held every node of a stored state by `.ic` (see finding C1 of
+the design review). In the 2-core CI run of commit e44f273 the same step took
+1,598 s (469, 390, 356 and 379 s), beside other runs on the machine's other
+cores. The capture-only searches now cover the first row of each table only. A constraint trial took 0.20 s at
 the slow corner and a grid point 11.3 trials with its reference, where the plan
 assumed 0.1 s and 6 trials, and the delay tables of one flip-flop took about
 19 CPU minutes over the four corners, where the plan assumed 10 for every
@@ -339,29 +358,32 @@ an error of 1.3 times, which stays a listed miss (`tests.test_energy`, case
 
 CI must end within 60 minutes on 2 cores. The table gives the wall time of each
 step of `.ci/run` on clean clones with an empty HOME, on this machine: on its 8
-cores at commit 2c36eea, and limited to 2 cores by `taskset -c 0,1` at commit
-1b0f210, which lacks the access step and the later D pin pad. A review of
-1b0f210 ran beside the 2-core run on two other cores. The access step alone
-took 64 s on the same two cores (`taskset -c 0,1 python -m ducat.access` on the
-three cells of 2c36eea), because the detailed router runs on one core.
+cores at commit b2a30fd, and limited to 2 cores by `taskset -c 0,1` at commit
+e44f273, which differs from b2a30fd in documents only. Other runs used the
+machine's other cores during part of the 2-core run, as during the 8-core run a
+review used two of its cores. The capture-only searches were cut to the first
+row of each table after these runs, which saves about 90 s on 2 cores.
 
-| step | 8 cores (2c36eea) | 2 cores (1b0f210) |
+| step | 8 cores (b2a30fd) | 2 cores (e44f273) |
 |---|---|---|
-| `make setup` (venv and packages) | 23 s | 22 s |
-| layouts (netlists, GDS, LEF, row rules) | 11 s | 13 s |
-| pin access routed by OpenROAD | 61 s | not in that commit |
-| extraction | 3 s | 3 s |
-| characterisation, 4 corners | 182 s | 608 s |
-| kit counterparts, 2 corners | 73 s | 231 s |
-| Verilog models | 0 s | 0 s |
-| datasheets for the rebuilt check | 3 s | 2 s |
-| unit tests | 45 s | 41 s |
-| cross-checks | 36 s | 36 s |
-| `signoff run` | 199 s | 587 s |
-| total of `make test` | 613 s | 1522 s |
+| `make setup` (venv and packages) | 20 s | 23 s |
+| layouts (netlists, GDS, LEF, row rules) | 10 s | 14 s |
+| pin access routed by OpenROAD | 62 s | 69 s |
+| extraction | 4 s | 3 s |
+| characterisation, 4 corners | 490 s | 1,598 s |
+| kit counterparts, 2 corners | 116 s | 378 s |
+| Verilog models | 1 s | 1 s |
+| datasheets for the rebuilt check | 2 s | 2 s |
+| unit tests | 177 s | 230 s |
+| cross-checks | 35 s | 37 s |
+| `signoff run` | 219 s | 673 s |
+| total of `make test` | 1,116 s | 3,005 s |
 
-The flip-flop now takes most of the time. Its delay tables cost 91 transients
-a corner, and `sg13g2_dfrbp_1` as its counterpart about as many. Of
-`signoff run` at 2c36eea on 8 cores, the arcs check took 177 s and the two
-planted faults 21 s. The constraint tables of the flip-flop are not
-characterised yet and are not in these figures.
+The flip-flop takes most of the time. At each corner its delay tables cost 91
+transients and its constraint tables about 1,330, and `sg13g2_dfrbp_1` as its
+counterpart about 90 and 700. The `constraints` bench runs the hand-written deck
+once for each corner inside `signoff run`, about a minute each on one core, and
+its unit tests run it four more times at the typical corner. With 50 minutes on
+2 cores for one flip-flop, the library cannot take another sequential cell
+within the 60 minutes until the cost of characterisation comes down (see
+Characterisation cost).
