@@ -90,6 +90,15 @@ def grid(base):
     return {(i, j): base + i + j / 10 for i in range(3) for j in range(3)}
 
 
+class Brackets(unittest.TestCase):
+    def test_flags(self):
+        constraints.unbracketed([3e-10, 1e-10, 0], 2, "case", "point", "")
+        with self.assertRaisesRegex(Failure, "case: point: no offset up to 0.1 ns lets the cell pass"):
+            constraints.unbracketed([3e-10, 1e-10, 1], 2, "case", "point", "")
+        with self.assertRaisesRegex(Failure, "every capture-only offset down to -0.2 ns lets the cell pass"):
+            constraints.unbracketed([3e-10, 1e-10, 0, 5, -2e-10, 2], 5, "case", "point", "capture-only ")
+
+
 class Tables(unittest.TestCase):
     def setUp(self):
         self.found = constraints.families(storage(dual_edge))

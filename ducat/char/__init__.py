@@ -7,6 +7,9 @@ def loads(drive):
     """The kit's load grid for a drive strength: all but the first point scale with the drive."""
     return [LOADS[0]] + [round(load * drive, 6) for load in LOADS[1:]]
 
+# the kit's first, second and last constraint slews (ns), for 3 by 3 tables
+CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
+
 # share of the swing between the slew thresholds, so a straight ramp lasts slew / 0.6
 SLEW_SPAN = 0.6
 

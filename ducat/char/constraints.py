@@ -3,12 +3,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ducat.char import SLEW_SPAN, SLEWS, Failure, logic, sequential, spice
-from ducat.char.measure import NS, node
+from ducat.char import CONSTRAINT_SLEWS, SLEWS, Failure, logic, sequential, spice
+from ducat.char.measure import NS, node, ramp
 from ducat.char.spice import Run
 
-# the kit's first, second and last constraint slews (ns), for 3 by 3 tables
-CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
 RESOLUTION = 1e-12
 # clock-to-Q may grow by this share over its value with early data before a trial fails
 PUSH_OUT = 1.1
@@ -20,7 +18,7 @@ END_SHARE = 0.1
 LEAD = 50e-12
 # a pulse that the reference trial holds for this long is taken as wide
 WIDE = 2e-9
-# a search that never brackets its threshold within this many doublings fails
+# a search that never brackets its threshold within this many doublings, either way, fails
 EXPANSIONS = 8
 # the bracket around a neighbour's value: a fixed span and a share of the slew step between the points
 SPAN = 10e-12
@@ -30,18 +28,14 @@ PREDICTED_SPAN = 15e-12
 # the first grid point of a table starts from this span, at least, around zero or the ramp
 FIRST_SPAN = 0.2e-9
 STATE_REST = 1.0e-9
-# the longest time step of a trial
-STEP = 10e-12
+# the longest time step of a trial, as a share of its window
+STEPS = 50
 # trtol=1 halves the time of a trial but moves a hold at the slow corner by up to 7 ps, more than the cross-check's 5 ps
 SEARCH_OPTIONS = spice.TRAN_OPTIONS
 CAPTURE_KINDS = ("setup", "hold")
 VECTORS = ("x", "ref", "tq", "lo", "hi", "span", "ok", "tries", "done", "failed", "trials", "found", "unbracketed", "captured",
            "captured_failed", "rc", "rp", "tr", "tc", "tcap", "tlast", "tend", "tdl", "tfinal", "tstep", "floor", "shift",
            "start_r", "start_c", "end_r", "end_c", "t1", "t2", "t3", "t4")
-
-
-def ramp(slew):
-    return slew * NS / SLEW_SPAN
 
 
 @dataclass
@@ -221,14 +215,15 @@ def families(storage):
     return capture_families(storage, out) + clear_families(storage, out) + pulse_families(storage, out)
 
 
-# stored states, each set by a transient and handed to the trials as .ic lines
+# stored states, each set by a transient and handed to the trials as .ic and .nodeset lines
 
 def state_key(family):
     return sequential.key(family.levels, family.state)
 
 
 def set_states(subject, corner, chosen, folder, context):
-    """Runs one deck that walks to every start state and writes its node voltages; returns {state key: .ic lines}."""
+    """Runs one deck that walks to every start state and writes its node voltages; returns ({state key: .ic and
+    .nodeset lines}, ngspice seconds, input edges)."""
     storage, keys = subject.storage, []
     for family in chosen:
         if state_key(family) not in keys:
@@ -322,7 +317,7 @@ class Script:
             points = moved.get(pin, f"0 {family.levels[pin] * vdd:g} $&tend {family.levels[pin] * vdd:g}")
             lines.append(f"alter @vin_{node(pin)}[pwl] = [ {points} ]")
         self.add(*lines)
-        self.add(f"let tstep = {STEP:g}", "tran $&tstep $&tend 0 $&tstep")
+        self.add(f"let tstep = tend / {STEPS}", "tran $&tstep $&tend 0 $&tstep")
 
     def reference(self):
         family, vdd = self.family, self.vdd
@@ -361,15 +356,25 @@ class Script:
                  "let lo = hi", "let span = 2 * span", "let hi = hi + span", "let x = hi")
         self.trial(capture_only)
         self.add("let tries = tries + 1", "end")
-        self.add("if failed eq 0", "let x = lo")
+        self.add("if failed eq 0", "let x = lo", "let tries = 0")
         self.trial(capture_only)
         self.add("while ok eq 1", "if lo le floor", "let hi = lo", "let done = 1", "break", "end",
+                 f"if tries ge {EXPANSIONS}", "let failed = 2", "break", "end", "let tries = tries + 1",
                  "let hi = lo", "let span = 2 * span", "let lo = hi - span", "if lo lt floor", "let lo = floor", "end", "let x = lo")
         self.trial(capture_only)
         self.add("end", "end")
         self.add("if (failed eq 0) & (done eq 0)", f"while hi - lo gt {RESOLUTION:g}", "let x = (lo + hi) / 2")
         self.trial(capture_only)
         self.add("if ok eq 1", "let hi = x", "else", "let lo = x", "end", "end", "end")
+
+
+
+def unbracketed(found, flag, context, label, what):
+    if found[flag] == 1:
+        raise Failure(f"{context}: {label}: no {what}offset up to {found[flag - 1] / NS:.4g} ns lets the cell pass")
+    if found[flag] == 2:
+        raise Failure(f"{context}: {label}: every {what}offset down to {found[flag - 1] / NS:.4g} ns lets the cell pass, "
+                      "so the search finds no bound")
 
 
 def predictors(i, j, done):
@@ -447,14 +452,12 @@ def search(family, subject, corner, state_lines, folder, context, capture):
     for (i, j), run, found in zip(family.points(), runs, values):
         if found[0] <= 0:
             raise Failure(f"{context}: {run.label}: the reference clock-to-output delay is {found[0]:.4g} s")
-        if found[2]:
-            raise Failure(f"{context}: {run.label}: no offset up to {found[1] / NS:.4g} ns lets the cell pass")
+        unbracketed(found, 2, context, run.label, "")
         entry = {"value": found[1], "reference": found[0]}
         trials += int(found[3]) + 1
         single += family.kind == "hold"
         if len(found) > 4:
-            if found[5]:
-                raise Failure(f"{context}: {run.label}: the capture-only search found no bracket")
+            unbracketed(found, 5, context, run.label, "capture-only ")
             entry["capture_only"] = found[4]
         results[i, j] = entry
     family.results = results

@@ -1,12 +1,10 @@
-from ducat.char import LOADS, SLEWS
+from ducat.char import CONSTRAINT_SLEWS, LOADS, SLEWS
 
 DELAY_TEMPLATE = "delay_7x7"
 ENERGY_TEMPLATE = "energy_7x7"
 INPUT_ENERGY_TEMPLATE = "input_energy_7"
 CONSTRAINT_TEMPLATE = "constraint_3x3"
 PULSE_TEMPLATE = "pulse_3"
-# the kit's first, second and last constraint slews
-CONSTRAINT_SLEWS = [0.0186, 0.51636, 2.5074]
 MAX_TRANSITION = SLEWS[-1]
 FF_ORDER = ("clocked_on", "clocked_on_also", "next_state", "clear")
 

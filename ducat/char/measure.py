@@ -38,6 +38,11 @@ def pull(pin):
     return f"v(g_{n})*(v({n})-v(t_{n}))"
 
 
+def ramp(slew):
+    """The length in seconds of a straight ramp whose 20 % to 80 % slew is given in ns."""
+    return slew * NS / SLEW_SPAN
+
+
 def subcircuit_ports(path, name):
     path = Path(path)
     if not path.is_file():
@@ -106,7 +111,7 @@ class Sequence:
 
     def __init__(self, subject, corner, levels, slew):
         self.subject, self.vdd = subject, corner.vdd
-        self.ramp = slew * NS / SLEW_SPAN
+        self.ramp = ramp(slew)
         self.time = LEAD
         self.levels = dict(levels)
         self.points = {pin: [(0.0, levels[pin] * self.vdd)] for pin in subject.inputs}

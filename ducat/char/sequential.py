@@ -4,8 +4,8 @@ import itertools
 import re
 from dataclasses import dataclass
 
-from ducat.char import LOADS, SLEW_SPAN, SLEWS, Failure, logic, spice
-from ducat.char.measure import NS, PF, SETTLED, Sequence, coulombs, crossing, drawn, hold, joules, node, supply, timing
+from ducat.char import LOADS, SLEWS, Failure, logic, spice
+from ducat.char.measure import PF, SETTLED, Sequence, coulombs, crossing, drawn, hold, joules, node, ramp, supply, timing
 from ducat.char.spice import Run
 
 # an input that does not move an output is given this long before the next edge, so that every clock and
@@ -182,7 +182,7 @@ def walk(subject, corner, run, steps, slew, loads, charges=False, rest=0.0):
         moved = {out: shown[out] for out in subject.outputs if shown[out] is None or before[out] != shown[out]}
         settle = max([hold(loads.get(out, LOADS[0])) for out in moved] + [SETTLE])
         # an edge that only leads to the next measured state takes the fastest slew, which simulates the quickest
-        window = sequence.edge({pin: level}, settle, None if probe is not None or charges else SLEWS[0] * NS / SLEW_SPAN)
+        window = sequence.edge({pin: level}, settle, None if probe is not None or charges else ramp(SLEWS[0]))
         what = f"{edge_text(pin, level)} at {window.middle / 1e-9:.4g} ns"
         for out, value in shown.items():
             if value is not None:

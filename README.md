@@ -362,7 +362,11 @@ cores at commit b2a30fd, and limited to 2 cores by `taskset -c 0,1` at commit
 e44f273, which differs from b2a30fd in documents only. Other runs used the
 machine's other cores during part of the 2-core run, as during the 8-core run a
 review used two of its cores. The capture-only searches were cut to the first
-row of each table after these runs, which saves about 90 s on 2 cores.
+row of each table after these runs, which saves about 90 s on 2 cores. Those
+two commits also held the search's time step to 10 ps, a leftover of a test of
+the step size that moved no table by more than 1 ps; the step is back at a
+fiftieth of the window since, which made the slow corner about a third faster
+on 8 cores.
 
 | step | 8 cores (b2a30fd) | 2 cores (e44f273) |
 |---|---|---|
