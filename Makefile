@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 BASE_PYTHON := $(shell command -v python3.11 || command -v python3)
 CONFIG := signoff/ducat.toml
-CELLS := ducat_clkbuf_4 ducat_coldrv_4 ducat_det2r_1
+CELLS := ducat_clkbuf_4 ducat_coldrv_4 ducat_det2r_1 ducat_dettog_1
 CORNERS := typ_1p20V_27C slow_1p08V_125C fast_1p32V_m40C slow_1p08V_150C
 TYPICAL := typ_1p20V_27C
 # the corners at which the kit counterparts are characterised for the datasheets
@@ -114,9 +114,13 @@ extraction: $(EXTRACTED)
 characterisation: $(LIBS)
 models: $(MODELS)
 
-# every signal pin of every cell routed by OpenROAD at each offset of the Metal2 grid, in both row orientations
-access: .venv/done $(LEFS)
-	$(PYTHON) -m ducat.access --out build/access $(LEFS:%=--lef %) $(CELLS)
+# every signal pin of every cell routed by OpenROAD at each offset of the Metal2 grid, in both row orientations; each
+# cell has a design of its own, since the four cells' pins in one design left the global router congested
+access: $(CELLS:%=build/access/%.done)
+
+build/access/%.done: .venv/done build/lef/%.lef
+	$(PYTHON) -m ducat.access --out build/access/$* --lef build/lef/$*.lef $*
+	touch $@
 
 rowcheck: .venv/done $(GDS)
 	$(PYTHON) -m ducat.rowcheck --reports build/rowcheck $(GDS)

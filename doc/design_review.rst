@@ -19,7 +19,11 @@ from the first runs of the independent constraints deck against the first
 constraint tables of ``ducat_det2r_1``. Findings T1 to T5 come from the
 review of the constraint tables before commit b2a30fd, each shown by a run of
 the reviewer's own deck, which walks each state from reset without ``.ic`` and
-bisects to 0.25 ps, or by reading the committed files.
+bisects to 0.25 ps, or by reading the committed files. Findings G1 to G5 come
+from characterising the toggle bit ``ducat_dettog_1``, each shown by a run of
+the characteriser or of a bench on its extracted netlist. Findings X1 to X10 come
+from the review of that work before it was committed, each shown by a run of
+the reviewer's or by reading the files.
 
 .. list-table::
    :header-rows: 1
@@ -431,3 +435,154 @@ bisects to 0.25 ps, or by reading the committed files.
        the search 11.3 trials against the plan's 6. The pending row
        ``check:characterisation_cost`` stands with the measured figures.
      - The budget runs in the README, section Characterisation cost.
+   * - G1
+     - ``sg13g2_xor2_1``, a part of the kit bit beside ``ducat_dettog_1``,
+       stopped the characteriser at the typical corner: A to X with B low at
+       18.6 ps and 300 fF was still at 1.133 V at the end of its window,
+       4.62 ns after the edge. The window allowed 1 ns plus 12 kOhm times the
+       load, and the kit's own tables give this gate a 2.45 ns rise slew at
+       300 fF.
+     - high
+     - The settling allowance is 2 ns plus 25 kOhm times the load for every
+       cell, which changes no delay or slew, since those are taken within the
+       window.
+     - ``make kit`` in ``make test``, which characterises the gate at two
+       corners.
+   * - G2
+     - At slow 125 C the walk to the stored state ``!CLK&RESET_B&!T`` storing
+       1 of ``ducat_dettog_1`` found Q at -0.009 V at the end of the window
+       of a falling clock edge, 1 ns after it, because the cell's
+       clock-to-output at the lightest load is longer than that.
+     - high
+     - The same allowance of 2 ns (finding G1).
+     - ``make characterisation`` at slow 125 C and slow 150 C.
+   * - G3
+     - The first tolerance between a walked edge and the same edge started
+       from its stored state, 2 ps or 2 %, stopped the typical corner: the
+       clear of ``ducat_dettog_1`` with CLK high and T low took 582.8 ps from
+       its stored state and 567.3 ps in the walk (2.7 %). The walk left the
+       node between the NMOS pair of the enabled multiplexer half at 0.83 V
+       and others below ground, where the stored state takes their idle
+       levels.
+     - medium
+     - Where the stored state is slower than the walk, the tolerance is the
+       2 ps or 5 % that sign-off's arcs check allows any table entry, which a
+       stored state at a wrong level still exceeds by far or fails on an
+       output's end level. The stored state stands for a bit that has idled,
+       as in finding C1. Where it is faster, so that the table would be
+       optimistic, the tolerance stays at 2 ps or 2 % (finding X5).
+     - ``tests/test_char.py`` (``Agreement``), and every corner of ``make
+       characterisation``.
+   * - G4
+     - The search of the CLK high pulse of ``ducat_dettog_1`` never
+       bracketed (no offset up to 212.5 ns passed), because the pulse's
+       second edge toggles Q back, which the criterion of a D flip-flop's
+       pulse reads as a lost capture.
+     - high
+     - A clock pulse of a cell whose second edge captures again passes where
+       Q crosses 50 % towards the first capture's level and ends within
+       10 % of the level after both captures.
+     - ``tests/test_constraints.py`` (``test_toggle_input``), and the pulse
+       tables of every corner.
+   * - G5
+     - The extracted ``ducat_dettog_1`` is about 2.3 times slower than its
+       schematic: the falling-edge CLK to Q rise into 23.4 fF from a 96.6 ps
+       edge is 834.6 ps against 355.8 ps at the typical corner (the
+       ``dettog`` bench), and the highest toggle clock of the bench's first
+       version, one bit (finding X1), drops from 1,250.8 to 672.2 MHz. The
+       extraction puts about 17 fF of wiring on each of clkp and clkb and
+       10 fF on m, against 11.7 and 5.9 fF in ``ducat_det2r_1``.
+     - medium
+     - None in this work. The cell meets its function and the block's 5 ns
+       half period at the slow corner by the figures in the README, but the
+       clock pair and the multiplexer need more drive, or the layout shorter
+       clock and m wires, which is a new stick diagram.
+     - The ``dettog`` and ``dettog_rate`` benches in ``signoff run``.
+   * - X1
+     - The ``dettog_rate`` bench ran one bit, whose first toggle came on a
+       rising clock edge. A bit whose first toggle comes on a falling edge
+       fails at a lower clock: with both, the bench finds 539.1 MHz at the
+       typical corner and 332.9 MHz at slow 125 C, where the one bit gave
+       about 672 and 409 MHz.
+     - high
+     - The bench runs two bits, one started on each edge, and a clock passes
+       only where both toggle on every edge.
+     - The ``dettog_rate`` bench in ``signoff run`` (row
+       ``dettog_toggle_rate``) and ``tests/test_dettog_rate.py``
+       (``test_slower_arcs_of_the_bit_whose_first_edge_falls``), where only
+       the bit started on a falling edge has the slower arcs.
+   * - X2
+     - The README added the slow 125 C tables at 23.4 fF to 4.6 ns for the
+       counter's ripple path, each at a fixed slew. Taken at the output slew
+       that each stage gives the next, the same load gives 4.77 to 4.90 ns,
+       close to the 5 ns half period; the reviewer's run, with other clock
+       slews, gave 4.87 to 5.01 ns.
+     - medium
+     - The README gives the path with each stage's slew and the load of the
+       next bit's T pin plus 2 fF of wire, 3.8 ns at slow 125 C, and the
+       23.4 fF figure beside it, 4.9 ns. The routed block's static timing
+       will hold the path with its real wires.
+     - The README, section Cells, read from the Liberty of this commit; the
+       pending row ``ducat:routed``.
+   * - X3
+     - The README's CI times were those of commits b2a30fd and e44f273,
+       without ``ducat_dettog_1``; it said the search's step is a fiftieth of
+       its window, where it is a twentieth; and the pending row
+       ``check:characterisation_cost`` gave the figures of three cells.
+     - low
+     - The CI times of this commit's clean-clone runs, the step and the
+       cost of four cells are in the README and the pending row.
+     - ``.ci/run`` on a clean clone.
+   * - X4
+     - The ``constraints`` bench checks T of ``ducat_dettog_1`` only; its
+       recovery, removal and pulse-width tables have no independent check,
+       which no file said.
+     - medium
+     - None in this work, which the issue asks for T's constraints only.
+       The pending row ``check:constraints_dettog_reset`` holds the rest.
+     - ``signoff/pending``.
+   * - X5
+     - The tolerance between a walked edge and its stored-state run was
+       widened from 2 ps or 2 % to 2 ps or 5 % after it fired (finding G3),
+       which eases a check on the side where the table is optimistic too.
+     - medium
+     - The tolerance is 2 ps or 2 % again where the stored state is faster
+       than the walk. The 5 % of sign-off's arcs check stays where the stored
+       state is slower, the side on which the table errs safe, for the
+       reason of finding G3.
+     - ``tests/test_char.py`` (``Agreement``), and every corner of ``make
+       characterisation``.
+   * - X6
+     - The agreement check passed a delay or slew that was not a number,
+       since a comparison with NaN is false.
+     - medium
+     - A value that is missing or not finite fails.
+     - ``tests/test_char.py`` (``Agreement.test_not_a_number``).
+   * - X7
+     - The README gave the CLK pulse widths of ``ducat_dettog_1`` without
+       their corner.
+     - low
+     - The README names the typical and the slow 125 C values.
+     - The README, section Cells.
+   * - X8
+     - The datasheet row "clock energy per count, data held" is measured
+       with T low, at which the bit makes no count.
+     - low
+     - The row is the energy per counting edge, and the text says that T is
+       low.
+     - ``tests/test_datasheet.py``.
+   * - X9
+     - The header of ``tests/cases/constraints_dettog_typ.lib`` called it
+       provisional until the characteriser writes the cell, which it now
+       does.
+     - low
+     - The header says that the file is a test case of the deck's unit tests
+       and how its values were found.
+     - ``tests/test_constraint_deck.py``.
+   * - X10
+     - The Verilog model of ``ducat_dettog_1`` declares IQN, which no output
+       uses.
+     - low
+     - None. The model carries both variables of the Liberty ``ff`` group,
+       as for every flip-flop, and the unused one changes no output.
+     - ``tests/test_verilog.py``.

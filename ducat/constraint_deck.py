@@ -4,12 +4,10 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from ducat import liberty
-
-CELL = "ducat_det2r_1"
-DECK = Path("tests/cases/constraints.sp")
 
 # the grid point, in ns: table row 0 and column 1, off the diagonal so that a transposed table is caught
 CONSTRAINED_SLEW = 0.0186
@@ -22,7 +20,7 @@ EDGE_REACH = 1.0
 PULSE_REACH = 1.5
 
 # deck parameter: (pin, related pin, timing type, table)
-CONSTRAINTS = {
+DET2R_CONSTRAINTS = {
     "setup_rising_rise": ("D", "CLK", "setup_rising", "rise_constraint"),
     "setup_rising_fall": ("D", "CLK", "setup_rising", "fall_constraint"),
     "setup_falling_rise": ("D", "CLK", "setup_falling", "rise_constraint"),
@@ -39,10 +37,30 @@ CONSTRAINTS = {
     "pulse_clock_low": ("CLK", "CLK", "min_pulse_width", "fall_constraint"),
     "pulse_reset_low": ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint"),
 }
+DETTOG_CONSTRAINTS = {
+    f"{kind}_{edge}_{direction}": ("T", "CLK", f"{kind}_{edge}", f"{direction}_constraint")
+    for kind in ("setup", "hold") for edge in ("rising", "falling") for direction in ("rise", "fall")
+}
+
+
+@dataclass(frozen=True)
+class Part:
+    cell: str
+    deck: Path
+    constraints: dict
+
+
+# each part runs its own deck, one after the other, and the bench prints the sum of their misses
+PARTS = {
+    "det2r": Part("ducat_det2r_1", Path("tests/cases/constraints.sp"), DET2R_CONSTRAINTS),
+    "dettog": Part("ducat_dettog_1", Path("tests/cases/constraints_dettog.sp"), DETTOG_CONSTRAINTS),
+}
 
 ERROR = re.compile(r"\berror\b|\bfatal\b|failed|aborted|checkvalid|no such vector|timestep too small|singular matrix|"
-                   r"unknown (subckt|model|parameter)|could not find|undefined|not found|cannot open|unable to open", re.I)
+                   r"unknown (subckt|model|parameter)|could not find|undefined|not found|cannot open|unable to open|"
+                   r"non-existent", re.I)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 
 
 class DeckError(Exception):
@@ -56,16 +74,16 @@ def position(index, value, what):
     return found[0]
 
 
-def grid_value(cell_group, name):
-    pin_name, related, kind, table_name = CONSTRAINTS[name]
-    where = f"{CELL}/{pin_name} {kind} from {related}, {table_name}"
+def grid_value(cell_group, part, name):
+    pin_name, related, kind, table_name = part.constraints[name]
+    where = f"{part.cell}/{pin_name} {kind} from {related}, {table_name}"
     pin = liberty.pins(cell_group).get(pin_name)
     if pin is None:
-        raise DeckError(f"{CELL} has no pin {pin_name}")
+        raise DeckError(f"{part.cell} has no pin {pin_name}")
     timings = [group for group in pin.each("timing")
                if liberty.related(group) == [related] and group.get("timing_type") == kind]
     if len(timings) != 1:
-        raise DeckError(f"{CELL}/{pin_name} has {len(timings)} {kind} groups from {related}, where one is read")
+        raise DeckError(f"{part.cell}/{pin_name} has {len(timings)} {kind} groups from {related}, where one is read")
     groups = timings[0].each(table_name)
     if len(groups) != 1:
         raise DeckError(f"{where}: {len(groups)} tables, where one is read")
@@ -97,13 +115,14 @@ def reach(name, value):
         raise DeckError(f"{name} is {value:g} ns, beyond the {EDGE_REACH:g} ns either side of the edge that the deck can place")
 
 
-def read_values(path):
+def read_values(path, part_name):
+    part = PARTS[part_name]
     library = liberty.read(path)
     scale = liberty.unit(library, "time_unit") / 1e-9
-    cell_group = liberty.cell(library, CELL)
+    cell_group = liberty.cell(library, part.cell)
     values = {}
-    for name in CONSTRAINTS:
-        value = grid_value(cell_group, name) * scale
+    for name in part.constraints:
+        value = grid_value(cell_group, part, name) * scale
         reach(name, value)
         values[name] = value
     return values
@@ -120,8 +139,14 @@ def spiceinit():
     return "\n".join(lines + [f"osdi {path}" for path in osdi]) + "\n"
 
 
-def assemble(values, header, netlist, body, corner):
-    lines = [f"* {CELL} constraints at {corner} against an independent deck",
+def check_netlist(netlist, cell):
+    # signoff writes one file with the subcircuit of every cell that the bench names
+    if cell.lower() not in {name.lower() for name in SUBCIRCUIT.findall(netlist.read_text())}:
+        raise DeckError(f"{netlist} holds no subcircuit {cell}; the bench's cell list must name it")
+
+
+def assemble(values, header, netlist, body, corner, cell):
+    lines = [f"* {cell} constraints at {corner} against an independent deck",
              f".include {header}",
              f".include {netlist}",
              f".param constrained_slew={CONSTRAINED_SLEW}n related_slew={RELATED_SLEW}n pulse_slew={PULSE_SLEW}n"]
@@ -152,7 +177,7 @@ def simulate(deck_text, folder, minutes):
     return log
 
 
-def figures(log):
+def count_misses(log):
     found = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
@@ -168,7 +193,10 @@ def figures(log):
         raise DeckError("the deck printed no crosscheck_misses")
     if not (math.isfinite(misses) and misses == int(misses) and misses >= 0):
         raise DeckError(f"the deck printed crosscheck_misses = {misses}, not a count")
-    return found
+    others = sorted(set(found) - {"crosscheck_misses"})
+    if others:
+        raise DeckError(f"the deck printed {', '.join(others)}, which the bench does not report")
+    return int(misses)
 
 
 def required(value, name):
@@ -177,33 +205,58 @@ def required(value, name):
     return value
 
 
+def deck_choice(text):
+    name, separator, path = text.partition("=")
+    if not separator or name not in PARTS or not path:
+        raise argparse.ArgumentTypeError(f"{text} is not PART=PATH with PART one of {', '.join(PARTS)}")
+    return name, Path(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ducat.constraint_deck")
     parser.add_argument("--lib", help="the Liberty file, by default lib/ducat_<SIGNOFF_CORNER>.lib")
-    parser.add_argument("--deck", default=str(DECK))
-    parser.add_argument("--minutes", type=float, default=30)
+    parser.add_argument("--part", action="append", choices=list(PARTS), help="a part to run; by default every part runs")
+    parser.add_argument("--deck", action="append", type=deck_choice, default=[], metavar="PART=PATH",
+                        help="another deck in place of a part's own")
+    parser.add_argument("--minutes", type=float, default=30, help="the time-out of each ngspice run")
     args = parser.parse_args(argv)
+    chosen = list(dict.fromkeys(args.part or PARTS))
+    decks = {name: part.deck for name, part in PARTS.items()} | dict(args.deck)
 
     try:
+        unused = [name for name, _ in args.deck if name not in chosen]
+        if unused:
+            raise DeckError(f"a deck is given for {', '.join(unused)}, which is not run")
         corner = required(os.environ.get("SIGNOFF_CORNER"), "SIGNOFF_CORNER")
         header = Path(required(os.environ.get("SIGNOFF_HEADER"), "SIGNOFF_HEADER"))
         netlist = Path(required(os.environ.get("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST"))
         folder = Path(required(os.environ.get("SIGNOFF_DIR"), "SIGNOFF_DIR"))
-        for path in (header, netlist, Path(args.deck)):
+        for path in (header, netlist, *(decks[name] for name in chosen)):
             if not path.is_file():
                 raise DeckError(f"{path} is missing")
-        values = read_values(args.lib or f"lib/ducat_{corner}.lib")
-        log = simulate(assemble(values, header.resolve(), netlist.resolve(), Path(args.deck), corner), folder, args.minutes)
-        found = figures(log)
+
+        # every part's values and cell are read before the first simulation
+        lib = args.lib or f"lib/ducat_{corner}.lib"
+        values = {name: read_values(lib, name) for name in chosen}
+        for name in chosen:
+            check_netlist(netlist, PARTS[name].cell)
+
+        results = {}
+        for name in chosen:
+            part = PARTS[name]
+            text = assemble(values[name], header.resolve(), netlist.resolve(), decks[name], corner, part.cell)
+            log = simulate(text, folder / name, args.minutes)
+            results[name] = (count_misses(log), [line for line in log.splitlines() if line.startswith("miss: ")])
     except (DeckError, liberty.LibertyError, OSError) as problem:
         print(f"constraint deck error: {problem}", file=sys.stderr)
         return 2
 
-    for line in log.splitlines():
-        if line.startswith("miss: "):
-            print(line)
-    for name, value in found.items():
-        print(f"{name} = {value:g}")
+    for name, (count, lines) in results.items():
+        cell = PARTS[name].cell
+        for line in lines:
+            print(f"miss: {cell} {line.removeprefix('miss: ')}")
+        print(f"{cell}: {count} misses over {len(PARTS[name].constraints)} constraints")
+    print(f"crosscheck_misses = {sum(count for count, _ in results.values())}")
     return 0
 
 

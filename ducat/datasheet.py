@@ -752,8 +752,7 @@ class Column:
         return None if value is None else float(value) * self.corner.power / 1e-9
 
 
-def same_run(mine, other, corner):
-    """A counterpart's Liberty must come from the characteriser at the DUCAT cell's corner and grid, arc for arc."""
+def same_library(mine, other, corner):
     library = other.corner.library
     if library.name != f"kit_{corner}":
         raise DatasheetError(f"{other.corner.path} holds the library {library.name}, not kit_{corner}")
@@ -761,6 +760,11 @@ def same_run(mine, other, corner):
         ours, theirs = mine.corner.library.get(key), library.get(key)
         if theirs is None or ours is None or abs(float(theirs) - float(ours)) > 1e-9:
             raise DatasheetError(f"{other.corner.path}: {key} is {theirs}, where {mine.corner.path} has {ours}")
+
+
+def same_run(mine, other, corner):
+    """A counterpart's Liberty must come from the characteriser at the DUCAT cell's corner and grid, arc for arc."""
+    same_library(mine, other, corner)
     if mine.edges:
         try:
             liberty.check_constraints(other.group)
@@ -790,27 +794,46 @@ def same_run(mine, other, corner):
                                      f"in {mine.corner.path}")
 
 
-def count(captures):
-    return {1: "one capture", 2: "two captures"}.get(captures, f"{captures} captures")
+def count(captures, thing="capture"):
+    number = {1: "one", 2: "two"}.get(captures, str(captures))
+    return f"{number} {thing}" if captures == 1 else f"{number} {thing}s"
 
 
 def text(value, digits):
     return None if value is None else f"{value:.{digits}f}"
 
 
-def comparison(cell, found, groups, folder, shipped, benches):
-    kit = cell.counterpart
-    slew, load = SLEWS[1], char_loads(cell.drive)[1]
+def compared_columns(cell, found, groups, folder, slew, load):
+    """(corner name, the counterparts' Liberty, the DUCAT cell's column) at each compared corner."""
     by_name = {corner.name: corner for corner in found}
-    columns, header = [], ["figure"]
     for name in compared:
         if name not in by_name:
             raise DatasheetError(f"the datasheet compares at {name}, and {cell.name} has no Liberty file for it")
         path = counterpart_path(folder, name)
         if not path.is_file():
             raise DatasheetError(f"{path}: no such Liberty file, which holds the counterparts characterised by make kit")
-        theirs = Corner(name, path)
-        mine = Column(by_name[name], groups[name], lambda pin: pin, slew, load)
+        yield name, Corner(name, path), Column(by_name[name], groups[name], lambda pin: pin, slew, load)
+
+
+def delay_rows(columns, keys):
+    """Each delay arc's delays and output slews in every column."""
+    rows = []
+    for related, sink, kind in keys:
+        for table in edges[kind]:
+            name = label(related, sink, kind, table)
+            rows.append([f"delay {name} (ps)"] + [column.entry(related, sink, kind, table, 1) for column in columns])
+            if kind != "three_state_disable":
+                rows.append([f"output slew {name} (ps)"] + [column.entry(related, sink, kind, slews[table], 1) for column in columns])
+    return rows
+
+
+def comparison(cell, found, groups, folder, shipped, benches):
+    if cell.companions:
+        return bit_comparison(cell, found, groups, folder, shipped)
+    kit = cell.counterpart
+    slew, load = SLEWS[1], char_loads(cell.drive)[1]
+    columns, header = [], ["figure"]
+    for name, theirs, mine in compared_columns(cell, found, groups, folder, slew, load):
         other = Column(theirs, theirs.cell(kit.name), kit.pin, slew, load)
         same_run(mine, other, name)
         columns += [mine, other]
@@ -825,12 +848,7 @@ def comparison(cell, found, groups, folder, shipped, benches):
     ours = columns[0]
     rows = [["area (um2)"] + [f"{column.area():.4g}" for column in columns]]
     keys = [(arc.source, arc.sink, arc.kind) for arc in delay_arcs(ours.corner, ours.group)]
-    for related, sink, kind in keys:
-        for table in edges[kind]:
-            name = label(related, sink, kind, table)
-            rows.append([f"delay {name} (ps)"] + [column.entry(related, sink, kind, table, 1) for column in columns])
-            if kind != "three_state_disable":
-                rows.append([f"output slew {name} (ps)"] + [column.entry(related, sink, kind, slews[table], 1) for column in columns])
+    rows += delay_rows(columns, keys)
     if cell.bench:
         pin = cell.outputs[0]
         picofarads = bench_load(pathlib.Path(benches) / f"{cell.bench}.sp", pin)
@@ -901,21 +919,7 @@ def check_comparison(cell, columns, header):
                     raise DatasheetError(f"{column.where()} has no {table} in the {check.kind} check of {kit.pin(check.pin)} "
                                          f"against {kit.pin(check.clock)}")
             rows.append([f"{check_label(check, table)} (ps)"] + values)
-    clocks = list(dict.fromkeys(clock for clock, _ in ours.edges))
-    for clock in clocks:
-        energies = []
-        for table, edge in (("rise_power", "rising"), ("fall_power", "falling")):
-            values = [column.clock_energy(clock, table) for column in columns]
-            for column, value in zip(columns[:-1], values[:-1]):
-                if value is None:
-                    raise DatasheetError(f"{column.where()} has no {table} of its clock pin {column.rename(clock)} itself")
-            energies.append(values)
-            rows.append([f"clock energy, {clock} {edge} edge, data held (fJ)"] + [text(value, 2) for value in values])
-        per_capture = []
-        for column, rise, fall in zip(columns, *energies):
-            captures = len([edge for found, edge in column.edges if found == column.rename(clock)])
-            per_capture.append(None if rise is None or fall is None or not captures else text((rise + fall) / captures, 2))
-        rows.append(["clock energy per capture, data held (fJ)"] + per_capture)
+    rows += clock_rows(columns, "capture")
 
     point = f"{constraint_slew * 1000:g} ps"
     lines = [
@@ -929,6 +933,293 @@ def check_comparison(cell, columns, header):
     ]
     lines += rst_table(f"Checks and clock energy of {cell.name} beside {kit.name}", header, rows)
     return lines
+
+
+# the kit bit
+
+# the delay table of each output slew table
+delay_tables = {slew: delay for delay, slew in slews.items()}
+other_edge = {"cell_rise": "cell_fall", "cell_fall": "cell_rise"}
+
+
+def on_grid(arc, table, slew, load, where):
+    # A composed figure is read at a slew or load of another cell's making, which must lie inside the table, because
+    # beyond its axes the table would give its edge value.
+    for found in arc.tables.get(table, []):
+        for variable, index in zip(found.variables, found.indices):
+            value = load if "capacitance" in variable else slew
+            if not index[0] * (1 - 1e-9) <= value <= index[-1] * (1 + 1e-9):
+                raise DatasheetError(f"{where}: its {table} is read at {variable} {value:g}, beyond the axis from "
+                                     f"{index[0]:g} to {index[-1]:g}")
+
+
+class Bit:
+    """The kit bit in one Liberty file, the counterpart flip-flop with the gates that complete it, its figures named by
+    the DUCAT cell's pins."""
+
+    def __init__(self, corner, find, cell, slew, load):
+        self.corner, self.slew, self.load = corner, slew, load
+        self.kit = cell.counterpart
+        self.flop = Column(corner, find(self.kit.name), self.kit.pin, slew, load)
+        self.gates = [(gate, Column(corner, find(gate.name), gate.pin, slew, load)) for gate in cell.companions]
+        self.columns = [self.flop] + [column for _, column in self.gates]
+        self.edges = self.flop.edges
+        self.rename = self.flop.rename
+
+    def where(self):
+        return self.flop.where()
+
+    def area(self):
+        return sum(column.area() for column in self.columns)
+
+    def entered(self, net):
+        """The columns of the kit cells whose inputs the net enters."""
+        found = [self.flop] if self.kit.pin(net) in self.kit.inputs else []
+        return found + [column for gate, column in self.gates if gate.pins.get(net) in gate.inputs]
+
+    def capacitance(self, net):
+        columns = self.entered(net)
+        if not columns:
+            return None
+        values = [column.capacitance(net) for column in columns]
+        for column, value in zip(columns, values):
+            if value is None:
+                raise DatasheetError(f"{column.where()} has no capacitance of its pin {column.rename(net)}")
+        return sum(values)
+
+    def driver(self, net):
+        if self.kit.pin(net) in self.kit.outputs:
+            return self.kit, self.flop
+        for gate, column in self.gates:
+            if gate.pins.get(net) in gate.outputs:
+                return gate, column
+        return None, None
+
+    def path(self, source, sink, kind):
+        """The arcs from source to sink as [(column, start, end, kind)], [] where the kit bit has no such path. A gate's
+        output is reached from its own inputs directly, and from another pin of the bit through the flip-flop's output."""
+        description, column = self.driver(sink)
+        if column is None:
+            return []
+        if column is self.flop:
+            return [(column, source, sink, kind)]
+        if source in description.pins:
+            return [(column, source, sink, kind)] if kind == "combinational" else []
+        through = [net for net in description.pins if self.kit.pin(net) in self.kit.outputs]
+        if len(through) != 1:
+            return []
+        return [(self.flop, source, through[0], kind), (column, through[0], sink, "combinational")]
+
+    def net_load(self, net, outside):
+        """The load on a net in the Liberty's capacitance unit: the inputs of the kit bit that it enters, and outside."""
+        entered = self.capacitance(net) or 0.0
+        return outside + entered * 1e-15 / self.corner.capacitance
+
+    def timing(self, source, sink, kind, table):
+        """(delay, output slew) in ps for one edge of sink, added up along the path, or None where an arc is missing."""
+        steps = self.path(source, sink, kind)
+        if not steps:
+            return None
+        arcs = [column.arc(start, end, step_kind) for column, start, end, step_kind in steps]
+        if None in arcs:
+            return None
+
+        # the edge of each net along the path, from the last
+        tables = [table]
+        for (column, start, end, _), arc in zip(reversed(steps[1:]), reversed(arcs[1:])):
+            if arc.sense == "non_unate":
+                raise DatasheetError(f"{column.where()}: the arc from {column.rename(start)} to {column.rename(end)} is "
+                                     "non_unate, so the edge that it passes on is not known")
+            tables.insert(0, tables[0] if arc.sense == "positive_unate" else other_edge[tables[0]])
+
+        slew, delay = self.slew, 0.0
+        for (column, start, end, step_kind), arc, edge in zip(steps, arcs, tables):
+            load = self.net_load(end, self.load if end == sink else 0.0)
+            where = f"{column.where()}: the {step_kind} arc from {column.rename(start)} to {column.rename(end)}"
+            for name in (edge, slews[edge]):
+                on_grid(arc, name, slew, load, where)
+            try:
+                delay += arc.worst(edge, slew, load)
+                slew = arc.worst(slews[edge], slew, load)
+            except LibertyError as error:
+                raise DatasheetError(f"{column.where()}: {error}") from None
+        return delay * self.corner.time / 1e-12, slew * self.corner.time / 1e-12
+
+    def entry(self, source, sink, kind, table, digits):
+        if kind in liberty.edge_kinds and self.flop.captures(source, kind) is False:
+            return "none"
+        found = self.timing(source, sink, kind, delay_tables.get(table, table))
+        if found is None:
+            return None
+        return text(found[1] if table in delay_tables else found[0], digits)
+
+    def clock_energy(self, clock, table):
+        return self.flop.clock_energy(clock, table)
+
+
+def same_bit_run(mine, bit, corner, keys):
+    """The kit bit's Liberty must come from the characteriser at the DUCAT cell's corner, with every arc that a shown
+    figure adds up on the grid of the DUCAT cell's arc."""
+    same_library(mine, bit.flop, corner)
+    if not bit.edges:
+        raise DatasheetError(f"{bit.where()} has no ff group, so the clock edges that it captures on are not known")
+    for source, sink, kind in keys:
+        if kind in liberty.edge_kinds and not bit.flop.captures(source, kind):
+            continue
+        ours = mine.arc(source, sink, kind)
+        for column, start, end, step_kind in bit.path(source, sink, kind):
+            found = column.arc(start, end, step_kind)
+            if found is None:
+                raise DatasheetError(f"{column.where()} has no {step_kind} arc from {column.rename(start)} to {column.rename(end)}")
+            for table in ("cell_rise", "cell_fall"):
+                if table in ours.tables and table in found.tables and ours.tables[table][0].indices != found.tables[table][0].indices:
+                    raise DatasheetError(f"{column.where()}: the {table} table from {column.rename(start)} is on another grid "
+                                         f"than in {mine.corner.path}")
+
+
+def joins(cell):
+    """Rows of the nets of the kit bit: the DUCAT cell's pins, then the flip-flop's pins that a gate drives."""
+    kit = cell.counterpart
+    nets = [pin for pin in cell.ports if pin in cell.inputs + cell.outputs]
+    nets += [net for gate in cell.companions for net in gate.pins if net not in nets]
+    rows = []
+    for net in dict.fromkeys(nets):
+        flop_pin = kit.pin(net) if kit.pin(net) in kit.inputs + kit.outputs else None
+        rows.append([net, flop_pin] + [gate.pins.get(net) for gate in cell.companions])
+    joined = {row[1] for row in rows}
+    return rows, [pin for pin in kit.inputs + kit.outputs if pin not in joined]
+
+
+def words(names):
+    names = list(names)
+    return " and ".join(names) if len(names) < 3 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def bit_comparison(cell, found, groups, folder, shipped):
+    """The DUCAT cell beside the bit that a user would build from its counterpart and the kit gates that complete it."""
+    kit = cell.counterpart
+    slew, load = SLEWS[1], char_loads(cell.drive)[1]
+    columns, header = [], ["figure"]
+    for name, theirs, mine in compared_columns(cell, found, groups, folder, slew, load):
+        columns += [mine, Bit(theirs, theirs.cell, cell, slew, load)]
+        header += [f"{cell.name} ({name})", f"kit bit ({name})"]
+    reference = kit_corner(shipped)
+
+    def shipped_cell(name):
+        group = reference.library.find("cell", name)
+        if group is None:
+            raise DatasheetError(f"{reference.path}: the kit's Liberty has no {name}")
+        return group
+
+    columns.append(Bit(reference, shipped_cell, cell, slew, load))
+    header.append("kit bit (the kit's Liberty)")
+
+    ours = columns[0]
+    keys = [(arc.source, arc.sink, arc.kind) for arc in delay_arcs(ours.corner, ours.group)]
+    for mine, bit, name in zip(columns[0:-1:2], columns[1:-1:2], compared):
+        same_bit_run(mine, bit, name, keys)
+    rows = [["area (um2)"] + [f"{column.area():.4g}" for column in columns]]
+    rows += delay_rows(columns, keys)
+    for pin in cell.inputs:
+        rows.append([f"capacitance of {pin} (fF)"] + [text(column.capacitance(pin), 2) for column in columns])
+    rows += clock_rows(columns, "counting edge")
+
+    bit = columns[1]
+    gates = [gate.name for gate in cell.companions]
+    net_rows, left_open = joins(cell)
+    lines = heading(f"Comparison with {words(description.name for description in cell.kit_cells)}", "-")
+    lines += [
+        f"The kit bit is {kit.name} with {words(gates)}, the single-edge bit that a user would build from kit cells to do "
+        f"the job of {cell.name}. The table gives the pin of each kit cell on each net of the bit. A net is named by the pin "
+        f"of {cell.name} that it is, or else by the pin of {kit.name} that a gate drives.",
+        "",
+    ]
+    if left_open:
+        lines += [f"{words(left_open)} of {kit.name} {'is' if len(left_open) == 1 else 'are'} left open.", ""]
+    lines += rst_table("Nets of the kit bit", ["net", kit.name, *gates], net_rows)
+    lines += [
+        f"The kit cells are cut from the kit's layout, extracted by signoff extract with the kit's "
+        f"schematic, and characterised by ducat.char on the grid of {cell.name}, as {cell.name} is. Their Liberty files are "
+        f"{' and '.join(source(counterpart_path(folder, name)) for name in compared)}, which never enter the library's views. "
+        f"Each figure is read at an input slew of {slew * 1000:g} ps and a load of {load * 1000:g} fF, the second point of "
+        f"each axis of the drive-{cell.drive} grid, and is the slowest or costliest over the when conditions.",
+        "",
+    ]
+    lines += composition_text(cell, ours, bit)
+    lines += [
+        f"The last column is composed in the same way from {shown(reference.path)} as the kit ships it, at "
+        f"{kit_voltage:.2f} V and {float(reference.library.get('nom_temperature', 'nan')):g} C. It was made with another "
+        f"extraction and another characteriser and is shown for reference only. A blank entry has no counterpart in the "
+        f"other cell.",
+        "",
+    ]
+    beyond = [(clock, edge) for clock, edge in ours.edges if (kit.pin(clock), edge) not in bit.edges]
+    if beyond:
+        lines += [f"The kit bit counts on {edge_text(bit.edges)} only. It has no delay from {edge_text(beyond)}, and its "
+                  "entries in those rows read none.", ""]
+    lines += rst_table(f"{cell.name} beside the kit bit", header, rows)
+    return lines
+
+
+def composition_text(cell, ours, bit):
+    """A sentence for each kind of figure of the kit bit on how it is added up from the kit cells, the delays first and
+    then the energy."""
+    kit = cell.counterpart
+    names = [description.name for description in cell.kit_cells]
+    lines = [f"The area of the kit bit is the sum of the areas of {words(names)}."]
+    for sink in cell.outputs:
+        description, _ = bit.driver(sink)
+        if description is kit:
+            gates = [gate.name for gate, column in bit.gates if column in bit.entered(sink)]
+            if gates:
+                lines.append(f"{sink} of the kit bit carries the stated load and the inputs of {words(gates)} that it "
+                             f"drives, and its delays and output slews are those of {kit.name} at that load.")
+            continue
+        if description is None:
+            continue
+        through = [net for net in description.pins if kit.pin(net) in kit.outputs]
+        own = [net for net in description.pins if net in cell.inputs]
+        gate, output = description.name, description.pins[sink]
+        if len(through) == 1:
+            sources = [pin for pin in cell.inputs if pin not in description.pins]
+            lines.append(f"A delay to {sink} from {' or '.join(sources)} is the delay of {kit.name} to {through[0]}, with "
+                         f"{through[0]} loaded by the gate inputs alone, plus the delay of {gate} from "
+                         f"{description.pins[through[0]]} to {output} at the output slew of {through[0]} and the stated load, "
+                         f"for the edge of {through[0]} that makes that edge of {sink}, and its output slew is that of {gate}.")
+        for pin in own:
+            lines.append(f"A delay from {pin} to {sink} is that of {gate} from {description.pins[pin]} to {output}.")
+    lines.append("The capacitance of an input is the sum over the kit cells that it enters.")
+    energy = []
+    point = f"{constraint_slew * 1000:g} ps"
+    energy.append(f"Clock energy is the internal energy of the clock pin of {kit.name} itself at a slew of {point}, with the "
+                 f"data held at the stored value, and the gates add none to it. In the kit's Liberty it is the costliest of "
+                 f"the when conditions that hold the data with the clear released.")
+    energy.append(f"{cell.name} counts on {edge_text(ours.edges)}, so one clock cycle spends both edges' energies on "
+                 f"{count(len(ours.edges), 'counting edge')}, where the kit bit spends them on "
+                 f"{count(len(bit.edges), 'counting edge')}. The last row divides the energy of one cycle by the edges at "
+                 f"which the bit can count, with T low, so that no count is made.")
+    return [" ".join(lines), "", " ".join(energy), ""]
+
+
+def clock_rows(columns, per):
+    """The clock pin's energy of each edge with the data held, then that of one cycle divided by the captures that it makes.
+    Every column but the last, the kit's Liberty, must have both edges."""
+    rows = []
+    for clock in dict.fromkeys(clock for clock, _ in columns[0].edges):
+        energies = []
+        for table, edge in (("rise_power", "rising"), ("fall_power", "falling")):
+            values = [column.clock_energy(clock, table) for column in columns]
+            for column, value in zip(columns[:-1], values[:-1]):
+                if value is None:
+                    raise DatasheetError(f"{column.where()} has no {table} of its clock pin {column.rename(clock)} itself")
+            energies.append(values)
+            rows.append([f"clock energy, {clock} {edge} edge, data held (fJ)"] + [text(value, 2) for value in values])
+        per_capture = []
+        for column, rise, fall in zip(columns, *energies):
+            captures = len([edge for found, edge in column.edges if found == column.rename(clock)])
+            per_capture.append(None if rise is None or fall is None or not captures else text((rise + fall) / captures, 2))
+        rows.append([f"clock energy per {per}, data held (fJ)"] + per_capture)
+    return rows
 
 
 def main(argv=None):

@@ -232,6 +232,17 @@ def storage_paths(cell, flop, found, worst):
                                  "which asserts neither clear nor preset of the ff group")
             value = worst(arc, liberty.reset_tables[arc.kind])
             lines.append(f"    ({edges[edge]} {arc.source} => ({arc.sink} +: 1'b{0 if falls else 1})) = {delay(value)};")
+
+    # each output that shows the state, a carry gated by it too, needs a delay from every clear and preset
+    try:
+        shown = liberty.state_outputs(cell, flop)
+    except LibertyError as error:
+        raise ModelError(str(error)) from None
+    reached = {(arc.source, arc.sink) for arc in found if arc.kind in liberty.reset_tables}
+    for pin, _ in dict.fromkeys(asserted.values()):
+        for sink in shown:
+            if (pin, sink) not in reached:
+                raise ModelError(f"{cell.name}: {sink} shows the state {flop.state}, and has no clear or preset arc from {pin}")
     return lines
 
 

@@ -595,35 +595,56 @@ class Planner(unittest.TestCase):
     def test_runs(self):
         subject = Subject(det_cell(), cases / "char_detr.spice")
         kinds = collections.Counter(run.kind for run in measure.runs(subject, typical))
-        # at the lightest load one run measures both outputs
-        self.assertEqual(kinds, {"delay": len(SLEWS) * (1 + 2 * (len(LOADS) - 1)), "clock": len(SLEWS), "leakage": 12})
+        # eight measured edges, each moving both outputs; at the lightest load one run measures both
+        self.assertEqual(kinds, {"probe": 8 * len(SLEWS) * (1 + 2 * (len(LOADS) - 1)), "walk": 1, "clock": len(SLEWS), "leakage": 12})
+
+    def test_toggle_probes(self):
+        found = logic.Storage(toggle_cell().flop, ["CLK", "T", "RESET_B"], {"Q": "IQ", "CO": "T&IQ"})
+        data = sequential.data_probes(found, "CO")
+        self.assertEqual(sorted((probe.pin, probe.level, probe.before["CLK"], probe.state) for probe in data),
+                         [("T", 0, 0, 1), ("T", 0, 1, 1), ("T", 1, 0, 1), ("T", 1, 1, 1)])
+        self.assertEqual(sequential.data_probes(found, "Q"), ())
+        probes = sequential.probes_of(found, ["Q", "CO"])
+        self.assertEqual(len(probes), 12)
+        self.assertEqual(len(set(probes)), 12)
+        self.assertEqual(sequential.probes_of(storage(det_cell().flop), ["Q", "Q_N"]), sequential.probes_of(storage(det_cell().flop), ["Q"]))
 
 
 def flop_figure(subject, run, slow=None, reverse=False):
-    """A made-up figure of the right shape for each run of a flip-flop; the side state slow clears more slowly."""
+    """A made-up figure of the right shape for each run of a flip-flop; the side state slow clears or switches more slowly."""
     storage, (kind, out, _, _, i, j) = subject.storage, run.place
     if kind == "leakage":
         levels, state = run.state
         return run.derive((1 + sum(levels.values()) + 4 * state) * 1e-12)
-    charges = [(pin, level, (2.4 if level else 1.2) * 1e-15) for pin in subject.inputs for level in (0, 1)] if (i, j) == (0, 0) else []
+    charges = [(pin, level, (2.4 if level else 1.2) * 1e-15) for pin in subject.inputs for level in (0, 1)] if kind in ("walk", "clock") else []
     if kind == "clock":
         return {"rise_power": [(i + 1) * 1e-15, (i + 3) * 1e-15], "fall_power": [5e-15], "charges": charges}
+    if kind == "walk":
+        measured = [(probe, output) for probe in sequential.probes_of(storage, subject.outputs)
+                    for output in subject.outputs if output in sequential.switches(storage, probe)]
+    else:
+        measured = [(run.probe, output) for output in run.measured]
     events = []
-    for output in subject.outputs if out is None else [out]:
-        for probe in sequential.clock_probes(storage, output) + sequential.clear_probes(storage, output):
-            direction = sequential.switches(storage, probe)[output]
-            clears = probe.pin != storage.clock
-            delay = (i + 1) * 1e-10 + j * 1e-11 + probe.level * 2e-12 + direction * 1e-12 + clears * 5e-12
-            if clears and probe.before == slow:
-                delay += 3e-11
-            events.append({"kind": "clear" if clears else "clock", "out": output, "pin": probe.pin, "edge": probe.level, "rise": direction,
-                           "delay": delay, "slew": delay / 2, "side": probe.before, "energy": (1 + probe.level + 2 * direction) * 1e-15})
+    for probe, output in measured:
+        direction = sequential.switches(storage, probe)[output]
+        kind_of = sequential.kind_of(storage, probe.pin)
+        delay = (i + 1) * 1e-10 + j * 1e-11 + probe.level * 2e-12 + direction * 1e-12 + (kind_of != "clock") * 5e-12
+        if kind_of != "clock" and probe.before == slow:
+            delay += 3e-11
+        events.append({"kind": kind_of, "out": output, "pin": probe.pin, "edge": probe.level, "rise": direction,
+                       "delay": delay, "slew": delay / 2, "side": probe.before, "energy": (1 + probe.level + 2 * direction) * 1e-15})
     return {"events": events[::-1] if reverse else events, "charges": charges}
 
 
+def toggle_cell():
+    return types.SimpleNamespace(name="char_togr", inputs=["CLK", "T", "RESET_B"], outputs=["Q", "CO"], drive=1,
+                                 flop=Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="T^IQ", clear="!RESET_B"),
+                                 function={"Q": "IQ", "CO": "T&IQ"})
+
+
 class FlopCollector(unittest.TestCase):
-    def cell(self, flop=None, keep=lambda run, figure: figure, **options):
-        subject = Subject(det_cell(flop=flop), cases / "char_detr.spice")
+    def cell(self, flop=None, keep=lambda run, figure: figure, toggle=False, **options):
+        subject = Subject(toggle_cell(), cases / "char_togr.spice") if toggle else Subject(det_cell(flop=flop), cases / "char_detr.spice")
         runs = measure.runs(subject, typical)
         figures = [keep(run, flop_figure(subject, run, **options)) for run in runs]
         return tables.Collector(subject, typical, runs, figures).cell(20.0)
@@ -664,6 +685,43 @@ class FlopCollector(unittest.TestCase):
                     self.assertEqual(clear["type"], "preset")
                     self.assertAlmostEqual(clear["tables"]["cell_rise"][1][1], 0.2 + 0.01 + 0.001 + 0.005 + 0.03)
                     self.assertAlmostEqual(clear["tables"]["rise_transition"][1][1], (0.2 + 0.01 + 0.001 + 0.005 + 0.03) / 2)
+
+    def test_carry_from_the_toggle_input(self):
+        for slow in ({"CLK": 0, "T": 0, "RESET_B": 1}, {"CLK": 1, "T": 1, "RESET_B": 1}):
+            for reverse in (False, True):
+                found = self.cell(toggle=True, slow=slow, reverse=reverse)["outputs"]["CO"]
+                with self.subTest(slow=slow, reverse=reverse):
+                    self.assertEqual([(group["related"], group["type"]) for group in found["timing"]],
+                                     [("CLK", "rising_edge"), ("CLK", "falling_edge"), ("RESET_B", "clear"), ("T", "combinational")])
+                    carry = found["timing"][-1]
+                    self.assertEqual((carry["sense"], carry["when"]), ("positive_unate", None))
+                    # T rising from CLK low is slow in the first case and T falling from CLK high in the second
+                    rise, fall = 0.2 + 0.01 + 0.002 + 0.001 + 0.005, 0.2 + 0.01 + 0.005
+                    self.assertAlmostEqual(carry["tables"]["cell_rise"][1][1], rise + (0.03 if slow["CLK"] == 0 else 0))
+                    self.assertAlmostEqual(carry["tables"]["cell_fall"][1][1], fall + (0.03 if slow["CLK"] == 1 else 0))
+                    self.assertEqual([group["related"] for group in found["power"]], ["CLK", "T"])
+                    self.assertAlmostEqual(found["power"][1]["tables"]["rise_power"][0][0], 4e-3)
+
+    def test_toggle_input_is_data(self):
+        found = self.cell(toggle=True)
+        self.assertEqual(found["inputs"]["T"]["nextstate_type"], "data")
+        self.assertEqual(found["ff"]["next_state"], "T^IQ")
+        self.assertEqual({group["type"] for group in found["outputs"]["Q"]["timing"]}, {"rising_edge", "falling_edge", "clear"})
+
+    def test_walk_disagrees(self):
+        # the walk's edge moved by 5.1 ps of about 101 ps: later, the stored state is faster (2 %); earlier, slower (5 %)
+        for step, share, side in ((5.1e-12, 2, "faster"), (-5.1e-12, 5, "slower")):
+            def shift(run, figure):
+                if run.kind == "walk":
+                    for event in figure["events"]:
+                        if (event["out"], event["edge"], event["rise"], event["kind"]) == ("Q", 0, 1, "clock"):
+                            event["delay"] += step
+                return figure
+
+            with self.subTest(step=step), self.assertRaisesRegex(
+                    Failure, f"Q rising on the falling edge of CLK .*: the delay from the stored state is .* more apart "
+                             f"than 2 ps or {share} % with the stored state {side}"):
+                self.cell(keep=shift)
 
     def test_missing_edge(self):
         def drop(run, figure):
@@ -712,6 +770,48 @@ class FlopCollector(unittest.TestCase):
                 self.assertIn("\n".join(["    ff (IQ, IQN) {", *(f"      {line}" for line in lines), "    }", "  }"]), text)
 
 
+def edge_event(delay, slew=None, out="Q", side=None):
+    return {"kind": "clock", "out": out, "pin": "CLK", "edge": 1, "rise": 1, "delay": delay, "slew": delay if slew is None else slew,
+            "side": side or {"CLK": 0, "D": 1}}
+
+
+class Agreement(unittest.TestCase):
+    def test_just_inside_and_past(self):
+        # (walk, stored state): 2 ps apart at short delays; above, 5 % of the smaller value with the stored state slower and
+        # 2 % with it faster
+        inside = ((30e-12, 31.99e-12), (30e-12, 28.01e-12), (400e-12, 419.9e-12), (400e-12, 392.2e-12))
+        past = ((30e-12, 32.01e-12), (30e-12, 27.99e-12), (400e-12, 420.1e-12), (400e-12, 392.0e-12))
+        for walk, stored in inside:
+            with self.subTest(walk=walk, stored=stored):
+                tables.agree([edge_event(walk)], [edge_event(stored)])
+        for walk, stored in past:
+            with self.subTest(walk=walk, stored=stored), self.assertRaisesRegex(Failure, "the delay from the stored state"):
+                tables.agree([edge_event(walk)], [edge_event(stored)])
+
+    def test_stored_state_faster_than_the_walk(self):
+        # 3 % apart passes with the stored state slower and fails with it faster, the same two values in both orders
+        tables.agree([edge_event(400e-12)], [edge_event(412e-12)])
+        with self.assertRaisesRegex(Failure, r"more apart than 2 ps or 2 % with the stored state faster"):
+            tables.agree([edge_event(412e-12)], [edge_event(400e-12)])
+
+    def test_not_a_number(self):
+        for walk, stored in ((float("nan"), 50e-12), (50e-12, float("nan")), (50e-12, float("inf")), (None, 50e-12), (50e-12, "50p")):
+            with self.subTest(walk=walk, stored=stored), self.assertRaisesRegex(Failure, "not a finite number"):
+                tables.agree([edge_event(walk, 50e-12)], [edge_event(stored, 50e-12)])
+
+    def test_slew_is_compared(self):
+        with self.assertRaisesRegex(Failure, "the slew from the stored state"):
+            tables.agree([edge_event(30e-12, 30e-12)], [edge_event(30e-12, 32.1e-12)])
+
+    def test_missing_and_extra_edges(self):
+        with self.assertRaisesRegex(Failure, "no run from a stored state measured Q rising on the rising edge of CLK with !CLK&D"):
+            tables.agree([edge_event(50e-12)], [])
+        with self.assertRaisesRegex(Failure, "the walk did not measure Q_N"):
+            tables.agree([edge_event(50e-12)], [edge_event(50e-12), edge_event(60e-12, out="Q_N")])
+        with self.assertRaisesRegex(Failure, "two runs from stored states measured the same edge"):
+            tables.agree([edge_event(50e-12)], [edge_event(50e-12), edge_event(50e-12)])
+
+
 class FlopSimulation(Folder):
     def subject(self, name):
         cell = det_cell(name=name, flop=Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D"), inputs=("CLK", "D"))
@@ -724,7 +824,7 @@ class FlopSimulation(Folder):
 
     def test_both_edges(self):
         subject = self.subject("char_det")
-        figure, = self.simulate(subject, [sequential.delay_run(subject, typical, ["Q", "Q_N"], 0, 0)])
+        figure, = self.simulate(subject, [sequential.walk_run(subject, typical)])
         found = {(event["out"], event["edge"], event["rise"]): event["delay"] for event in figure["events"]}
         self.assertEqual(set(found), {(out, edge, rise) for out in ("Q", "Q_N") for edge in (0, 1) for rise in (0, 1)})
         self.assertTrue(all(20e-12 < delay < 0.5e-9 for delay in found.values()), found)
@@ -733,13 +833,26 @@ class FlopSimulation(Folder):
 
     def test_output_never_moves(self):
         subject = self.subject("char_stuck")
-        message = (r"char_stuck at typ_1p20V_27C, delay runs: ngspice: Q and Q_N, .*: Q rising on the (rising|falling) edge of CLK .* failed, "
-                   r"since Q does not rise through 50 %, so the cell does not capture as its flop description says")
-        # the lightest grid point alone, which is where every table starts
-        alone = [sequential.delay_run(subject, typical, ["Q", "Q_N"], 0, 0)]
+        message = (r"char_stuck at typ_1p20V_27C, walk runs: ngspice: Q and Q_N walked .*: Q rising on the (rising|falling) edge of CLK .* "
+                   r"failed, since Q does not rise through 50 %, so the cell does not capture as its flop description says")
+        alone = [sequential.walk_run(subject, typical)]
         with mock.patch.object(sequential, "runs", return_value=alone), mock.patch.object(constraints, "families", return_value=[]), \
                 self.assertRaisesRegex(Failure, message):
             characterise.characterise([subject], typical, 1, self.folder, {"char_stuck": 1.0})
+
+    def test_stored_states_match_the_walk(self):
+        subject = self.subject("char_det")
+        walked, = self.simulate(subject, [sequential.walk_run(subject, typical)])
+        probes = [run for run in sequential.probe_runs(subject, typical) if run.place[4:] == (0, 0)]
+        states, _, _ = constraints.set_states(subject, typical, [run.state for run in probes], self.folder / "states", "case")
+        parts = characterise.split(subject, typical, probes, 1, self.folder, states)
+        self.assertEqual(len(parts), 4)
+        events = []
+        for part in parts:
+            characterise.simulate(part, typical)
+            events += [event for run, values in zip(part.runs, part.values) for event in run.derive(values)["events"]]
+        self.assertEqual(len(events), 8)
+        tables.agree(walked["events"], events)
 
     def test_leakage_keeps_each_state(self):
         subject = self.subject("char_det")

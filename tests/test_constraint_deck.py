@@ -1,5 +1,6 @@
 import concurrent.futures
 import csv
+import functools
 import math
 import os
 import pathlib
@@ -20,6 +21,9 @@ report = root / "reports" / "constraints_typ_1p20V_27C.csv"
 netlist = root / "build" / "extracted" / "ducat_det2r_1.spice"
 corner = "typ_1p20V_27C"
 cell = "ducat_det2r_1"
+dettog_case = cases / "constraints_dettog_typ.lib"
+dettog_deck = cases / "constraints_dettog.sp"
+dettog_cell = "ducat_dettog_1"
 
 
 def header_text():
@@ -27,16 +31,49 @@ def header_text():
     return f"* typical\n.lib {models} mos_tt\n.temp 27\n.param vdd=1.2\n"
 
 
-def run_driver(folder, lib, deck_path=deck, environment=None):
+netlist_folder = tempfile.TemporaryDirectory()
+
+
+@functools.cache
+def dettog_netlist():
+    # the schematic, so that the case's values hold whatever state the layout is in
+    folder = pathlib.Path(netlist_folder.name)
+    run = subprocess.run([sys.executable, "-m", "ducat.build", "netlist", "--out", str(folder), dettog_cell],
+                         cwd=root, capture_output=True, text=True)
+    path = folder / f"{dettog_cell}.spice"
+    if run.returncode != 0 or not path.is_file():
+        raise AssertionError(f"ducat.build netlist exited with {run.returncode}:\n{run.stdout}{run.stderr}")
+    return path
+
+
+def both_netlists(folder):
+    # signoff writes every cell of the bench into one file
+    path = pathlib.Path(folder) / "cells.spice"
+    path.write_text(netlist.read_text() + dettog_netlist().read_text())
+    return path
+
+
+def both_cells():
+    # the dettog case's cell placed in the det2r case, whose templates it shares
+    det2r_text, dettog_text = fixture.read_text(), dettog_case.read_text()
+    cell_text = dettog_text[dettog_text.index(f"  cell ({dettog_cell})"):dettog_text.rindex("}")]
+    return det2r_text[:det2r_text.rindex("}")] + cell_text + "}\n"
+
+
+def run_driver(folder, lib, parts=("det2r",), decks=None, environment=None, netlist_path=netlist):
     folder = pathlib.Path(folder)
     header = folder / "header.spice"
     header.write_text(header_text())
-    variables = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+    variables = dict(os.environ, SIGNOFF_CORNER=corner, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist_path),
                      SIGNOFF_DIR=str(folder / "run"))
     variables.update(environment or {})
     variables = {key: value for key, value in variables.items() if value is not None}
-    return subprocess.run([sys.executable, "-m", "ducat.constraint_deck", "--lib", str(lib), "--deck", str(deck_path)],
-                          cwd=root, env=variables, capture_output=True, text=True)
+    command = [sys.executable, "-m", "ducat.constraint_deck", "--lib", str(lib)]
+    for part in parts:
+        command += ["--part", part]
+    for part, path in (decks or {}).items():
+        command += ["--deck", f"{part}={path}"]
+    return subprocess.run(command, cwd=root, env=variables, capture_output=True, text=True)
 
 
 def misses(run):
@@ -48,15 +85,15 @@ def misses(run):
 
 # editing one Liberty entry
 
-def table_group(text, pin, kind, table, related):
-    cell_group = liberty.cell(liberty.parse(text), cell)
+def table_group(text, pin, kind, table, related, cell_name=cell):
+    cell_group = liberty.cell(liberty.parse(text), cell_name)
     timings = [group for group in liberty.pins(cell_group)[pin].each("timing")
                if liberty.related(group) == [related] and group.get("timing_type") == kind]
     return timings[0].each(table)[0]
 
 
-def entry_span(text, pin, kind, table, related="CLK"):
-    group = table_group(text, pin, kind, table, related)
+def entry_span(text, pin, kind, table, related="CLK", cell_name=cell):
+    group = table_group(text, pin, kind, table, related, cell_name)
     offset = sum(len(line) for line in text.splitlines(keepends=True)[:group.line - 1])
     start = text.index('"', text.index("values", offset)) + 1
     row = text[start:text.index('"', start)]
@@ -69,18 +106,18 @@ def entry_span(text, pin, kind, table, related="CLK"):
     raise AssertionError(f"{pin} {kind} {table} has no column {column}")
 
 
-def with_entry(text, pin, kind, table, value, related="CLK"):
-    start, end = entry_span(text, pin, kind, table, related)
+def with_entry(text, pin, kind, table, value, related="CLK", cell_name=cell):
+    start, end = entry_span(text, pin, kind, table, related, cell_name)
     return text[:start] + value + text[end:]
 
 
-def entry(text, pin, kind, table, related="CLK"):
-    start, end = entry_span(text, pin, kind, table, related)
+def entry(text, pin, kind, table, related="CLK", cell_name=cell):
+    start, end = entry_span(text, pin, kind, table, related, cell_name)
     return float(text[start:end])
 
 
-def without_group(text, pin, kind, table, related="CLK"):
-    group = table_group(text, pin, kind, table, related)
+def without_group(text, pin, kind, table, related="CLK", cell_name=cell):
+    group = table_group(text, pin, kind, table, related, cell_name)
     lines = text.splitlines(keepends=True)
     start = sum(len(line) for line in lines[:group.line - 1])
     depth, at = 0, text.index("{", start)
@@ -110,9 +147,7 @@ def capture_only_entries():
     return found
 
 
-class Reading(unittest.TestCase):
-    """The grid point's values, and the inputs that the driver refuses before any simulation."""
-
+class Refusing:
     def setUp(self):
         self.work = tempfile.TemporaryDirectory()
         self.folder = pathlib.Path(self.work.name)
@@ -120,18 +155,23 @@ class Reading(unittest.TestCase):
     def tearDown(self):
         self.work.cleanup()
 
-    def refused(self, text=None, lib=None, deck_path=deck, environment=None):
+    def refused(self, text=None, lib=None, deck_path=None, environment=None, part="det2r", netlist_path=netlist):
         if lib is None:
             lib = self.folder / "case.lib"
             lib.write_text(text)
-        run = run_driver(self.folder, lib, deck_path, environment)
+        run = run_driver(self.folder, lib, (part,) if part else (), {part: deck_path} if deck_path else None, environment,
+                         netlist_path)
         self.assertEqual(run.returncode, 2, run.stdout + run.stderr)
         self.assertIn("constraint deck error", run.stderr)
         self.assertNotIn("crosscheck_misses", run.stdout)
         return run.stderr
 
+
+class Reading(Refusing, unittest.TestCase):
+    """The grid point's values, and the inputs that the driver refuses before any simulation."""
+
     def test_grid_point_is_row_0_column_1(self):
-        values = constraint_deck.read_values(fixture)
+        values = constraint_deck.read_values(fixture, "det2r")
         self.assertEqual(values["setup_rising_rise"], -0.1145)
         self.assertEqual(values["hold_falling_fall"], 0.253)
         self.assertEqual(values["removal_falling"], 0.2376)
@@ -147,12 +187,12 @@ class Reading(unittest.TestCase):
 
     def test_time_unit_scales(self):
         text = fixture.read_text().replace('time_unit : "1ns";', 'time_unit : "1ps";')
-        values = constraint_deck.read_values(fixture)
-        for name, (pin, related, kind, table) in constraint_deck.CONSTRAINTS.items():
+        values = constraint_deck.read_values(fixture, "det2r")
+        for name, (pin, related, kind, table) in constraint_deck.DET2R_CONSTRAINTS.items():
             text = with_entry(text, pin, kind, table, f"{values[name] * 1000:g}", related)
         lib = self.folder / "case.lib"
         lib.write_text(text)
-        scaled = constraint_deck.read_values(lib)
+        scaled = constraint_deck.read_values(lib, "det2r")
         for name, value in values.items():
             self.assertAlmostEqual(scaled[name], value, places=9)
 
@@ -215,9 +255,149 @@ class Reading(unittest.TestCase):
         short.write_text(text.replace("tran 10p 6n", "tran 10p 1n"))
         self.refused(lib=fixture, deck_path=short)
 
+    def test_other_figure_or_missing_node(self):
+        short = self.folder / "short.sp"
+        short.write_text("* no trials\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho crosscheck_misses = 0\necho spare = 1\n.endc\n.end\n")
+        self.assertIn("spare, which the bench does not report", self.refused(lib=fixture, deck_path=short))
+        short.write_text("* no trials\nr1 a 0 1k\nv1 a 0 1\n.ic v(nokit)=0.5\n.control\ntran 1n 2n\n"
+                         "echo crosscheck_misses = 0\n.endc\n.end\n")
+        self.assertIn("non-existent", self.refused(lib=fixture, deck_path=short))
+
+
+class Parts(Refusing, unittest.TestCase):
+    """Both cells' decks from one Liberty file and one netlist, and the reading of the dettog case."""
+
+    def refused(self, text=None, lib=None, deck_path=None, part="dettog", netlist_path=None):
+        return super().refused(text, lib, deck_path, None, part, netlist_path or both_netlists(self.folder))
+
+    def short_deck(self, name, lines):
+        path = self.folder / name
+        path.write_text("* no trials\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n" + "".join(f"echo {line}\n" for line in lines)
+                        + ".endc\n.end\n")
+        return path
+
+    def test_grid_point_is_row_0_column_1(self):
+        values = constraint_deck.read_values(dettog_case, "dettog")
+        self.assertEqual(len(values), 8)
+        for name, (pin, related, kind, table) in constraint_deck.DETTOG_CONSTRAINTS.items():
+            self.assertEqual(pin, "T")
+            self.assertEqual(values[name], entry(dettog_case.read_text(), pin, kind, table, related, dettog_cell))
+
+    def test_every_part_runs_by_default(self):
+        # the det2r case holds no ducat_dettog_1, so a run of every part stops before any simulation
+        self.assertIn("no cell ducat_dettog_1", self.refused(lib=fixture, part=None))
+
+    def test_misses_add_over_parts(self):
+        lib = self.folder / "both.lib"
+        lib.write_text(both_cells())
+        decks = {"det2r": self.short_deck("det2r.sp", ["miss: one", "crosscheck_misses = 1"]),
+                 "dettog": self.short_deck("dettog.sp", ["miss: two", "miss: three", "crosscheck_misses = 2"])}
+        run = run_driver(self.folder, lib, (), decks, netlist_path=both_netlists(self.folder))
+        self.assertEqual(misses(run), 3)
+        for line in ("miss: ducat_det2r_1 one", "miss: ducat_dettog_1 two", "miss: ducat_dettog_1 three",
+                     "ducat_det2r_1: 1 misses over 15 constraints", "ducat_dettog_1: 2 misses over 8 constraints"):
+            self.assertIn(line, run.stdout.splitlines())
+
+    def test_part_without_its_figure(self):
+        lib = self.folder / "both.lib"
+        lib.write_text(both_cells())
+        counted, silent = ["crosscheck_misses = 0"], ["nothing to report"]
+        for first, second in ((counted, silent), (silent, counted)):
+            decks = {"det2r": self.short_deck("det2r.sp", first), "dettog": self.short_deck("dettog.sp", second)}
+            run = run_driver(self.folder, lib, (), decks, netlist_path=both_netlists(self.folder))
+            self.assertEqual(run.returncode, 2, run.stdout + run.stderr)
+            self.assertIn("printed no crosscheck_misses", run.stderr)
+            self.assertNotIn("crosscheck_misses", run.stdout)
+
+    def test_netlist_without_the_cell(self):
+        self.assertIn(f"holds no subcircuit {dettog_cell}", self.refused(lib=dettog_case, netlist_path=netlist))
+
+    def test_deck_of_a_part_not_run(self):
+        decks = {"dettog": self.short_deck("short.sp", ["crosscheck_misses = 0"])}
+        run = run_driver(self.folder, fixture, ("det2r",), decks)
+        self.assertEqual(run.returncode, 2, run.stdout + run.stderr)
+        self.assertIn("a deck is given for dettog, which is not run", run.stderr)
+        run = run_driver(self.folder, fixture, ("det2r",), {"nokit": dettog_deck})
+        self.assertEqual(run.returncode, 2, run.stdout + run.stderr)
+        self.assertIn("is not PART=PATH", run.stderr)
+        self.assertNotIn("crosscheck_misses", run.stdout)
+
+    def test_transposed_table_reads_another_entry(self):
+        text = dettog_case.read_text()
+        value = entry(text, "T", "hold_rising", "fall_constraint", cell_name=dettog_cell)
+        row = f'"9.9, {value:g}, 9.9", \\\n            "9.9, 9.9, 9.9"'
+        self.assertEqual(text.count(row), 1)
+        text = text.replace(row, f'"9.9, 9.9, 9.9", \\\n            "{value:g}, 9.9, 9.9"')
+        self.assertIn("hold_rising_fall is 9.9 ns", self.refused(text))
+
+    def test_missing_liberty(self):
+        self.assertIn("no such Liberty file", self.refused(lib=self.folder / "nokit.lib"))
+
+    def test_missing_table(self):
+        text = without_group(dettog_case.read_text(), "T", "setup_falling", "rise_constraint", cell_name=dettog_cell)
+        self.assertIn("ducat_dettog_1/T setup_falling from CLK, rise_constraint: 0 tables", self.refused(text))
+
+    def test_missing_timing_group_pin_or_cell(self):
+        text = dettog_case.read_text()
+        doubled = text.replace("timing_type : hold_falling;", "timing_type : hold_rising;")
+        self.assertIn("2 hold_rising groups", self.refused(doubled))
+        renamed = text.replace("timing_type : setup_falling;", "timing_type : nochange_high_high;")
+        self.assertIn("0 setup_falling groups", self.refused(renamed))
+        self.assertIn("ducat_dettog_1 has no pin T", self.refused(text.replace("pin (T)", "pin (nokit)")))
+        self.assertIn("no cell ducat_dettog_1", self.refused(text.replace(f"cell ({dettog_cell})", "cell (nokit)")))
+
+    def test_garbled_or_unreachable_value(self):
+        text = dettog_case.read_text()
+        self.assertIn("'0.0x5' is not a number",
+                      self.refused(with_entry(text, "T", "setup_rising", "fall_constraint", "0.0x5", cell_name=dettog_cell)))
+        self.assertIn("the value at the grid point is inf",
+                      self.refused(with_entry(text, "T", "setup_rising", "fall_constraint", "inf", cell_name=dettog_cell)))
+        self.assertIn("hold_falling_rise is -1.001 ns",
+                      self.refused(with_entry(text, "T", "hold_falling", "rise_constraint", "-1.001", cell_name=dettog_cell)))
+        lib = self.folder / "reach.lib"
+        lib.write_text(with_entry(text, "T", "hold_falling", "rise_constraint", "-1", cell_name=dettog_cell))
+        self.assertEqual(constraint_deck.read_values(lib, "dettog")["hold_falling_rise"], -1)
+        self.assertIn("still open", self.refused(text[:-3]))
+
+    def test_ngspice_error(self):
+        broken = self.folder / "broken.sp"
+        text = dettog_deck.read_text()
+        broken.write_text(text.replace("xdut clk t vdd q co vdd 0 ducat_dettog_1", "xdut clk t vdd q co vdd 0 nokit_cell"))
+        self.assertNotEqual(broken.read_text(), text)
+        self.assertIn("ngspice", self.refused(lib=dettog_case, deck_path=broken))
+
+    def test_failed_measurement(self):
+        # the run ends before the edges, so no reference delay can be measured
+        short = self.folder / "short.sp"
+        text = dettog_deck.read_text()
+        self.assertIn("tran 10p 6n", text)
+        short.write_text(text.replace("tran 10p 6n", "tran 10p 1n"))
+        self.assertIn("ngspice reported", self.refused(lib=dettog_case, deck_path=short))
+
+
+# the stored state whose offset gives each value of the dettog case, and the other state's offset, from the same bisection
+DETTOG_WORST = {"setup_rising_rise": 1, "setup_rising_fall": 0, "setup_falling_rise": 0, "setup_falling_fall": 1,
+                "hold_rising_rise": 0, "hold_rising_fall": 1, "hold_falling_rise": 1, "hold_falling_fall": 0}
+DETTOG_BEST = {"setup_rising_fall": "0.0144", "setup_falling_fall": "-0.0032"}
+# 3 ps past the margin, where the bisection resolves 0.5 ps
+DETTOG_MOVE = 0.008
+
+
+def dettog_moved():
+    text = dettog_case.read_text()
+    for name, step in (("setup_rising_rise", DETTOG_MOVE), ("hold_falling_fall", -DETTOG_MOVE)):
+        pin, related, kind, table = constraint_deck.DETTOG_CONSTRAINTS[name]
+        value = entry(text, pin, kind, table, related, dettog_cell)
+        text = with_entry(text, pin, kind, table, f"{value + step:.4f}", related, dettog_cell)
+    for name, value in DETTOG_BEST.items():
+        pin, related, kind, table = constraint_deck.DETTOG_CONSTRAINTS[name]
+        text = with_entry(text, pin, kind, table, value, related, dettog_cell)
+    return text
+
 
 class Simulation(unittest.TestCase):
-    """The committed typical library against the deck, and three mutants that it must catch."""
+    """The committed typical library against the det2r deck with three mutants, and the dettog case against its own deck
+    with one mutant that moves four values."""
 
     @classmethod
     def setUpClass(cls):
@@ -230,14 +410,24 @@ class Simulation(unittest.TestCase):
         cls.capture_only_entries = capture_only_entries()
         for kind, table, replacement in cls.capture_only_entries:
             capture_only = with_entry(capture_only, "D", kind, table, replacement)
-        cls.texts = {"correct": text, "halved": halved, "swapped": swapped_edges(text), "capture_only": capture_only}
+        cls.texts = {"correct": text, "halved": halved, "swapped": swapped_edges(text), "capture_only": capture_only,
+                     "dettog_correct": dettog_case.read_text(), "dettog_moved": dettog_moved()}
         for name, mutant in cls.texts.items():
             (folder / name).mkdir()
             (folder / name / "case.lib").write_text(mutant)
-        # two ngspice runs at once, each on one thread
+        # each run simulates only the part that its case concerns, two ngspice runs at once, each on one thread
+        dettog_runs = {"parts": ("dettog",), "netlist_path": dettog_netlist()}
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            futures = {name: pool.submit(run_driver, folder / name, folder / name / "case.lib") for name in cls.texts}
+            futures = {name: pool.submit(run_driver, folder / name, folder / name / "case.lib",
+                                         **(dettog_runs if name.startswith("dettog") else {}))
+                       for name in cls.texts}
             cls.runs = {name: future.result() for name, future in futures.items()}
+        cls.dettog_trials = {}
+        log = folder / "dettog_correct" / "run" / "dettog" / "constraints.log"
+        if log.is_file():
+            for name, sign, q0, q1 in re.findall(r"^trial: (\w+) (plus|minus) storing 0 passes (\S+) and storing 1 passes (\S+)$",
+                                                 log.read_text(), re.M):
+                cls.dettog_trials[name, sign] = (float(q0), float(q1))
 
     @classmethod
     def tearDownClass(cls):
@@ -249,7 +439,7 @@ class Simulation(unittest.TestCase):
     def test_halved_setup_is_caught(self):
         self.assertNotEqual(self.texts["halved"], self.texts["correct"])
         self.assertGreater(misses(self.runs["halved"]), 0)
-        self.assertIn("miss: setup_rising_rise", self.runs["halved"].stdout)
+        self.assertIn("miss: ducat_det2r_1 setup_rising_rise", self.runs["halved"].stdout)
 
     def test_swapped_edges_are_caught(self):
         self.assertGreater(misses(self.runs["swapped"]), 0)
@@ -257,6 +447,33 @@ class Simulation(unittest.TestCase):
     def test_capture_only_setup_and_hold_are_caught(self):
         self.assertEqual(len(self.capture_only_entries), 8)
         self.assertGreater(misses(self.runs["capture_only"]), 0)
+
+    def test_dettog_correct_values_pass(self):
+        self.assertEqual(misses(self.runs["dettog_correct"]), 0, self.runs["dettog_correct"].stdout)
+        self.assertNotIn("ducat_det2r_1", self.runs["dettog_correct"].stdout)
+
+    def test_dettog_only_the_worst_state_fails_at_minus(self):
+        # both orders occur: the value of some constraints comes from a stored 0, of others from a stored 1
+        self.assertEqual(set(DETTOG_WORST.values()), {0, 1})
+        self.assertEqual(len(self.dettog_trials), 16, "the dettog log holds no trial lines")
+        for name, worst in DETTOG_WORST.items():
+            self.assertEqual(self.dettog_trials[name, "plus"], (1, 1), name)
+            self.assertEqual(self.dettog_trials[name, "minus"], (0, 1) if worst == 0 else (1, 0), name)
+
+    def test_dettog_value_moved_past_the_margin_is_caught(self):
+        lines = self.runs["dettog_moved"].stdout.splitlines()
+        self.assertIn("miss: ducat_dettog_1 setup_rising_rise passes at its value minus 5 ps storing 0 and storing 1", lines)
+        self.assertIn("miss: ducat_dettog_1 hold_falling_fall fails at its value plus 5 ps storing 0", lines)
+
+    def test_dettog_value_of_the_better_state_is_caught(self):
+        lines = self.runs["dettog_moved"].stdout.splitlines()
+        self.assertIn("miss: ducat_dettog_1 setup_rising_fall fails at its value plus 5 ps storing 0", lines)
+        self.assertIn("miss: ducat_dettog_1 setup_falling_fall fails at its value plus 5 ps storing 1", lines)
+
+    def test_dettog_moved_values_alone_miss(self):
+        run = self.runs["dettog_moved"]
+        self.assertEqual(misses(run), 4)
+        self.assertEqual(len([line for line in run.stdout.splitlines() if line.startswith("miss: ")]), 4, run.stdout)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ cases = pathlib.Path(__file__).parent / "cases"
 typical = Corner("typ_1p20V_27C", "tt", 1.2, 27.0)
 dual_edge = Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="D", clear="!RESET_B")
 single_edge = Flop(clocked_on="CLK", next_state="D", clear="!RESET_B")
+toggle = Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="T^IQ", clear="!RESET_B")
 
 
 def storage(flop, inputs=("CLK", "D", "RESET_B")):
@@ -59,6 +60,31 @@ class Families(unittest.TestCase):
         self.assertEqual((removal.expected, removal.captured, removal.sign), (0, 1, 1))
         recovery = found["recovery_falling", "rise_constraint"]
         self.assertEqual((recovery.levels["RESET_B"], recovery.expected, recovery.sign), (0, 1, -1))
+
+    def test_toggle_input(self):
+        found = constraints.families(storage(toggle, ("CLK", "T", "RESET_B")))
+        self.assertEqual(len(found), 26)
+        capture = [family for family in found if family.kind in ("setup", "hold")]
+        self.assertEqual(len(capture), 16)
+        for family in capture:
+            # a new T of 0 keeps the state, so setup of T falling and hold of T rising pass where Q stays
+            keeps = (family.kind == "setup") != (family.table == "rise_constraint")
+            with self.subTest(name=family.name):
+                self.assertEqual(family.case, f"storing {family.state}")
+                self.assertEqual(family.stays, keeps)
+                self.assertEqual(family.expected, family.state if keeps else 1 - family.state)
+                self.assertEqual(family.captured, 1 - family.state)
+                self.assertEqual(family.reference_keeps_pin, family.table == "fall_constraint")
+        # a clock pulse toggles twice, so the output must reach the toggled level and end where it started
+        for family in found:
+            if family.pulse and family.pin == "CLK":
+                with self.subTest(name=family.name):
+                    self.assertEqual((family.between, family.expected, family.captured), (1 - family.state, family.state, 1 - family.state))
+            elif family.pulse:
+                self.assertIsNone(family.between)
+        self.assertTrue(all(family.between is None for family in constraints.families(storage(dual_edge))))
+        self.assertEqual(kinds([family for family in found if family.kind not in ("setup", "hold")]),
+                         kinds([family for family in constraints.families(storage(dual_edge)) if family.kind not in ("setup", "hold")]))
 
     def test_no_data_pin(self):
         with self.assertRaisesRegex(Failure, "no state lets a pulse of CLK capture 1"):
@@ -123,10 +149,15 @@ class Tables(unittest.TestCase):
                 row = constraints.tables(order)["CLK"][0]["tables"]["rise_constraint"]
                 self.assertEqual([round(value, 6) for value in row], [0.25, 0.9, 4.2])
 
-    def test_two_searches_of_one_table_fail(self):
-        family = searched(self.pick("hold_rising", "fall_constraint"), grid(0.0))
-        with self.assertRaisesRegex(Failure, "two searches give the fall_constraint of hold_rising of D"):
-            constraints.tables([family, family])
+    def test_worst_of_two_states_in_both_orders(self):
+        found = constraints.families(storage(toggle, ("CLK", "T", "RESET_B")))
+        first, second = (family for family in found if (family.timing_type, family.table) == ("hold_rising", "fall_constraint"))
+        searched(first, grid(0.0))
+        searched(second, {(i, j): 0.5 - i - j / 10 for i in range(3) for j in range(3)})
+        for order in ([first, second], [second, first]):
+            with self.subTest(order=[family.case for family in order]):
+                rows = constraints.tables(order)["T"][0]["tables"]["fall_constraint"]
+                self.assertEqual([[round(value, 6) for value in row] for row in rows], [[0.5, 0.4, 0.3], [1.0, 1.1, 1.2], [2.0, 2.1, 2.2]])
 
     def test_liberty_groups(self):
         chosen = [searched(self.pick("setup_falling", "rise_constraint"), grid(0.1)),
@@ -166,10 +197,12 @@ class Search(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def search(self, capture=False):
-        states, _, _ = constraints.set_states(self.subject, typical, [self.family], self.folder / "states", "case")
+        states, _, _ = constraints.set_states(self.subject, typical, [constraints.state_key(self.family)], self.folder / "states", "case")
         with mock.patch.object(constraints, "CONSTRAINT_SLEWS", [0.0186]):
-            return constraints.search(self.family, self.subject, typical, states[constraints.state_key(self.family)],
-                                      self.folder / "search", "case", capture)
+            found = constraints.search(self.family, self.subject, typical, states[constraints.state_key(self.family)],
+                                       self.folder / "search", "case", capture)
+        self.trials = found[1]
+        return found
 
     def test_setup_with_capture_only(self):
         seconds, transients, events = self.search(capture=True)
@@ -179,6 +212,16 @@ class Search(unittest.TestCase):
         # capture alone asks less of the data than capture within the push-out
         self.assertLess(entry["capture_only"], entry["value"])
         self.assertEqual(events, 2 * transients)
+
+    def test_interpolation_meets_the_bisection(self):
+        self.search()
+        interpolated = dict(self.family.results[0, 0])
+        trials = self.trials
+        with mock.patch.object(constraints, "INTERPOLATIONS", 0):
+            self.search()
+        halved = self.family.results[0, 0]
+        self.assertAlmostEqual(interpolated["value"], halved["value"], delta=constraints.RESOLUTION)
+        self.assertLess(trials, self.trials)
 
     def test_unreachable_criterion_fails(self):
         with mock.patch.object(constraints, "PUSH_OUT", 0.5), mock.patch.object(constraints, "EXPANSIONS", 2), \
@@ -196,6 +239,18 @@ if __name__ == "__main__":
     unittest.main()
 
 
+class StudyCells(unittest.TestCase):
+    def test_capture_only_for_the_cells_of_the_study(self):
+        family = constraints.families(storage(dual_edge))[0]
+        for study in (True, False):
+            subject = types.SimpleNamespace(name="case_dff", study=study)
+            part = characterise.Part(subject, family.kind, 0, [], pathlib.Path("unused"), family=family, state=[])
+            with mock.patch.object(constraints, "search", return_value=(0.0, 0, 0)) as search:
+                characterise.simulate(part, typical, capture=True)
+            with self.subTest(study=study):
+                self.assertIs(search.call_args.args[-1], study)
+
+
 class Reports(unittest.TestCase):
     def test_capture_report_rows(self):
         found = constraints.families(storage(dual_edge))
@@ -206,9 +261,9 @@ class Reports(unittest.TestCase):
         text = characterise.capture_report(typical, {"case_dff": [setup, removal]})
         lines = text.splitlines()
         self.assertTrue(lines[0].startswith("# generated by ducat.char at typ_1p20V_27C"))
-        self.assertEqual(lines[1], "cell,timing_type,table,constrained_slew_ns,related_slew_ns,criterion_ns,capture_only_ns")
+        self.assertEqual(lines[1], "cell,timing_type,table,case,constrained_slew_ns,related_slew_ns,criterion_ns,capture_only_ns")
         self.assertEqual(len(lines), 2 + 9)
-        self.assertEqual(lines[3], "case_dff,setup_rising,rise_constraint,0.0186,0.51636,0.1,-0.05")
+        self.assertEqual(lines[3], "case_dff,setup_rising,rise_constraint,,0.0186,0.51636,0.1,-0.05")
 
     def test_cost_report_counts_edges(self):
         costs = {("case_dff", "setup"): characterise.Cost(transients=10, events=20, seconds=2.0),

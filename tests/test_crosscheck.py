@@ -203,3 +203,94 @@ class DualEdge(unittest.TestCase):
         output.write_text("det2r typ_1p20V_27C: rising_q_rise_ps=210\n")
         self.assertNotEqual(crosscheck.main(["--checks", str(self.checks), "--lib", str(self.lib), "--corner", "typ_1p20V_27C",
                                              "--bench-output", f"det2r={output}"]), 0)
+
+
+class ToggleBit(unittest.TestCase):
+    """The toggle bit's falling-edge delays of Q and CO and its T to CO delays, as listed for the dettog bench."""
+
+    matching = {"falling_q_rise_ps": 356.0, "falling_q_fall_ps": 298.0, "falling_co_rise_ps": 410.0,
+                "falling_co_fall_ps": 326.0, "t_co_rise_ps": 195.0, "t_co_fall_ps": 165.0}
+
+    def setUp(self):
+        self.work = tempfile.TemporaryDirectory()
+        self.folder = pathlib.Path(self.work.name)
+        listed = (pathlib.Path(__file__).parent.parent / "signoff" / "crosscheck.toml").read_text()
+        self.checks = self.folder / "checks.toml"
+        self.checks.write_text("".join("[[check]]" + block for block in listed.split("[[check]]")[1:] if 'bench = "dettog"' in block))
+        self.lib = self.folder / "dettog.lib"
+        self.lib.write_text((cases / "dettog_1.lib").read_text())
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def run_check(self, figures=None, bench_text=None):
+        if bench_text is None:
+            bench_text = "dettog typ_1p20V_27C: " + ", ".join(f"{k}={v}" for k, v in (self.matching | (figures or {})).items()) + "\n"
+        output = self.folder / "bench.txt"
+        output.write_text(bench_text)
+        return crosscheck.main(["--checks", str(self.checks), "--lib", str(self.lib), "--corner", "typ_1p20V_27C",
+                                "--bench-output", f"dettog={output}"])
+
+    def test_listed_checks_cover_every_figure(self):
+        found = {(check.figure, check.pin, check.related, check.type, check.table) for check in crosscheck.read_checks(self.checks)}
+        self.assertEqual(found, {("falling_q_rise_ps", "Q", "CLK", "falling_edge", "cell_rise"),
+                                 ("falling_q_fall_ps", "Q", "CLK", "falling_edge", "cell_fall"),
+                                 ("falling_co_rise_ps", "CO", "CLK", "falling_edge", "cell_rise"),
+                                 ("falling_co_fall_ps", "CO", "CLK", "falling_edge", "cell_fall"),
+                                 ("t_co_rise_ps", "CO", "T", "combinational", "cell_rise"),
+                                 ("t_co_fall_ps", "CO", "T", "combinational", "cell_fall")})
+        for check in crosscheck.read_checks(self.checks):
+            self.assertEqual((check.slew_ns, check.load_pf, check.tolerance_pct), (0.0966, 0.0234, 5))
+
+    def test_equal_passes(self):
+        self.assertEqual(self.run_check(), 0)
+
+    def test_limit_both_sides(self):
+        # 356 ps, 410 ps and 165 ps in the tables: 5 % of the bench value either way
+        for figure, inside, outside in (("falling_q_rise_ps", (339.1, 374.7), (339.0, 374.8)),
+                                        ("falling_co_rise_ps", (390.5, 431.5), (390.4, 431.6)),
+                                        ("t_co_fall_ps", (157.2, 173.6), (157.1, 173.7))):
+            with self.subTest(figure=figure):
+                for value in inside:
+                    self.assertEqual(self.run_check({figure: value}), 0)
+                for value in outside:
+                    self.assertEqual(self.run_check({figure: value}), 1)
+
+    def swapped_edges(self, text):
+        return text.replace("rising_edge", "EDGE").replace("falling_edge", "rising_edge").replace("EDGE", "falling_edge")
+
+    # The case's rising-edge delays lie within 4.7 % of its falling-edge ones, inside the 5 % tolerance, so a Liberty
+    # with the clock edges swapped still passes; the check tells the edges apart only where they differ by more.
+    @unittest.expectedFailure
+    def test_swapped_clock_edges_fail(self):
+        self.lib.write_text(self.swapped_edges(self.lib.read_text()))
+        self.assertEqual(self.run_check(), 1)
+
+    def test_swapped_clock_edges_fail_where_the_edges_differ(self):
+        # rising-edge rises about a tenth faster than the falling-edge ones, as the schematic simulates at the typical corner
+        text = self.lib.read_text()
+        for old, new in (('"0.25, 0.34"', '"0.25, 0.32"'), ('"0.31, 0.395"', '"0.31, 0.377"')):
+            self.assertEqual(text.count(old), 1, old)
+            text = text.replace(old, new)
+        self.lib.write_text(text)
+        self.assertEqual(self.run_check(), 0)
+        self.lib.write_text(self.swapped_edges(text))
+        self.assertEqual(self.run_check(), 1)
+
+    def test_swapped_output_edges_fail(self):
+        self.assertEqual(self.run_check({"t_co_rise_ps": 165.0, "t_co_fall_ps": 195.0}), 1)
+        self.assertEqual(self.run_check({"falling_co_rise_ps": 326.0, "falling_co_fall_ps": 410.0}), 1)
+
+    def test_missing_or_garbled_bench_figure_fails(self):
+        figures = dict(self.matching)
+        del figures["t_co_fall_ps"]
+        self.assertEqual(self.run_check(bench_text="dettog typ_1p20V_27C: " + ", ".join(f"{k}={v}" for k, v in figures.items()) + "\n"), 2)
+        self.assertEqual(self.run_check({"falling_q_fall_ps": "nan298"}), 2)
+        self.assertEqual(self.run_check(bench_text=""), 2)
+
+    def test_missing_liberty_group_fails(self):
+        text = self.lib.read_text()
+        self.lib.write_text(text.replace('related_pin : "T";', 'related_pin : "CLK";'))
+        self.assertEqual(self.run_check(), 2)
+        self.lib.write_text(text.replace("pin (CO)", "pin (CX)"))
+        self.assertEqual(self.run_check(), 2)

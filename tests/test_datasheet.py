@@ -860,5 +860,274 @@ class TimingCheckTest(FlipFlopCase):
         self.refused("kit_typ_1p20V_27C.lib: sg13g2_dfrbp_1 has no rise_power of its clock pin CLK itself")
 
 
+def in_cell(text, name, change):
+    """The text with change applied to the group of one cell alone."""
+    start = text.index(f"  cell ({name}) {{")
+    end = text.find("\n  cell (", start + 1)
+    # the last cell ends before the library's closing brace
+    end = text.rindex("\n}") + 1 if end < 0 else end
+    return text[:start] + change(text[start:end]) + text[end:]
+
+
+class BitCase(unittest.TestCase):
+    """ducat_dettog_1 from hand-written Liberty at both corners beside the kit bit of sg13g2_dfrbp_1, sg13g2_xor2_1 and
+    sg13g2_and2_1. In the kit case, Q carries 3.6 fF of sg13g2_xor2_1 and 3.0 fF of sg13g2_and2_1, so that it reads at
+    a quarter of the way from 1 fF to 23.4 fF alone and half way from 23.4 fF to 36.6 fF with the stated load."""
+
+    title = "ducat_dettog_1 beside the kit bit"
+
+    def setUp(self):
+        self.work = tempfile.TemporaryDirectory()
+        self.root = pathlib.Path(self.work.name)
+        for folder in ("lib", "kit", "lef"):
+            (self.root / folder).mkdir()
+        self.out = self.root / "doc"
+        (self.root / "lef" / "ducat_dettog_1.lef").write_text((cases / "datasheet_dettog_1.lef").read_text())
+        self.ours = (cases / "datasheet_dettog_1.lib").read_text()
+        self.theirs = (cases / "datasheet_kit_bit.lib").read_text()
+        # the slow copies differ in the rising-edge rise delay to CO of ducat_dettog_1 and the A to X rise delay of sg13g2_and2_1
+        self.libraries(self.ours, slow(self.ours, ('"0.1875, 0.25, 0.275"', '"0.1875, 0.35, 0.375"')))
+        self.counterparts(self.theirs, slow(self.theirs, ('"0.05, 0.07, 0.08"', '"0.07, 0.09, 0.1"')))
+
+    def tearDown(self):
+        self.work.cleanup()
+
+    def libraries(self, typical, slow_text):
+        (self.root / "lib" / "ducat_typ_1p20V_27C.lib").write_text(typical)
+        (self.root / "lib" / "ducat_slow_1p08V_125C.lib").write_text(slow_text)
+
+    def counterparts(self, typical, slow_text):
+        (self.root / "kit" / "kit_typ_1p20V_27C.lib").write_text(typical)
+        (self.root / "kit" / "kit_slow_1p08V_125C.lib").write_text(slow_text)
+
+    def write(self, *extra):
+        stderr = io.StringIO()
+        with contextlib.redirect_stderr(stderr):
+            status = datasheet.main(["--out", str(self.out), "--lib", str(self.root / "lib"), "--lef", str(self.root / "lef"),
+                                     "--counterparts", str(self.root / "kit"), *extra, "ducat_dettog_1"])
+        return status, self.out / "ducat_dettog_1.rst", stderr.getvalue()
+
+    def table(self, *extra):
+        status, path, errors = self.write(*extra)
+        self.assertEqual(status, 0, errors)
+        return in_table(path.read_text(), self.title)
+
+    def refused(self, message, *extra):
+        status, path, errors = self.write(*extra)
+        self.assertEqual(status, 1)
+        self.assertIn(message, errors)
+        self.assertFalse(path.exists())
+
+    def shipped(self, change):
+        """A stand-in for the kit's Liberty at 1.20 V: the kit bit case with a change."""
+        path = self.root / "shipped.lib"
+        path.write_text(change(self.theirs).replace("nom_temperature : 27;", "nom_temperature : 25;"))
+        return path
+
+
+class BitTest(BitCase):
+    def test_composed_at_the_stated_point(self):
+        table = self.table()
+        # 52.6176 + 14.5152 + 9.072 um2
+        self.assertRegex(table, row("area (um2)", "65.32", "76.2", "65.32", "76.2", "76.2"))
+        # CLK to Q at 6.6 fF, 0.18 + 0.25 * 0.11 = 0.2075 ns with a slew of 0.0456 + 0.25 * 0.048 = 0.0576 ns, then A to X
+        # half way from 18.6 ps to 96.6 ps at 23.4 fF, 0.5 * (0.05 + 0.07) = 0.06 ns, in the slow copy 0.5 * (0.05 + 0.09)
+        self.assertRegex(table, row("delay CLK rising edge to CO, rise (ps)", "250.0", "267.5", "350.0", "277.5", "394.2"))
+        self.assertRegex(table, row("output slew CLK rising edge to CO, rise (ps)", "45.0", "32.0", "45.0", "32.0", "105.4"))
+        # CLK to Q falls in 0.17 + 0.25 * 0.1 = 0.195 ns with a slew of 0.0498 ns, 40 % of the way to 96.6 ps: 0.049 ns
+        self.assertRegex(table, row("delay CLK rising edge to CO, fall (ps)", "260.0", "244.0", "260.0", "244.0", "347.1"))
+        # the clear to Q at 6.6 fF, 0.25 + 0.25 * 0.1 = 0.275 ns, then the same fall of A to X
+        self.assertRegex(table, row("delay RESET_B to CO, clear, fall (ps)", "330.0", "324.0", "330.0", "324.0", "422.1"))
+
+    def test_q_carries_the_gates(self):
+        # 23.4 fF and 6.6 fF, half way along the last load step: 0.5 * (0.29 + 0.31) = 0.3 ns
+        table = self.table()
+        self.assertRegex(table, row("delay CLK rising edge to Q, rise (ps)", "200.0", "300.0", "200.0", "300.0", "309.6"))
+        self.assertRegex(table, row("output slew CLK rising edge to Q, rise (ps)", "40.0", "103.6", "40.0", "103.6", "136.5"))
+        self.assertRegex(table, row("delay RESET_B to Q, clear, fall (ps)", "300.0", "360.0", "300.0", "360.0", "354.9"))
+
+    def test_carry_from_t(self):
+        table = self.table()
+        self.assertRegex(table, row("delay T to CO, rise (ps)", "60.0", "65.0", "60.0", "65.0", "171.4"))
+        self.assertRegex(table, row("delay T to CO, fall (ps)", "55.0", "58.0", "55.0", "58.0", "155.0"))
+        self.assertRegex(table, row("output slew T to CO, fall (ps)", "28.0", "26.0", "28.0", "26.0", "80.9"))
+
+    def test_falling_edge_reads_none(self):
+        status, path, errors = self.write()
+        self.assertEqual(status, 0, errors)
+        text = path.read_text()
+        self.assertIn("The kit bit counts on the rising edge of CLK only. It has no delay from the falling edge of CLK, and "
+                      "its entries in those rows read none.", text)
+        table = in_table(text, self.title)
+        self.assertRegex(table, row("delay CLK falling edge to Q, fall (ps)", "230.0", "none", "230.0", "none", "none"))
+        self.assertRegex(table, row("delay CLK falling edge to CO, rise (ps)", "270.0", "none", "270.0", "none", "none"))
+
+    def test_capacitances_add_up(self):
+        # T enters B of both gates, 3.4 fF and 2.8 fF, in the kit's Liberty 5.13561 fF and 2.53612 fF
+        table = self.table()
+        self.assertRegex(table, row("capacitance of T (fF)", "1.70", "6.20", "1.70", "6.20", "7.67"))
+        self.assertRegex(table, row("capacitance of CLK (fF)", "2.20", "2.80", "2.20", "2.80", "2.80"))
+        self.assertRegex(table, row("capacitance of RESET_B (fF)", "1.80", "1.90", "1.80", "1.90", "5.13"))
+
+    def test_energy_per_count(self):
+        # both edges for two counts against both edges for one, and in the kit's Liberty the costliest groups that hold D,
+        # as in the comparison of ducat_det2r_1
+        table = self.table()
+        self.assertRegex(table, row("clock energy, CLK rising edge, data held (fJ)", "30.10", "9.30", "30.10", "9.30", "11.07"))
+        self.assertRegex(table, row("clock energy, CLK falling edge, data held (fJ)", "21.90", "13.30", "21.90", "13.30", "20.72"))
+        self.assertRegex(table, row("clock energy per counting edge, data held (fJ)", "26.00", "22.60", "26.00", "22.60", "31.79"))
+
+    def test_shipped_column(self):
+        # the kit's sg13g2_dfrbp_1 at 96.6 ps and 31.69 fF, the stated load with 5.74527 fF of sg13g2_xor2_1 and 2.54256 fF
+        # of sg13g2_and2_1, where at 23.4 fF alone it reads 286.6 ps
+        table = self.table()
+        self.assertRegex(table, row("delay CLK rising edge to Q, rise (ps)", "200.0", "300.0", "200.0", "300.0", "309.6"))
+        # 52.6176 + 14.5152 + 9.072 um2, as in the kit case
+        self.assertRegex(table, row("area (um2)", "65.32", "76.2", "65.32", "76.2", "76.2"))
+
+    def test_nets_of_the_bit(self):
+        status, path, errors = self.write()
+        self.assertEqual(status, 0, errors)
+        text = path.read_text()
+        nets = in_table(text, "Nets of the kit bit")
+        self.assertRegex(nets, row("net", "sg13g2_dfrbp_1", "sg13g2_xor2_1", "sg13g2_and2_1"))
+        self.assertRegex(nets, row("T", "B", "B"))
+        self.assertRegex(nets, row("Q", "Q", "A", "A"))
+        self.assertRegex(nets, row("CO", "X"))
+        self.assertRegex(nets, row("D", "D", "X"))
+        self.assertIn("Q_N of sg13g2_dfrbp_1 is left open.", text)
+        self.assertIn("Comparison with sg13g2_dfrbp_1, sg13g2_xor2_1 and sg13g2_and2_1\n", text)
+        self.assertIn("ducat_dettog_1 counts on the rising and the falling edge of CLK, so one clock cycle spends both edges' "
+                      "energies on two counting edges, where the kit bit spends them on one counting edge.", text)
+
+    def test_other_sections(self):
+        status, path, errors = self.write()
+        self.assertEqual(status, 0, errors)
+        text = path.read_text()
+        self.assertIn("``CO = T&IQ``", text)
+        self.assertIn("IQ takes ``T^IQ`` on the rising and the falling edge of CLK.", text)
+        self.assertRegex(in_table(text, "Checks at the stated point in ps"), row("setup of T, CLK falling edge, T fall", "87.7", "87.7"))
+        self.assertNotIn("does not show", text)
+
+
+class BitWorstTest(BitCase):
+    """A second timing group of A to X in sg13g2_and2_1, under a when condition, slower as X rises and faster as X falls."""
+
+    other = ('      timing () {\n        related_pin : "A";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n'
+             '        when : "B";\n'
+             '        cell_rise (delay_3x3) { values ("0.05, 0.09, 0.1", "0.07, 0.11, 0.12", "0.09, 0.13, 0.14"); }\n'
+             '        rise_transition (delay_3x3) { values ("0.015, 0.03, 0.04", "0.019, 0.034, 0.044", "0.023, 0.038, 0.048"); }\n'
+             '        cell_fall (delay_3x3) { values ("0.015, 0.035, 0.045", "0.025, 0.045, 0.055", "0.035, 0.055, 0.065"); }\n'
+             '        fall_transition (delay_3x3) { values ("0.012, 0.025, 0.032", "0.017, 0.03, 0.037", "0.022, 0.035, 0.042"); }\n'
+             '      }\n')
+
+    def placed(self, first):
+        def change(block):
+            if first:
+                return block.replace('      function : "(A*B)";\n', '      function : "(A*B)";\n' + self.other)
+            return block.replace("\n    }\n    pin (A) {", "\n" + self.other.rstrip("\n") + "\n    }\n    pin (A) {")
+        text = in_cell(self.theirs, "sg13g2_and2_1", change)
+        self.assertNotEqual(text, self.theirs)
+        return text
+
+    def test_slower_rise_first_and_last(self):
+        for first in (True, False):
+            with self.subTest(first=first):
+                text = self.placed(first)
+                self.counterparts(text, slow(text))
+                table = self.table()
+                # 0.2075 ns, then 0.5 * (0.09 + 0.11) = 0.1 ns of the second group against 0.06 ns of the first
+                self.assertRegex(table, row("delay CLK rising edge to CO, rise (ps)", "250.0", "307.5", "350.0", "307.5", "394.2"))
+                # 0.195 ns, then 0.049 ns of the first group against 0.039 ns of the second
+                self.assertRegex(table, row("delay CLK rising edge to CO, fall (ps)", "260.0", "244.0", "260.0", "244.0", "347.1"))
+
+
+class BitRefusalTest(BitCase):
+    def test_counterparts_without_a_gate(self):
+        def dropped(block):
+            return ""
+        text = in_cell(self.theirs, "sg13g2_and2_1", dropped)
+        self.counterparts(self.theirs, slow(text))
+        self.refused("kit_slow_1p08V_125C.lib: library kit_slow_1p08V_125C has no cell sg13g2_and2_1")
+
+    def test_counterparts_without_the_flip_flop(self):
+        text = self.theirs.replace("cell (sg13g2_dfrbp_1)", "cell (nokit_dfrbp_1)")
+        self.counterparts(text, slow(text))
+        self.refused("kit_typ_1p20V_27C.lib: library kit_typ_1p20V_27C has no cell sg13g2_dfrbp_1")
+
+    def test_shipped_liberty_without_a_gate(self):
+        path = self.shipped(lambda text: text.replace("cell (sg13g2_xor2_1)", "cell (nokit_xor2_1)"))
+        self.refused("shipped.lib: the kit's Liberty has no sg13g2_xor2_1", "--kit", str(path))
+
+    def test_gate_without_the_arc(self):
+        text = in_cell(self.theirs, "sg13g2_and2_1", lambda block: without_arc(block, "X", "combinational"))
+        self.counterparts(text, slow(text))
+        self.refused("kit_typ_1p20V_27C.lib: sg13g2_and2_1 has no combinational arc from A to X")
+
+    def test_flip_flop_without_its_slew(self):
+        def untimed(block):
+            return re.sub(r"\n        rise_transition \(delay_3x3\) \{ values \(\"0\.0436[^\n]*", "", block, count=1)
+        text = in_cell(self.theirs, "sg13g2_dfrbp_1", untimed)
+        self.assertNotEqual(text, self.theirs)
+        self.counterparts(text, slow(text))
+        self.refused("sg13g2_dfrbp_1: the rising_edge arc from CLK to Q has no rise_transition")
+
+    def test_gate_without_a_capacitance(self):
+        text = in_cell(self.theirs, "sg13g2_and2_1", lambda block: block.replace("      capacitance : 0.003;\n", ""))
+        self.assertNotEqual(text, self.theirs)
+        self.counterparts(text, slow(text))
+        self.refused("kit_typ_1p20V_27C.lib: sg13g2_and2_1 has no capacitance of its pin A")
+
+    def test_flip_flop_without_its_clock_energy(self):
+        start = self.theirs.index("      internal_power () {\n        rise_power (input_energy_3)")
+        end = self.theirs.index("\n    }\n    pin (D) {")
+        plain = self.theirs[:start].rstrip("\n") + self.theirs[end:]
+        self.counterparts(plain, slow(plain))
+        self.refused("kit_typ_1p20V_27C.lib: sg13g2_dfrbp_1 has no rise_power of its clock pin CLK itself")
+
+    def test_gate_load_beyond_the_grid(self):
+        # 10.3 fF on A of sg13g2_xor2_1 puts Q at 36.7 fF with the stated load, just past the last point, 36.6 fF
+        text = in_cell(self.theirs, "sg13g2_xor2_1", lambda block: block.replace("capacitance : 0.0036;", "capacitance : 0.0103;"))
+        self.counterparts(text, slow(text))
+        self.refused("the rising_edge arc from CLK to Q: its cell_rise is read at total_output_net_capacitance 0.0367, beyond the "
+                     "axis from 0.001 to 0.0366")
+
+    def test_gate_load_just_inside_the_grid(self):
+        # 10.2 fF on A of sg13g2_xor2_1 puts Q at the last point, 36.6 fF
+        text = in_cell(self.theirs, "sg13g2_xor2_1", lambda block: block.replace("capacitance : 0.0036;", "capacitance : 0.0102;"))
+        self.counterparts(text, slow(text))
+        self.assertRegex(self.table(), row("delay CLK rising edge to Q, rise (ps)", "200.0", "310.0", "200.0", "310.0", "309.6"))
+
+    def test_gate_that_is_not_unate(self):
+        def either(block):
+            return block.replace("timing_sense : positive_unate;", "timing_sense : non_unate;", 1)
+        text = in_cell(self.theirs, "sg13g2_and2_1", either)
+        self.counterparts(text, slow(text))
+        self.refused("sg13g2_and2_1: the arc from A to X is non_unate, so the edge that it passes on is not known")
+
+    def test_gate_on_another_grid(self):
+        def regridded(block):
+            return block.replace("(delay_3x3)", "(other_3x3)")
+        text = in_cell(self.theirs, "sg13g2_and2_1", regridded)
+        template = ('  lu_table_template (other_3x3) {\n    variable_1 : input_net_transition;\n'
+                    '    variable_2 : total_output_net_capacitance;\n    index_1 ("0.0186, 0.0966, 0.174");\n'
+                    '    index_2 ("0.001, 0.0234, 0.039");\n  }\n')
+        text = text.replace("  lu_table_template (pulse_3) {", template + "  lu_table_template (pulse_3) {")
+        self.counterparts(text, slow(text))
+        self.refused("kit_typ_1p20V_27C.lib: sg13g2_and2_1: the cell_rise table from B is on another grid")
+
+    def test_counterparts_of_another_corner(self):
+        self.counterparts(self.theirs, self.theirs)
+        self.refused("holds the library kit_typ_1p20V_27C, not kit_slow_1p08V_125C")
+
+    def test_counterparts_at_another_temperature(self):
+        self.counterparts(self.theirs, slow(self.theirs, ("nom_temperature : 125;", "nom_temperature : 27;")))
+        self.refused("kit_slow_1p08V_125C.lib: nom_temperature is 27, where")
+
+    def test_missing_counterparts(self):
+        (self.root / "kit" / "kit_slow_1p08V_125C.lib").unlink()
+        self.refused("kit_slow_1p08V_125C.lib: no such Liberty file")
+
+
 if __name__ == "__main__":
     unittest.main()

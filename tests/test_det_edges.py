@@ -50,7 +50,10 @@ class ProjectTest(unittest.TestCase):
                     group = liberty.cell(library, name)
                     if dual_edge(group):
                         kinds = {(check.pin, check.kind) for check in liberty.check_constraints(group)}
-                        wanted = {("D", f"{kind}_{edge}") for kind in ("setup", "hold") for edge in ("rising", "falling")}
+                        # D of a flip-flop, T of the toggle bit
+                        data = liberty.data_pins(group, liberty.flip_flop(group))
+                        self.assertEqual(len(data), 1, name)
+                        wanted = {(data[0], f"{kind}_{edge}") for kind in ("setup", "hold") for edge in ("rising", "falling")}
                         self.assertTrue(wanted <= kinds, name)
 
     def test_dual_edge_as_the_cell_states(self):

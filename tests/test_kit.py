@@ -1,4 +1,5 @@
 import contextlib
+import dataclasses
 import io
 import os
 import pathlib
@@ -51,10 +52,25 @@ class Folder(unittest.TestCase):
         return path
 
 
+def matches_the_kit(test, description):
+    pins = liberty.pins(liberty.cell(shipped, description.name))
+    directions = {pin: group.get("direction").strip('"') for pin, group in pins.items()}
+    test.assertEqual(sorted(description.inputs), sorted(pin for pin, way in directions.items() if way == "input"))
+    test.assertEqual(sorted(description.outputs), sorted(pin for pin, way in directions.items() if way == "output"))
+    for output in description.outputs:
+        test.assertEqual(description.function[output], pins[output].get("function"))
+        test.assertEqual(description.three_state.get(output), pins[output].get("three_state"))
+    flop = liberty.flip_flop(liberty.cell(shipped, description.name))
+    test.assertEqual(description.flop is None, flop is None)
+    if flop is not None:
+        for key in ("clocked_on", "clocked_on_also", "next_state", "clear"):
+            test.assertEqual(getattr(description.flop, key), getattr(flop, key))
+
+
 class Counterparts(unittest.TestCase):
     def test_every_kit_cell(self):
         found = cells.counterparts()
-        self.assertEqual(sorted(found), ["sg13g2_buf_4", "sg13g2_dfrbp_1", "sg13g2_ebufn_4"])
+        self.assertEqual(sorted(found), ["sg13g2_and2_1", "sg13g2_buf_4", "sg13g2_dfrbp_1", "sg13g2_ebufn_4", "sg13g2_xor2_1"])
         self.assertEqual(found["sg13g2_buf_4"][1].name, "ducat_clkbuf_4")
         self.assertEqual(found["sg13g2_ebufn_4"][1].name, "ducat_coldrv_4")
         self.assertEqual(found["sg13g2_dfrbp_1"][1].name, "ducat_det2r_1")
@@ -73,18 +89,7 @@ class Counterparts(unittest.TestCase):
     def test_descriptions_match_the_kit(self):
         for name, (description, _) in cells.counterparts().items():
             with self.subTest(name):
-                pins = liberty.pins(liberty.cell(shipped, name))
-                directions = {pin: group.get("direction").strip('"') for pin, group in pins.items()}
-                self.assertEqual(sorted(description.inputs), sorted(pin for pin, way in directions.items() if way == "input"))
-                self.assertEqual(sorted(description.outputs), sorted(pin for pin, way in directions.items() if way == "output"))
-                for output in description.outputs:
-                    self.assertEqual(description.function[output], pins[output].get("function"))
-                    self.assertEqual(description.three_state.get(output), pins[output].get("three_state"))
-                flop = liberty.flip_flop(liberty.cell(shipped, name))
-                self.assertEqual(description.flop is None, flop is None)
-                if flop is not None:
-                    for key in ("clocked_on", "clocked_on_also", "next_state", "clear"):
-                        self.assertEqual(getattr(description.flop, key), getattr(flop, key))
+                matches_the_kit(self, description)
 
     def test_named_by_the_cells(self):
         self.assertEqual(cells.load("ducat_clkbuf_4").compared_with, "sg13g2_buf_4")
@@ -94,7 +99,80 @@ class Counterparts(unittest.TestCase):
     def test_every_counterpart_by_default(self):
         pairs = kit.resolve([])
         self.assertEqual([(description.name, ours.name) for description, ours in pairs],
-                         [("sg13g2_buf_4", "ducat_clkbuf_4"), ("sg13g2_ebufn_4", "ducat_coldrv_4"), ("sg13g2_dfrbp_1", "ducat_det2r_1")])
+                         [("sg13g2_buf_4", "ducat_clkbuf_4"), ("sg13g2_ebufn_4", "ducat_coldrv_4"), ("sg13g2_dfrbp_1", "ducat_det2r_1"),
+                          ("sg13g2_xor2_1", "ducat_dettog_1"), ("sg13g2_and2_1", "ducat_dettog_1")])
+
+
+class KitBit(Folder):
+    """The kit bit of ducat_dettog_1: sg13g2_dfrbp_1 with sg13g2_xor2_1 and sg13g2_and2_1."""
+
+    def test_kit_cells_of_the_toggle_bit(self):
+        cell = cells.load("ducat_dettog_1")
+        self.assertEqual([kit.name for kit in cell.kit_cells], ["sg13g2_dfrbp_1", "sg13g2_xor2_1", "sg13g2_and2_1"])
+        self.assertEqual(cell.compared_with, "sg13g2_dfrbp_1")
+        self.assertEqual(cells.load("ducat_clkbuf_4").kit_cells, [cells.load("ducat_clkbuf_4").counterpart])
+
+    def test_gates_match_the_kit(self):
+        for description in cells.load("ducat_dettog_1").kit_cells:
+            with self.subTest(description.name):
+                matches_the_kit(self, description)
+
+    def test_gates_join_the_bit(self):
+        # every key is a pin of the DUCAT cell or of the flip-flop, and every value a pin of the gate
+        cell = cells.load("ducat_dettog_1")
+        flop = cell.counterpart
+        for gate in cell.companions:
+            with self.subTest(gate.name):
+                self.assertLessEqual(set(gate.pins), set(cell.inputs + cell.outputs + flop.inputs + flop.outputs))
+                self.assertLessEqual(set(gate.pins.values()), set(gate.inputs + gate.outputs))
+        self.assertEqual(cell.companions[0].pins["D"], "X")
+        self.assertEqual(cell.companions[1].pins["CO"], "X")
+
+    def test_counterparts_with_the_toggle_bit(self):
+        found = cells.counterparts()
+        pairs = kit.resolve([])
+        self.assertEqual(sorted(found), ["sg13g2_and2_1", "sg13g2_buf_4", "sg13g2_dfrbp_1", "sg13g2_ebufn_4", "sg13g2_xor2_1"])
+        # the flip-flop stays paired with the first cell that names it
+        self.assertEqual(found["sg13g2_dfrbp_1"][1].name, "ducat_det2r_1")
+        self.assertEqual(found["sg13g2_xor2_1"][1].name, "ducat_dettog_1")
+        self.assertEqual(found["sg13g2_and2_1"][1].name, "ducat_dettog_1")
+        self.assertEqual([description.name for description, _ in pairs],
+                         ["sg13g2_buf_4", "sg13g2_ebufn_4", "sg13g2_dfrbp_1", "sg13g2_xor2_1", "sg13g2_and2_1"])
+
+    def test_gates_by_name(self):
+        pairs = kit.resolve(["sg13g2_xor2_1", "sg13g2_and2_1"])
+        self.assertEqual([(description.name, ours.name, ours.drive) for description, ours in pairs],
+                         [("sg13g2_xor2_1", "ducat_dettog_1", 1), ("sg13g2_and2_1", "ducat_dettog_1", 1)])
+
+    def test_gate_areas(self):
+        areas = kit.areas(kit.resolve(["sg13g2_xor2_1", "sg13g2_and2_1"]), kit.kit_gds())
+        # 8 and 5 sites of 0.48 um, as in the kit's Liberty
+        self.assertAlmostEqual(areas["sg13g2_xor2_1"], 14.5152, places=3)
+        self.assertAlmostEqual(areas["sg13g2_and2_1"], 9.072, places=3)
+
+    def test_gate_absent_from_the_kit(self):
+        cell = cells.load("ducat_dettog_1")
+        known = {nocell.name: (nocell, cell)}
+        with refuse_signoff(), self.assertRaisesRegex(Failure, "the kit has no cell sg13g2_nocell_1"):
+            kit.extract(kit.resolve(["sg13g2_nocell_1"], known), "signoff/ducat.toml", self.folder)
+
+    def test_gate_as_a_subject(self):
+        description = cells.load("ducat_dettog_1").companions[1]
+        subject = Subject(description, self.netlist("sg13g2_and2_1", "X A B VDD VSS"), drive=1)
+        self.assertEqual(subject.ports, ["X", "A", "B", "VDD", "VSS"])
+        self.assertIsNone(subject.storage)
+        self.assertEqual(subject.loads, LOADS)
+
+    def test_gate_netlist_with_the_bit_pins(self):
+        # the nets of the bit, not the gate's pins
+        description = cells.load("ducat_dettog_1").companions[1]
+        with self.assertRaisesRegex(Failure, "ports CO Q T VDD VSS are not the pins of sg13g2_and2_1"):
+            Subject(description, self.netlist("sg13g2_and2_1", "CO Q T VDD VSS"), drive=1)
+
+    def test_gates_without_a_counterpart(self):
+        cell = cells.load("ducat_dettog_1")
+        with self.assertRaisesRegex(ValueError, "ducat_dettog_1 names kit gates beside no kit counterpart"):
+            dataclasses.replace(cell, counterpart=None)
 
 
 class Refusals(Folder):
@@ -103,7 +181,7 @@ class Refusals(Folder):
             code, stderr = self.run_main("extract", "sg13g2_nocell_1")
         self.assertEqual(code, 1)
         self.assertIn("sg13g2_nocell_1 is not the kit counterpart of any DUCAT cell", stderr)
-        self.assertIn("the counterparts are sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_ebufn_4", stderr)
+        self.assertIn("the counterparts are sg13g2_and2_1, sg13g2_buf_4, sg13g2_dfrbp_1, sg13g2_ebufn_4, sg13g2_xor2_1", stderr)
 
     def test_unknown_name_among_known(self):
         with self.assertRaisesRegex(Failure, "sg13g2_nocell_1 is not the kit counterpart"):

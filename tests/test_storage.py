@@ -107,28 +107,38 @@ class StorageNodeTest(unittest.TestCase):
 class RingTest(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.cell = cells.load("ducat_det2r_1")
-        cls.drawer = StickLayout(cls.cell.name, cls.cell.stick, cls.cell.devices(), cls.cell.ports)
-        cls.drawing = cls.drawer.build(cls.cell.storage)
+        cls.drawn = {}
+        for cell in storage_cells():
+            drawer = StickLayout(cell.name, cell.stick, cell.devices(), cell.ports)
+            cls.drawn[cell.name] = (drawer, drawer.build(cell.storage))
+        cls.drawer, cls.drawing = cls.drawn["ducat_det2r_1"]
 
-    def region(self, key):
-        return db.Region(self.drawing.top_cell().begin_shapes_rec(self.drawing.find_layer(*tech.layers[key]))).merged()
+    def region(self, drawing, key):
+        return db.Region(drawing.top_cell().begin_shapes_rec(drawing.find_layer(*tech.layers[key]))).merged()
+
+    def test_every_storage_cell_is_drawn(self):
+        self.assertEqual(sorted(self.drawn), ["ducat_det2r_1", "ducat_dettog_1"])
 
     def test_both_rings_are_closed(self):
-        for kind in ("n", "p"):
-            ring = db.Region([db.Box(*box) for found, box in self.drawer.ring_boxes() if found == kind]).merged()
-            with self.subTest(kind=kind):
-                self.assertEqual(ring.count(), 1)
-                self.assertEqual(next(ring.each()).holes(), 1)
+        for name, (drawer, _) in self.drawn.items():
+            for kind in ("n", "p"):
+                ring = db.Region([db.Box(*box) for found, box in drawer.ring_boxes() if found == kind]).merged()
+                with self.subTest(cell=name, kind=kind):
+                    self.assertEqual(ring.count(), 1)
+                    self.assertEqual(next(ring.each()).holes(), 1)
 
     def test_no_poly_crosses_a_ring(self):
-        rings = db.Region([db.Box(*box) for _, box in self.drawer.ring_boxes()])
-        self.assertTrue((self.region("GatPoly") & rings).is_empty())
+        for name, (drawer, drawing) in self.drawn.items():
+            rings = db.Region([db.Box(*box) for _, box in drawer.ring_boxes()])
+            with self.subTest(cell=name):
+                self.assertTrue((self.region(drawing, "GatPoly") & rings).is_empty())
 
     def test_rings_are_wide_enough(self):
         wide = nm(tech.ring["width"])
-        for _, box in self.drawer.ring_boxes():
-            self.assertGreaterEqual(min(db.Box(*box).width(), db.Box(*box).height()), wide)
+        for name, (drawer, _) in self.drawn.items():
+            for _, box in drawer.ring_boxes():
+                with self.subTest(cell=name):
+                    self.assertGreaterEqual(min(db.Box(*box).width(), db.Box(*box).height()), wide)
 
     # the gap rule on contacts along an inner segment: x positions of 0.16 um contacts
 

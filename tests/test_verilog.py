@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 
 from ducat import liberty, verilog
@@ -19,6 +20,8 @@ det_cases = here / "cases" / "det_cases.lib"
 det_checks = here / "cases" / "det_checks.lib"
 det_bench = here / "cases" / "det_models_bench.v"
 function_bench = here / "cases" / "det_function_bench.v"
+toggle_case = here / "cases" / "dettog_1.lib"
+toggle_bench = here / "cases" / "dettog_function_bench.v"
 kit_typical = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / \
     "sg13g2_stdcell_typ_1p20V_25C.lib"
 project_typical = [here.parent / "lib" / "ducat_typ_1p20V_27C.lib", here.parent / "build" / "lib" / "ducat_typ_1p20V_27C.lib"]
@@ -461,6 +464,179 @@ class ProjectFlipFlopTest(unittest.TestCase):
         for lib in project_typical:
             if lib == project_typical[0] or lib.is_file():
                 project_cells(self, lib)
+
+
+class ToggleModelTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        status, cls.path, errors = write(toggle_case, ["ducat_dettog_1"], cls.folder.name)
+        assert status == 0, errors
+        cls.text = cls.path.read_text()
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def variant(self, old, new):
+        self.assertEqual(self.text.count(old), 1, old)
+        path = pathlib.Path(self.folder.name) / "variant.v"
+        path.write_text(self.text.replace(old, new))
+        return simulate(path, toggle_bench, self.folder.name, "ducat_dettog_1")
+
+    def test_iverilog_compiles(self):
+        result = subprocess.run(["iverilog", "-g2012", "-o", "/dev/null", str(self.path)], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_yosys_reads_the_specify_blocks(self):
+        result = subprocess.run(["yosys", "-q", "-p", f"read_verilog -specify {self.path}"], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def test_toggle_hold_clear_and_carry_in_simulation(self):
+        self.assertIn("bench passed", simulate(self.path, toggle_bench, self.folder.name, "ducat_dettog_1"))
+
+    def test_bench_fails_a_single_edge_model(self):
+        self.assertIn("wrong q", self.variant("always @(posedge CLK or negedge CLK or negedge RESET_B)",
+                                              "always @(posedge CLK or negedge RESET_B)"))
+
+    def test_bench_fails_a_model_that_toggles_with_t_low(self):
+        self.assertIn("wrong q", self.variant("IQ <= (T ^ IQ);", "IQ <= ~IQ;"))
+
+    def test_bench_fails_a_carry_without_t(self):
+        self.assertIn("wrong q", self.variant("assign CO = (T & IQ);", "assign CO = IQ;"))
+
+    def test_bench_fails_a_model_without_clear(self):
+        self.assertIn("wrong q", self.variant("if (~RESET_B) begin", "if (1'b0) begin"))
+
+    def test_bench_fails_a_falling_edge_without_delay(self):
+        self.assertIn("wrong q", self.variant("(negedge CLK => (Q +: (T ^ IQ))) = (0.3560, 0.2980);",
+                                              "(negedge CLK => (Q +: (T ^ IQ))) = (0.0000, 0.0000);"))
+
+    def test_toggle_on_both_edges_and_clear(self):
+        self.assertIn("  always @(posedge CLK or negedge CLK or negedge RESET_B)\n"
+                      "    if (~RESET_B) begin\n      IQ <= 1'b0;\n      IQN <= 1'b1;\n"
+                      "    end else begin\n      IQ <= (T ^ IQ);\n      IQN <= ~(T ^ IQ);\n    end\n", self.text)
+        self.assertIn("  assign Q = IQ;\n  assign CO = (T & IQ);\n", self.text)
+
+    def test_specify_block(self):
+        # setup: rise 0.0712 above fall 0.0641 on the rising edge, fall 0.0833 above rise 0.0586 on the falling edge;
+        # hold: fall -0.0114 above rise -0.0183, then rise -0.0092 above fall -0.0247
+        self.assertIn("  specify\n"
+                      "    (T +=> CO) = (0.1950, 0.1650);\n"
+                      "    (posedge CLK => (Q +: (T ^ IQ))) = (0.3400, 0.3100);\n"
+                      "    (negedge CLK => (Q +: (T ^ IQ))) = (0.3560, 0.2980);\n"
+                      "    (negedge RESET_B => (Q +: 1'b0)) = 0.2800;\n"
+                      "    (posedge CLK => (CO : (T ^ IQ))) = (0.3950, 0.3350);\n"
+                      "    (negedge CLK => (CO : (T ^ IQ))) = (0.4100, 0.3260);\n"
+                      "    (negedge RESET_B => (CO +: 1'b0)) = 0.3000;\n"
+                      "    $setuphold(posedge CLK, T, 0.0712, -0.0114);\n"
+                      "    $setuphold(negedge CLK, T, 0.0833, -0.0092);\n"
+                      "    $recrem(posedge RESET_B, posedge CLK, 0.0451, 0.0623);\n"
+                      "    $recrem(posedge RESET_B, negedge CLK, 0.0384, 0.0715);\n"
+                      "    // the Liberty's min_pulse_width tables are not written as timing checks\n"
+                      "  endspecify\n", self.text)
+
+    def test_every_limit_within_its_tables(self):
+        within_tables(self, self.text, liberty.cell(liberty.read(toggle_case), "ducat_dettog_1"))
+
+
+class ToggleRefusedTest(unittest.TestCase):
+    """The groups of the toggle bit that the model reads, each taken out or garbled in a copy of the case."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.text = toggle_case.read_text()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def refused(self, text, message):
+        lib = pathlib.Path(self.folder.name) / "case.lib"
+        lib.write_text(text)
+        status, path, errors = write(lib, ["ducat_dettog_1"], self.folder.name)
+        self.assertEqual(status, 1)
+        self.assertIn(message, errors)
+        self.assertFalse(path.exists())
+
+    def without(self, pin, kind):
+        # the timing group of kind in pin, cut out of the case
+        start = self.text.index(f"    pin ({pin}) {{")
+        at = self.text.index(f"timing_type : {kind};", start)
+        first = self.text.rindex("      timing () {", start, at)
+        last = self.text.index("\n      }\n", at) + len("\n      }\n")
+        return self.text[:first] + self.text[last:]
+
+    def test_carry_without_a_falling_edge_arc(self):
+        self.refused(self.without("CO", "falling_edge"), "captures on the falling edge of CLK, and CO has no falling_edge arc from CLK")
+
+    def test_carry_without_a_rising_edge_arc(self):
+        self.refused(self.without("CO", "rising_edge"), "captures on the rising edge of CLK, and CO has no rising_edge arc from CLK")
+
+    def test_carry_or_state_without_its_clear(self):
+        self.refused(self.without("CO", "clear"), "CO shows the state IQ, and has no clear or preset arc from RESET_B")
+        self.refused(self.without("Q", "clear"), "Q shows the state IQ, and has no clear or preset arc from RESET_B")
+
+    def test_carry_from_t_without_a_fall(self):
+        start = self.text.index("related_pin : \"T\";")
+        at = self.text.index("cell_fall (delay_2x2)", start)
+        end = self.text.index("\n", at) + 1
+        self.refused(self.text[:at] + self.text[end:], "the combinational arc from T to CO has no cell_fall")
+
+    def test_clear_without_sense(self):
+        start = self.text.index("    pin (CO) {")
+        at = self.text.index("timing_sense : positive_unate;\n        timing_type : clear;", start)
+        self.refused(self.text[:at] + "timing_sense : non_unate;" + self.text[at + len("timing_sense : positive_unate;"):],
+                     "the clear arc from RESET_B to CO is non_unate")
+
+    def test_setup_or_hold_missing_on_either_edge(self):
+        for kind in ("setup_rising", "setup_falling", "hold_rising", "hold_falling"):
+            with self.subTest(kind=kind):
+                self.refused(self.without("T", kind), f"and T has no {kind} check against CLK")
+
+    def test_recovery_or_removal_missing_on_either_edge(self):
+        for kind in ("recovery_rising", "recovery_falling", "removal_rising", "removal_falling"):
+            with self.subTest(kind=kind):
+                self.refused(self.without("RESET_B", kind), f"RESET_B has no {kind} check against CLK")
+
+    def test_next_state_without_t(self):
+        self.refused(self.text.replace('next_state : "T^IQ";', 'next_state : "T^IQ^nokit";'), "names nokit, which is no")
+
+    def test_garbled_delay(self):
+        self.refused(self.text.replace('"0.31, 0.395"', '"0.31, fast"'), "'fast' is not a number")
+
+
+class ProjectModelTest(unittest.TestCase):
+    def test_det2r_model_unchanged(self):
+        # the committed model is written from the typical Liberty, which make copies from build/lib
+        with tempfile.TemporaryDirectory() as folder:
+            status, path, errors = write(project_typical[0], ["ducat_det2r_1"], folder)
+            self.assertEqual(status, 0, errors)
+            written = path.read_text().replace(f"from {project_typical[0]}", "from build/lib/ducat_typ_1p20V_27C.lib", 1)
+        self.assertEqual(written, (here.parent / "verilog" / "ducat_det2r_1.v").read_text())
+
+    def test_toggle_cells_of_the_typical_liberty(self):
+        # every cell with the pins of ducat_dettog_1, which must be there once the library lists it
+        listed = tomllib.loads((here.parent / "signoff" / "ducat.toml").read_text())["library"]["cells"]
+        for lib in project_typical:
+            if lib == project_typical[0] or lib.is_file():
+                library = liberty.read(lib)
+                if "ducat_dettog_1" in listed:
+                    liberty.cell(library, "ducat_dettog_1")
+                for group in library.each("cell"):
+                    if set(liberty.pins(group)) != {"CLK", "T", "RESET_B", "Q", "CO"}:
+                        continue
+                    with self.subTest(lib=str(lib), cell=group.name), tempfile.TemporaryDirectory() as folder:
+                        status, path, errors = write(lib, [group.name], folder)
+                        self.assertEqual(status, 0, errors)
+                        text = path.read_text()
+                        for edge in ("posedge", "negedge"):
+                            self.assertIn(f"({edge} CLK => (Q +: ", text)
+                            self.assertIn(f"({edge} CLK => (CO ", text)
+                            self.assertIn(f"$setuphold({edge} CLK, T, ", text)
+                            self.assertIn(f"$recrem(posedge RESET_B, {edge} CLK, ", text)
+                        self.assertIn("(T +=> CO)", text)
+                        within_tables(self, text, group)
+                        self.assertIn("bench passed", simulate(path, toggle_bench, folder, group.name))
 
 
 class ExpressionTest(unittest.TestCase):

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import hdl21 as h
 
-NAMES = ["ducat_clkbuf_4", "ducat_coldrv_4", "ducat_det2r_1"]
+NAMES = ["ducat_clkbuf_4", "ducat_coldrv_4", "ducat_det2r_1", "ducat_dettog_1"]
 
 
 @dataclass
@@ -58,15 +58,24 @@ class Cell:
     summary: str
     three_state: dict = field(default_factory=dict)
     counterpart: KitCell = None
+    # kit gates that a user would add to the counterpart to do the cell's job, each with its pins keyed by the net of the
+    # kit bit that they join: a pin of the DUCAT cell, or else the counterpart's own pin that the gate drives
+    companions: list = field(default_factory=list)
     # the bench of the specification that loads the cell, whose load the datasheet states
     bench: str = ""
     # nets that hold state, which the layout labels and the hardening checks trace
     storage: list = field(default_factory=list)
+    # the Philips study measures the cell, so its setup and hold also get the capture-only offsets
+    study: bool = False
     flop: Flop = None
     # devices added to the published topology with the reason for each, and parts of it left out as
     # {part: (transistors, reason)}
     added: dict = field(default_factory=dict)
     dropped: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.companions and self.counterpart is None:
+            raise ValueError(f"{self.module.name} names kit gates beside no kit counterpart")
 
     @property
     def name(self):
@@ -75,6 +84,11 @@ class Cell:
     @property
     def compared_with(self):
         return self.counterpart.name if self.counterpart else ""
+
+    @property
+    def kit_cells(self):
+        """The kit cells that the cell is compared with, the counterpart first."""
+        return [self.counterpart, *self.companions] if self.counterpart else []
 
     @property
     def drive(self):
@@ -121,6 +135,6 @@ def counterparts():
     """{kit cell name: (its description, the DUCAT cell that names it)} over every DUCAT cell."""
     found = {}
     for cell in every():
-        if cell.counterpart is not None:
-            found.setdefault(cell.counterpart.name, (cell.counterpart, cell))
+        for kit in cell.kit_cells:
+            found.setdefault(kit.name, (kit, cell))
     return found

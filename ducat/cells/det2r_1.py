@@ -1,13 +1,10 @@
 import hdl21 as h
-from hdl21.prefix import n
 
-from ducat import tech
 from ducat.cells import Cell, Flop, KitCell
+from ducat.cells.det_parts import (Drawing, bottom, channel, clk_x, double, low_via, n_bridge, n_pad, n_poly, n_track, n_via,
+                                   p_bridge, p_low, p_pad, p_poly, p_via, single, top, track_via, triple, wn, wp)
 from ducat.devices import nmos, pmos
-from ducat.layout.stick import Diff, Gate, Jumper, PolyBar, PolyContact, PolyTap, Stick, Wire
-
-# the rings leave room for fingers of these widths
-wn, wp = 280 * n, 450 * n
+from ducat.layout.stick import Diff, Gate, PolyBar, PolyTap, Stick, Wire
 
 
 @h.module
@@ -64,38 +61,11 @@ class ducat_det2r_1:
     mpq = pmos(w=3 * wp, ng=3)(d=Q, g=Q_N, s=VDD, b=VDD)
     mnq = nmos(w=3 * wn, ng=3)(d=Q, g=Q_N, s=VSS, b=VSS)
 
-# levels inside the rings
-level = tech.ring_levels
-n_track, channel, p_low = (sum(level[k]) / 2 for k in ("n_track", "channel_track", "p_low_track"))
-n_via, p_via, low_via = level["n_pad_via"], level["p_pad_via"], level["p_low_via"]
-n_poly, p_poly, n_bridge, p_bridge = level["n_contact"], level["p_contact"], level["n_bridge"], level["p_bridge"]
-n_pad = tech.ring_band["n_contact_y"] + 0.08
-p_pad = tech.ring_band["p_contact_y"] + 0.08
-# a via on the NMOS track sits low in it, clear of the ring's strap
-track_via = level["n_track"][1] - 0.105
-# Metal2 hops below and above every jumper's end, over the rails; the lower one keeps M2.b from its mirror
-# image in the row below, and the jumpers that it passes under end flat
-bottom, top = 0.205, 3.39
-# breaks that hold one, two or three poly contacts
-single, double, triple = 1.30, 1.82, 2.32
-# on a vertical routing track, so that the pin has its two crossings
-clk_x = 1.44
-
-columns, at = [], {}
-
-
-def put(item, name=None):
-    if name:
-        at[name] = len(columns)
-    columns.append(item)
-
-
-def c(name, offset=0.0):
-    return f"c{at[name]}{offset:+.3f}" if offset else f"c{at[name]}"
-
-
-def island(name, side):
-    return f"c{at[name]}{side}"
+drawing = Drawing()
+put, c, island, gate, lateral, inline, wire, jumper = (drawing.put, drawing.c, drawing.island, drawing.gate, drawing.lateral,
+                                                       drawing.inline, drawing.wire, drawing.jumper)
+columns, at, contacts, bars, wires, jumpers, taps = (drawing.columns, drawing.at, drawing.contacts, drawing.bars, drawing.wires,
+                                                    drawing.jumpers, drawing.taps)
 
 
 # clock inverter pair
@@ -153,40 +123,6 @@ columns[-1] = Diff("Q_N|VDD", "Q_N|VSS", space=single)
 for finger in range(3):
     put(Gate("Q_N", "mpq", "mnq"), f"q{finger}")
     put(Diff("Q" if finger % 2 == 0 else "VDD", "Q" if finger % 2 == 0 else "VSS"), f"q_sd{finger}")
-
-
-def gate(name):
-    return at[name]
-
-
-contacts, bars, wires, jumpers, taps = [], [], [], [], []
-
-
-def lateral(name, x, rows="np"):
-    # poly contacts set off into a break, with bridges over the diffusion
-    if "n" in rows:
-        contacts.append(PolyContact(gate(name), n_poly, x=x, bridge=n_bridge, upright=True))
-    if "p" in rows:
-        contacts.append(PolyContact(gate(name), p_poly, x=x, bridge=p_bridge, upright=True))
-
-
-def inline(name):
-    contacts.append(PolyContact(gate(name), p_bridge))
-
-
-def wire(net, *points):
-    wires.append(Wire(net, list(points)))
-
-
-def jumper(net, points, vias, flat=False):
-    # a via on a pad's level gets a landing that grows away from the tracks
-    marks = []
-    for point in (points if vias is None else vias):
-        tag = "v" if point[1] == n_via else "^" if point[1] == p_via else ""
-        if flat and point[1] == n_via:
-            tag += "_"
-        marks.append((*point, tag) if tag else point)
-    jumpers.append(Jumper(net, points, marks))
 
 
 # CLK, its pin running through both rings
@@ -300,6 +236,7 @@ cell = Cell(
     summary="dual-edge DET2 flip-flop with active-low asynchronous reset",
     storage=["a1", "a2", "b1", "b2"],
     flop=flop,
+    study=True,
     added={
         "mpa_reset": "latch a forward NAND, holds a2 at 1 while RESET_B is low",
         "mna_reset": "latch a forward NAND, series device that RESET_B opens",

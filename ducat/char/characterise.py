@@ -42,12 +42,22 @@ class Part:
     events: int = 0
 
 
-def split(subject, corner, found, jobs, folder):
+def split(subject, corner, found, jobs, folder, states=None):
+    """Parts of one kind of run, in as many decks as workers; runs from a stored state take one deck for each state."""
     kinds = collections.defaultdict(list)
     for run in found:
         kinds[run.kind].append(run)
     parts = []
     for kind, members in kinds.items():
+        if kind == "probe":
+            held = collections.defaultdict(list)
+            for run in members:
+                held[run.state].append(run)
+            for k, (state, chosen) in enumerate(held.items()):
+                if states is None or state not in states:
+                    raise Failure(f"no stored state was set for {chosen[0].label}")
+                parts.append(Part(subject, kind, k, chosen, Path(folder) / corner.name / subject.name / f"{kind}-{k}", state=states[state]))
+            continue
         count = 1 if kind in SINGLE else max(1, min(jobs, len(members) // LEAST_RUNS))
         for k in range(count):
             parts.append(Part(subject, kind, k, members[k::count], Path(folder) / corner.name / subject.name / f"{kind}-{k}"))
@@ -59,14 +69,15 @@ def simulate(part, corner, capture=False):
     if part.family is not None:
         began = time.monotonic()
         seconds, part.transients, part.events = constraints.search(part.family, part.subject, corner, part.state, part.folder,
-                                                                  context, capture)
+                                                                  context, capture and part.subject.study)
         return began, time.monotonic(), seconds
     if part.kind == "leakage" and part.subject.storage is not None:
         began = time.monotonic()
         part.values, seconds = sequential.leakage(part.subject, corner, part.runs, part.folder, context)
         return began, time.monotonic(), seconds
     text = spice.deck(f"ducat.char {part.subject.name} {part.kind} {part.number} at {corner.name}", corner,
-                      part.subject.circuit(corner), part.runs, spice.OP_OPTIONS if part.kind == "leakage" else spice.TRAN_OPTIONS)
+                      part.subject.circuit(corner) + (part.state or []), part.runs,
+                      spice.OP_OPTIONS if part.kind == "leakage" else spice.TRAN_OPTIONS)
     began = time.monotonic()
     part.values, seconds = spice.simulate(text, part.folder, context, part.runs)
     part.transients = sum(run.analysis.startswith("tran") for run in part.runs)
@@ -74,15 +85,17 @@ def simulate(part, corner, capture=False):
     return began, time.monotonic(), seconds
 
 
-def searches(subject, corner, folder, costs):
-    """The stored states of every constraint table, set by one deck, and a part for each table's search."""
+def searches(subject, corner, found, folder, costs):
+    """The stored states of every constraint table and of every run that starts from a stored state, set by one deck,
+    and a part for each table's search; returns (families, parts, {state key: .ic and .nodeset lines})."""
     chosen = constraints.families(subject.storage)
-    if not chosen:
-        return [], []
+    wanted = [constraints.state_key(family) for family in chosen] + [run.state for run in found if run.kind == "probe"]
+    if not wanted:
+        return [], [], {}
     base = Path(folder) / corner.name / subject.name
     began = time.monotonic()
     try:
-        states, seconds, events = constraints.set_states(subject, corner, chosen, base / "states", f"{subject.name} at {corner.name}")
+        states, seconds, events = constraints.set_states(subject, corner, wanted, base / "states", f"{subject.name} at {corner.name}")
     except Failure as error:
         raise Failure(f"{subject.name} at {corner.name}: {error}") from None
     cost = costs[subject.name, "state"]
@@ -92,12 +105,12 @@ def searches(subject, corner, folder, costs):
     for k, family in enumerate(chosen):
         parts.append(Part(subject, family.kind, k, [], base / f"{family.kind}-{k}", family=family,
                           state=states[constraints.state_key(family)]))
-    return chosen, parts
+    return chosen, parts, states
 
 
 def characterise(subjects, corner, jobs, folder, areas, name=None, capture=False):
     """subjects are Subject objects; returns (Liberty text, {(cell, kind): Cost}, wall seconds, {cell: searched families}).
-    With capture, setup and hold also get the capture-only offset for the Philips study."""
+    With capture, setup and hold of the cells of the Philips study also get the capture-only offset."""
     began = time.monotonic()
     parts, planned, searched = [], {}, {}
     costs = collections.defaultdict(Cost)
@@ -106,12 +119,13 @@ def characterise(subjects, corner, jobs, folder, areas, name=None, capture=False
             planned[subject.name] = runs(subject, corner)
         except Failure as error:
             raise Failure(f"{subject.name} at {corner.name}: {error}") from None
-        parts += split(subject, corner, planned[subject.name], jobs, folder)
+        states = None
         if subject.storage is not None:
-            searched[subject.name], found = searches(subject, corner, folder, costs)
+            searched[subject.name], found, states = searches(subject, corner, planned[subject.name], folder, costs)
             parts += found
-    # a table search is about as long as thirty delay runs, so it starts early
-    parts.sort(key=lambda part: -(30 if part.family else len(part.runs) * (3 if part.kind == "enable" else 1)))
+        parts += split(subject, corner, planned[subject.name], jobs, folder, states)
+    # a table search is about as long as thirty delay runs or a hundred runs from a stored state, so it starts early
+    parts.sort(key=lambda part: -(30 if part.family else len(part.runs) * (0.3 if part.kind == "probe" else 3 if part.kind == "enable" else 1)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {pool.submit(simulate, part, corner, capture): part for part in parts}
         try:
@@ -166,8 +180,8 @@ def report(costs, wall, jobs):
 def capture_report(corner, searched):
     lines = [f"# generated by ducat.char at {corner.name}: each setup and hold entry of the first row by the push-out "
              "criterion, and the capture-only offset of the Philips study",
-             "cell,timing_type,table,constrained_slew_ns,related_slew_ns,criterion_ns,capture_only_ns"]
+             "cell,timing_type,table,case,constrained_slew_ns,related_slew_ns,criterion_ns,capture_only_ns"]
     for name, chosen in sorted(searched.items()):
         for row in constraints.capture_rows(name, chosen):
-            lines.append(",".join([*row[:3], *(f"{value:.6g}" for value in row[3:])]))
+            lines.append(",".join([*row[:4], *(f"{value:.6g}" for value in row[4:])]))
     return "\n".join(lines) + "\n"

@@ -28,14 +28,22 @@ PREDICTED_SPAN = 15e-12
 # the first grid point of a table starts from this span, at least, around zero or the ramp
 FIRST_SPAN = 0.2e-9
 STATE_REST = 1.0e-9
-# the longest time step of a trial, as a share of its window
-STEPS = 50
+# the longest time step of a trial, as a share of its window; a fiftieth gave the same setup table of ducat_det2r_1
+# within 0.05 ps at the typical corner, 8 % slower
+STEPS = 20
 # trtol=1 halves the time of a trial but moves a hold at the slow corner by up to 7 ps, more than the cross-check's 5 ps
 SEARCH_OPTIONS = spice.TRAN_OPTIONS
+# the narrowing interpolates this many times before it halves, sets each trial this share of the resolution past the
+# estimate, and keeps it this share of the resolution inside the bracket
+INTERPOLATIONS = 8
+BIAS = 0.4
+NUDGE = 0.1
+# the margin of a trial whose deciding voltage sits exactly at its threshold, in volts, with the sign of its verdict
+TINY_MARGIN = 1e-6
 CAPTURE_KINDS = ("setup", "hold")
 VECTORS = ("x", "ref", "tq", "lo", "hi", "span", "ok", "tries", "done", "failed", "trials", "found", "unbracketed", "captured",
            "captured_failed", "rc", "rp", "tr", "tc", "tcap", "tlast", "tend", "tdl", "tfinal", "tstep", "floor", "shift",
-           "start_r", "start_c", "end_r", "end_c", "t1", "t2", "t3", "t4")
+           "start_r", "start_c", "end_r", "end_c", "t1", "t2", "t3", "t4", "margin", "mlo", "mhi", "moved", "steps", "est")
 
 
 @dataclass
@@ -60,10 +68,14 @@ class Family:
     case: str = ""
     # the output's level after a capture with the data long before, which the reference trial times
     reference_level: int = None
+    # the level that the output must reach between a pulse's two captures, where the second moves it back
+    between: int = None
     results: dict = field(default_factory=dict)
 
     @property
     def captured(self):
+        if self.between is not None:
+            return self.between
         return self.expected if self.reference_level is None else self.reference_level
 
     @property
@@ -73,6 +85,16 @@ class Family:
     @property
     def pulse(self):
         return self.kind == "pulse"
+
+    @property
+    def stays(self):
+        """The trial passes where the output never crosses 50 %, as for removal; otherwise where it moves in time."""
+        return self.reference_level is not None
+
+    @property
+    def reference_keeps_pin(self):
+        """The reference trial holds the constrained pin still, rather than moving it a wide interval early."""
+        return (self.sign == 1) != self.stays
 
     @property
     def sign(self):
@@ -110,13 +132,17 @@ def reached(storage, levels, state):
 
 
 def capture_families(storage, out):
+    """Setup and hold of every data pin's edges on every capturing clock edge. A trial passes where the output moves to
+    the captured value in time; where no stored state makes the captured value a change (a toggle input whose new value
+    keeps the state), it passes where the output never leaves the state, and the table is the worst over every stored
+    state that the edge decides."""
     clock, found = storage.clock, []
     data = sorted(storage.next_state.names() - {logic.STATE, logic.INVERSE})
     for level, pin, rising in itertools.product(storage.captures, data, (1, 0)):
         edge = "rising" if level else "falling"
         table = "rise_constraint" if rising else "fall_constraint"
         for kind in CAPTURE_KINDS:
-            chosen = None
+            moving, keeping = [], []
             for levels in side_levels(storage, {clock: 1 - level, pin: 1 - rising}):
                 if storage.cleared(levels):
                     continue
@@ -124,16 +150,24 @@ def capture_families(storage, out):
                     late = storage.value(storage.next_state, levels | {pin: rising}, state)
                     early = storage.value(storage.next_state, levels, state)
                     captured = late if kind == "setup" else early
-                    if late != early and captured != state and reached(storage, levels, state):
-                        chosen = (levels, state, captured)
-                        break
-                if chosen:
+                    if late != early and reached(storage, levels, state):
+                        (moving if captured != state else keeping).append((levels, state))
+                if moving or keeping:
                     break
-            if not chosen:
+            if not moving and not keeping:
                 raise Failure(f"no stored state lets {pin} {'rising' if rising else 'falling'} decide the {edge} edge of {clock}")
-            levels, state, captured = chosen
-            shown = storage.shown(*storage.move(levels | ({pin: rising} if kind == "setup" else {}), state, clock, level))[out]
-            found.append(Family(kind, f"{kind}_{edge}", table, pin, clock, levels, state, (clock, level), (pin, rising), out, shown))
+            for levels, state in moving or keeping:
+                settled = levels | ({pin: rising} if kind == "setup" else {})
+                shown = storage.shown(*storage.move(settled, state, clock, level))[out]
+                family = Family(kind, f"{kind}_{edge}", table, pin, clock, levels, state, (clock, level), (pin, rising), out, shown)
+                if not moving:
+                    # the reference trial times the move that the other value of the pin makes
+                    other = levels if kind == "setup" else levels | {pin: rising}
+                    family.reference_level = storage.shown(*storage.move(other, state, clock, level))[out]
+                    family.case = f"storing {state}"
+                elif len(moving) > 1:
+                    family.case = f"storing {state}"
+                found.append(family)
     return found
 
 
@@ -182,12 +216,16 @@ def pulse_families(storage, out):
                     break
             if chosen is None:
                 raise Failure(f"no state lets a pulse of {clock} capture {new}")
-            after = storage.move(chosen, 1 - new, clock, 1 - start)
-            if capture_at:
-                after = storage.move(*after, clock, start)
-            shown = storage.shown(*after)[out]
-            found.append(Family("pulse", "min_pulse_width", table, clock, clock, chosen, 1 - new, (clock, 1 - start), (clock, start),
-                                out, shown, capture_at, f"capturing {new}"))
+            first = storage.move(chosen, 1 - new, clock, 1 - start)
+            second = storage.move(*first, clock, start)
+            shown = storage.shown(*(second if capture_at else first))[out]
+            family = Family("pulse", "min_pulse_width", table, clock, clock, chosen, 1 - new, (clock, 1 - start), (clock, start),
+                            out, shown, capture_at, f"capturing {new}")
+            if not capture_at and storage.shown(*second)[out] != shown:
+                # a toggle input captures again on the second edge: the output must reach the first capture's level and end
+                # back where it started
+                family.between, family.expected = shown, storage.shown(*second)[out]
+            found.append(family)
     if storage.clear is not None:
         for pin in sorted(storage.clear.names()):
             for level in (0, 1):
@@ -221,13 +259,13 @@ def state_key(family):
     return sequential.key(family.levels, family.state)
 
 
-def set_states(subject, corner, chosen, folder, context):
-    """Runs one deck that walks to every start state and writes its node voltages; returns ({state key: .ic and
+def set_states(subject, corner, wanted, folder, context):
+    """Runs one deck that walks to every state key wanted and writes its node voltages; returns ({state key: .ic and
     .nodeset lines}, ngspice seconds, input edges)."""
     storage, keys = subject.storage, []
-    for family in chosen:
-        if state_key(family) not in keys:
-            keys.append(state_key(family))
+    for wanted_key in wanted:
+        if wanted_key not in keys:
+            keys.append(wanted_key)
     runs = []
     for at, (levels, state) in enumerate(keys):
         levels = dict(levels)
@@ -305,7 +343,7 @@ class Script:
             self.add("let t1 = tr - rc / 2", "let t2 = tr + rc / 2", "let t3 = tc - rp / 2", "let t4 = tc + rp / 2")
             moved = {related: f"0 {(1 - level) * vdd:g} $&t1 {(1 - level) * vdd:g} $&t2 {level * vdd:g} $&tend {level * vdd:g}"}
             start = family.levels[moving] * vdd
-            if reference and family.kind == "hold":
+            if reference and family.reference_keeps_pin:
                 moved[moving] = f"0 {start:g} $&tend {start:g}"
             else:
                 moved[moving] = f"0 {start:g} $&t3 {start:g} $&t4 {after * vdd:g} $&tend {after * vdd:g}"
@@ -327,19 +365,34 @@ class Script:
                  "let ref = tq - tcap", "destroy all")
 
     def trial(self, capture_only=False):
+        """One trial at offset x: ok says whether it passes, and margin how far the deciding voltage lies past 50 %
+        (or past the end band), with the sign of ok, which the search interpolates."""
         family, vdd, out = self.family, self.vdd, node(self.family.observed)
         self.sources(False)
         self.add("let tdl = tcap + push_out * ref", "let tfinal = tend - 1p", "let trials = trials + 1")
         self.add(f"meas tran qend find v({out}) at=$&tfinal")
         high = family.expected == 1
-        if family.kind == "removal":
+        sign = 1 if high else -1
+        if family.stays:
             self.add(f"meas tran qx {'min' if high else 'max'} v({out}) from=$&tr to=$&tfinal")
-            self.add(f"let ok = ({self.judge('qx', high)}) & ({self.settled(high)})")
+            self.add(f"let ok = ({self.judge('qx', high)}) & ({self.settled(high)})", f"let margin = {sign} * (qx - {vdd / 2:g})")
+        elif family.between is not None:
+            between = family.between == 1
+            self.add(f"meas tran qx {'max' if between else 'min'} v({out}) from=$&tr to=$&tfinal",
+                     f"let ok = ({self.judge('qx', between)}) & ({self.settled(high)})",
+                     f"let margin = {1 if between else -1} * (qx - {vdd / 2:g})",
+                     f"let est = {sign} * (qend - {((1 - END_SHARE) if high else END_SHARE) * vdd:g})",
+                     "if est lt margin", "let margin = est", "end")
         elif capture_only:
-            self.add(f"let ok = ({self.settled(high)})")
+            band = (1 - END_SHARE) * vdd if high else END_SHARE * vdd
+            self.add(f"let ok = ({self.settled(high)})", f"let margin = {sign} * (qend - {band:g})")
         else:
             self.add(f"meas tran qdl find v({out}) at=$&tdl", f"meas tran qx {'min' if high else 'max'} v({out}) from=$&tdl to=$&tfinal")
-            self.add(f"let ok = ({self.judge('qdl', high)}) & ({self.judge('qx', high)}) & ({self.settled(high)})")
+            self.add(f"let ok = ({self.judge('qdl', high)}) & ({self.judge('qx', high)}) & ({self.settled(high)})",
+                     f"let margin = {sign} * (qdl - {vdd / 2:g})")
+        # a trial that fails on another test than the deciding voltage still counts as a failure
+        self.add(f"if (ok eq 0) & (margin ge 0)", f"let margin = -{TINY_MARGIN:g}", "end",
+                 f"if (ok eq 1) & (margin le 0)", f"let margin = {TINY_MARGIN:g}", "end")
         self.add("destroy all")
 
     def judge(self, name, high):
@@ -349,24 +402,35 @@ class Script:
         return f"qend gt {(1 - END_SHARE) * self.vdd:g}" if high else f"qend lt {END_SHARE * self.vdd:g}"
 
     def search(self, capture_only=False):
-        """Brackets the smallest passing offset x between lo (fails) and hi (passes), then halves the bracket."""
+        """Brackets the smallest passing offset x between lo (fails) and hi (passes), then narrows the bracket to the
+        resolution: by regula falsi on the trials' margins, with the Illinois step and each trial set a little past the
+        estimate towards the end that stayed, and by halving after a fixed count of such steps."""
         self.add("let tries = 0", "let failed = 0", "let done = 0", "let x = hi")
         self.trial(capture_only)
+        self.add("let mhi = margin")
         self.add("while ok eq 0", f"if tries ge {EXPANSIONS}", "let failed = 1", "break", "end",
-                 "let lo = hi", "let span = 2 * span", "let hi = hi + span", "let x = hi")
+                 "let lo = hi", "let mlo = mhi", "let span = 2 * span", "let hi = hi + span", "let x = hi")
         self.trial(capture_only)
-        self.add("let tries = tries + 1", "end")
+        self.add("let mhi = margin", "let tries = tries + 1", "end")
         self.add("if failed eq 0", "let x = lo", "let tries = 0")
         self.trial(capture_only)
-        self.add("while ok eq 1", "if lo le floor", "let hi = lo", "let done = 1", "break", "end",
+        self.add("let mlo = margin")
+        self.add("while ok eq 1", "if lo le floor", "let hi = lo", "let mhi = mlo", "let done = 1", "break", "end",
                  f"if tries ge {EXPANSIONS}", "let failed = 2", "break", "end", "let tries = tries + 1",
-                 "let hi = lo", "let span = 2 * span", "let lo = hi - span", "if lo lt floor", "let lo = floor", "end", "let x = lo")
+                 "let hi = lo", "let mhi = mlo", "let span = 2 * span", "let lo = hi - span", "if lo lt floor", "let lo = floor", "end",
+                 "let x = lo")
         self.trial(capture_only)
-        self.add("end", "end")
-        self.add("if (failed eq 0) & (done eq 0)", f"while hi - lo gt {RESOLUTION:g}", "let x = (lo + hi) / 2")
+        self.add("let mlo = margin", "end", "end")
+        edge = NUDGE * RESOLUTION
+        self.add("if (failed eq 0) & (done eq 0)", "let moved = 0", "let steps = 0", f"while hi - lo gt {RESOLUTION:g}",
+                 f"if steps lt {INTERPOLATIONS}",
+                 "let est = lo + (hi - lo) * mlo / (mlo - mhi)", f"let x = est - moved * {BIAS * RESOLUTION:g}",
+                 f"if x lt lo + {edge:g}", f"let x = lo + {edge:g}", "end", f"if x gt hi - {edge:g}", f"let x = hi - {edge:g}", "end",
+                 "else", "let x = (lo + hi) / 2", "end", "let steps = steps + 1")
         self.trial(capture_only)
-        self.add("if ok eq 1", "let hi = x", "else", "let lo = x", "end", "end", "end")
-
+        self.add("if ok eq 1", "let hi = x", "let mhi = margin", "if moved eq 1", "let mlo = mlo / 2", "end", "let moved = 1",
+                 "else", "let lo = x", "let mlo = margin", "if moved eq -1", "let mhi = mhi / 2", "end", "let moved = -1", "end",
+                 "end", "end")
 
 
 def unbracketed(found, flag, context, label, what):
@@ -447,7 +511,7 @@ def search(family, subject, corner, state_lines, folder, context, capture):
     text, runs = deck(family, subject, corner, state_lines, capture)
     values, seconds = spice.simulate(text, folder, f"{context}, {family.name}", runs, name="search")
     results, trials = {}, int(values[-1][0])
-    # a reference trial of a hold moves the clock alone
+    # a reference trial that holds the constrained pin moves the clock alone
     single = 0
     for (i, j), run, found in zip(family.points(), runs, values):
         if found[0] <= 0:
@@ -455,7 +519,7 @@ def search(family, subject, corner, state_lines, folder, context, capture):
         unbracketed(found, 2, context, run.label, "")
         entry = {"value": found[1], "reference": found[0]}
         trials += int(found[3]) + 1
-        single += family.kind == "hold"
+        single += family.reference_keeps_pin and not family.pulse
         if len(found) > 4:
             unbracketed(found, 5, context, run.label, "capture-only ")
             entry["capture_only"] = found[4]
@@ -467,7 +531,7 @@ def search(family, subject, corner, state_lines, folder, context, capture):
 # tables
 
 def tables(found):
-    """{pin: [timing groups]} from searched families; a pulse table is the worst of its cases."""
+    """{pin: [timing groups]} from searched families; a table searched in several cases is the worst of them."""
     groups = {}
     for family in found:
         pin = family.pin
@@ -478,10 +542,10 @@ def tables(found):
             known = group["tables"].get(family.table)
             group["tables"][family.table] = row if known is None else [max(a, b) for a, b in zip(known, row)]
         else:
-            if family.table in group["tables"]:
-                raise Failure(f"two searches give the {family.table} of {family.timing_type} of {pin}")
-            group["tables"][family.table] = [[family.results[i, j]["value"] / NS for j in range(len(CONSTRAINT_SLEWS))]
-                                             for i in range(len(CONSTRAINT_SLEWS))]
+            rows = [[family.results[i, j]["value"] / NS for j in range(len(CONSTRAINT_SLEWS))] for i in range(len(CONSTRAINT_SLEWS))]
+            known = group["tables"].get(family.table)
+            group["tables"][family.table] = rows if known is None else [[max(a, b) for a, b in zip(mine, other)]
+                                                                        for mine, other in zip(known, rows)]
     return {pin: list(kinds.values()) for pin, kinds in groups.items()}
 
 
@@ -492,6 +556,6 @@ def capture_rows(name, found):
             continue
         for (i, j), entry in sorted(family.results.items()):
             if "capture_only" in entry:
-                rows.append((name, family.timing_type, family.table, CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j],
+                rows.append((name, family.timing_type, family.table, family.case, CONSTRAINT_SLEWS[i], CONSTRAINT_SLEWS[j],
                              entry["value"] / NS, entry["capture_only"] / NS))
     return rows

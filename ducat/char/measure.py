@@ -12,8 +12,10 @@ NS, PF = 1e-9, 1e-12
 # edge spacing: a quiet lead-in, then each edge's ramp and a settling time
 LEAD = 0.1e-9
 QUIET = 0.5e-9
-HOLD = 1.0e-9
-HOLD_OHMS = 12e3
+# the settling time after an edge that moves an output; the toggle bit's clock-to-output at slow 125 C exceeds 1 ns
+# at the lightest load, and sg13g2_xor2_1 needs about 7 ns into 300 fF
+HOLD = 2.0e-9
+HOLD_OHMS = 25e3
 TAIL = 20e-12
 # an output must end each window this close to its rail, as a share of the swing
 SETTLED = 0.02
@@ -71,6 +73,7 @@ class Subject:
         self.loads = loads(cell.drive if drive is None else drive)
         # named storage nodes, which a constraint trial sets by .ic
         self.storage_nodes = list(getattr(cell, "storage", None) or [])
+        self.study = bool(getattr(cell, "study", False))
         flop = getattr(cell, "flop", None)
         reading = [pin for pin in self.outputs if logic.reads_state(self.functions[pin])]
         self.storage = None

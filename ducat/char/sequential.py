@@ -146,6 +146,38 @@ def clear_probes(storage, out):
 
 
 @remembered
+def data_probes(storage, out):
+    """Each edge of an input other than the clock and the clear that moves the output at once."""
+    skipped = {storage.clock} | (storage.clear.names() if storage.clear else set())
+    found = []
+    for pin in storage.inputs:
+        if pin not in skipped:
+            found += [probe for probe in candidates(storage, pin, lambda levels, state: not storage.cleared(levels))
+                      if out in switches(storage, probe)]
+    return tuple(found)
+
+
+def probes_of(storage, outputs):
+    """Every measured edge of the outputs, each once: capturing clock edges, clearing edges and data edges."""
+    found = []
+    for out in outputs:
+        clocked = clock_probes(storage, out)
+        if not clocked:
+            raise Failure(f"no edge of {storage.clock} moves {out}")
+        found += [probe for probe in clocked + clear_probes(storage, out) + data_probes(storage, out) if probe not in found]
+    return tuple(found)
+
+
+VERBS = {"clock": "capture", "clear": "clear", "data": "switch"}
+
+
+def kind_of(storage, pin):
+    if pin == storage.clock:
+        return "clock"
+    return "clear" if storage.clear and pin in storage.clear.names() else "data"
+
+
+@remembered
 def quiet_probes(storage):
     """Each clock edge with the data that keeps the stored state, so that nothing but the clock moves."""
     clock = storage.clock
@@ -205,52 +237,96 @@ def charges_of(steps, values):
     return [(step.pin, step.level, coulombs(values, step.charge, step.window)) for step in steps if step.charge is not None]
 
 
-def delay_run(subject, corner, outputs, i, j):
-    """Every capturing clock edge and every clearing edge that moves the outputs measured, each loaded with the
-    grid's load; at the lightest load one run measures every output."""
-    storage, vdd, slew, load = subject.storage, corner.vdd, SLEWS[i], subject.loads[j]
-    where = f"{' and '.join(outputs)}, slew {slew:g} ns, load {load:g} pF"
-    run = Run("delay", where, "")
-    probes = []
-    for out in outputs:
-        found = clock_probes(storage, out)
-        if not found:
-            raise Failure(f"no edge of {storage.clock} moves {out}")
-        probes += [probe for probe in found + clear_probes(storage, out) if probe not in probes]
-    probes = tuple(probes)
-    steps, check = walk(subject, corner, run, plan(storage, probes), slew, dict.fromkeys(outputs, load), charges=(i, j) == (0, 0))
+def walk_run(subject, corner):
+    """Every measured edge in one sequence at the fastest slew and the lightest load, which also draws the charge of
+    every input edge; its delays are compared with those of the runs from stored states."""
+    storage, vdd, outputs = subject.storage, corner.vdd, subject.outputs
+    run = Run("walk", f"{' and '.join(outputs)} walked through every measured edge", "")
+    steps, check = walk(subject, corner, run, plan(storage, probes_of(storage, outputs)), SLEWS[0],
+                        dict.fromkeys(outputs, LOADS[0]), charges=True)
     events = []
     for step in steps:
         if step.probe is None:
             continue
-        kind = "clock" if step.pin == storage.clock else "clear"
-        energy = supply(run, step.window, edge_text(step.pin, step.level)) if kind == "clock" else None
         for out in outputs:
-            if out not in step.moved:
-                continue
-            direction = step.moved[out]
-            what = (f"{out} {'rising' if direction else 'falling'} on {edge_text(step.pin, step.level)} "
-                    f"from {state_text(step.probe.before, step.probe.state)}")
-            keys = crossing(run, out, step.window, direction, vdd, what)
-            run.hints[keys["delay"]] = (f"{out} does not {'rise' if direction else 'fall'} through 50 %, so the cell does not "
-                                        f"{'capture' if kind == 'clock' else 'clear'} as its flop description says")
-            events.append((step, kind, out, direction, keys, energy))
+            if out in step.moved:
+                what = (f"{out} {'rising' if step.moved[out] else 'falling'} on {edge_text(step.pin, step.level)} "
+                        f"from {state_text(step.probe.before, step.probe.state)}")
+                keys = crossing(run, out, step.window, step.moved[out], vdd, what)
+                run.hints[keys["delay"]] = (f"{out} does not {'rise' if step.moved[out] else 'fall'} through 50 %, so the cell does "
+                                            f"not {VERBS[kind_of(storage, step.pin)]} as its flop description says")
+                events.append((step, out, step.moved[out], keys))
 
     def derive(values):
         check(values)
         found = []
-        for step, kind, out, direction, keys, energy in events:
-            delay, slew_found = timing(values, keys, step.window, direction, vdd, run.label)
-            event = {"kind": kind, "out": out, "pin": step.pin, "edge": step.level, "rise": direction, "delay": delay,
-                     "slew": slew_found, "side": step.probe.before}
-            if energy is not None:
-                charged = sum((load if pin in outputs else LOADS[0]) * PF * vdd ** 2 for pin, level in step.moved.items() if level == 1)
-                event["energy"] = joules(values, energy, step.window, vdd) - charged
-            found.append(event)
+        for step, out, direction, keys in events:
+            delay, slew = timing(values, keys, step.window, direction, vdd, run.label)
+            found.append({"kind": kind_of(storage, step.pin), "out": out, "pin": step.pin, "edge": step.level, "rise": direction,
+                          "delay": delay, "slew": slew, "side": step.probe.before})
         return {"events": found, "charges": charges_of(steps, values)}
 
-    run.derive, run.place = derive, ("delay", None if j == 0 else outputs[0], None, None, i, j)
+    run.derive, run.place = derive, ("walk", None, None, None, 0, 0)
     return run
+
+
+def probe_run(subject, corner, probe, i, j, loaded=None):
+    """One measured edge from its stored state, which .ic sets: the probe's pin at the grid's slew, the grid's load on
+    the output loaded, or the lightest load on every output, where every output that moves is measured."""
+    storage, vdd, slew = subject.storage, corner.vdd, SLEWS[i]
+    load = subject.loads[j]
+    loads = {out: load if loaded in (None, out) else LOADS[0] for out in subject.outputs}
+    moved = switches(storage, probe)
+    measured = [out for out in subject.outputs if out in moved and loaded in (None, out)]
+    where = f"{edge_text(probe.pin, probe.level)} from {state_text(probe.before, probe.state)}, slew {slew:g} ns, load {load:g} pF"
+    run = Run("probe", f"{' and '.join(measured)}, {where}", "")
+    run.state, run.events, run.probe, run.measured = key(probe.before, probe.state), 1, probe, measured
+    kind = kind_of(storage, probe.pin)
+    sequence = Sequence(subject, corner, probe.before, slew)
+    settle = max([hold(loads[out]) for out in moved] + [SETTLE])
+    window = sequence.edge({probe.pin: probe.level}, settle)
+    shown = storage.shown(*storage.move(probe.before, probe.state, probe.pin, probe.level))
+    ends = [(out, value, run.find(f"{where}: {out} at the end", f"v({node(out)})", window.end))
+            for out, value in shown.items() if value is not None]
+    keys = {}
+    for out in measured:
+        what = f"{out} {'rising' if moved[out] else 'falling'} on {where}"
+        keys[out] = crossing(run, out, window, moved[out], vdd, what)
+        run.hints[keys[out]["delay"]] = (f"{out} does not {'rise' if moved[out] else 'fall'} through 50 %, so the cell does not "
+                                         f"{VERBS[kind]} as its flop description says")
+    energy = supply(run, window, where) if kind != "clear" else None
+    sequence.finish(run, {out: value * PF for out, value in loads.items()})
+
+    def derive(values):
+        for out, value, at in ends:
+            if abs(values[at] - value * vdd) > SETTLED * vdd:
+                raise Failure(f"{run.label}: {out} is at {values[at]:.4g} V at the end of its window, where the flop "
+                              f"description gives {value}, so the cell does not store as it states")
+        found = []
+        for out in measured:
+            delay, slew_found = timing(values, keys[out], window, moved[out], vdd, run.label)
+            event = {"kind": kind, "out": out, "pin": probe.pin, "edge": probe.level, "rise": moved[out], "delay": delay,
+                     "slew": slew_found, "side": probe.before}
+            if energy is not None:
+                charged = sum(loads[pin] * PF * vdd ** 2 for pin, level in moved.items() if level == 1)
+                event["energy"] = joules(values, energy, window, vdd) - charged
+            found.append(event)
+        return {"events": found, "charges": []}
+
+    run.derive, run.place = derive, ("delay", None if j == 0 else loaded, None, None, i, j)
+    return run
+
+
+def probe_runs(subject, corner):
+    storage, found = subject.storage, []
+    for probe in probes_of(storage, subject.outputs):
+        moved = switches(storage, probe)
+        for i, j in itertools.product(range(len(SLEWS)), range(len(subject.loads))):
+            if j == 0:
+                found.append(probe_run(subject, corner, probe, i, j))
+            else:
+                found += [probe_run(subject, corner, probe, i, j, out) for out in subject.outputs if out in moved]
+    return found
 
 
 def clock_run(subject, corner, i):
@@ -358,10 +434,7 @@ def leakage(subject, corner, runs, folder, context):
 
 
 def runs(subject, corner):
-    grid = list(itertools.product(range(len(SLEWS)), range(len(subject.loads))))
-    found = []
-    for i, j in grid:
-        found += [delay_run(subject, corner, subject.outputs if j == 0 else [out], i, j) for out in subject.outputs[:1 if j == 0 else None]]
+    found = [walk_run(subject, corner)] + probe_runs(subject, corner)
     found += [clock_run(subject, corner, i) for i in range(len(SLEWS))]
     found += [leakage_run(subject, corner, levels, state) for levels, state in resting_states(subject.storage)]
     return found

@@ -1,4 +1,5 @@
 import collections
+import math
 import statistics
 
 from ducat.char import SLEWS, Failure, logic
@@ -32,10 +33,57 @@ def sense(level):
     return "positive_unate" if level else "negative_unate"
 
 
+# A table value is taken from a stored state, and the same edge in the walk through every state checks it at the first
+# grid point. Where the stored state is faster than the walk, the table would be optimistic, and the two may differ by
+# 2 ps or 2 % of the smaller value. Where it is slower, they may differ by 2 ps or 5 %, the tolerance of sign-off's arcs
+# check: nodes that no device drives keep the levels that the walk's earlier edges left, where the stored state has their
+# idle levels, and the clear of ducat_dettog_1 with CLK high and T low came 2.7 % later from its stored state at the
+# typical corner. A stored state at the wrong level fails by far more, or leaves an output at the wrong rail.
+AGREE_SECONDS, AGREE_FASTER, AGREE_SLOWER = 2e-12, 0.02, 0.05
+
+
+def agree(walked, probed):
+    """Each edge of the walk against the same edge started from its stored state, at the first grid point."""
+    def name(event):
+        return (event["kind"], event["out"], event["pin"], event["edge"], event["rise"], tuple(sorted(event["side"].items())))
+
+    found = {name(event): event for event in probed}
+    if len(found) != len(probed):
+        raise Failure("two runs from stored states measured the same edge")
+    for event in walked:
+        other = found.pop(name(event), None)
+        what = (f"{event['out']} {'rising' if event['rise'] else 'falling'} on the {'rising' if event['edge'] else 'falling'} edge "
+                f"of {event['pin']} with {logic.when(event['side'])}")
+        if other is None:
+            raise Failure(f"no run from a stored state measured {what}")
+        for figure in ("delay", "slew"):
+            walk, stored = event.get(figure), other.get(figure)
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (walk, stored)):
+                raise Failure(f"{what}: the {figure} is {stored!r} from the stored state and {walk!r} in the walk, not a finite number")
+            share = AGREE_FASTER if stored < walk else AGREE_SLOWER
+            if abs(walk - stored) > max(AGREE_SECONDS, share * min(abs(walk), abs(stored))):
+                raise Failure(f"{what}: the {figure} from the stored state is {stored / NS:.5g} ns and in the walk "
+                              f"{walk / NS:.5g} ns, more apart than {AGREE_SECONDS / 1e-12:g} ps or {100 * share:g} % "
+                              f"with the stored state {'faster' if stored < walk else 'slower'}, so the stored state is not the "
+                              f"state that the walk reaches")
+    if found:
+        event = next(iter(found.values()))
+        raise Failure(f"the walk did not measure {event['out']} on the edge of {event['pin']} with {logic.when(event['side'])}")
+
+
 class Collector:
     def __init__(self, subject, corner, runs, figures):
         self.subject, self.corner = subject, corner
-        self.found = {run.place: figure for run, figure in zip(runs, figures)}
+        # runs from stored states share the place of their grid point, and their events add up
+        self.found = {}
+        for run, figure in zip(runs, figures):
+            known = self.found.get(run.place)
+            if known is None:
+                self.found[run.place] = figure
+            elif "events" in known and "events" in figure:
+                self.found[run.place] = {"events": known["events"] + figure["events"], "charges": known["charges"] + figure["charges"]}
+            else:
+                raise Failure(f"two runs measured {run.place}")
         self.charges = collections.defaultdict(lambda: {0: [], 1: []})
         self.input_power = collections.defaultdict(dict)
         # {pin: [timing groups]} of setup, hold, recovery, removal and pulse width
@@ -170,6 +218,24 @@ class Collector:
             self.note_charges(figure)
         return found
 
+    def data_arcs(self, out):
+        """Combinational arcs of a flip-flop's output from its data pins, each the slowest over its side states."""
+        timing, power = [], []
+        data = self.events(out, 0, 0, lambda event: event["kind"] == "data")
+        for pin in sorted({event["pin"] for event in data}):
+            senses = {event["edge"] == event["rise"] for event in data if event["pin"] == pin}
+            tables, energy = {}, {}
+            for direction, table in ((1, "rise"), (0, "fall")):
+                case = lambda event: (event["kind"], event["pin"], event["rise"]) == ("data", pin, direction)
+                what = f"{out} {'rising' if direction else 'falling'} as {pin} moves"
+                tables[f"cell_{table}"], tables[f"{table}_transition"] = self.slowest(out, case, what)
+                energy[f"{table}_power"] = [[statistics.fmean(event["energy"] for event in self.events(out, i, j, case)) / PJ
+                                             for j in range(len(self.subject.loads))] for i in range(len(SLEWS))]
+            sense = "positive_unate" if senses == {True} else "negative_unate" if senses == {False} else "non_unate"
+            timing.append({"related": pin, "sense": sense, "type": "combinational", "when": None, "tables": tables})
+            power.append({"related": pin, "when": None, "tables": energy})
+        return timing, power
+
     def output_energy(self, out):
         """Each output edge as the supplies give it, the mean over the clock edges that make it."""
         tables = {}
@@ -190,7 +256,9 @@ class Collector:
         subject, storage = self.subject, self.subject.storage
         clock = storage.clock
         own = self.clock_energy()
-        self.note_charges(self.figure(("delay", None, None, None, 0, 0)))
+        walked = self.figure(("walk", None, None, None, 0, 0))
+        self.note_charges(walked)
+        agree(walked["events"], self.figure(("delay", None, None, None, 0, 0))["events"])
         outputs = {}
         for out in subject.outputs:
             timing = []
@@ -211,6 +279,8 @@ class Collector:
                 timing.append({"related": pin, "sense": sense(1 if edge == direction else 0), "type": "preset" if direction else "clear",
                                "when": None, "tables": {f"cell_{table}": delays, f"{table}_transition": slews}})
             power = [{"related": clock, "when": None, "tables": self.output_energy(out)}]
+            more, energy = self.data_arcs(out)
+            timing, power = timing + more, power + energy
             outputs[out] = {"function": subject.functions[out], "three_state": "", "timing": timing, "power": power}
         inputs = {}
         data = storage.next_state.names()

@@ -18,6 +18,7 @@ project's sign-off command.
 | `ducat_clkbuf_4` | clock buffer with matched rise and fall | A X | `sg13g2_buf_4` |
 | `ducat_coldrv_4` | tri-state column driver, active-high enable, unstacked output stage | A OE Z | `sg13g2_ebufn_4` |
 | `ducat_det2r_1` | DET2 flip-flop, active-low asynchronous reset, guard-ringed | CLK D RESET_B Q Q_N | `sg13g2_dfrbp_1` |
+| `ducat_dettog_1` | DET toggle counter bit with carry, active-low asynchronous reset, guard-ringed | CLK T RESET_B Q CO | `sg13g2_dfrbp_1` with `sg13g2_xor2_1` and `sg13g2_and2_1` |
 
 The datasheets are in `doc/cells/`. Each compares its cell with the kit cell of
 the same job, its kit counterpart, extracted and characterised by the project's
@@ -63,6 +64,53 @@ and not in the cell.
 | RESET_B | input | clears Q while low, asynchronously |
 | Q, Q_N | output | the state and its complement |
 
+`ducat_dettog_1` is the bit of the hit counter. It keeps the clock inverter
+pair, the two latches with their NAND forward gates and the multiplexer of
+clocked inverters of `ducat_det2r_1`. An inner inverter of two fingers makes
+qn from the multiplexer's node m, and Q follows qn through an inverter of three
+fingers. The latches' input x comes from two transmission gates: qn while T is
+high, so that each clock edge toggles Q, and m while T is low, so that each
+edge keeps it. CO is a NAND of T and m with an inverter of two fingers, so the
+carry from T to CO is two gate delays. The cell has 48 transistors and is
+39.36 um wide (148.8 um2). Its storage nodes are a1, a2, b1 and b2, 1.92 um
+apart at the closest pair, and the toggle logic lies between the latches,
+where x reaches both pass gates.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | toggles Q on both edges while T is high |
+| T | input | toggle enable, the carry of the bit below |
+| RESET_B | input | clears Q while low, asynchronously |
+| Q | output | the state |
+| CO | output | T and Q, the carry to the bit above |
+
+In the `make` run of this commit, from a 96.6 ps clock edge into 23.4 fF at the
+typical corner, CLK to Q takes 653 and 754 ps (Q rising and falling) on the
+rising edge and 835 and 609 ps on the falling edge, CLK to CO 726 to 904 ps and
+T to CO 264 and 211 ps. The extraction adds about 17 fF of wiring to each of
+the inner clock nets and 10 fF to m, which makes the cell about 2.3 times
+slower than its schematic (finding G5 of the design review). In the hit
+counter a count must ripple within half of the 10 ns clock period, from a clock
+edge through CLK to CO of the first bit, or through CLK to Q of a synchroniser
+stage and T to CO of the first bit, then through T to CO of six more bits to
+the setup of T of the last bit. Read from the slow 125 C Liberty of the `make`
+run of this commit, with the slower clock edge, output edge and setup at each
+step, a 96.6 ps clock edge, each stage driven at the output slew of the stage
+before and loaded by the next bit's T pin (5.4 fF) and 2 fF of wire, the path
+takes 3.80 ns from CLK to CO (1.36 + 6 x 0.31 ns and a setup of 0.57 ns) and
+3.58 ns through `ducat_det2r_1`. At 23.4 fF a stage it takes 4.90 and 4.77 ns,
+close to the 5 ns (finding X2 of the design review). Clock skew and the routed
+wires are not in these sums; the routed block's timing, not built yet, holds
+them. The CLK high and low pulses must be at least 798 and 842 ps wide from
+fast edges at the typical corner, and 1,353 and 1,408 ps at slow 125 C,
+because the second edge of a pulse toggles Q back and must find the first
+toggle through the select. The `dettog_rate` bench of `signoff run` finds the
+highest clock at which Q toggles on every edge with T held high, in two bits
+whose first toggles come on a rising and on a falling edge. In the `signoff
+run` of this commit it is 539.1 MHz at the typical corner, 332.9 MHz at slow
+125 C, 337.4 MHz at slow 150 C and 851.1 MHz at the fast corner, against the
+project's row `dettog_toggle_rate`, which asks for the block's 100 MHz.
+
 ## Using it
 
 Two commands set up and run everything on a fresh machine:
@@ -95,8 +143,8 @@ of SIGNOFF OPEN means that everything that failed is on the pending list.
 | `reports/constraints_typ_1p20V_27C.csv` | the first row of each setup and hold table at the typical corner beside its capture-only offset, for the Philips study | `ducat.char` |
 | `build/kit/` | Liberty of the kit counterparts at two corners (not committed) | `ducat.kit` |
 | `doc/cells/` | datasheets | `ducat.datasheet` |
-| `benches/` | the `clkbuf` and `coldrv` benches of the specification, `kitbuf` and `det2r` | hand |
-| `tests/cases/constraints.sp` | the deck of the `constraints` bench, run by `ducat.constraint_deck` | hand |
+| `benches/` | the `clkbuf` and `coldrv` benches of the specification, `kitbuf`, `det2r`, `dettog` and `dettog_rate` | hand |
+| `tests/cases/constraints.sp`, `tests/cases/constraints_dettog.sp` | the decks of the `constraints` bench for `ducat_det2r_1` and for T of `ducat_dettog_1`, run by `ducat.constraint_deck` | hand |
 | `rules/row.drc` | the row rules as a KLayout DRC deck | hand |
 
 The row rules are stated once in `ducat/tech.py`, and the layout generator, the
@@ -164,12 +212,24 @@ one process and one thread, in its own folder under `build/char/`.
 | internal energy | supply charge less standing current and the load's C V^2 |
 | leakage by state | DC operating point |
 
-Flip-flops are characterised from a stored state reached by a planned sequence
-of input edges, with RESET_B low at the start. One transient at each grid point
-holds every capturing clock edge that moves the output (both edges for a DET
-cell) and every clearing edge of RESET_B from each side state. The edges that
-only lead from one measured state to the next take the fastest slew of the
-grid, and each table takes the slowest event at each point. The clock pin's
+Flip-flops are characterised from stored states. The measured edges are every
+capturing clock edge that moves an output (both edges for a DET cell), every
+clearing edge of RESET_B from each side state, and every edge of another input
+that moves an output at once (T to CO of the toggle bit). One transient walks
+from RESET_B low to the state that each measured edge starts from and writes
+the voltage of every node. Each state then has a deck of its own, whose
+transients start from it with the storage nodes and the outputs held by `.ic`
+and every other node given as a `.nodeset`, as for the timing checks below,
+and simulate one edge at each grid point, with the load on one output and the
+lightest load on the others. Each table takes the slowest edge at each point.
+One further transient walks through every measured edge at the fastest slew
+and the lightest load. It gives each input pin's charge, and each of its delays
+and slews must agree with the same edge started from its stored state within
+2 ps or 5 %, the tolerance of sign-off's arcs check, or characterisation stops.
+The two differ because a node that no device drives keeps, in the walk, the
+level that the edge before left on it: the clear of `ducat_dettog_1` with CLK
+high and T low came 2.7 % later from its stored state at the typical corner,
+and an edge of a test flip-flop 1.3 ps earlier. The clock pin's
 energy is measured with D equal to the stored state, for each edge, and the
 output energy per output edge is the whole event less the load's C V^2, as in
 the kit's Liberty. Leakage is measured for every input vector and stored state,
@@ -181,9 +241,10 @@ still matches and `signoff run` finds them in its logic check.
 
 ### Timing checks
 
-Setup and hold of D on each capturing clock edge, recovery and removal of
-RESET_B on each edge, and the minimum pulse widths of CLK high, CLK low and
-RESET_B low are searched at every corner. Setup, hold, recovery and removal are
+Setup and hold of each data input (D, or T of the toggle bit) on each
+capturing clock edge, recovery and removal of RESET_B on each edge, and the
+minimum pulse widths of CLK high, CLK low and RESET_B low are searched at every
+corner. Setup, hold, recovery and removal are
 3 by 3 tables over the slews of the constrained pin (rows) and of the clock
 (columns) at 18.6 ps, 0.516 ns and 2.51 ns, the kit's first, second and last
 constraint slews. Pulse widths are tables of three points over the pin's own
@@ -197,6 +258,14 @@ always reaches the rail.
 | removal | cleared, with D = 1 | Q stays below 50 % and ends within 10 % of 0 |
 | CLK pulse | the value other than D, which is held | Q takes the captured value in the same time and keeps it after the second edge |
 | RESET_B pulse | 1, with CLK low and with CLK high | Q falls in 1.1 times the clear delay of a long pulse and stays low |
+| setup of T rising, hold of T falling | 0 and 1 | Q toggles as for a setup of D |
+| setup of T falling, hold of T rising | 0 and 1 | Q never crosses 50 % and ends within 10 % of the stored level, since the new T of 0 keeps the state |
+| CLK pulse of the toggle bit | 0 and 1, T high | Q crosses 50 % towards the toggled level and, after the second edge toggles it back, ends within 10 % of the stored level |
+
+Where more than one stored state lets the edge decide, as both states do for
+T, each state is searched and the table takes the worse value at each point.
+The reference of a T trial that must keep the state only sizes its window; it
+is the toggle that the other value of T makes.
 
 The early-data clock-to-Q is simulated at each grid point from the same stored
 state, with the data edge (or the release of RESET_B) 2 ns before the clock
@@ -214,11 +283,20 @@ whose control script runs the whole search to 1 ps. The first grid point is
 bracketed around zero, or the ramp for a pulse. Each later point is bracketed
 within 15 ps of the value that three searched neighbours predict
 (v(i, j') + v(i', j) - v(i', j')), or else around its neighbour's value, and a
-bracket that misses is doubled. The kit counterpart `sg13g2_dfrbp_1` gets the
+bracket that misses is doubled. Each trial also gives a margin, the voltage by
+which the deciding output lies past 50 % (or past its end band), signed by the
+trial's verdict. The bracket is narrowed by regula falsi on these margins, with
+the Illinois step, each trial set 0.4 ps past the estimate towards the end of
+the bracket that did not move, and plain halving after eight such steps. Far
+from the threshold the margins sit at the rails and the step is a halving;
+within about 15 ps of it the step closes the bracket in two or three trials.
+On `ducat_det2r_1` at the typical corner this took 11 % fewer constraint
+trials than halving alone, and every table came out within 0.8 ps of it. The kit counterpart `sg13g2_dfrbp_1` gets the
 same tables for its rising edge.
 
-At the typical corner the search also finds the capture-only offset of each
-setup and hold entry along the first row of the tables (the fastest edge of
+At the typical corner the search also finds, for the cells of the Philips
+study, the capture-only offset of each setup and hold entry along the first
+row of the tables (the fastest edge of
 D), the method of *Low Power, Testable Dual Edge Triggered Flip-Flops*
 (section 3.2), at which Q merely ends at the new value.
 `reports/constraints_typ_1p20V_27C.csv` holds it beside the Liberty value for
@@ -229,7 +307,10 @@ the report to save about 90 s of CI time on two cores.
 
 The `constraints` bench tests every check of `ducat_det2r_1` at one grid point
 at its Liberty value plus and minus 5 ps, in a deck written by hand (see
-Checks of the project's own). With every setup, hold, recovery and removal
+Checks of the project's own), and the setup and hold of T of `ducat_dettog_1`
+on both clock edges, from both stored values of Q, in a second deck. The
+recovery, removal and pulse widths of `ducat_dettog_1` are not cross-checked
+yet, which the pending row `check:constraints_dettog_reset` holds. With every setup, hold, recovery and removal
 value of that point moved by 4 ps either way, the bench of commit e44f273
 still found no miss at typ, slow 125 C and slow 150 C, so the deck's pass
 boundary lies within 1 ps of the characterised values there. Pulse widths
@@ -286,8 +367,21 @@ cell. Scaled to the plan's 52 constraint tables and six sequential cells, each
 with delay tables as long as those of `ducat_det2r_1`, the four corners would
 take about 12,000 s of ngspice time, about 100 minutes on two cores, against the
 16 minutes that the plan budgets for characterisation. The projection does not
-fit, the changes above are not enough, and `check:characterisation_cost` stays
-on the pending list with these figures.
+fit, and the changes above are not enough.
+
+Since then the delay tables are taken from stored states, one edge a transient
+for each grid point, and the walk through every state runs once, at the first
+grid point, to check them and to measure the input charges; a constraint
+search narrows its bracket by regula falsi. In the `make` run of this commit
+(`make JOBS=6` on the machine's 8 cores) the four corners took 5,559 s of
+ngspice time for the four cells in 980 s of wall time: 1,719 s for
+`ducat_det2r_1` and 3,748 s for `ducat_dettog_1`, whose constraint searches
+each check both stored values of Q. At the typical corner the stored-state
+delay runs of `ducat_det2r_1` took 142.5 s of ngspice time (728 transients),
+against about 250 s for the 91 walks before. Six sequential cells as costly
+as the mean of these two, about 690 s a corner, would take about 16,600 s over
+the four corners, about 140 minutes on two cores against the 16 budgeted, so
+`check:characterisation_cost` stays on the pending list with these figures.
 
 The clock buffer's rise and fall delays are matched from fast input edges up
 to 0.33 ns (20 % to 80 %). The `clkbuf` bench holds both, the latter in the
@@ -296,7 +390,7 @@ project's own row `clkbuf_delay_match_slow_input`.
 ## Kit counterparts
 
 `make kit` (a step of `make test`) takes each kit cell that a DUCAT cell names as
-its counterpart, extracts it from the kit's layout and schematic with
+its counterpart, or as a part of it, extracts it from the kit's layout and schematic with
 `signoff extract signoff/ducat.toml CELL`, and characterises it with
 `ducat.char` at the typical corner and at slow 125 C, on the load grid of the
 DUCAT cell that names it. The Liberty files go to `build/kit/kit_CORNER.lib`,
@@ -305,6 +399,15 @@ are described once, in the module of the DUCAT cell, with the kit's names for
 pins that differ (`TE_B` of `sg13g2_ebufn_4` for `OE`). `python -m ducat.kit
 extract NAME` stops with a message for a name that no DUCAT cell gives as its
 counterpart, and for a counterpart that the kit does not hold.
+
+The counterpart of `ducat_dettog_1` is the single-edge bit that a user would
+build from kit cells: `sg13g2_dfrbp_1` with `sg13g2_xor2_1` making D from T and
+Q, and `sg13g2_and2_1` making CO. Its datasheet adds the three cells' areas
+and input capacitances, takes CLK to Q from the flip-flop with the two gates'
+inputs added to its load, and CLK to CO as that delay plus the AND gate's, at
+the flip-flop's output slew. The clock energy is the flip-flop's, measured
+with T low, and energy per counting edge divides a cycle's energy by the one
+edge a cycle at which the kit bit can count and the two of the DET bit.
 
 The datasheets put each cell beside its counterpart from this run at both
 corners, at an input slew of 96.6 ps and the second load of the drive's grid.
@@ -339,11 +442,11 @@ package was removed from the environment again.
 | `ducat.crosscheck` | each Liberty figure that `signoff run` does not simulate, against a bench figure from `signoff sim` at the typical corner, as listed in `signoff/crosscheck.toml`: the Z capacitance of `ducat_coldrv_4` within 10 % of `off_capacitance_ff`, its disable times and OE energy within 5 %, the clock buffer's energy of each edge within 5 %, both delays of the kit counterpart `sg13g2_buf_4` at two points against the `kitbuf` bench within 5 %, and three clock-to-output delays of `ducat_det2r_1` against the `det2r` bench within 5 %, among them the two falling-edge arcs that `signoff run` reports it cannot reach with an input sequence | `make test` (crosscheck), unit tests |
 | `ducat.kit` | an unknown or absent kit cell stops the counterpart step | `make test` (kit), unit tests |
 | `ducat.energy` | the clock buffer's internal energy of each edge within 35 % of a hand calculation from the extracted capacitance and the kit's zero-bias model constants | `make test` (crosscheck), unit tests |
-| `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit; a flip-flop whose output does not follow its flop description stops it too | unit tests |
+| `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit; a flip-flop whose output does not follow its flop description stops it too, and so does a delay or slew from a stored state more than 2 ps or 5 % away from the same edge in the walk | unit tests, every corner of `make characterisation` |
 | `ducat.liberty.check_every_edge` | every DET cell of the typical Liberty has arcs from both clock edges to every output that shows its state, and every flip-flop has the setup and hold of each data pin and the recovery and removal of its clear on each capturing edge | unit tests |
-| `constraints` bench (`ducat.constraint_deck`, `tests/cases/constraints.sp`) | every setup, hold, recovery, removal and pulse width of `ducat_det2r_1` at one grid point (18.6 ps on the constrained pin, 0.516 ns on the clock) passes at its Liberty value plus 5 ps and fails at minus 5 ps, judged by the characteriser's criterion in a deck written by hand, at every corner | `signoff run` (row `constraint_crosscheck`), unit tests |
+| `constraints` bench (`ducat.constraint_deck`, `tests/cases/constraints.sp` and `tests/cases/constraints_dettog.sp`) | every setup, hold, recovery, removal and pulse width of `ducat_det2r_1`, and the setup and hold of T of `ducat_dettog_1` on both edges from both stored values, at one grid point (18.6 ps on the constrained pin, 0.516 ns on the clock) passes at its Liberty value plus 5 ps and fails at minus 5 ps, judged by the characteriser's criterion in a deck written by hand, at every corner | `signoff run` (row `constraint_crosscheck`), unit tests |
 | `ducat.layout.labels` | each storage node named in a module is a labelled net that reaches diffusion, and storage diffusions keep 1.0 um | unit tests |
-| `ducat.access` | every signal pin of every cell is routed by OpenROAD's detailed router on the `ihp-sg13g2` platform of OpenROAD-flow-scripts, Metal2 to Metal5, with each cell at seven offsets of the Metal2 track grid in both row orientations, with no pin left without an access point and no violation | `make test` (access), unit tests |
+| `ducat.access` | every signal pin of every cell is routed by OpenROAD's detailed router on the `ihp-sg13g2` platform of OpenROAD-flow-scripts, Metal2 to Metal5, in a design of its own with the cell at seven offsets of the Metal2 track grid in both row orientations, with no pin left without an access point and no violation | `make test` (access), unit tests |
 | ring contact gaps | at most 0.50 um, or 0.75 um where exactly one Metal1 wire crosses, on both inner ring segments | the layout generator, unit tests |
 
 The hand calculation leaves out short-circuit current and counts gate charge
