@@ -17,7 +17,7 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 KIT_LIBS := $(KIT_CORNERS:%=build/kit/kit_%.lib)
 SOURCES := $(shell find ducat -name '*.py')
 
-.PHONY: all hot schematics views install kit datasheets sheets setup test layouts access extraction characterisation models rowcheck unit crosscheck signoff clean
+.PHONY: all hot schematics views install kit datasheets sheets setup test layouts access extraction characterisation models testbench rowcheck unit crosscheck block signoff clean
 .DELETE_ON_ERROR:
 
 # the main job: every view of every cell, copied to the committed folders
@@ -104,9 +104,11 @@ test:
 	$(call timed,characterisation)
 	$(call timed,kit)
 	$(call timed,models)
+	$(call timed,testbench)
 	$(call timed,sheets)
 	$(call timed,unit)
 	$(call timed,crosscheck)
+	$(call timed,block)
 	$(call timed,signoff)
 
 layouts: $(NETLISTS) $(GDS) $(LEFS) rowcheck
@@ -121,6 +123,10 @@ access: $(CELLS:%=build/access/%.done)
 build/access/%.done: .venv/done build/lef/%.lef
 	$(PYTHON) -m ducat.access --out build/access/$* --lef build/lef/$*.lef $*
 	touch $@
+
+# the hit counter's testbench on the cells' Verilog models with their specify delays
+testbench: .venv/done $(MODELS)
+	$(PYTHON) -m ducat.blocksim --models build/verilog --out build/blocksim
 
 rowcheck: .venv/done $(GDS)
 	$(PYTHON) -m ducat.rowcheck --reports build/rowcheck $(GDS)
@@ -137,6 +143,22 @@ crosscheck: .venv/done build/lib/ducat_$(TYPICAL).lib $(EXTRACTED) build/kit/kit
 signoff:
 	cat signoff/pending
 	signoff run $(CONFIG)
+
+# the hit counter placed and routed by OpenROAD-flow-scripts from its structural netlist, then checked for every
+# instance of the netlist and for negative slack at slow 1.08 V 125 C
+FLOW_HOME ?= /opt/orfs/flow
+OPENROAD ?= openroad
+FLOW_CORES ?= $(JOBS)
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/ducat_hitcounter/base
+SLOW_LIBS := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib lib/ducat_slow_1p08V_125C.lib
+
+block: .venv/done $(GDS)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
+		NUM_CORES=$(FLOW_CORES) finish
+	$(PYTHON) -m ducat.blockcheck --netlist block/ducat_hitcounter.v --routed $(BLOCK_RESULTS)/6_final.v
+	RESULTS=$(BLOCK_RESULTS) LIBS="$(SLOW_LIBS)" $(OPENROAD) -no_init -no_splash -threads $(FLOW_CORES) \
+		-log $(BLOCK)/slack.log -exit block/slack.tcl
 
 clean:
 	rm -rf build

@@ -1,26 +1,29 @@
 * clock buffer into the hit counter's clock pins
-* The DET2 flip-flop is not built yet, so each of its 12 clock pins is estimated
-* at 3.0 fF, a little above the 2.8 fF CLK pin of sg13g2_dfrbp_1 at the typical
-* corner, because both drive one inverter of the clock pair; 20 fF is the wire.
-.param pins=12 pin_cap=3.0f wire_cap=20f
+* The block netlist has twelve DET clock pins, eight of ducat_dettog_1 and four
+* of ducat_det2r_1, each 3.17 fF, the CLK capacitance of both cells in the
+* library's typical Liberty, and the read strobe's, 3.31 fF, the CLK capacitance
+* of sg13g2_dfrbp_1 from make kit at the typical corner, which stands in for
+* ducat_set2_1; 20 fF is the wire. tests/test_block.py holds these figures to
+* the Liberty files and the block netlist.
+.param det_pins=12 det_cap=3.17f strobe_cap=3.31f wire_cap=20f
 xdut A X VDD VSS ducat_clkbuf_4
 vdd VDD 0 {vdd}
 vss VSS 0 0
-cload X 0 {pins * pin_cap + wire_cap}
+cload X 0 {det_pins * det_cap + strobe_cap + wire_cap}
 
 * 500 MHz clock with 100 ps edges, 50 % duty
 va A 0 pulse(0 {vdd} 0.5n 100p 100p 0.9n 2n)
 
 * the same load from a slow input edge, 0.33 ns from 20 % to 80 %
 xslow C Y2 VDD VSS ducat_clkbuf_4
-cslow Y2 0 {pins * pin_cap + wire_cap}
+cslow Y2 0 {det_pins * det_cap + strobe_cap + wire_cap}
 vc C 0 pulse(0 {vdd} 0.5n 549p 549p 3.5n 10n)
 
 * the same load beside sg13g2_buf_4, both from a 96.6 ps input edge (20 % to 80 %)
 xmine D Y3 VDD VSS ducat_clkbuf_4
-cmine Y3 0 {pins * pin_cap + wire_cap}
+cmine Y3 0 {det_pins * det_cap + strobe_cap + wire_cap}
 xkit Y4 D VDD VSS sg13g2_buf_4
-ckit Y4 0 {pins * pin_cap + wire_cap}
+ckit Y4 0 {det_pins * det_cap + strobe_cap + wire_cap}
 vd D 0 pulse(0 {vdd} 0.5n 161p 161p 3.5n 10n)
 
 * internal energy into 1 fF at 18.6 ps input slew, on a supply of its own

@@ -23,7 +23,9 @@ bisects to 0.25 ps, or by reading the committed files. Findings G1 to G5 come
 from characterising the toggle bit ``ducat_dettog_1``, each shown by a run of
 the characteriser or of a bench on its extracted netlist. Findings X1 to X10 come
 from the review of that work before it was committed, each shown by a run of
-the reviewer's or by reading the files.
+the reviewer's or by reading the files. Findings B1 to B3 come from
+placing and routing the hit counter, each shown by a run of ``make block`` or
+of ``signoff run`` on its result.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +81,11 @@ the reviewer's or by reading the files.
      - high
      - The hit latch is set dominant and reset by the synchronised copy, and
        a third synchroniser stage makes T0 a pulse of one clock edge.
-     - Not covered yet. The block testbench is on the pending list.
+     - The block testbench (``make testbench``, and ``tests/test_block.py``
+       in the unit tests), with the stand-in latch of kit gates until
+       ``ducat_hitlatch_1`` is built: hits of 2 ns, 5 ns and 50 ns and ten
+       hits 22 ns apart each count once. A reset-dominant latch planted in a
+       copy of the netlist counts the 50 ns hit more than once.
    * - R5
      - With the short on a latch storage node, DET1's input stage sinks about
        0.1 mA, a hundred times its I_DDQ row.
@@ -92,7 +98,12 @@ the reviewer's or by reading the files.
      - high
      - ``dont_touch`` on every instance before floorplan repair, and nothing
        added below the clock buffer.
-     - Not covered yet. The routed block is on the pending list.
+     - ``make block``: ``block/keep.tcl`` sets ``dont_touch`` on all 28
+       instances and on the clock net before floorplan repair,
+       ``block/clock.tcl`` makes clock tree synthesis skip the clock net, and
+       ``ducat.blockcheck`` finds every instance of the structural netlist in
+       the routed one, with none added. ``signoff run`` (routed) passes the
+       kit's DRC and LVS on the routed block.
    * - R7
      - ``signoff run`` does not compare a three-state output's capacitance, so
        a Z capacitance taken with the driver on, or over the rising half
@@ -109,7 +120,10 @@ the reviewer's or by reading the files.
      - medium
      - The block's clock period is 10 ns, both edges are timed at the slow
        corners and the flow fails on negative slack.
-     - Not covered yet. The block is on the pending list.
+     - ``make block``, whose ``block/slack.tcl`` times every pair of launching
+       and capturing edge on the routed block at slow 1.08 V 125 C and fails
+       on negative slack. The kit has no Liberty of its cells at 150 C, which
+       the pending row ``check:block_hot_corner`` holds.
    * - R9
      - The critical-charge table would be re-simulated three times in CI.
      - medium
@@ -125,8 +139,13 @@ the reviewer's or by reading the files.
      - The hit latch's reset is to be driven by the synchronised copy OR NOT
        RESET_B, and the block testbench is to reset the block with the latch
        set and expect a count of 0.
-     - Not built yet. The rule stands in the pending row of
-       ``ducat_hitlatch_1`` and in ``case:hitlatch_block_reset``.
+     - The block testbench, with the stand-in latch, whose clear is low
+       while the synchronised copy is high or RESET_B is low: a reset before
+       the first synchroniser stage has seen the hit, and one after it, each
+       leave a count of 0. A latch cleared by the synchronised copy alone,
+       planted in a copy of the netlist, reads 1 after both. The rule stays
+       in ``case:hitlatch_block_reset`` for ``ducat_hitlatch_1``, which is not
+       built yet.
    * - S2
      - Setup found by bisection on capture alone sits near the latch's
        metastable point, where clock-to-Q is far longer than the Liberty
@@ -586,3 +605,33 @@ the reviewer's or by reading the files.
      - None. The model carries both variables of the Liberty ``ff`` group,
        as for every flip-flop, and the unused one changes no output.
      - ``tests/test_verilog.py``.
+   * - B1
+     - Routed with the platform's own power grid, whose TopMetal1 stripes
+       drop via stacks onto the rails inside the core, the hit counter fails
+       the kit's DRC (M2.b in five places) and LVS: the stacks' Metal2 lands
+       on the Metal2 that ``ducat_det2r_1`` and ``ducat_dettog_1`` draw beside
+       their rails, and joins a2 and b2 of counter bits to VSS. The detailed
+       router reports no violation.
+     - high
+     - None in the cells yet. ``block/pdn.tcl`` feeds the rails from the
+       core ring alone, which serves a block of this size. The cells must
+       leave the Metal2 beside their rails free before a larger block can
+       have stripes.
+     - ``signoff/pending`` (``check:block_power_stripes``); ``signoff run``
+       (routed) on the block as ``make block`` routes it.
+   * - B2
+     - OpenROAD's global connection skips instances marked ``dont_touch``, so
+       with ``dont_touch`` set first the routed block had no supply
+       connection on its cells, and LVS found every cell's VDD and VSS open.
+     - high
+     - ``block/keep.tcl`` joins the supplies before it sets ``dont_touch``.
+     - ``signoff run`` (routed).
+   * - B3
+     - The structural netlist named the clock buffer's output ``clk`` beside
+       the port ``CLK``. SPICE and the sign-off's LVS read net names without
+       case, so the two became one net across the clock buffer and LVS found
+       the 13 clock pins on the port.
+     - medium
+     - The net is ``clk_root``. No two nets of the block differ in case
+       alone.
+     - ``signoff run`` (routed).

@@ -159,11 +159,11 @@ class DatasheetTest(unittest.TestCase):
         self.assertRegex(text, row("delay A to X, fall (ps)", "165.1", "165.1", "165.1", "265.1", "165.1"))
         self.assertRegex(text, row("output slew A to X, fall (ps)", "84.3", "84.3", "84.3", "84.3", "84.3"))
 
-        # 56 fF is 59.4 % of the way from 1 fF to 93.6 fF: rise 158.2, fall 138.6, in the slow columns rise 217.6 and fall 198.0
-        self.assertRegex(text, row("slower delay A to X at 56 fF, the clkbuf bench's load (ps)",
-                                   "158.2", "158.2", "217.6", "198.0", "158.2"))
-        self.assertRegex(text, row("rise and fall delay mismatch at 56 fF, the clkbuf bench's load (%)",
-                                   "13.2", "13.2", "44.4", "22.3", "13.2"))
+        # 61.35 fF is 65.2 % of the way from 1 fF to 93.6 fF: rise 162.6, in the slow columns rise 227.8 and fall 207.5
+        self.assertRegex(text, row("slower delay A to X at 61.4 fF, the clkbuf bench's load (ps)",
+                                   "162.6", "162.6", "227.8", "207.5", "162.6"))
+        self.assertRegex(text, row("rise and fall delay mismatch at 61.4 fF, the clkbuf bench's load (%)",
+                                   "13.3", "13.3", "46.2", "24.3", "13.3"))
 
         # the pin's capacitance, rise_power and fall_power at 96.6 ps and 93.6 fF, and cell_leakage_power 337.354 pW
         self.assertRegex(text, row("capacitance of A (fF)", "3.70", "3.70", "3.70", "3.70", "3.70"))
@@ -173,8 +173,8 @@ class DatasheetTest(unittest.TestCase):
         self.assertNotIn("driver off", text)
 
     def test_load_of_the_bench(self):
-        # 12 clock pins of 3.0 fF and 20 fF of wire
-        self.assertAlmostEqual(datasheet.bench_load(benches / "clkbuf.sp", "X"), 0.056)
+        # 12 DET clock pins of 3.17 fF, the read strobe's 3.31 fF and 20 fF of wire
+        self.assertAlmostEqual(datasheet.bench_load(benches / "clkbuf.sp", "X"), 0.06135)
 
     def test_load_from_another_bench(self):
         self.stand_in([("sg13g2_buf_4", "ducat_clkbuf_4")])
@@ -372,7 +372,7 @@ class DatasheetTest(unittest.TestCase):
         # the shipped column is blank, as a figure without a counterpart is
         text = path.read_text()
         self.assertRegex(text, row("delay A to X, rise (ps)", "189.4", "189.4", "189.4", "189.4"))
-        self.assertRegex(text, row("slower delay A to X at 56 fF, the clkbuf bench's load (ps)", "158.2", "158.2", "158.2", "198.0"))
+        self.assertRegex(text, row("slower delay A to X at 61.4 fF, the clkbuf bench's load (ps)", "162.6", "162.6", "162.6", "207.5"))
 
     def test_counterpart_of_another_corner(self):
         self.stand_in([("sg13g2_buf_4", "ducat_clkbuf_4")])

@@ -30,7 +30,12 @@ The clock buffer has the area of `sg13g2_buf_4` (8 sites) and a first stage of
 2.60 um in four. Its slower edge is faster than the slower edge of the kit's
 buffer, which is not matched, and the project's row `clkbuf_beside_kit` of the
 `clkbuf` bench holds this at every corner from a 96.6 ps input edge into the
-bench's load.
+bench's load. That load is the hit counter's clock net: the twelve DET clock
+pins of the block netlist at 3.17 fF, the CLK capacitance of `ducat_det2r_1` and
+`ducat_dettog_1` in the typical Liberty, the read strobe's 3.31 fF and 20 fF of
+wire, 61.4 fF in all. In `signoff sim` runs of the bench on this commit its
+delay mismatch was 2.2 to 3.5 % over the four corners against the 5 % of the
+row `clkbuf_delay_match`.
 
 `ducat_det2r_1` is the DET2 flip-flop of *Low Power, Testable Dual Edge
 Triggered Flip-Flops* (section 2): an internal clock inverter pair, two static
@@ -116,7 +121,7 @@ project's row `dettog_toggle_rate`, which asks for the block's 100 MHz.
 Two commands set up and run everything on a fresh machine:
 
     make         # every view of every cell, copied to the committed folders, and the datasheets
-    make test    # every view and kit counterpart rebuilt, unit tests, cross-checks, then one whole signoff run
+    make test    # every view and kit counterpart rebuilt, the block testbench, unit tests, cross-checks, the routed block, then one whole signoff run
 
 `make setup` (run by both) creates `.venv` from `pyproject.toml` with hdl21,
 ihp-hdl21, klayout and numpy, all taken from PyPI. `.ci/run` installs the system
@@ -124,7 +129,8 @@ packages it needs, runs `make setup` and `make test`, and prints
 `signoff/pending`.
 
 The project needs the tools that the machine provides: ngspice, KLayout, Magic,
-Netgen, OpenSTA, Yosys, Icarus Verilog, the IHP SG13G2 kit in `$PDK_ROOT`, and
+Netgen, OpenSTA, Yosys, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`
+(by default `/opt/orfs/flow`), the IHP SG13G2 kit in `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. `signoff run signoff/ducat.toml`
 judges the library; only a last line of SIGNOFF PASS is signed off. A last line
 of SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -146,6 +152,8 @@ of SIGNOFF OPEN means that everything that failed is on the pending list.
 | `benches/` | the `clkbuf` and `coldrv` benches of the specification, `kitbuf`, `det2r`, `dettog` and `dettog_rate` | hand |
 | `tests/cases/constraints.sp`, `tests/cases/constraints_dettog.sp` | the decks of the `constraints` bench for `ducat_det2r_1` and for T of `ducat_dettog_1`, run by `ducat.constraint_deck` | hand |
 | `rules/row.drc` | the row rules as a KLayout DRC deck | hand |
+| `block/` | the hit counter's structural netlist, its testbench, and the flow configuration, constraints and step scripts of `make block` | hand |
+| `build/block/` | the routed hit counter (not committed) | `make block` |
 
 The row rules are stated once in `ducat/tech.py`, and the layout generator, the
 LEF writer and `rules/row.drc` read them from there. The NWell edge at the cell
@@ -418,6 +426,108 @@ edges, the second point off the tables' diagonal, and `ducat.crosscheck`
 compares both of its delays at each point with the counterpart Liberty within
 5 %.
 
+## Block
+
+`block/ducat_hitcounter.v` is the structural netlist of the 8-bit DET hit
+counter with its tri-state read-out. Cells that are not built yet have
+stand-ins, each a row of `signoff/pending`.
+
+| part | cells |
+|---|---|
+| clock root | `ducat_clkbuf_4` |
+| hit input | `sg13g2_inv_1`, standing in for `ducat_invguard_1` |
+| hit latch | two cross-coupled `sg13g2_nand2_1` and an `sg13g2_nor2b_1` for the clear, standing in for `ducat_hitlatch_1` |
+| synchroniser | three `ducat_det2r_1`, the second standing in for `ducat_det2r_2`, and `sg13g2_and2_1` making T0 |
+| counter | 8 `ducat_dettog_1`, T chained through CO |
+| overflow flag | `ducat_det2r_1` with `sg13g2_or2_1`, standing in for `ducat_det1_1` |
+| read strobe | `sg13g2_dfrbp_1`, standing in for `ducat_set2_1` |
+| read-out | 8 `ducat_coldrv_4` on DOUT[7:0] |
+
+| port | direction | function |
+|---|---|---|
+| CLK | input | clock, 10 ns period, counting on both edges |
+| RESET_B | input | clears the count, the flag, the synchroniser and the hit latch while low |
+| HIT | input | a hit while high, of any width |
+| READ | input | DOUT shows the count from the rising clock edge after READ rises |
+| DOUT[7:0] | output | the count, or high impedance while the read strobe is low |
+| OVF | output | set when the count wraps, held until reset |
+
+A hit sets the hit latch at once. The first synchroniser stage takes the latch
+on the next clock edge and the second stage one edge later. T0 is the second
+stage's output AND NOT the third's, so it is high for exactly one edge interval
+on each rising synchronised hit, and the counter counts once. The second
+stage's output resets the latch. The latch is set dominant, so a hit that is
+still high keeps it set, and it re-arms only after the hit has gone low and the
+second stage has seen the latch low. RESET_B low also resets it, so a block
+reset leaves no hit behind (findings R4 and S1 of the design review).
+
+`block/ducat_hitcounter_tb.v` is the block's testbench. `ducat.blocksim` runs
+it in Icarus Verilog on the DUCAT cells' Verilog models with their specify
+delays and on the kit's models of the stand-ins, whose specify blocks it
+leaves out, since Icarus cannot read them and all their delays are zero.
+`make testbench` runs it in `make test`, and `tests/test_block.py` in the unit
+tests. Each case reads DOUT four edge intervals after READ rises and checks
+that DOUT floats four edge intervals after READ falls.
+
+| case | expected count |
+|---|---|
+| after reset | 0 |
+| a hit of 2 ns, shorter than one edge interval | 1 |
+| a hit of 5 ns, one edge interval | 2 |
+| a hit of 50 ns, ten edge intervals | 3 |
+| ten hits of 1 ns, 22 ns apart | 13 |
+| a 1 ns reset as a 1 ns hit ends, before the first stage has seen it | 0 |
+| a reset after the first stage has seen a hit and before the second has | 0 |
+| a hit after those resets | 1 |
+
+Every case passed in the run of `make testbench` on this commit. The latch
+re-arms four edge intervals and a clock-to-output after a hit in the worst
+phase against the clock, so 22 ns is the shortest spacing that holds in every
+phase. A sweep of the spacing in copies of the bench counted all ten hits at
+19 ns and lost some at 18 ns, because ten hits do not reach the worst phase.
+The unit tests plant two faults in copies of the netlist: a reset-dominant
+latch counts the 50 ns hit more than once, and a latch cleared by the
+synchronised copy alone reads 1 after each reset.
+
+`make block` places and routes the block with OpenROAD-flow-scripts on the
+`ihp-sg13g2` platform (`block/config.mk`). Synthesis is skipped for the
+structural netlist, and DUCAT's LEF, GDS and Liberty are added to the
+platform's. Before floorplan repair, `block/keep.tcl` joins the supplies and
+sets `dont_touch` on every instance and on the clock net, since OpenROAD's
+global connection skips instances marked so. Clock tree synthesis skips the
+clock net (`block/clock.tcl`), so `ducat_clkbuf_4` drives all 13 clock pins
+itself. `block/pdn.tcl` feeds the rails from a core ring alone, because the
+platform's stripes short the DET cells' Metal2 beside their rails (finding B1
+of the design review). `ducat.blockcheck` then finds every instance of the
+structural netlist in the routed one, and `block/slack.tcl` times the routed
+block in OpenSTA with its extracted parasitics at slow 1.08 V 125 C, for every
+pair of launching and capturing clock edge, and fails on negative slack.
+`block/constraint.sdc` sets the 10 ns clock, 2 ns of input delay on READ and
+RESET_B, 2 ns of output delay, 500 fF on each DOUT line, and no timing from
+HIT, which is asynchronous. `signoff run` judges the routed GDS with the kit's
+DRC and LVS (`[routed]` in `signoff/ducat.toml`). Routed results stay in
+`build/block` and are never committed.
+
+In the run of `make block` on this commit (`JOBS=4`, 82 s of wall time), the
+die was 141.12 by 147.42 um with a core of 100.8 by 102.06 um at 19 %
+utilisation, the detailed router left no violation, all 28 instances were kept
+and none were added but fill cells. The worst slacks at slow 1.08 V 125 C were:
+
+| check | CLK rise to rise | rise to fall | fall to rise | fall to fall |
+|---|---|---|---|---|
+| setup | 5.850 ns | 1.414 ns | 0.666 ns | 6.292 ns |
+| hold | 0.526 ns | 5.676 ns | 5.620 ns | 0.477 ns |
+
+The worst setup is from `bit2` on a falling edge to DOUT[2] against the output
+delay. Between cells it is the count's ripple from the synchroniser's third
+stage on a rising edge, through T0 and the eight T-to-CO stages, to the
+overflow flag on the falling edge: it arrives 3.49 ns after the clock root's
+edge, with 0.29 to 0.31 ns a stage, as the hand sum under Cells takes from
+the Liberty tables (0.31 ns). The kit ships
+no Liberty of its cells at 150 C, so the hot corner is not timed
+(`check:block_hot_corner`). The platform has no tap cells and `ducat_tap_1` is
+not built, so the block has no taps yet (`check:tap_policy`).
+
 ## Liberty reading
 
 The Liberty reader in `ducat.liberty` is the project's own. The package
@@ -442,11 +552,12 @@ package was removed from the environment again.
 | `ducat.crosscheck` | each Liberty figure that `signoff run` does not simulate, against a bench figure from `signoff sim` at the typical corner, as listed in `signoff/crosscheck.toml`: the Z capacitance of `ducat_coldrv_4` within 10 % of `off_capacitance_ff`, its disable times and OE energy within 5 %, the clock buffer's energy of each edge within 5 %, both delays of the kit counterpart `sg13g2_buf_4` at two points against the `kitbuf` bench within 5 %, and three clock-to-output delays of `ducat_det2r_1` against the `det2r` bench within 5 %, among them the two falling-edge arcs that `signoff run` reports it cannot reach with an input sequence | `make test` (crosscheck), unit tests |
 | `ducat.kit` | an unknown or absent kit cell stops the counterpart step | `make test` (kit), unit tests |
 | `ducat.energy` | the clock buffer's internal energy of each edge within 35 % of a hand calculation from the extracted capacitance and the kit's zero-bias model constants | `make test` (crosscheck), unit tests |
-| `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit; a flip-flop whose output does not follow its flop description stops it too, and so does a delay or slew from a stored state more than 2 ps or 5 % away from the same edge in the walk | unit tests, every corner of `make characterisation` |
+| `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit; a flip-flop whose output does not follow its flop description stops it too, and so does a delay or slew from a stored state more than 2 ps or 2 % faster, or 2 ps or 5 % slower, than the same edge in the walk | unit tests, every corner of `make characterisation` |
 | `ducat.liberty.check_every_edge` | every DET cell of the typical Liberty has arcs from both clock edges to every output that shows its state, and every flip-flop has the setup and hold of each data pin and the recovery and removal of its clear on each capturing edge | unit tests |
 | `constraints` bench (`ducat.constraint_deck`, `tests/cases/constraints.sp` and `tests/cases/constraints_dettog.sp`) | every setup, hold, recovery, removal and pulse width of `ducat_det2r_1`, and the setup and hold of T of `ducat_dettog_1` on both edges from both stored values, at one grid point (18.6 ps on the constrained pin, 0.516 ns on the clock) passes at its Liberty value plus 5 ps and fails at minus 5 ps, judged by the characteriser's criterion in a deck written by hand, at every corner | `signoff run` (row `constraint_crosscheck`), unit tests |
 | `ducat.layout.labels` | each storage node named in a module is a labelled net that reaches diffusion, and storage diffusions keep 1.0 um | unit tests |
 | `ducat.access` | every signal pin of every cell is routed by OpenROAD's detailed router on the `ihp-sg13g2` platform of OpenROAD-flow-scripts, Metal2 to Metal5, in a design of its own with the cell at seven offsets of the Metal2 track grid in both row orientations, with no pin left without an access point and no violation | `make test` (access), unit tests |
+| `ducat.blocksim` | the block testbench compiles and runs, every line it prints is read, its summary agrees with its cases, and every case passes | `make test` (testbench), unit tests |
 | ring contact gaps | at most 0.50 um, or 0.75 um where exactly one Metal1 wire crosses, on both inner ring segments | the layout generator, unit tests |
 
 The hand calculation leaves out short-circuit current and counts gate charge
