@@ -25,7 +25,9 @@ the characteriser or of a bench on its extracted netlist. Findings X1 to X10 com
 from the review of that work before it was committed, each shown by a run of
 the reviewer's or by reading the files. Findings B1 to B3 come from
 placing and routing the hit counter, each shown by a run of ``make block`` or
-of ``signoff run`` on its result.
+of ``signoff run`` on its result. Findings P1 to P6 come from the
+review of the routed hit counter at commit 688dd76, each shown by a run of the
+reviewer's on a copy of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +85,8 @@ of ``signoff run`` on its result.
        a third synchroniser stage makes T0 a pulse of one clock edge.
      - The block testbench (``make testbench``, and ``tests/test_block.py``
        in the unit tests), with the stand-in latch of kit gates until
-       ``ducat_hitlatch_1`` is built: hits of 2 ns, 5 ns and 50 ns and ten
-       hits 22 ns apart each count once. A reset-dominant latch planted in a
+       ``ducat_hitlatch_1`` is built: hits of 2 ns, 5 ns and 50 ns and 100
+       pairs of hits 19 ns apart each count once. A reset-dominant latch planted in a
        copy of the netlist counts the 50 ns hit more than once.
    * - R5
      - With the short on a latch storage node, DET1's input stage sinks about
@@ -102,7 +104,8 @@ of ``signoff run`` on its result.
        instances and on the clock net before floorplan repair,
        ``block/clock.tcl`` makes clock tree synthesis skip the clock net, and
        ``ducat.blockcheck`` finds every instance of the structural netlist in
-       the routed one, with none added. ``signoff run`` (routed) passes the
+       the routed one with the same nets on its pins, and no cell added but
+       fill cells (finding P1). ``signoff run`` (routed) passes the
        kit's DRC and LVS on the routed block.
    * - R7
      - ``signoff run`` does not compare a three-state output's capacitance, so
@@ -143,7 +146,8 @@ of ``signoff run`` on its result.
        while the synchronised copy is high or RESET_B is low: a reset before
        the first synchroniser stage has seen the hit, and one after it, each
        leave a count of 0. A latch cleared by the synchronised copy alone,
-       planted in a copy of the netlist, reads 1 after both. The rule stays
+       planted in a copy of the netlist, reads 1 after both. A hit still high
+       when RESET_B rises is counted again (finding P2). The rule stays
        in ``case:hitlatch_block_reset`` for ``ducat_hitlatch_1``, which is not
        built yet.
    * - S2
@@ -549,8 +553,9 @@ of ``signoff run`` on its result.
        its window, where it is a twentieth; and the pending row
        ``check:characterisation_cost`` gave the figures of three cells.
      - low
-     - The CI times of this commit's clean-clone runs, the step and the
-       cost of four cells are in the README and the pending row.
+     - The README gives the CI times of clean-clone runs of commit 980b297
+       on 6 and 2 cores and no longer states the step, and the pending row
+       gives the cost of four cells.
      - ``.ci/run`` on a clean clone.
    * - X4
      - The ``constraints`` bench checks T of ``ducat_dettog_1`` only; its
@@ -635,3 +640,61 @@ of ``signoff run`` on its result.
      - The net is ``clk_root``. No two nets of the block differ in case
        alone.
      - ``signoff run`` (routed).
+   * - P1
+     - ``ducat.blockcheck`` passed a routed netlist with an
+       ``sg13g2_buf_16`` put between ``clk_root`` and the eight counter
+       bits' clock pins and with T of ``bit3`` and ``bit4`` swapped, since it
+       compared instance names and cells only. The routed LVS compares the
+       layout with the routed netlist, so it cannot see either.
+     - high
+     - The check compares every pin's net with the structural netlist and
+       fails on any added cell but fill, decap, antenna and tap cells.
+     - ``tests/test_blockcheck.py`` (``test_buffer_below_the_clock_root_fails``,
+       ``test_swapped_inputs_fail``, ``test_added_buffer_fails``), and ``make
+       block``.
+   * - P2
+     - A 50 ns hit with RESET_B low for 1 ns 30 ns into it is counted before
+       the reset and again after it, because the set-dominant latch is set
+       again by the hit once RESET_B rises, where the plan's latch holds no
+       hit across a block reset.
+     - high
+     - None in the stand-in latch. The case is in the testbench as a listed
+       miss, and ``ducat_hitlatch_1`` must re-arm only after the hit has gone
+       low.
+     - The block testbench (case ``reset during a 50 ns hit``) and the
+       pending row ``testbench:reset_during_a_50_ns_hit``.
+   * - P3
+     - The case of a reset before the first synchroniser stage had seen the
+       hit started the hit exactly on a falling clock edge, so the first
+       stage had taken it when RESET_B fell, and the case tested the same
+       condition as the next one.
+     - medium
+     - The hit starts 1 ns after a falling edge, and the case fails unless
+       the first stage is still low when RESET_B falls; the next case
+       requires the first stage high and the second low.
+     - The block testbench.
+   * - P4
+     - 22 ns was given as the shortest spacing of hits. A sweep of 1000
+       phases found every pair of 1 ns hits 19.0 ns apart counted and 20
+       phases miscounted at 18.9 ns, so the case had about 3 ns of margin.
+     - medium
+     - The case is 100 pairs of 1 ns hits 19 ns apart at phases 0.1 ns
+       apart. The same case with the pairs 18.9 ns apart loses two hits.
+     - The block testbench.
+   * - P5
+     - The README's CI times were not updated for the testbench and ``make
+       block``.
+     - low
+     - The README gives the CI times of clean-clone runs with the step of
+       each.
+     - ``.ci/run`` on a clean clone.
+   * - P6
+     - A READ pulse between two rising edges left DOUT floating, and DOUT
+       drove for a clock period after READ fell, where the bench read DOUT
+       only four edge intervals after each READ edge.
+     - low
+     - READ is synchronous, as the read strobe makes it, and the README says
+       so. The bench reads DOUT 1 ns after the first rising edge with READ
+       high and checks that it floats 1 ns after the first one with READ
+       low.
+     - The block testbench.

@@ -81,6 +81,39 @@ def judge(output):
     return cases
 
 
+def key(name):
+    """A case's key in the pending list, testbench: and its name in lower case with underscores."""
+    return "testbench:" + re.sub(r"\W+", "_", name.lower()).strip("_")
+
+
+def listed_misses(pending):
+    """The testbench cases that the pending list holds as misses, each key to its reason."""
+    path = Path(pending)
+    if not path.is_file():
+        raise BlockSimError(f"{path}: no such file, the pending list")
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("testbench:"):
+            row = line.split(None, 1)
+            if len(row) < 2:
+                raise BlockSimError(f"{path}: the row {row[0]} gives no reason")
+            found[row[0]] = row[1].strip()
+    return found
+
+
+def verdict(cases, misses):
+    """(failed case names, listed misses that failed); a listed miss that passes or names no case is an error."""
+    keys = {key(name): name for name in cases}
+    for listed in misses:
+        if listed not in keys:
+            raise BlockSimError(f"the pending row {listed} names no case of the bench")
+        if cases[keys[listed]][2]:
+            raise BlockSimError(f"the case {keys[listed]!r} passes: remove the pending row {listed}")
+    failed = [name for name, (_, _, passed) in cases.items() if not passed and key(name) not in misses]
+    missed = [name for name, (_, _, passed) in cases.items() if not passed and key(name) in misses]
+    return failed, missed
+
+
 def run(bench, netlist, models, folder, pdk_root):
     """Compile and run the bench; its printout."""
     folder = Path(folder)
@@ -112,6 +145,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default="block/ducat_hitcounter.v")
     parser.add_argument("--models", default="verilog", help="folder of the DUCAT cells' Verilog models")
     parser.add_argument("--out", default="build/blocksim")
+    parser.add_argument("--pending", default="signoff/pending", help="the pending list, whose testbench: rows are listed misses")
     args = parser.parse_args(argv)
     try:
         pdk_root = os.environ.get("PDK_ROOT")
@@ -120,14 +154,17 @@ def main(argv=None):
         models = sorted(Path(args.models).glob("ducat_*.v"))
         if not models:
             raise BlockSimError(f"{args.models}: no Verilog models of DUCAT cells")
+        misses = listed_misses(args.pending)
         cases = judge(run(args.bench, args.netlist, models, args.out, pdk_root))
+        failed, missed = verdict(cases, misses)
     except (BlockSimError, OSError) as error:
         print(f"block testbench: {error}", file=sys.stderr)
         return 1
     for name, (count, expected, passed) in cases.items():
-        print(f"{'PASS' if passed else 'FAIL'}  {name}: count {count}, expected {expected}")
-    failed = [name for name, (_, _, passed) in cases.items() if not passed]
-    print(f"{len(cases) - len(failed)} of {len(cases)} cases passed")
+        state = "PASS" if passed else "MISS" if name in missed else "FAIL"
+        print(f"{state}  {name}: count {count}, expected {expected}")
+    print(f"{sum(passed for _, _, passed in cases.values())} of {len(cases)} cases passed, "
+          f"{len(missed)} listed misses in {args.pending}")
     return 1 if failed else 0
 
 

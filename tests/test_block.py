@@ -16,8 +16,9 @@ models = sorted((root / "verilog").glob("ducat_*.v"))
 pdk_root = os.environ.get("PDK_ROOT", "")
 
 NAMES = ["after reset", "hit shorter than an edge interval", "hit of one edge interval", "hit of ten edge intervals",
-         "ten hits 4.4 edge intervals apart", "reset with the latch set, before the first stage",
-         "reset with the latch set, after the first stage", "hit after the resets"]
+         "pairs of hits 19 ns apart at 100 phases", "reset with the latch set, before the first stage",
+         "reset with the latch set, after the first stage", "hit after the resets", "reset during a 50 ns hit"]
+pending = root / "signoff" / "pending"
 
 
 class Folder(unittest.TestCase):
@@ -39,11 +40,15 @@ class Folder(unittest.TestCase):
 
 class Bench(Folder):
     def test_every_case(self):
+        # every case passes but the listed misses of the pending list, which fail
         found = self.simulate()
         self.assertEqual(list(found), NAMES)
+        misses = blocksim.listed_misses(pending)
         for name, (count, expected, passed) in found.items():
             with self.subTest(case=name):
-                self.assertTrue(passed, f"count {count}, expected {expected}")
+                self.assertEqual(passed, blocksim.key(name) not in misses, f"count {count}, expected {expected}")
+        failed, missed = blocksim.verdict(found, misses)
+        self.assertEqual((failed, missed), ([], ["reset during a 50 ns hit"]))
 
     def test_reset_dominant_latch_counts_a_long_hit_again(self):
         found = self.simulate("block_reset_dominant_latch.patch")
@@ -83,6 +88,39 @@ class Bench(Folder):
     def test_unknown_cell_fails_to_compile(self):
         with self.assertRaisesRegex(BlockSimError, "iverilog failed"):
             blocksim.run(bench, netlist, models[1:], self.folder / "run", pdk_root)
+
+
+class Misses(Folder):
+    cases = {"a b": (1, 1, True), "c, d": (None, 2, False)}
+
+    def pending(self, text):
+        path = self.folder / "pending"
+        path.write_text(text)
+        return blocksim.listed_misses(path)
+
+    def test_listed_miss_does_not_fail(self):
+        misses = self.pending("cell:x   not built\ntestbench:c_d   the reason\n")
+        self.assertEqual(misses, {"testbench:c_d": "the reason"})
+        self.assertEqual(blocksim.verdict(self.cases, misses), ([], ["c, d"]))
+
+    def test_unlisted_failure_fails(self):
+        self.assertEqual(blocksim.verdict(self.cases, self.pending("cell:x   not built\n")), (["c, d"], []))
+
+    def test_listed_miss_that_passes_fails(self):
+        with self.assertRaisesRegex(BlockSimError, "passes: remove the pending row testbench:a_b"):
+            blocksim.verdict(self.cases, self.pending("testbench:a_b   the reason\ntestbench:c_d   the reason\n"))
+
+    def test_listed_miss_of_no_case_fails(self):
+        with self.assertRaisesRegex(BlockSimError, "names no case"):
+            blocksim.verdict(self.cases, self.pending("testbench:e   the reason\n"))
+
+    def test_row_without_reason_fails(self):
+        with self.assertRaisesRegex(BlockSimError, "gives no reason"):
+            self.pending("testbench:c_d\n")
+
+    def test_missing_pending_list_fails(self):
+        with self.assertRaisesRegex(BlockSimError, "no such file, the pending list"):
+            blocksim.listed_misses(self.folder / "nopending")
 
 
 class Judge(unittest.TestCase):

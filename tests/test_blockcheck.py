@@ -11,11 +11,9 @@ from ducat.blockcheck import BlockCheckError
 root = pathlib.Path(__file__).parent.parent
 netlist = root / "block" / "ducat_hitcounter.v"
 
-# what the flow adds: a filler, an antenna diode and a hold buffer
+# what the flow may add: a filler and an antenna diode
 ADDED = """ sg13g2_decap_4 FILLER_0_12 ();
  sg13g2_antennanp ANTENNA_1 (.A(clk_root));
- sg13g2_buf_1 hold1 (.A(t[1]),
-    .X(net1));
 """
 
 
@@ -45,15 +43,48 @@ class Check(unittest.TestCase):
         module, found = blockcheck.read(netlist)
         self.assertEqual(module, "ducat_hitcounter")
         self.assertEqual(len(found), 28)
-        self.assertEqual(found["clock_root"], "ducat_clkbuf_4")
-        self.assertEqual(found["column7"], "ducat_coldrv_4")
+        self.assertEqual(found["clock_root"], ("ducat_clkbuf_4", {"A": "CLK", "X": "clk_root"}))
+        self.assertEqual(found["column7"], ("ducat_coldrv_4", {"A": "q[7]", "OE": "oe", "Z": "DOUT[7]"}))
 
     def test_all_present_passes(self):
         result = self.compare(routed(self.text))
         self.assertTrue(result.passed)
-        self.assertEqual((result.missing, result.changed), ([], []))
-        self.assertEqual(result.added, {"FILLER_0_12": "sg13g2_decap_4", "ANTENNA_1": "sg13g2_antennanp",
-                                        "hold1": "sg13g2_buf_1"})
+        self.assertEqual((result.missing, result.changed, result.rewired, result.foreign), ([], [], [], {}))
+        self.assertEqual(result.added, {"FILLER_0_12": "sg13g2_decap_4", "ANTENNA_1": "sg13g2_antennanp"})
+
+    def test_added_buffer_fails(self):
+        text = routed(self.text).replace("endmodule", " sg13g2_buf_1 hold1 (.A(t[1]),\n    .X(net1));\nendmodule")
+        result = self.compare(text)
+        self.assertFalse(result.passed)
+        self.assertEqual(result.foreign, {"hold1": "sg13g2_buf_1"})
+
+    def test_buffer_below_the_clock_root_fails(self):
+        # a clock tree buffer between clk_root and the counter's clock pins
+        text = routed(self.text)
+        text = text.replace("ducat_dettog_1 bit0 (.CLK(clk_root)", "ducat_dettog_1 bit0 (.CLK(clknet_0)")
+        text = text.replace("endmodule", " sg13g2_buf_16 clkbuf_0 (.A(clk_root),\n    .X(clknet_0));\nendmodule")
+        result = self.compare(text)
+        self.assertFalse(result.passed)
+        self.assertEqual(result.rewired, [("bit0", "CLK", "clk_root", "clknet_0")])
+        self.assertEqual(result.foreign, {"clkbuf_0": "sg13g2_buf_16"})
+
+    def test_swapped_inputs_fail(self):
+        text = routed(self.text)
+        text = text.replace("bit3 (.CLK(clk_root),\n    .T(t[3])", "bit3 (.CLK(clk_root),\n    .T(t[x])")
+        text = text.replace("bit4 (.CLK(clk_root),\n    .T(t[4])", "bit4 (.CLK(clk_root),\n    .T(t[3])")
+        text = text.replace("t[x]", "t[4]")
+        result = self.compare(text)
+        self.assertFalse(result.passed)
+        self.assertEqual(result.rewired, [("bit3", "T", "t[3]", "t[4]"), ("bit4", "T", "t[4]", "t[3]")])
+
+    def test_dropped_connection_fails(self):
+        result = self.compare(routed(self.text).replace(",\n    .Q_N(ovf_b)", ""))
+        self.assertFalse(result.passed)
+        self.assertEqual(result.rewired, [("overflow_flag", "Q_N", "ovf_b", None)])
+
+    def test_garbled_connection_fails(self):
+        with self.assertRaisesRegex(BlockCheckError, "cannot read the connection"):
+            self.compare(routed(self.text).replace(".Q_N(ovf_b)", "Q_N(ovf_b)"))
 
     def test_one_missing_fails(self):
         text = re.sub(r"^\s*ducat_dettog_1 bit3 .*\n", "", self.text, flags=re.M)
@@ -116,7 +147,7 @@ class Check(unittest.TestCase):
             passed = blockcheck.main(["--netlist", str(netlist), "--routed", str(self.write(routed(self.text)))])
         self.assertEqual(passed, 0)
         self.assertIn("28 of 28 instances", output.getvalue())
-        self.assertIn("added by the flow: 1 sg13g2_antennanp, 1 sg13g2_buf_1, 1 sg13g2_decap_4", output.getvalue())
+        self.assertIn("added by the flow: 1 sg13g2_antennanp, 1 sg13g2_decap_4", output.getvalue())
 
         text = re.sub(r"^\s*ducat_coldrv_4 column4 .*\n", "", self.text, flags=re.M)
         output = io.StringIO()

@@ -446,10 +446,10 @@ stand-ins, each a row of `signoff/pending`.
 | port | direction | function |
 |---|---|---|
 | CLK | input | clock, 10 ns period, counting on both edges |
-| RESET_B | input | clears the count, the flag, the synchroniser and the hit latch while low |
+| RESET_B | input | clears the count, the flag and the synchroniser while low, and the hit latch while low with HIT low |
 | HIT | input | a hit while high, of any width |
-| READ | input | DOUT shows the count from the rising clock edge after READ rises |
-| DOUT[7:0] | output | the count, or high impedance while the read strobe is low |
+| READ | input | taken by the read strobe on each rising clock edge |
+| DOUT[7:0] | output | the count while the read strobe holds READ high, else high impedance |
 | OVF | output | set when the count wraps, held until reset |
 
 A hit sets the hit latch at once. The first synchroniser stage takes the latch
@@ -459,15 +459,25 @@ on each rising synchronised hit, and the counter counts once. The second
 stage's output resets the latch. The latch is set dominant, so a hit that is
 still high keeps it set, and it re-arms only after the hit has gone low and the
 second stage has seen the latch low. RESET_B low also resets it, so a block
-reset leaves no hit behind (findings R4 and S1 of the design review).
+reset after a hit has ended leaves no hit behind (findings R4 and S1 of the
+design review). A hit that is still high when RESET_B rises sets the latch
+again and is counted after the reset, which the stand-in latch cannot avoid
+and the pending row `testbench:reset_during_a_50_ns_hit` holds.
+
+READ is synchronous. The read strobe takes it on each rising clock edge, so
+DOUT drives the count from a clock-to-output after the first rising edge with
+READ high and floats from a clock-to-output after the first rising edge with
+READ low, and a READ pulse that spans no rising edge is not seen.
 
 `block/ducat_hitcounter_tb.v` is the block's testbench. `ducat.blocksim` runs
 it in Icarus Verilog on the DUCAT cells' Verilog models with their specify
 delays and on the kit's models of the stand-ins, whose specify blocks it
 leaves out, since Icarus cannot read them and all their delays are zero.
 `make testbench` runs it in `make test`, and `tests/test_block.py` in the unit
-tests. Each case reads DOUT four edge intervals after READ rises and checks
-that DOUT floats four edge intervals after READ falls.
+tests. Each case raises READ between two rising edges, reads DOUT 1 ns after
+the next rising edge, lowers READ, and checks that DOUT floats 1 ns after the
+rising edge after that. A case that fails is a listed miss only where the
+pending list holds it in a row keyed `testbench:` and its name.
 
 | case | expected count |
 |---|---|
@@ -475,19 +485,19 @@ that DOUT floats four edge intervals after READ falls.
 | a hit of 2 ns, shorter than one edge interval | 1 |
 | a hit of 5 ns, one edge interval | 2 |
 | a hit of 50 ns, ten edge intervals | 3 |
-| ten hits of 1 ns, 22 ns apart | 13 |
-| a 1 ns reset as a 1 ns hit ends, before the first stage has seen it | 0 |
-| a reset after the first stage has seen a hit and before the second has | 0 |
+| 100 pairs of 1 ns hits 19 ns apart, started 0.05 to 9.95 ns after a rising edge in steps of 0.1 ns | 203 |
+| a 1 ns reset as a 1 ns hit ends 2 ns after a falling edge, with the first stage still low | 0 |
+| a 1 ns reset after the first stage has taken a hit and before the second has | 0 |
 | a hit after those resets | 1 |
+| a 1 ns reset 30 ns into a 50 ns hit that has been counted | 0 |
 
-Every case passed in the run of `make testbench` on this commit. The latch
-re-arms four edge intervals and a clock-to-output after a hit in the worst
-phase against the clock, so 22 ns is the shortest spacing that holds in every
-phase. A sweep of the spacing in copies of the bench counted all ten hits at
-19 ns and lost some at 18 ns, because ten hits do not reach the worst phase.
-The unit tests plant two faults in copies of the netlist: a reset-dominant
-latch counts the 50 ns hit more than once, and a latch cleared by the
-synchronised copy alone reads 1 after each reset.
+In the run of `make testbench` on this commit every case passed but the last,
+which counted 1, the listed miss. The latch re-arms only after the second
+stage has seen it low, so the shortest spacing of 1 ns hits is 19 ns: with the
+pairs 18.9 ns apart, the same sweep loses hits at some phases. The unit tests
+plant two faults in copies of the netlist: a reset-dominant latch counts the
+50 ns hit more than once, and a latch cleared by the synchronised copy alone
+reads 1 after each reset with the latch set.
 
 `make block` places and routes the block with OpenROAD-flow-scripts on the
 `ihp-sg13g2` platform (`block/config.mk`). Synthesis is skipped for the
@@ -499,7 +509,9 @@ clock net (`block/clock.tcl`), so `ducat_clkbuf_4` drives all 13 clock pins
 itself. `block/pdn.tcl` feeds the rails from a core ring alone, because the
 platform's stripes short the DET cells' Metal2 beside their rails (finding B1
 of the design review). `ducat.blockcheck` then finds every instance of the
-structural netlist in the routed one, and `block/slack.tcl` times the routed
+structural netlist in the routed one with the same net on each pin, and fails
+on any cell that the flow added but fill, decap, antenna and tap cells.
+`block/slack.tcl` times the routed
 block in OpenSTA with its extracted parasitics at slow 1.08 V 125 C, for every
 pair of launching and capturing clock edge, and fails on negative slack.
 `block/constraint.sdc` sets the 10 ns clock, 2 ns of input delay on READ and
@@ -557,7 +569,8 @@ package was removed from the environment again.
 | `constraints` bench (`ducat.constraint_deck`, `tests/cases/constraints.sp` and `tests/cases/constraints_dettog.sp`) | every setup, hold, recovery, removal and pulse width of `ducat_det2r_1`, and the setup and hold of T of `ducat_dettog_1` on both edges from both stored values, at one grid point (18.6 ps on the constrained pin, 0.516 ns on the clock) passes at its Liberty value plus 5 ps and fails at minus 5 ps, judged by the characteriser's criterion in a deck written by hand, at every corner | `signoff run` (row `constraint_crosscheck`), unit tests |
 | `ducat.layout.labels` | each storage node named in a module is a labelled net that reaches diffusion, and storage diffusions keep 1.0 um | unit tests |
 | `ducat.access` | every signal pin of every cell is routed by OpenROAD's detailed router on the `ihp-sg13g2` platform of OpenROAD-flow-scripts, Metal2 to Metal5, in a design of its own with the cell at seven offsets of the Metal2 track grid in both row orientations, with no pin left without an access point and no violation | `make test` (access), unit tests |
-| `ducat.blocksim` | the block testbench compiles and runs, every line it prints is read, its summary agrees with its cases, and every case passes | `make test` (testbench), unit tests |
+| `ducat.blocksim` | the block testbench compiles and runs, every line it prints is read, its summary agrees with its cases, and every case passes but those that the pending list holds, which must fail | `make test` (testbench), unit tests |
+| `ducat.blockcheck` | every instance of the structural netlist is in the routed netlist with the same cell and the same net on each pin, and the flow added no cell but fill, decap, antenna and tap cells | `make test` (block), unit tests |
 | ring contact gaps | at most 0.50 um, or 0.75 um where exactly one Metal1 wire crosses, on both inner ring segments | the layout generator, unit tests |
 
 The hand calculation leaves out short-circuit current and counts gate charge
@@ -571,37 +584,35 @@ an error of 1.3 times, which stays a listed miss (`tests.test_energy`, case
 ## CI time
 
 CI must end within 60 minutes on 2 cores. The table gives the wall time of each
-step of `.ci/run` on clean clones with an empty HOME, on this machine: on its 8
-cores at commit b2a30fd, and limited to 2 cores by `taskset -c 0,1` at commit
-e44f273, which differs from b2a30fd in documents only. Other runs used the
-machine's other cores during part of the 2-core run, as during the 8-core run a
-review used two of its cores. The capture-only searches were cut to the first
-row of each table after these runs, which saves about 90 s on 2 cores. Those
-two commits also held the search's time step to 10 ps, a leftover of a test of
-the step size that moved no table by more than 1 ps; the step is back at a
-fiftieth of the window since, which made the slow corner about a third faster
-on 8 cores.
+step of `.ci/run` on two clean clones of commit 980b297 with an empty HOME, run
+at the same time on this machine's 8 cores, one limited to cores 0 to 5 by
+`taskset -c 0-5` and one to cores 6 and 7 by `taskset -c 6,7`. During part of
+the 6-core run a flow of another task also used cores 0 to 5. Commit 688dd76
+adds the block testbench, about 1 s, and `make block`, 82 s on 4 cores in its
+own run.
 
-| step | 8 cores (b2a30fd) | 2 cores (e44f273) |
+| step | 6 cores (980b297) | 2 cores (980b297) |
 |---|---|---|
-| `make setup` (venv and packages) | 20 s | 23 s |
-| layouts (netlists, GDS, LEF, row rules) | 10 s | 14 s |
-| pin access routed by OpenROAD | 62 s | 69 s |
-| extraction | 4 s | 3 s |
-| characterisation, 4 corners | 490 s | 1,598 s |
-| kit counterparts, 2 corners | 116 s | 378 s |
-| Verilog models | 1 s | 1 s |
-| datasheets for the rebuilt check | 2 s | 2 s |
-| unit tests | 177 s | 230 s |
-| cross-checks | 35 s | 37 s |
-| `signoff run` | 219 s | 673 s |
-| total of `make test` | 1,116 s | 3,005 s |
+| `make setup` (venv and packages) | 20 s | 20 s |
+| layouts (netlists, GDS, LEF, row rules) | 14 s | 16 s |
+| pin access routed by OpenROAD | 70 s | 69 s |
+| extraction | 3 s | 4 s |
+| characterisation, 4 corners | 1,062 s | 2,939 s |
+| kit counterparts, 2 corners | 94 s | 216 s |
+| Verilog models | 0 s | 0 s |
+| datasheets for the rebuilt check | 3 s | 3 s |
+| unit tests | 277 s | 337 s |
+| cross-checks | 66 s | 62 s |
+| `signoff run` | 558 s | 1,668 s |
+| total of `make test` | 2,147 s | 5,314 s |
+| whole `.ci/run` | 36.1 min | 88.9 min |
 
-The flip-flop takes most of the time. At each corner its delay tables cost 91
-transients and its constraint tables about 1,330, and `sg13g2_dfrbp_1` as its
-counterpart about 90 and 700. The `constraints` bench runs the hand-written deck
-once for each corner inside `signoff run`, about a minute each on one core, and
-its unit tests run it four more times at the typical corner. With 50 minutes on
-2 cores for one flip-flop, the library cannot take another sequential cell
-within the 60 minutes until the cost of characterisation comes down (see
-Characterisation cost).
+CI on 2 cores took 88.9 minutes, far over the 60 minutes, and the pending row
+`check:ci_time` holds it. Two steps take most of it. Characterisation spends
+about 5,600 s of ngspice time over the four corners, two thirds of it on
+`ducat_dettog_1`, whose constraint searches each check both stored values of Q
+(see Characterisation cost). In `signoff run` the arcs check simulates all 316
+timing arcs of the four cells at every corner, 1,564 s on 2 cores against
+505 s on 6, and the `spec` benches took 832 s against 364 s. Each further
+sequential cell adds to both, so the library cannot take another one within
+the 60 minutes until these costs come down.
