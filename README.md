@@ -584,35 +584,37 @@ an error of 1.3 times, which stays a listed miss (`tests.test_energy`, case
 ## CI time
 
 CI must end within 60 minutes on 2 cores. The table gives the wall time of each
-step of `.ci/run` on two clean clones of commit 980b297 with an empty HOME, run
-at the same time on this machine's 8 cores, one limited to cores 0 to 5 by
-`taskset -c 0-5` and one to cores 6 and 7 by `taskset -c 6,7`. During part of
-the 6-core run a flow of another task also used cores 0 to 5. Commit 688dd76
-adds the block testbench, about 1 s, and `make block`, 82 s on 4 cores in its
-own run.
+step of `.ci/run` on clean clones with an empty HOME on this machine's 8 cores:
+two clones of commit 980b297 run at the same time, one limited to cores 0 to 5
+by `taskset -c 0-5` and one to cores 6 and 7 by `taskset -c 6,7`, and a clone
+of commit 5566bd0 on cores 0 to 5 while another run used cores 6 and 7. During
+part of the 6-core run of 980b297 a flow of another task also used cores 0 to
+5. Commit 5566bd0 adds the block testbench and `make block`.
 
-| step | 6 cores (980b297) | 2 cores (980b297) |
-|---|---|---|
-| `make setup` (venv and packages) | 20 s | 20 s |
-| layouts (netlists, GDS, LEF, row rules) | 14 s | 16 s |
-| pin access routed by OpenROAD | 70 s | 69 s |
-| extraction | 3 s | 4 s |
-| characterisation, 4 corners | 1,062 s | 2,939 s |
-| kit counterparts, 2 corners | 94 s | 216 s |
-| Verilog models | 0 s | 0 s |
-| datasheets for the rebuilt check | 3 s | 3 s |
-| unit tests | 277 s | 337 s |
-| cross-checks | 66 s | 62 s |
-| `signoff run` | 558 s | 1,668 s |
-| total of `make test` | 2,147 s | 5,314 s |
-| whole `.ci/run` | 36.1 min | 88.9 min |
+| step | 6 cores (5566bd0) | 6 cores (980b297) | 2 cores (980b297) |
+|---|---|---|---|
+| `make setup` (venv and packages) | 19 s | 20 s | 20 s |
+| layouts (netlists, GDS, LEF, row rules) | 15 s | 14 s | 16 s |
+| pin access routed by OpenROAD | 74 s | 70 s | 69 s |
+| extraction | 3 s | 3 s | 4 s |
+| characterisation, 4 corners | 1,025 s | 1,062 s | 2,939 s |
+| kit counterparts, 2 corners | 86 s | 94 s | 216 s |
+| Verilog models | 0 s | 0 s | 0 s |
+| block testbench | 1 s | | |
+| datasheets for the rebuilt check | 2 s | 3 s | 3 s |
+| unit tests | 253 s | 277 s | 337 s |
+| cross-checks | 58 s | 66 s | 62 s |
+| hit counter placed and routed (`make block`) | 61 s | | |
+| `signoff run` | 577 s | 558 s | 1,668 s |
+| total of `make test` | 2,155 s | 2,147 s | 5,314 s |
+| whole `.ci/run` | 36.2 min | 36.1 min | 88.9 min |
 
-CI on 2 cores took 88.9 minutes, far over the 60 minutes, and the pending row
-`check:ci_time` holds it. Two steps take most of it. Characterisation spends
-about 5,600 s of ngspice time over the four corners, two thirds of it on
-`ducat_dettog_1`, whose constraint searches each check both stored values of Q
-(see Characterisation cost). In `signoff run` the arcs check simulates all 316
-timing arcs of the four cells at every corner, 1,564 s on 2 cores against
-505 s on 6, and the `spec` benches took 832 s against 364 s. Each further
-sequential cell adds to both, so the library cannot take another one within
-the 60 minutes until these costs come down.
+CI on 2 cores took 88.9 minutes for commit 980b297, far over the 60 minutes,
+and the pending row `check:ci_time` holds it. Two steps take most of it.
+Characterisation spends about 5,600 s of ngspice time over the four corners,
+two thirds of it on `ducat_dettog_1`, whose constraint searches each check
+both stored values of Q (see Characterisation cost). In `signoff run` the arcs
+check simulates all 316 timing arcs of the four cells at every corner, 1,564 s
+on 2 cores against 505 s on 6, and the `spec` benches took 832 s against
+364 s. Each further sequential cell adds to both, so the library cannot take
+another one within the 60 minutes until these costs come down.
