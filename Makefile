@@ -151,9 +151,9 @@ OPENROAD ?= openroad
 FLOW_CORES ?= $(JOBS)
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/ihp-sg13g2/ducat_hitcounter/base
-SLOW_LIBS := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib lib/ducat_slow_1p08V_125C.lib
+SLOW_LIBS := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib build/lib/ducat_slow_1p08V_125C.lib
 
-block: .venv/done $(GDS)
+block: .venv/done $(GDS) $(LEFS) $(LIBS)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK) \
 		NUM_CORES=$(FLOW_CORES) finish
 	$(PYTHON) -m ducat.blockcheck --netlist block/ducat_hitcounter.v --routed $(BLOCK_RESULTS)/6_final.v

@@ -8,12 +8,12 @@ DUCAT_CELLS = ducat_clkbuf_4 ducat_coldrv_4 ducat_det2r_1 ducat_dettog_1
 export SYNTH_NETLIST_FILES = $(DUCAT_ROOT)/block/ducat_hitcounter.v
 export SDC_FILE = $(DUCAT_ROOT)/block/constraint.sdc
 
-# cell views
-export ADDITIONAL_LEFS = $(DUCAT_CELLS:%=$(DUCAT_ROOT)/lef/%.lef)
+# cell views as the project's make builds them
+export ADDITIONAL_LEFS = $(DUCAT_CELLS:%=$(DUCAT_ROOT)/build/lef/%.lef)
 export ADDITIONAL_GDS = $(DUCAT_CELLS:%=$(DUCAT_ROOT)/build/gds/%.gds)
-export ADDITIONAL_SLOW_LIBS = $(DUCAT_ROOT)/lib/ducat_slow_1p08V_125C.lib
-export ADDITIONAL_TYP_LIBS = $(DUCAT_ROOT)/lib/ducat_typ_1p20V_27C.lib
-export ADDITIONAL_FAST_LIBS = $(DUCAT_ROOT)/lib/ducat_fast_1p32V_m40C.lib
+export ADDITIONAL_SLOW_LIBS = $(DUCAT_ROOT)/build/lib/ducat_slow_1p08V_125C.lib
+export ADDITIONAL_TYP_LIBS = $(DUCAT_ROOT)/build/lib/ducat_typ_1p20V_27C.lib
+export ADDITIONAL_FAST_LIBS = $(DUCAT_ROOT)/build/lib/ducat_fast_1p32V_m40C.lib
 
 # Every stage times the block at slow 1.08 V 125 C alone, from SLOW_LIB_FILES of the platform (the kit's slow lib and
 # ADDITIONAL_SLOW_LIBS). The kit has no 150 C Liberty of its own cells, so there is no hot corner.

@@ -5,6 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ducat import blockcheck
+from ducat.blockcheck import BlockCheckError
+
 KIT_VERILOG = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
 CASE = re.compile(r"^case (?P<name>.+): count (?P<count>\S+), expected (?P<expected>\d+), (?P<verdict>PASS|FAIL)(?P<why>.*)$")
 SUMMARY = re.compile(r"^cases (?P<cases>\d+), failed (?P<failed>\d+)$")
@@ -18,7 +21,11 @@ class BlockSimError(Exception):
 
 def kit_cells(netlist):
     """The kit cells that a structural netlist instantiates, in order of appearance."""
-    return list(dict.fromkeys(re.findall(r"^\s*(sg13g2_\w+)\s+\w+\s*\(", Path(netlist).read_text(), re.M)))
+    try:
+        _, instances = blockcheck.read(netlist)
+    except BlockCheckError as error:
+        raise BlockSimError(str(error)) from None
+    return list(dict.fromkeys(cell for cell, _ in instances.values() if cell.startswith("sg13g2_")))
 
 
 def kit_models(names, pdk_root):

@@ -6,7 +6,7 @@ import subprocess
 import tempfile
 import unittest
 
-from ducat import blocksim, liberty
+from ducat import blockcheck, blocksim, liberty
 from ducat.blocksim import BlockSimError
 
 root = pathlib.Path(__file__).parent.parent
@@ -162,8 +162,8 @@ class ClockLoad(unittest.TestCase):
     def test_pins_and_capacitance(self):
         text = (root / "benches" / "clkbuf.sp").read_text()
         values = dict(re.findall(r"(\w+)=(\S+)", next(line for line in text.splitlines() if line.startswith(".param"))))
-        instances = re.findall(r"^\s*(\w+)\s+\w+\s*\((.*)\);", netlist.read_text(), re.M)
-        clocked = [cell for cell, pins in instances if ".CLK(clk_root)" in pins]
+        _, instances = blockcheck.read(netlist)
+        clocked = [cell for cell, pins in instances.values() if pins.get("CLK") == "clk_root"]
         det = [cell for cell in clocked if cell in ("ducat_det2r_1", "ducat_dettog_1")]
         self.assertEqual(int(values["det_pins"]), len(det))
         self.assertEqual(len(clocked) - len(det), 1, "one clock pin besides the DET cells, the read strobe's")
