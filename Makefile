@@ -7,6 +7,9 @@ TYPICAL := typ_1p20V_27C
 # the corners at which the kit counterparts are characterised for the datasheets
 KIT_CORNERS := $(TYPICAL) slow_1p08V_125C
 JOBS ?= $(shell nproc)
+# each test module in a process of its own, as many at once as make has jobs, the longest first
+SLOW_UNITS := test_operating_point_start test_constraint_deck test_char test_datasheet test_block test_verilog
+UNITS := $(SLOW_UNITS) $(filter-out $(SLOW_UNITS),$(basename $(notdir $(wildcard tests/test_*.py))))
 
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -17,7 +20,7 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 KIT_LIBS := $(KIT_CORNERS:%=build/kit/kit_%.lib)
 SOURCES := $(shell find ducat -name '*.py')
 
-.PHONY: all hot schematics views install kit datasheets sheets setup test layouts access extraction characterisation models testbench rowcheck unit crosscheck block signoff clean
+.PHONY: all hot schematics views install kit datasheets sheets setup test layouts access extraction characterisation models testbench rowcheck unit $(UNITS:%=unit/%) crosscheck block signoff clean
 .DELETE_ON_ERROR:
 
 # the main job: every view of every cell, copied to the committed folders
@@ -132,7 +135,10 @@ rowcheck: .venv/done $(GDS)
 	$(PYTHON) -m ducat.rowcheck --reports build/rowcheck $(GDS)
 
 unit: .venv/done $(GDS)
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(MAKE) --no-print-directory -k -j $(JOBS) --output-sync=target $(UNITS:%=unit/%)
+
+$(UNITS:%=unit/%): unit/%:
+	$(PYTHON) -m unittest -v tests.$*
 
 # Liberty figures that signoff run does not simulate, against benches and a hand calculation
 crosscheck: .venv/done build/lib/ducat_$(TYPICAL).lib $(EXTRACTED) build/kit/kit_$(TYPICAL).lib

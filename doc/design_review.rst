@@ -27,7 +27,11 @@ the reviewer's or by reading the files. Findings B1 to B3 come from
 placing and routing the hit counter, each shown by a run of ``make block`` or
 of ``signoff run`` on its result. Findings P1 to P6 come from the
 review of the routed hit counter at commit 688dd76, each shown by a run of the
-reviewer's on a copy of that commit.
+reviewer's on a copy of that commit. Findings M1, V1, V3 and V4 of the third
+review of the plan (*Design review of the DUCAT plan*, Findings of the third
+review) are kept under their ids with "(plan)" added, since this table already
+used M1 and V1 to V4 for other findings. Finding H1 comes from running the
+constraints bench on the tables from clocked states.
 
 .. list-table::
    :header-rows: 1
@@ -698,3 +702,58 @@ reviewer's on a copy of that commit.
        high and checks that it floats 1 ns after the first one with READ
        low.
      - The block testbench.
+   * - M1 (plan)
+     - Constraint trials started from operating points put the floating
+       nodes of the clocked stacks at their leakage levels. A deck that
+       brought ``ducat_det2r_1`` to its state through clock edges needed
+       ``setup_rising`` and ``hold_falling`` 3 to 8 ps later than the Liberty
+       at slow 1.08 V 125 C, and setup 5 ps later at the typical corner.
+     - high
+     - Every stored state, for the constraint trials and the delay runs
+       alike, is reached by a walk that ends with the clock leaving its level
+       and coming back while the other inputs hold the state, and every node
+       of the cell starts from the walk's voltage by ``.ic``. A copy of the
+       characteriser with the operating-point start put back searched the
+       bench's points of ``ducat_det2r_1`` at slow 125 C up to 12 ps earlier
+       than the unchanged copy, and the bench reported misses on them.
+     - The ``constraints`` bench at every corner, and
+       ``tests.test_operating_point_start``.
+   * - V1 (plan)
+     - With a band of 5 ps either side, a setup 3 ps optimistic passes at its
+       value plus 5 ps and fails at minus 5 ps, as a correct one does.
+     - high
+     - Each value must pass at plus 2 ps and fail at minus 5 ps, at two grid
+       points that are each other's transpose.
+     - The ``constraints`` bench, and ``tests.test_operating_point_start``.
+   * - V3 (plan)
+     - A 60-minute bar on 2 cores could never be met, since ``signoff run``
+       alone takes most of it there.
+     - medium
+     - The 60 minutes hold on the machine that runs CI, and the README states
+       the 2-core time beside them, each with its commit. The pending row
+       ``check:ci_time`` was removed, since the 8-core run meets it.
+     - The README, section CI time.
+   * - V4 (plan)
+     - A committed Liberty made with the operating-point start describes the
+       old cell, so after a re-drawing the bench would report misses on it
+       whatever the characteriser does.
+     - medium
+     - The test applies ``tests/cases/char_operating_point_start.patch`` to a
+       copy of ``ducat/char`` and characterises only the bench's points on
+       the current netlist; an unchanged copy must give no miss on the same
+       points.
+     - ``tests.test_operating_point_start``.
+   * - H1
+     - With a clock phase of 0.5 ns before each trial, the bench failed the
+       hold of T rising of ``ducat_dettog_1`` (stored 0) at slow 125 C at its
+       value plus 2 ps, where the characteriser's walk holds each phase 1 ns.
+       The floating node ``pa`` sat at 0.67 V against 0.61 V, and the bound
+       moved by about 2 ps. At the slowest clock slew the removal and a setup
+       of ``ducat_det2r_1`` moved by 2 to 4 ps with the order of the edges
+       that led to the state.
+     - medium
+     - The decks time their clock phases, data moves and rest as the walk
+       does, and the bench's second point takes the clock at 18.6 ps rather
+       than 2.51 ns. The dependence on the phase length is not characterised.
+     - The ``constraints`` bench, and the pending row
+       ``check:clock_phase_history``.

@@ -9,14 +9,28 @@ from pathlib import Path
 
 from ducat import liberty
 
-# the grid point, in ns: table row 0 and column 1, off the diagonal so that a transposed table is caught
-CONSTRAINED_SLEW = 0.0186
-RELATED_SLEW = 0.51636
-PULSE_SLEW = 0.0186
+
+@dataclass(frozen=True)
+class Point:
+    """A grid point, in ns: the constrained pin's slew, the clock's, and the pulse's own."""
+
+    constrained: float
+    related: float
+    pulse: float
+
+    @property
+    def name(self):
+        return f"{self.constrained:g} and {self.related:g} ns"
+
+
+# row 0 column 1 and row 1 column 0, off the diagonal and each other's transpose, so that a transposed table is
+# caught: the fastest edge of the constrained pin against a slower clock edge, and the other way round; a pulse width
+# is read at the fastest slew at both, since its table holds only the ramp at slower ones
+POINTS = (Point(0.0186, 0.51636, 0.0186), Point(0.51636, 0.0186, 0.0186))
 
 # where the deck places its edges, in ns; a value outside these bounds cannot be tested by it
 MARGIN = 0.005
-EDGE_REACH = 1.0
+EDGE_REACH = 1.5
 PULSE_REACH = 1.5
 
 # deck parameter: (pin, related pin, timing type, table)
@@ -74,7 +88,7 @@ def position(index, value, what):
     return found[0]
 
 
-def grid_value(cell_group, part, name):
+def grid_value(cell_group, part, name, point):
     pin_name, related, kind, table_name = part.constraints[name]
     where = f"{part.cell}/{pin_name} {kind} from {related}, {table_name}"
     pin = liberty.pins(cell_group).get(pin_name)
@@ -91,24 +105,24 @@ def grid_value(cell_group, part, name):
     if kind == "min_pulse_width":
         if table.variables != ["constrained_pin_transition"]:
             raise DeckError(f"{where}: the variables are {', '.join(table.variables) or 'none'}, not constrained_pin_transition")
-        value = table.values[0][position(table.indices[0], PULSE_SLEW, where)]
+        value = table.values[0][position(table.indices[0], point.pulse, where)]
     else:
         if table.variables != ["constrained_pin_transition", "related_pin_transition"]:
             raise DeckError(f"{where}: the variables are {', '.join(table.variables) or 'none'}, "
                             "not constrained_pin_transition and related_pin_transition")
-        row = position(table.indices[0], CONSTRAINED_SLEW, f"{where}, index_1")
-        column = position(table.indices[1], RELATED_SLEW, f"{where}, index_2")
+        row = position(table.indices[0], point.constrained, f"{where}, index_1")
+        column = position(table.indices[1], point.related, f"{where}, index_2")
         value = table.values[row][column]
     if not math.isfinite(value):
         raise DeckError(f"{where}: the value at the grid point is {value}")
     return value
 
 
-def reach(name, value):
-    # the deck's clock edge sits 3 ns into a 6 ns window, after a data edge 2 ns before it, and a pulse must keep its
+def reach(name, value, point):
+    # the deck's clock edge sits 7.5 ns into an 11.5 ns window, after the clocked state is set, and a pulse must keep its
     # full ramp at the value less the margin
     if name.startswith("pulse_"):
-        floor = PULSE_SLEW / 0.6 + MARGIN
+        floor = point.pulse / 0.6 + MARGIN
         if not floor < value <= PULSE_REACH:
             raise DeckError(f"{name} is {value:g} ns, outside the {floor:g} to {PULSE_REACH:g} ns that the deck can place")
     elif abs(value) > EDGE_REACH:
@@ -116,16 +130,19 @@ def reach(name, value):
 
 
 def read_values(path, part_name):
+    """{grid point: {deck parameter: value in ns}}"""
     part = PARTS[part_name]
     library = liberty.read(path)
     scale = liberty.unit(library, "time_unit") / 1e-9
     cell_group = liberty.cell(library, part.cell)
-    values = {}
-    for name in part.constraints:
-        value = grid_value(cell_group, part, name) * scale
-        reach(name, value)
-        values[name] = value
-    return values
+    found = {}
+    for point in POINTS:
+        values = found.setdefault(point, {})
+        for name in part.constraints:
+            value = grid_value(cell_group, part, name, point) * scale
+            reach(name, value, point)
+            values[name] = value
+    return found
 
 
 def spiceinit():
@@ -145,11 +162,11 @@ def check_netlist(netlist, cell):
         raise DeckError(f"{netlist} holds no subcircuit {cell}; the bench's cell list must name it")
 
 
-def assemble(values, header, netlist, body, corner, cell):
-    lines = [f"* {cell} constraints at {corner} against an independent deck",
+def assemble(values, header, netlist, body, corner, cell, point):
+    lines = [f"* {cell} constraints at {corner} and {point.name} against an independent deck",
              f".include {header}",
              f".include {netlist}",
-             f".param constrained_slew={CONSTRAINED_SLEW}n related_slew={RELATED_SLEW}n pulse_slew={PULSE_SLEW}n"]
+             f".param constrained_slew={point.constrained}n related_slew={point.related}n pulse_slew={point.pulse}n"]
     lines += [f".param {name}={value:.9g}n" for name, value in values.items()]
     # the body follows without the deck's own title line
     text = body.read_text()
@@ -218,6 +235,8 @@ def main(argv=None):
     parser.add_argument("--part", action="append", choices=list(PARTS), help="a part to run; by default every part runs")
     parser.add_argument("--deck", action="append", type=deck_choice, default=[], metavar="PART=PATH",
                         help="another deck in place of a part's own")
+    parser.add_argument("--point", action="append", type=int, choices=range(len(POINTS)),
+                        help="the number of a grid point to run; by default every point runs")
     parser.add_argument("--minutes", type=float, default=30, help="the time-out of each ngspice run")
     args = parser.parse_args(argv)
     chosen = list(dict.fromkeys(args.part or PARTS))
@@ -244,18 +263,21 @@ def main(argv=None):
         results = {}
         for name in chosen:
             part = PARTS[name]
-            text = assemble(values[name], header.resolve(), netlist.resolve(), decks[name], corner, part.cell)
-            log = simulate(text, folder / name, args.minutes)
-            results[name] = (count_misses(log), [line for line in log.splitlines() if line.startswith("miss: ")])
+            for k, point in enumerate(POINTS):
+                if args.point and k not in args.point:
+                    continue
+                text = assemble(values[name][point], header.resolve(), netlist.resolve(), decks[name], corner, part.cell, point)
+                log = simulate(text, folder / name / f"point-{k}", args.minutes)
+                results[name, point] = (count_misses(log), [line for line in log.splitlines() if line.startswith("miss: ")])
     except (DeckError, liberty.LibertyError, OSError) as problem:
         print(f"constraint deck error: {problem}", file=sys.stderr)
         return 2
 
-    for name, (count, lines) in results.items():
+    for (name, point), (count, lines) in results.items():
         cell = PARTS[name].cell
         for line in lines:
-            print(f"miss: {cell} {line.removeprefix('miss: ')}")
-        print(f"{cell}: {count} misses over {len(PARTS[name].constraints)} constraints")
+            print(f"miss: {cell} at {point.name}: {line.removeprefix('miss: ')}")
+        print(f"{cell} at {point.name}: {count} misses over {len(PARTS[name].constraints)} constraints")
     print(f"crosscheck_misses = {sum(count for count, _ in results.values())}")
     return 0
 

@@ -60,7 +60,7 @@ def both_cells():
     return det2r_text[:det2r_text.rindex("}")] + cell_text + "}\n"
 
 
-def run_driver(folder, lib, parts=("det2r",), decks=None, environment=None, netlist_path=netlist):
+def run_driver(folder, lib, parts=("det2r",), decks=None, environment=None, netlist_path=netlist, points=()):
     folder = pathlib.Path(folder)
     header = folder / "header.spice"
     header.write_text(header_text())
@@ -73,6 +73,8 @@ def run_driver(folder, lib, parts=("det2r",), decks=None, environment=None, netl
         command += ["--part", part]
     for part, path in (decks or {}).items():
         command += ["--deck", f"{part}={path}"]
+    for point in points:
+        command += ["--point", str(point)]
     return subprocess.run(command, cwd=root, env=variables, capture_output=True, text=True)
 
 
@@ -92,13 +94,29 @@ def table_group(text, pin, kind, table, related, cell_name=cell):
     return timings[0].each(table)[0]
 
 
-def entry_span(text, pin, kind, table, related="CLK", cell_name=cell):
+SLEWS = [0.0186, 0.51636, 2.5074]
+
+
+def place(kind, at):
+    """(row, column) of grid point number at of the deck; a pulse width's single row is read at its first slew"""
+    if kind == "min_pulse_width":
+        return 0, 0
+    point = constraint_deck.POINTS[at]
+    return SLEWS.index(point.constrained), SLEWS.index(point.related)
+
+
+def entry_span(text, pin, kind, table, related="CLK", cell_name=cell, at=0):
     group = table_group(text, pin, kind, table, related, cell_name)
     offset = sum(len(line) for line in text.splitlines(keepends=True)[:group.line - 1])
-    start = text.index('"', text.index("values", offset)) + 1
-    row = text[start:text.index('"', start)]
-    column = 0 if kind == "min_pulse_width" else 1
-    for number, part in enumerate(row.split(",")):
+    row, column = place(kind, at)
+    start = text.index("values", offset)
+    for _ in range(row + 1):
+        start = text.index('"', start) + 1
+        end = text.index('"', start)
+        if _ < row:
+            start = end + 1
+    line = text[start:end]
+    for number, part in enumerate(line.split(",")):
         if number == column:
             inner = start + len(part) - len(part.lstrip())
             return inner, inner + len(part.strip())
@@ -106,13 +124,13 @@ def entry_span(text, pin, kind, table, related="CLK", cell_name=cell):
     raise AssertionError(f"{pin} {kind} {table} has no column {column}")
 
 
-def with_entry(text, pin, kind, table, value, related="CLK", cell_name=cell):
-    start, end = entry_span(text, pin, kind, table, related, cell_name)
+def with_entry(text, pin, kind, table, value, related="CLK", cell_name=cell, at=0):
+    start, end = entry_span(text, pin, kind, table, related, cell_name, at)
     return text[:start] + value + text[end:]
 
 
-def entry(text, pin, kind, table, related="CLK", cell_name=cell):
-    start, end = entry_span(text, pin, kind, table, related, cell_name)
+def entry(text, pin, kind, table, related="CLK", cell_name=cell, at=0):
+    start, end = entry_span(text, pin, kind, table, related, cell_name, at)
     return float(text[start:end])
 
 
@@ -137,13 +155,16 @@ def swapped_edges(text):
 
 
 def capture_only_entries():
+    """(timing type, table, point number, capture-only offset) at the deck's grid points that the report's first row
+    holds"""
     lines = [line for line in report.read_text().splitlines() if not line.startswith("#")]
     found = []
     for row in csv.DictReader(lines):
-        if (row["cell"] == cell and row["timing_type"].split("_")[0] in ("setup", "hold")
-                and math.isclose(float(row["constrained_slew_ns"]), constraint_deck.CONSTRAINED_SLEW)
-                and math.isclose(float(row["related_slew_ns"]), constraint_deck.RELATED_SLEW)):
-            found.append((row["timing_type"], row["table"], row["capture_only_ns"]))
+        for point in constraint_deck.POINTS:
+            if (row["cell"] == cell and row["timing_type"].split("_")[0] in ("setup", "hold")
+                    and math.isclose(float(row["constrained_slew_ns"]), point.constrained)
+                    and math.isclose(float(row["related_slew_ns"]), point.related)):
+                found.append((row["timing_type"], row["table"], constraint_deck.POINTS.index(point), row["capture_only_ns"]))
     return found
 
 
@@ -170,31 +191,44 @@ class Refusing:
 class Reading(Refusing, unittest.TestCase):
     """The grid point's values, and the inputs that the driver refuses before any simulation."""
 
-    def test_grid_point_is_row_0_column_1(self):
-        values = constraint_deck.read_values(fixture, "det2r")
+    def test_grid_points_are_each_others_transpose(self):
+        found = constraint_deck.read_values(fixture, "det2r")
+        self.assertEqual(list(found), list(constraint_deck.POINTS))
+        values, slow = found[constraint_deck.POINTS[0]], found[constraint_deck.POINTS[1]]
         self.assertEqual(values["setup_rising_rise"], -0.1145)
         self.assertEqual(values["hold_falling_fall"], 0.253)
         self.assertEqual(values["removal_falling"], 0.2376)
         self.assertEqual(values["pulse_clock_low"], 0.2195)
         self.assertEqual(values["pulse_reset_low"], 0.148)
         self.assertEqual(len(values), 15)
+        self.assertEqual(slow["setup_rising_rise"], 0.2807)
+        self.assertEqual(slow["removal_falling"], -0.0554)
+        # the pulse widths are read at the pin's own fastest slew at both points
+        self.assertEqual(slow["pulse_clock_low"], 0.2195)
 
-    def test_transposed_table_reads_another_entry(self):
-        text = fixture.read_text().replace('"9.9, -0.1145, 9.9", \\\n            "9.9, 9.9, 9.9"',
-                                           '"9.9, 9.9, 9.9", \\\n            "-0.1145, 9.9, 9.9"', 1)
+    def test_transposed_table_swaps_the_points(self):
+        # the two points are each other's transpose, so a transposed table gives each the other's value
+        text = fixture.read_text().replace('"9.9, -0.1145, 9.9", \\\n            "0.2807, 9.9, 9.9"',
+                                           '"9.9, 0.2807, 9.9", \\\n            "-0.1145, 9.9, 9.9"', 1)
         self.assertNotEqual(text, fixture.read_text())
-        self.assertIn("setup_rising_rise is 9.9 ns", self.refused(text))
+        lib = self.folder / "case.lib"
+        lib.write_text(text)
+        found = constraint_deck.read_values(lib, "det2r")
+        self.assertEqual([found[point]["setup_rising_rise"] for point in constraint_deck.POINTS], [0.2807, -0.1145])
 
     def test_time_unit_scales(self):
         text = fixture.read_text().replace('time_unit : "1ns";', 'time_unit : "1ps";')
         values = constraint_deck.read_values(fixture, "det2r")
-        for name, (pin, related, kind, table) in constraint_deck.DET2R_CONSTRAINTS.items():
-            text = with_entry(text, pin, kind, table, f"{values[name] * 1000:g}", related)
+        for at, point in enumerate(constraint_deck.POINTS):
+            for name, (pin, related, kind, table) in constraint_deck.DET2R_CONSTRAINTS.items():
+                if kind != "min_pulse_width" or at == 0:
+                    text = with_entry(text, pin, kind, table, f"{values[point][name] * 1000:g}", related, at=at)
         lib = self.folder / "case.lib"
         lib.write_text(text)
         scaled = constraint_deck.read_values(lib, "det2r")
-        for name, value in values.items():
-            self.assertAlmostEqual(scaled[name], value, places=9)
+        for point in constraint_deck.POINTS:
+            for name, value in values[point].items():
+                self.assertAlmostEqual(scaled[point][name], value, places=9)
 
     def test_missing_liberty(self):
         self.assertIn("no such Liberty file", self.refused(lib=self.folder / "nokit.lib"))
@@ -226,8 +260,13 @@ class Reading(Refusing, unittest.TestCase):
         self.assertIn("still open", self.refused(fixture.read_text()[:-3]))
 
     def test_values_beyond_reach(self):
-        text = with_entry(fixture.read_text(), "D", "setup_falling", "fall_constraint", "-1.2")
-        self.assertIn("setup_falling_fall is -1.2 ns", self.refused(text))
+        text = with_entry(fixture.read_text(), "D", "setup_falling", "fall_constraint", "-1.501")
+        self.assertIn("setup_falling_fall is -1.501 ns", self.refused(text))
+        text = with_entry(fixture.read_text(), "RESET_B", "removal_rising", "rise_constraint", "1.501", at=1)
+        self.assertIn("removal_rising is 1.501 ns", self.refused(text))
+        lib = self.folder / "reach.lib"
+        lib.write_text(with_entry(fixture.read_text(), "RESET_B", "removal_rising", "rise_constraint", "1.5", at=1))
+        self.assertEqual(constraint_deck.read_values(lib, "det2r")[constraint_deck.POINTS[1]]["removal_rising"], 1.5)
         text = with_entry(fixture.read_text(), "RESET_B", "min_pulse_width", "fall_constraint", "0.035", "RESET_B")
         self.assertIn("pulse_reset_low is 0.035 ns", self.refused(text))
 
@@ -237,7 +276,8 @@ class Reading(Refusing, unittest.TestCase):
 
     def test_ngspice_error(self):
         broken = self.folder / "broken.sp"
-        broken.write_text(deck.read_text().replace("xdut clk d rb q qn vdd 0 ducat_det2r_1", "xdut clk d rb q qn vdd 0 nokit_cell"))
+        broken.write_text(deck.read_text().replace("xdut ck dd rb q qn vdd 0 ducat_det2r_1", "xdut ck dd rb q qn vdd 0 nokit_cell"))
+        self.assertNotEqual(broken.read_text(), deck.read_text())
         self.assertIn("ngspice", self.refused(lib=fixture, deck_path=broken))
 
     def test_missing_or_garbled_figure(self):
@@ -251,8 +291,8 @@ class Reading(Refusing, unittest.TestCase):
         # the run ends before the edges, so no reference delay can be measured
         short = self.folder / "short.sp"
         text = deck.read_text()
-        self.assertIn("tran 10p 6n", text)
-        short.write_text(text.replace("tran 10p 6n", "tran 10p 1n"))
+        self.assertIn("tran 10p 11.6n", text)
+        short.write_text(text.replace("tran 10p 11.6n", "tran 10p 1n"))
         self.refused(lib=fixture, deck_path=short)
 
     def test_other_figure_or_missing_node(self):
@@ -262,6 +302,21 @@ class Reading(Refusing, unittest.TestCase):
         short.write_text("* no trials\nr1 a 0 1k\nv1 a 0 1\n.ic v(nokit)=0.5\n.control\ntran 1n 2n\n"
                          "echo crosscheck_misses = 0\n.endc\n.end\n")
         self.assertIn("non-existent", self.refused(lib=fixture, deck_path=short))
+
+
+class Points(Refusing, unittest.TestCase):
+    def test_one_point(self):
+        short = self.folder / "short.sp"
+        short.write_text("* no trials\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho miss: one\necho crosscheck_misses = 1\n.endc\n.end\n")
+        run = run_driver(self.folder, fixture, decks={"det2r": short}, points=(1,))
+        self.assertEqual(misses(run), 1)
+        self.assertIn(f"miss: ducat_det2r_1 at {constraint_deck.POINTS[1].name}: one", run.stdout.splitlines())
+        self.assertNotIn(constraint_deck.POINTS[0].name, run.stdout)
+
+    def test_unknown_point(self):
+        run = run_driver(self.folder, fixture, points=(len(constraint_deck.POINTS),))
+        self.assertEqual(run.returncode, 2, run.stdout + run.stderr)
+        self.assertNotIn("crosscheck_misses", run.stdout)
 
 
 class Parts(Refusing, unittest.TestCase):
@@ -276,12 +331,13 @@ class Parts(Refusing, unittest.TestCase):
                         + ".endc\n.end\n")
         return path
 
-    def test_grid_point_is_row_0_column_1(self):
-        values = constraint_deck.read_values(dettog_case, "dettog")
-        self.assertEqual(len(values), 8)
-        for name, (pin, related, kind, table) in constraint_deck.DETTOG_CONSTRAINTS.items():
-            self.assertEqual(pin, "T")
-            self.assertEqual(values[name], entry(dettog_case.read_text(), pin, kind, table, related, dettog_cell))
+    def test_grid_points_are_each_others_transpose(self):
+        found = constraint_deck.read_values(dettog_case, "dettog")
+        for at, point in enumerate(constraint_deck.POINTS):
+            self.assertEqual(len(found[point]), 8)
+            for name, (pin, related, kind, table) in constraint_deck.DETTOG_CONSTRAINTS.items():
+                self.assertEqual(pin, "T")
+                self.assertEqual(found[point][name], entry(dettog_case.read_text(), pin, kind, table, related, dettog_cell, at))
 
     def test_every_part_runs_by_default(self):
         # the det2r case holds no ducat_dettog_1, so a run of every part stops before any simulation
@@ -293,10 +349,13 @@ class Parts(Refusing, unittest.TestCase):
         decks = {"det2r": self.short_deck("det2r.sp", ["miss: one", "crosscheck_misses = 1"]),
                  "dettog": self.short_deck("dettog.sp", ["miss: two", "miss: three", "crosscheck_misses = 2"])}
         run = run_driver(self.folder, lib, (), decks, netlist_path=both_netlists(self.folder))
-        self.assertEqual(misses(run), 3)
-        for line in ("miss: ducat_det2r_1 one", "miss: ducat_dettog_1 two", "miss: ducat_dettog_1 three",
-                     "ducat_det2r_1: 1 misses over 15 constraints", "ducat_dettog_1: 2 misses over 8 constraints"):
-            self.assertIn(line, run.stdout.splitlines())
+        # each part runs once at each of the two grid points
+        self.assertEqual(misses(run), 6)
+        for point in constraint_deck.POINTS:
+            for line in (f"miss: ducat_det2r_1 at {point.name}: one", f"miss: ducat_dettog_1 at {point.name}: two",
+                         f"miss: ducat_dettog_1 at {point.name}: three", f"ducat_det2r_1 at {point.name}: 1 misses over 15 constraints",
+                         f"ducat_dettog_1 at {point.name}: 2 misses over 8 constraints"):
+                self.assertIn(line, run.stdout.splitlines())
 
     def test_part_without_its_figure(self):
         lib = self.folder / "both.lib"
@@ -322,13 +381,16 @@ class Parts(Refusing, unittest.TestCase):
         self.assertIn("is not PART=PATH", run.stderr)
         self.assertNotIn("crosscheck_misses", run.stdout)
 
-    def test_transposed_table_reads_another_entry(self):
+    def test_transposed_table_swaps_the_points(self):
         text = dettog_case.read_text()
-        value = entry(text, "T", "hold_rising", "fall_constraint", cell_name=dettog_cell)
-        row = f'"9.9, {value:g}, 9.9", \\\n            "9.9, 9.9, 9.9"'
-        self.assertEqual(text.count(row), 1)
-        text = text.replace(row, f'"9.9, 9.9, 9.9", \\\n            "{value:g}, 9.9, 9.9"')
-        self.assertIn("hold_rising_fall is 9.9 ns", self.refused(text))
+        first = entry(text, "T", "hold_rising", "fall_constraint", cell_name=dettog_cell)
+        second = entry(text, "T", "hold_rising", "fall_constraint", cell_name=dettog_cell, at=1)
+        rows = f'"9.9, {first:g}, 9.9", \\\n            "{second:g}, 9.9, 9.9"'
+        self.assertEqual(text.count(rows), 1)
+        lib = self.folder / "case.lib"
+        lib.write_text(text.replace(rows, f'"9.9, {second:g}, 9.9", \\\n            "{first:g}, 9.9, 9.9"'))
+        found = constraint_deck.read_values(lib, "dettog")
+        self.assertEqual([found[point]["hold_rising_fall"] for point in constraint_deck.POINTS], [second, first])
 
     def test_missing_liberty(self):
         self.assertIn("no such Liberty file", self.refused(lib=self.folder / "nokit.lib"))
@@ -352,17 +414,17 @@ class Parts(Refusing, unittest.TestCase):
                       self.refused(with_entry(text, "T", "setup_rising", "fall_constraint", "0.0x5", cell_name=dettog_cell)))
         self.assertIn("the value at the grid point is inf",
                       self.refused(with_entry(text, "T", "setup_rising", "fall_constraint", "inf", cell_name=dettog_cell)))
-        self.assertIn("hold_falling_rise is -1.001 ns",
-                      self.refused(with_entry(text, "T", "hold_falling", "rise_constraint", "-1.001", cell_name=dettog_cell)))
+        self.assertIn("hold_falling_rise is -1.501 ns",
+                      self.refused(with_entry(text, "T", "hold_falling", "rise_constraint", "-1.501", cell_name=dettog_cell)))
         lib = self.folder / "reach.lib"
-        lib.write_text(with_entry(text, "T", "hold_falling", "rise_constraint", "-1", cell_name=dettog_cell))
-        self.assertEqual(constraint_deck.read_values(lib, "dettog")["hold_falling_rise"], -1)
+        lib.write_text(with_entry(text, "T", "hold_falling", "rise_constraint", "-1.5", cell_name=dettog_cell))
+        self.assertEqual(constraint_deck.read_values(lib, "dettog")[constraint_deck.POINTS[0]]["hold_falling_rise"], -1.5)
         self.assertIn("still open", self.refused(text[:-3]))
 
     def test_ngspice_error(self):
         broken = self.folder / "broken.sp"
         text = dettog_deck.read_text()
-        broken.write_text(text.replace("xdut clk t vdd q co vdd 0 ducat_dettog_1", "xdut clk t vdd q co vdd 0 nokit_cell"))
+        broken.write_text(text.replace("xdut ck tt vdd q co vdd 0 ducat_dettog_1", "xdut ck tt vdd q co vdd 0 nokit_cell"))
         self.assertNotEqual(broken.read_text(), text)
         self.assertIn("ngspice", self.refused(lib=dettog_case, deck_path=broken))
 
@@ -370,16 +432,17 @@ class Parts(Refusing, unittest.TestCase):
         # the run ends before the edges, so no reference delay can be measured
         short = self.folder / "short.sp"
         text = dettog_deck.read_text()
-        self.assertIn("tran 10p 6n", text)
-        short.write_text(text.replace("tran 10p 6n", "tran 10p 1n"))
+        self.assertIn("tran 10p 11.6n", text)
+        short.write_text(text.replace("tran 10p 11.6n", "tran 10p 1n"))
         self.assertIn("ngspice reported", self.refused(lib=dettog_case, deck_path=short))
 
 
-# the stored state whose offset gives each value of the dettog case, and the other state's offset, from the same bisection
+# at the first grid point, the stored state whose offset gives each value of the dettog case, and the other state's
+# offset, from the same bisection (tests/dettog_case.py prints both)
 DETTOG_WORST = {"setup_rising_rise": 1, "setup_rising_fall": 0, "setup_falling_rise": 0, "setup_falling_fall": 1,
                 "hold_rising_rise": 0, "hold_rising_fall": 1, "hold_falling_rise": 1, "hold_falling_fall": 0}
-DETTOG_BEST = {"setup_rising_fall": "0.0144", "setup_falling_fall": "-0.0032"}
-# 3 ps past the margin, where the bisection resolves 0.5 ps
+DETTOG_BEST = {"setup_rising_fall": "0.0062", "setup_falling_fall": "-0.0075"}
+# 3 ps past the larger margin, where the bisection resolves 0.5 ps
 DETTOG_MOVE = 0.008
 
 
@@ -408,22 +471,24 @@ class Simulation(unittest.TestCase):
         halved = with_entry(text, "D", "setup_rising", "rise_constraint", f"{value / 2:g}")
         capture_only = text
         cls.capture_only_entries = capture_only_entries()
-        for kind, table, replacement in cls.capture_only_entries:
-            capture_only = with_entry(capture_only, "D", kind, table, replacement)
+        for kind, table, at, replacement in cls.capture_only_entries:
+            capture_only = with_entry(capture_only, "D", kind, table, replacement, at=at)
         cls.texts = {"correct": text, "halved": halved, "swapped": swapped_edges(text), "capture_only": capture_only,
                      "dettog_correct": dettog_case.read_text(), "dettog_moved": dettog_moved()}
         for name, mutant in cls.texts.items():
             (folder / name).mkdir()
             (folder / name / "case.lib").write_text(mutant)
-        # each run simulates only the part that its case concerns, two ngspice runs at once, each on one thread
+        # each run simulates only the part that its case concerns, and a mutant only the first grid point, which its
+        # changes reach; four ngspice runs at once, each on one thread
         dettog_runs = {"parts": ("dettog",), "netlist_path": dettog_netlist()}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
             futures = {name: pool.submit(run_driver, folder / name, folder / name / "case.lib",
-                                         **(dettog_runs if name.startswith("dettog") else {}))
+                                         **(dettog_runs if name.startswith("dettog") else {}),
+                                         points=() if name.endswith("correct") else (0,))
                        for name in cls.texts}
             cls.runs = {name: future.result() for name, future in futures.items()}
         cls.dettog_trials = {}
-        log = folder / "dettog_correct" / "run" / "dettog" / "constraints.log"
+        log = folder / "dettog_correct" / "run" / "dettog" / "point-0" / "constraints.log"
         if log.is_file():
             for name, sign, q0, q1 in re.findall(r"^trial: (\w+) (plus|minus) storing 0 passes (\S+) and storing 1 passes (\S+)$",
                                                  log.read_text(), re.M):
@@ -439,7 +504,7 @@ class Simulation(unittest.TestCase):
     def test_halved_setup_is_caught(self):
         self.assertNotEqual(self.texts["halved"], self.texts["correct"])
         self.assertGreater(misses(self.runs["halved"]), 0)
-        self.assertIn("miss: ducat_det2r_1 setup_rising_rise", self.runs["halved"].stdout)
+        self.assertRegex(self.runs["halved"].stdout, r"(?m)^miss: ducat_det2r_1 at 0.0186 and 0.51636 ns: setup_rising_rise ")
 
     def test_swapped_edges_are_caught(self):
         self.assertGreater(misses(self.runs["swapped"]), 0)
@@ -461,14 +526,15 @@ class Simulation(unittest.TestCase):
             self.assertEqual(self.dettog_trials[name, "minus"], (0, 1) if worst == 0 else (1, 0), name)
 
     def test_dettog_value_moved_past_the_margin_is_caught(self):
-        lines = self.runs["dettog_moved"].stdout.splitlines()
-        self.assertIn("miss: ducat_dettog_1 setup_rising_rise passes at its value minus 5 ps storing 0 and storing 1", lines)
-        self.assertIn("miss: ducat_dettog_1 hold_falling_fall fails at its value plus 5 ps storing 0", lines)
+        lines, first = self.runs["dettog_moved"].stdout.splitlines(), constraint_deck.POINTS[0].name
+        self.assertIn(f"miss: ducat_dettog_1 at {first}: setup_rising_rise passes at its value minus 5 ps storing 0 and storing 1", lines)
+        self.assertIn(f"miss: ducat_dettog_1 at {first}: hold_falling_fall fails at its value plus 2 ps storing {DETTOG_WORST['hold_falling_fall']}",
+                      lines)
 
     def test_dettog_value_of_the_better_state_is_caught(self):
-        lines = self.runs["dettog_moved"].stdout.splitlines()
-        self.assertIn("miss: ducat_dettog_1 setup_rising_fall fails at its value plus 5 ps storing 0", lines)
-        self.assertIn("miss: ducat_dettog_1 setup_falling_fall fails at its value plus 5 ps storing 1", lines)
+        lines, first = self.runs["dettog_moved"].stdout.splitlines(), constraint_deck.POINTS[0].name
+        self.assertIn(f"miss: ducat_dettog_1 at {first}: setup_rising_fall fails at its value plus 2 ps storing 0", lines)
+        self.assertIn(f"miss: ducat_dettog_1 at {first}: setup_falling_fall fails at its value plus 2 ps storing 1", lines)
 
     def test_dettog_moved_values_alone_miss(self):
         run = self.runs["dettog_moved"]

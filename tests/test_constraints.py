@@ -6,7 +6,7 @@ import unittest
 from unittest import mock
 
 from ducat.cells import Flop
-from ducat.char import Failure, characterise, constraints, liberty, logic
+from ducat.char import Failure, characterise, constraints, liberty, logic, sequential
 from ducat.char.corners import Corner
 from ducat.char.measure import Subject
 from ducat.liberty import parse, table
@@ -107,6 +107,91 @@ class Predictors(unittest.TestCase):
         self.assertIsNone(constraints.predictors(0, 1, {(0, 0)}))
 
 
+class ClockedRoutes(unittest.TestCase):
+    """The walk to a stored state ends with both clock edges while the other inputs keep the state."""
+
+    def check(self, flop, goal):
+        path = sequential.clocked_route(flop, goal)
+        levels, state = flop.start()
+        seen = []
+        for pin, level in path:
+            levels, state = flop.move(levels, state, pin, level)
+            seen.append((pin, level, state))
+        self.assertEqual(sequential.key(levels, state), goal)
+        clock = [k for k, (pin, _, _) in enumerate(seen) if pin == flop.clock]
+        last = clock[-2:]
+        self.assertEqual({seen[k][1] for k in last}, {0, 1})
+        self.assertEqual([seen[k][2] for k in last], [goal[1]] * 2)
+        return path
+
+    def test_data_moves_after_the_clock(self):
+        goal = sequential.key({"CLK": 0, "D": 0, "RESET_B": 1}, 1)
+        path = self.check(storage(dual_edge), goal)
+        # D holds the stored 1 through both edges and falls with the clock still
+        self.assertEqual(path[-3:], (("CLK", 1), ("CLK", 0), ("D", 0)))
+
+    def test_falling_edge_state(self):
+        path = self.check(storage(dual_edge), sequential.key({"CLK": 1, "D": 1, "RESET_B": 1}, 0))
+        self.assertEqual(path[-3:], (("CLK", 0), ("CLK", 1), ("D", 1)))
+
+    def test_cleared_state_keeps_reset_low(self):
+        path = self.check(storage(dual_edge), sequential.key({"CLK": 0, "D": 1, "RESET_B": 0}, 0))
+        self.assertEqual(path[-2:], (("CLK", 1), ("CLK", 0)))
+        self.assertNotIn(("RESET_B", 1), path)
+
+    def test_single_edge_and_toggle(self):
+        self.check(storage(single_edge), sequential.key({"CLK": 0, "D": 0, "RESET_B": 1}, 1))
+        path = self.check(storage(toggle, ("CLK", "T", "RESET_B")), sequential.key({"CLK": 1, "T": 1, "RESET_B": 1}, 1))
+        # T is low through the edges, so the bit keeps its 1
+        self.assertEqual(path[-3:], (("CLK", 0), ("CLK", 1), ("T", 1)))
+
+    def test_state_that_no_input_holds(self):
+        flop = logic.Storage(Flop(clocked_on="CLK", clocked_on_also="!CLK", next_state="!IQ"), ["CLK", "D"], {"Q": "IQ"})
+        with self.assertRaisesRegex(Failure, "through both edges of CLK with the stored state held"):
+            sequential.clocked_route(flop, sequential.key({"CLK": 0, "D": 0}, 1))
+
+
+class Cases(unittest.TestCase):
+    """A table searched in several cases is the worst of them, and each later case starts from that worst."""
+
+    def test_tables_of_groups_the_cases(self):
+        found = constraints.families(storage(toggle, ("CLK", "T", "RESET_B")))
+        groups = constraints.tables_of(found)
+        self.assertEqual(sum(len(group) for group in groups), len(found))
+        setup = [group for group in groups if (group[0].timing_type, group[0].table) == ("setup_rising", "rise_constraint")]
+        self.assertEqual([[family.case for family in group] for group in setup], [["storing 0", "storing 1"]])
+        self.assertEqual(len(constraints.tables_of(constraints.families(storage(dual_edge)))), 15)
+
+    def test_worst_in_both_orders(self):
+        family = constraints.families(storage(dual_edge))[0]
+        first, second = types.SimpleNamespace(results={}), types.SimpleNamespace(results={})
+        first.results = {(0, 0): {"value": 1e-10}, (0, 1): {"value": -3e-10}}
+        second.results = {(0, 0): {"value": 0.5e-10}, (0, 1): {"value": -2e-10}}
+        for order in ([first, second], [second, first]):
+            with self.subTest(first=order[0] is first):
+                self.assertEqual(constraints.worst(order), {(0, 0): 1e-10, (0, 1): -2e-10})
+        self.assertEqual(constraints.worst([]), {})
+        self.assertTrue(family.points())
+
+    def test_each_later_case_starts_from_the_worst(self):
+        found = constraints.families(storage(toggle, ("CLK", "T", "RESET_B")))
+        cases = next(group for group in constraints.tables_of(found) if len(group) == 2)
+        subject = types.SimpleNamespace(name="case_dff", study=False)
+        part = characterise.Part(subject, cases[0].kind, 0, [], pathlib.Path("unused"), family=cases, state=[["a"], ["b"]])
+        calls = []
+
+        def search(family, subject, corner, state, folder, context, capture, ceiling):
+            calls.append((family, state, ceiling))
+            family.results = {(0, 0): {"value": 1e-10 if family is cases[0] else 2e-10}}
+            return 1.0, 3, 6
+
+        with mock.patch.object(constraints, "search", side_effect=search):
+            characterise.simulate(part, typical)
+        self.assertEqual([(family, state) for family, state, _ in calls], [(cases[0], ["a"]), (cases[1], ["b"])])
+        self.assertEqual([ceiling for _, _, ceiling in calls], [None, {(0, 0): 1e-10}])
+        self.assertEqual((part.transients, part.events), (6, 12))
+
+
 def searched(family, values):
     family.results = {(i, j): {"value": value * 1e-9} for (i, j), value in values.items()}
     return family
@@ -181,6 +266,12 @@ class Tables(unittest.TestCase):
         self.assertIn("variable_1 : constrained_pin_transition;", text)
 
 
+def bisection(script, bounded=False):
+    # the bracket search without interpolation, as the reference that the secant must meet
+    script.add("let hi = found + span", "let lo = found - span", "if lo lt floor", "let lo = floor", "end")
+    script.search()
+
+
 class Search(unittest.TestCase):
     """One grid point of a dual-edge flip-flop without reset, through ngspice."""
 
@@ -196,13 +287,26 @@ class Search(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def search(self, capture=False):
+    def states(self):
         states, _, _ = constraints.set_states(self.subject, typical, [constraints.state_key(self.family)], self.folder / "states", "case")
+        return states[constraints.state_key(self.family)]
+
+    def search(self, capture=False, ceiling=None, folder="search"):
         with mock.patch.object(constraints, "CONSTRAINT_SLEWS", [0.0186]):
-            found = constraints.search(self.family, self.subject, typical, states[constraints.state_key(self.family)],
-                                       self.folder / "search", "case", capture)
+            found = constraints.search(self.family, self.subject, typical, self.states(), self.folder / folder, "case", capture,
+                                       ceiling)
         self.trials = found[1]
         return found
+
+    def test_every_node_starts_from_the_clocked_walk(self):
+        lines = self.states()
+        self.assertTrue(all(line.startswith(".ic v(") for line in lines), lines)
+        named = {line[len(".ic v("):line.index(")")] for line in lines}
+        # the floating nodes of the clocked feedback stacks too, and the outputs
+        self.assertTrue({"xdut.pa", "xdut.na", "xdut.pb", "xdut.nb", "xdut.a1", "q", "q_n"} <= named, named)
+        self.assertFalse(named & {"clk", "d", "vdd", "vss"})
+        deck = (self.folder / "states" / "states.sp").read_text()
+        self.assertIn("alter @vin_clk[pwl]", deck)
 
     def test_setup_with_capture_only(self):
         seconds, transients, events = self.search(capture=True)
@@ -213,25 +317,47 @@ class Search(unittest.TestCase):
         self.assertLess(entry["capture_only"], entry["value"])
         self.assertEqual(events, 2 * transients)
 
-    def test_interpolation_meets_the_bisection(self):
+    def test_secant_meets_a_fine_bisection(self):
         self.search()
-        interpolated = dict(self.family.results[0, 0])
+        secant = dict(self.family.results[0, 0])
         trials = self.trials
-        with mock.patch.object(constraints, "INTERPOLATIONS", 0):
-            self.search()
-        halved = self.family.results[0, 0]
-        self.assertAlmostEqual(interpolated["value"], halved["value"], delta=constraints.RESOLUTION)
-        self.assertLess(trials, self.trials)
+        with mock.patch.object(constraints, "RESOLUTION", 0.01e-12), mock.patch.object(constraints, "INTERPOLATIONS", 0), \
+                mock.patch.object(constraints.Script, "secant", bisection):
+            self.search(folder="fine")
+        fine = self.family.results[0, 0]
+        # never optimistic, and within the secant's tolerance and the bisection's resolution
+        self.assertGreaterEqual(secant["value"], fine["value"] - 0.01e-12)
+        self.assertLess(secant["value"], fine["value"] + constraints.TOLERANCE + 0.01e-12)
+        self.assertLess(2 * trials, self.trials)
+
+    def test_a_case_no_worse_than_the_ceiling_takes_one_trial(self):
+        self.search()
+        value, trials = self.family.results[0, 0]["value"], self.trials
+        self.search(ceiling={(0, 0): value + 20e-12}, folder="above")
+        self.assertAlmostEqual(self.family.results[0, 0]["value"], value + 20e-12, delta=1e-16)
+        # the reference and the one trial at the ceiling
+        self.assertEqual(self.trials, 2)
+        self.search(ceiling={(0, 0): value - 20e-12}, folder="below")
+        self.assertAlmostEqual(self.family.results[0, 0]["value"], value, delta=constraints.TOLERANCE)
+        self.assertGreater(self.trials, 2)
+        self.assertLess(trials, 20)
 
     def test_unreachable_criterion_fails(self):
-        with mock.patch.object(constraints, "PUSH_OUT", 0.5), mock.patch.object(constraints, "EXPANSIONS", 2), \
+        # an output that must end past its rail never passes
+        with mock.patch.object(constraints, "END_SHARE", -0.1), mock.patch.object(constraints, "EXPANSIONS", 2), \
                 self.assertRaisesRegex(Failure, "no offset up to .* lets the cell pass"):
             self.search()
 
     def test_reference_without_delay_fails(self):
-        rows = [[0.0, 1e-10, 0.0, 5.0]] * 9 + [[0.0]]
+        rows = [[0.0, 1e-10, 0.0, 5.0]] * 9 + [[0.0, 0.0]]
         with mock.patch.object(constraints.spice, "simulate", return_value=(rows, 0.0)), \
                 self.assertRaisesRegex(Failure, "the reference clock-to-output delay is 0 s"):
+            constraints.search(self.family, self.subject, typical, [], self.folder / "garbled", "case", False)
+
+    def test_trials_that_run_out_fail(self):
+        rows = [[1e-10, 1e-10, 3.0, 30.0]] * 9 + [[0.0, 0.0]]
+        with mock.patch.object(constraints.spice, "simulate", return_value=(rows, 0.0)), \
+                self.assertRaisesRegex(Failure, "the search did not settle within 30 trials"):
             constraints.search(self.family, self.subject, typical, [], self.folder / "garbled", "case", False)
 
 
@@ -244,11 +370,11 @@ class StudyCells(unittest.TestCase):
         family = constraints.families(storage(dual_edge))[0]
         for study in (True, False):
             subject = types.SimpleNamespace(name="case_dff", study=study)
-            part = characterise.Part(subject, family.kind, 0, [], pathlib.Path("unused"), family=family, state=[])
+            part = characterise.Part(subject, family.kind, 0, [], pathlib.Path("unused"), family=[family], state=[[]])
             with mock.patch.object(constraints, "search", return_value=(0.0, 0, 0)) as search:
                 characterise.simulate(part, typical, capture=True)
             with self.subTest(study=study):
-                self.assertIs(search.call_args.args[-1], study)
+                self.assertIs(search.call_args.args[6], study)
 
 
 class Reports(unittest.TestCase):

@@ -24,16 +24,16 @@ module ducat_det2r_1 (CLK, D, RESET_B, Q, Q_N);
   assign Q_N = IQN;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.4348, 0.5312);
-    (negedge CLK => (Q +: D)) = (0.5693, 0.4032);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.4245;
-    (posedge CLK => (Q_N -: D)) = (0.5280, 0.4291);
-    (negedge CLK => (Q_N -: D)) = (0.4002, 0.5603);
-    (negedge RESET_B => (Q_N +: 1'b1)) = 0.4212;
-    $setuphold(posedge CLK, D, 0.0852, 0.0571);
-    $setuphold(negedge CLK, D, 0.0530, 0.0707);
-    $recrem(posedge RESET_B, posedge CLK, 0.0272, 0.1446);
-    $recrem(posedge RESET_B, negedge CLK, -0.0325, 0.0633);
+    (posedge CLK => (Q +: D)) = (0.4368, 0.5317);
+    (negedge CLK => (Q +: D)) = (0.5695, 0.4048);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.4232;
+    (posedge CLK => (Q_N -: D)) = (0.5285, 0.4311);
+    (negedge CLK => (Q_N -: D)) = (0.4018, 0.5605);
+    (negedge RESET_B => (Q_N +: 1'b1)) = 0.4199;
+    $setuphold(posedge CLK, D, 0.0894, 0.0578);
+    $setuphold(negedge CLK, D, 0.0547, 0.0713);
+    $recrem(posedge RESET_B, posedge CLK, 0.0303, 0.1430);
+    $recrem(posedge RESET_B, negedge CLK, -0.0318, 0.0625);
     // the Liberty's min_pulse_width tables are not written as timing checks
   endspecify
 endmodule

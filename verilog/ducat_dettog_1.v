@@ -25,16 +25,16 @@ module ducat_dettog_1 (CLK, T, RESET_B, Q, CO);
 
   specify
     (T +=> CO) = (0.2641, 0.2114);
-    (posedge CLK => (Q +: (T ^ IQ))) = (0.6526, 0.7540);
-    (negedge CLK => (Q +: (T ^ IQ))) = (0.8351, 0.6091);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.6871;
-    (posedge CLK => (CO : (T ^ IQ))) = (0.7263, 0.7798);
-    (negedge CLK => (CO : (T ^ IQ))) = (0.9039, 0.6358);
-    (negedge RESET_B => (CO +: 1'b0)) = 0.5994;
-    $setuphold(posedge CLK, T, 0.2852, -0.1404);
-    $setuphold(negedge CLK, T, 0.3264, -0.0688);
-    $recrem(posedge RESET_B, posedge CLK, -0.0072, 0.1608);
-    $recrem(posedge RESET_B, negedge CLK, -0.0803, 0.0942);
+    (posedge CLK => (Q +: (T ^ IQ))) = (0.6538, 0.7545);
+    (negedge CLK => (Q +: (T ^ IQ))) = (0.8347, 0.6104);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.6858;
+    (posedge CLK => (CO : (T ^ IQ))) = (0.7263, 0.7801);
+    (negedge CLK => (CO : (T ^ IQ))) = (0.9024, 0.6374);
+    (negedge RESET_B => (CO +: 1'b0)) = 0.5983;
+    $setuphold(posedge CLK, T, 0.2859, -0.1547);
+    $setuphold(negedge CLK, T, 0.3258, -0.0709);
+    $recrem(posedge RESET_B, posedge CLK, -0.0026, 0.1531);
+    $recrem(posedge RESET_B, negedge CLK, -0.0800, 0.0938);
     // the Liberty's min_pulse_width tables are not written as timing checks
   endspecify
 endmodule

@@ -35,8 +35,8 @@ class Part:
     runs: list
     folder: Path
     values: list = field(default_factory=list)
-    # a constraint table's search, with the .ic and .nodeset lines of its stored state
-    family: constraints.Family = None
+    # the searches of one constraint table, a case each, with the .ic lines of each case's stored state
+    family: list = None
     state: list = None
     transients: int = 0
     events: int = 0
@@ -67,9 +67,15 @@ def split(subject, corner, found, jobs, folder, states=None):
 def simulate(part, corner, capture=False):
     context = f"{part.subject.name} at {corner.name}, {part.kind} runs"
     if part.family is not None:
-        began = time.monotonic()
-        seconds, part.transients, part.events = constraints.search(part.family, part.subject, corner, part.state, part.folder,
-                                                                  context, capture and part.subject.study)
+        began, seconds = time.monotonic(), 0.0
+        # the table takes the worst case, so a later case need only show where it is no worse than those before it
+        ceiling = None
+        for k, (family, state) in enumerate(zip(part.family, part.state)):
+            folder = part.folder if len(part.family) == 1 else part.folder / f"case-{k}"
+            more, transients, events = constraints.search(family, part.subject, corner, state, folder, context,
+                                                          capture and part.subject.study, ceiling)
+            seconds, part.transients, part.events = seconds + more, part.transients + transients, part.events + events
+            ceiling = constraints.worst(part.family[:k + 1])
         return began, time.monotonic(), seconds
     if part.kind == "leakage" and part.subject.storage is not None:
         began = time.monotonic()
@@ -87,7 +93,7 @@ def simulate(part, corner, capture=False):
 
 def searches(subject, corner, found, folder, costs):
     """The stored states of every constraint table and of every run that starts from a stored state, set by one deck,
-    and a part for each table's search; returns (families, parts, {state key: .ic and .nodeset lines})."""
+    and a part for each table's search; returns (families, parts, {state key: .ic lines})."""
     chosen = constraints.families(subject.storage)
     wanted = [constraints.state_key(family) for family in chosen] + [run.state for run in found if run.kind == "probe"]
     if not wanted:
@@ -102,9 +108,9 @@ def searches(subject, corner, found, folder, costs):
     cost.transients, cost.events, cost.seconds = len(states), events, seconds
     cost.began, cost.ended = began, time.monotonic()
     parts = []
-    for k, family in enumerate(chosen):
-        parts.append(Part(subject, family.kind, k, [], base / f"{family.kind}-{k}", family=family,
-                          state=states[constraints.state_key(family)]))
+    for k, cases in enumerate(constraints.tables_of(chosen)):
+        parts.append(Part(subject, cases[0].kind, k, [], base / f"{cases[0].kind}-{k}", family=cases,
+                          state=[states[constraints.state_key(family)] for family in cases]))
     return chosen, parts, states
 
 
@@ -125,7 +131,7 @@ def characterise(subjects, corner, jobs, folder, areas, name=None, capture=False
             parts += found
         parts += split(subject, corner, planned[subject.name], jobs, folder, states)
     # a table search is about as long as thirty delay runs or a hundred runs from a stored state, so it starts early
-    parts.sort(key=lambda part: -(30 if part.family else len(part.runs) * (0.3 if part.kind == "probe" else 3 if part.kind == "enable" else 1)))
+    parts.sort(key=lambda part: -(30 * len(part.family) if part.family else len(part.runs) * (0.3 if part.kind == "probe" else 3 if part.kind == "enable" else 1)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {pool.submit(simulate, part, corner, capture): part for part in parts}
         try:

@@ -48,8 +48,8 @@ def key(levels, state):
     return tuple(sorted(levels.items())), state
 
 
-def moves(storage, levels, state):
-    for pin in storage.inputs:
+def moves(storage, levels, state, last=()):
+    for pin in [pin for pin in storage.inputs if pin not in last] + [pin for pin in storage.inputs if pin in last]:
         yield (pin, 1 - levels[pin]), storage.move(levels, state, pin, 1 - levels[pin])
 
 
@@ -65,19 +65,50 @@ def reachable(storage):
     return found
 
 
-def route(storage, start, goal):
-    """The fewest moves of one input each from start to the state goal, as [(pin, level)], or None."""
+def route(storage, start, goal, still=(), last=()):
+    """The fewest moves of one input each from start to the state goal, as [(pin, level)], or None; the pins still
+    never move, and the pins last move as late as the search can place them."""
     paths, queue = {key(*start): []}, collections.deque([start])
     while queue:
         levels, state = queue.popleft()
         here = paths[key(levels, state)]
         if key(levels, state) == goal:
             return here
-        for step, after in moves(storage, levels, state):
-            if key(*after) not in paths:
+        for step, after in moves(storage, levels, state, last):
+            if step[0] not in still and key(*after) not in paths:
                 paths[key(*after)] = here + [step]
                 queue.append(after)
     return None
+
+
+@remembered
+def clocked_route(storage, goal):
+    """The moves from the start to the state goal that end with the clock leaving its level and coming back while the
+    other inputs hold the stored state, then those inputs moving to their levels with the clock still; the fewest such
+    later moves first, then the fewest in all. A node inside a clocked stack keeps the level that the last clock edges
+    left on it, which an operating point does not give."""
+    levels, state = dict(goal[0]), goal[1]
+    clock, level = storage.clock, levels[storage.clock]
+    others = [pin for pin in storage.inputs if pin != clock]
+    best = None
+    for held in logic.states(others):
+        before = held | {clock: level}
+        away = storage.move(before, state, clock, 1 - level)
+        back = storage.move(*away, clock, level)
+        if away[1] != state or back[1] != state:
+            continue
+        # the other inputs reach their held levels before the clock moves, where a shortest route allows it
+        leading = route(storage, storage.start(), key(before, state), last=(clock,))
+        trailing = route(storage, back, goal, still=(clock,))
+        if leading is None or trailing is None:
+            continue
+        path = leading + [(clock, 1 - level), (clock, level)] + trailing
+        if best is None or (len(trailing), len(path)) < (len(best[1]), len(best[0])):
+            best = (path, trailing)
+    if best is None:
+        raise Failure(f"no sequence of input edges reaches {state_text(levels, state)} through both edges of {clock} "
+                      "with the stored state held")
+    return tuple(best[0])
 
 
 @remembered

@@ -1,4 +1,4 @@
-/* Hand-written case for the driver's reading tests: values near those of ducat_det2r_1 at tt, 1.2 V and 27 C at the deck's grid point, each within a few ps of the independent deck's own bisection of an earlier version of the deck; every other entry is 9.9 ns, beyond the deck's reach */
+/* Hand-written case for the driver's reading tests: values near those of ducat_det2r_1 at tt, 1.2 V and 27 C at the deck's two grid points, those of row 0 within a few ps of the independent deck's own bisection of an earlier version of the deck and those of row 1 taken from a characterisation of ducat_det2r_1 from clocked states, rounded to 0.1 ps; every other entry is 9.9 ns, beyond the deck's reach */
 library (constraint_deck_typ) {
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -51,14 +51,14 @@ library (constraint_deck_typ) {
         rise_constraint (constraint_3x3) {
           values ( \
             "9.9, -0.1145, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "0.2807, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "9.9, -0.0762, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "0.217, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
@@ -69,14 +69,14 @@ library (constraint_deck_typ) {
         rise_constraint (constraint_3x3) {
           values ( \
             "9.9, 0.2393, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "-0.0832, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "9.9, 0.0942, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "-0.1459, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
@@ -87,14 +87,14 @@ library (constraint_deck_typ) {
         rise_constraint (constraint_3x3) {
           values ( \
             "9.9, -0.0536, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "0.2413, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "9.9, -0.1406, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "0.2485, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
@@ -105,14 +105,14 @@ library (constraint_deck_typ) {
         rise_constraint (constraint_3x3) {
           values ( \
             "9.9, 0.0787, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "-0.1403, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
         fall_constraint (constraint_3x3) {
           values ( \
             "9.9, 0.253, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "-0.0657, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
@@ -126,7 +126,7 @@ library (constraint_deck_typ) {
         rise_constraint (constraint_3x3) {
           values ( \
             "9.9, -0.1837, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "0.1831, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
@@ -137,7 +137,7 @@ library (constraint_deck_typ) {
         rise_constraint (constraint_3x3) {
           values ( \
             "9.9, 0.3412, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "0.0351, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
@@ -148,7 +148,7 @@ library (constraint_deck_typ) {
         rise_constraint (constraint_3x3) {
           values ( \
             "9.9, -0.2141, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "0.1073, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }
@@ -159,7 +159,7 @@ library (constraint_deck_typ) {
         rise_constraint (constraint_3x3) {
           values ( \
             "9.9, 0.2376, 9.9", \
-            "9.9, 9.9, 9.9", \
+            "-0.0554, 9.9, 9.9", \
             "9.9, 9.9, 9.9" \
           );
         }

@@ -1,25 +1,42 @@
-* ducat_det2r_1 setup, hold, recovery, removal and pulse width at one grid point
+* ducat_det2r_1 setup, hold, recovery, removal and pulse width at one grid point, from clocked states
 * The driver ducat.constraint_deck puts the corner's header, the cell's netlist and the grid point's
 * parameters (slews and Liberty values, in seconds) in place of this title line.
 .options method=gear reltol=1e-4 trtol=1
 * With trtol=1 a 10 ps step gave the pass and fail boundaries of a 1 ps step within 0.5 ps, at a fifth of the time.
-.param margin=5p
-.param edge=3n finish=6n early=2n
+* A value must pass 2 ps past it and fail 5 ps short of it, so a table 3 ps optimistic is a miss.
+.param plus=2p minus=5p
+.param edge=7.5n finish=11.5n early=2n
 .param data_ramp={constrained_slew / 0.6} clock_ramp={related_slew / 0.6} pulse_ramp={pulse_slew / 0.6}
+.param prep_ramp=31p begin={edge - clock_ramp / 2 - 50p}
+.param second={begin - 3.08n} first={second - 1.031n} settle={second + 1.031n}
 .csparam edge = {edge}
 .csparam finish = {finish}
+
+* Before its own edges every trial's clock leaves its level at first and comes back at second, with D at the
+* stored value, and D joins the trial's own source at settle, so that each node starts from what clock edges
+* leave on it rather than from an operating point. As in the characteriser's walk, each clock phase lasts 1 ns with 31 ps edges, the data move 1 ns after
+* the last clock edge, and the trial's first edge starts about 3 ns after it: the floating nodes of the clocked
+* stacks leak meanwhile, and a 0.5 ns phase moved a bound by 2 to 4 ps at slow 125 C.
+.global prep release
+vprep prep 0 pwl(0 0 {first} 0 {first + prep_ramp} 1 {second} 1 {second + prep_ramp} 0)
+vrelease release 0 pwl(0 0 {settle} 0 {settle + prep_ramp} 1)
 
 * one trial with its stored state; level is CLK, data is D and cleared is RESET_B low at the start
 .subckt trial clk d rb q vdd level=0 data=0 stored=0 cleared=0
 .param kept={stored * (1 - cleared)}
-.param first={(1 - level) * data + level * kept}
-.param second={level * data + (1 - level) * kept}
-xdut clk d rb q qn vdd 0 ducat_det2r_1
+.param held={kept + cleared * data}
+* a trial that starts with the clock high takes its stored value on the rising edge at wake, from a stored 0
+.param start={kept * (1 - level)}
+.param wake={first - 1.031n - level * kept * 0.994n}
+vwake awake 0 pwl(0 0 {wake} 0 {wake + prep_ramp} 1)
+bclk ck 0 v = v(clk) + {(1 - 2 * level) * vdd} * v(prep) - {level * vdd} * (1 - v(awake))
+bd dd 0 v = {held * vdd} + (v(d) - {held * vdd}) * v(release)
+xdut ck dd rb q qn vdd 0 ducat_det2r_1
 cq q 0 1f
 cqn qn 0 1f
-.ic v(xdut.a1)={first * vdd} v(xdut.a2)={(1 - first * (1 - cleared)) * vdd}
-.ic v(xdut.b1)={second * vdd} v(xdut.b2)={(1 - second * (1 - cleared)) * vdd}
-.ic v(xdut.m)={kept * vdd} v(q)={kept * vdd} v(qn)={(1 - kept) * vdd}
+.ic v(xdut.a1)={start * vdd} v(xdut.a2)={(1 - start) * vdd}
+.ic v(xdut.b1)={start * vdd} v(xdut.b2)={(1 - start) * vdd}
+.ic v(xdut.m)={start * vdd} v(q)={start * vdd} v(qn)={(1 - start) * vdd}
 .ends
 
 * a straight ramp with its 50 % point at the given time
@@ -65,93 +82,93 @@ xref_recovery_rising clock_rise vdd d_early_up q_ref_recovery_rising vdd trial l
 xref_recovery_falling clock_fall vdd d_early_up q_ref_recovery_falling vdd trial level=1 data=1 cleared=1
 
 * setup, D changing before the edge
-xd_setup_rising_rise_plus d_setup_rising_rise_plus step at={edge - setup_rising_rise - margin} ramp={data_ramp} from=0 to=1
-xd_setup_rising_rise_minus d_setup_rising_rise_minus step at={edge - setup_rising_rise + margin} ramp={data_ramp} from=0 to=1
+xd_setup_rising_rise_plus d_setup_rising_rise_plus step at={edge - setup_rising_rise - plus} ramp={data_ramp} from=0 to=1
+xd_setup_rising_rise_minus d_setup_rising_rise_minus step at={edge - setup_rising_rise + minus} ramp={data_ramp} from=0 to=1
 xsetup_rising_rise_plus clock_rise d_setup_rising_rise_plus vdd q_setup_rising_rise_plus vdd trial level=0 data=0 stored=0
 xsetup_rising_rise_minus clock_rise d_setup_rising_rise_minus vdd q_setup_rising_rise_minus vdd trial level=0 data=0 stored=0
 
-xd_setup_rising_fall_plus d_setup_rising_fall_plus step at={edge - setup_rising_fall - margin} ramp={data_ramp} from=1 to=0
-xd_setup_rising_fall_minus d_setup_rising_fall_minus step at={edge - setup_rising_fall + margin} ramp={data_ramp} from=1 to=0
+xd_setup_rising_fall_plus d_setup_rising_fall_plus step at={edge - setup_rising_fall - plus} ramp={data_ramp} from=1 to=0
+xd_setup_rising_fall_minus d_setup_rising_fall_minus step at={edge - setup_rising_fall + minus} ramp={data_ramp} from=1 to=0
 xsetup_rising_fall_plus clock_rise d_setup_rising_fall_plus vdd q_setup_rising_fall_plus vdd trial level=0 data=1 stored=1
 xsetup_rising_fall_minus clock_rise d_setup_rising_fall_minus vdd q_setup_rising_fall_minus vdd trial level=0 data=1 stored=1
 
-xd_setup_falling_rise_plus d_setup_falling_rise_plus step at={edge - setup_falling_rise - margin} ramp={data_ramp} from=0 to=1
-xd_setup_falling_rise_minus d_setup_falling_rise_minus step at={edge - setup_falling_rise + margin} ramp={data_ramp} from=0 to=1
+xd_setup_falling_rise_plus d_setup_falling_rise_plus step at={edge - setup_falling_rise - plus} ramp={data_ramp} from=0 to=1
+xd_setup_falling_rise_minus d_setup_falling_rise_minus step at={edge - setup_falling_rise + minus} ramp={data_ramp} from=0 to=1
 xsetup_falling_rise_plus clock_fall d_setup_falling_rise_plus vdd q_setup_falling_rise_plus vdd trial level=1 data=0 stored=0
 xsetup_falling_rise_minus clock_fall d_setup_falling_rise_minus vdd q_setup_falling_rise_minus vdd trial level=1 data=0 stored=0
 
-xd_setup_falling_fall_plus d_setup_falling_fall_plus step at={edge - setup_falling_fall - margin} ramp={data_ramp} from=1 to=0
-xd_setup_falling_fall_minus d_setup_falling_fall_minus step at={edge - setup_falling_fall + margin} ramp={data_ramp} from=1 to=0
+xd_setup_falling_fall_plus d_setup_falling_fall_plus step at={edge - setup_falling_fall - plus} ramp={data_ramp} from=1 to=0
+xd_setup_falling_fall_minus d_setup_falling_fall_minus step at={edge - setup_falling_fall + minus} ramp={data_ramp} from=1 to=0
 xsetup_falling_fall_plus clock_fall d_setup_falling_fall_plus vdd q_setup_falling_fall_plus vdd trial level=1 data=1 stored=1
 xsetup_falling_fall_minus clock_fall d_setup_falling_fall_minus vdd q_setup_falling_fall_minus vdd trial level=1 data=1 stored=1
 
 * hold, D changing after the edge away from the value that Q must take
-xd_hold_rising_rise_plus d_hold_rising_rise_plus step at={edge + hold_rising_rise + margin} ramp={data_ramp} from=0 to=1
-xd_hold_rising_rise_minus d_hold_rising_rise_minus step at={edge + hold_rising_rise - margin} ramp={data_ramp} from=0 to=1
+xd_hold_rising_rise_plus d_hold_rising_rise_plus step at={edge + hold_rising_rise + plus} ramp={data_ramp} from=0 to=1
+xd_hold_rising_rise_minus d_hold_rising_rise_minus step at={edge + hold_rising_rise - minus} ramp={data_ramp} from=0 to=1
 xhold_rising_rise_plus clock_rise d_hold_rising_rise_plus vdd q_hold_rising_rise_plus vdd trial level=0 data=0 stored=1
 xhold_rising_rise_minus clock_rise d_hold_rising_rise_minus vdd q_hold_rising_rise_minus vdd trial level=0 data=0 stored=1
 
-xd_hold_rising_fall_plus d_hold_rising_fall_plus step at={edge + hold_rising_fall + margin} ramp={data_ramp} from=1 to=0
-xd_hold_rising_fall_minus d_hold_rising_fall_minus step at={edge + hold_rising_fall - margin} ramp={data_ramp} from=1 to=0
+xd_hold_rising_fall_plus d_hold_rising_fall_plus step at={edge + hold_rising_fall + plus} ramp={data_ramp} from=1 to=0
+xd_hold_rising_fall_minus d_hold_rising_fall_minus step at={edge + hold_rising_fall - minus} ramp={data_ramp} from=1 to=0
 xhold_rising_fall_plus clock_rise d_hold_rising_fall_plus vdd q_hold_rising_fall_plus vdd trial level=0 data=1 stored=0
 xhold_rising_fall_minus clock_rise d_hold_rising_fall_minus vdd q_hold_rising_fall_minus vdd trial level=0 data=1 stored=0
 
-xd_hold_falling_rise_plus d_hold_falling_rise_plus step at={edge + hold_falling_rise + margin} ramp={data_ramp} from=0 to=1
-xd_hold_falling_rise_minus d_hold_falling_rise_minus step at={edge + hold_falling_rise - margin} ramp={data_ramp} from=0 to=1
+xd_hold_falling_rise_plus d_hold_falling_rise_plus step at={edge + hold_falling_rise + plus} ramp={data_ramp} from=0 to=1
+xd_hold_falling_rise_minus d_hold_falling_rise_minus step at={edge + hold_falling_rise - minus} ramp={data_ramp} from=0 to=1
 xhold_falling_rise_plus clock_fall d_hold_falling_rise_plus vdd q_hold_falling_rise_plus vdd trial level=1 data=0 stored=1
 xhold_falling_rise_minus clock_fall d_hold_falling_rise_minus vdd q_hold_falling_rise_minus vdd trial level=1 data=0 stored=1
 
-xd_hold_falling_fall_plus d_hold_falling_fall_plus step at={edge + hold_falling_fall + margin} ramp={data_ramp} from=1 to=0
-xd_hold_falling_fall_minus d_hold_falling_fall_minus step at={edge + hold_falling_fall - margin} ramp={data_ramp} from=1 to=0
+xd_hold_falling_fall_plus d_hold_falling_fall_plus step at={edge + hold_falling_fall + plus} ramp={data_ramp} from=1 to=0
+xd_hold_falling_fall_minus d_hold_falling_fall_minus step at={edge + hold_falling_fall - minus} ramp={data_ramp} from=1 to=0
 xhold_falling_fall_plus clock_fall d_hold_falling_fall_plus vdd q_hold_falling_fall_plus vdd trial level=1 data=1 stored=0
 xhold_falling_fall_minus clock_fall d_hold_falling_fall_minus vdd q_hold_falling_fall_minus vdd trial level=1 data=1 stored=0
 
 * recovery and removal, from a cleared cell with D high
-xr_recovery_rising_plus r_recovery_rising_plus step at={edge - recovery_rising - margin} ramp={data_ramp} from=0 to=1
-xr_recovery_rising_minus r_recovery_rising_minus step at={edge - recovery_rising + margin} ramp={data_ramp} from=0 to=1
+xr_recovery_rising_plus r_recovery_rising_plus step at={edge - recovery_rising - plus} ramp={data_ramp} from=0 to=1
+xr_recovery_rising_minus r_recovery_rising_minus step at={edge - recovery_rising + minus} ramp={data_ramp} from=0 to=1
 xrecovery_rising_plus clock_rise vdd r_recovery_rising_plus q_recovery_rising_plus vdd trial level=0 data=1 cleared=1
 xrecovery_rising_minus clock_rise vdd r_recovery_rising_minus q_recovery_rising_minus vdd trial level=0 data=1 cleared=1
 
-xr_recovery_falling_plus r_recovery_falling_plus step at={edge - recovery_falling - margin} ramp={data_ramp} from=0 to=1
-xr_recovery_falling_minus r_recovery_falling_minus step at={edge - recovery_falling + margin} ramp={data_ramp} from=0 to=1
+xr_recovery_falling_plus r_recovery_falling_plus step at={edge - recovery_falling - plus} ramp={data_ramp} from=0 to=1
+xr_recovery_falling_minus r_recovery_falling_minus step at={edge - recovery_falling + minus} ramp={data_ramp} from=0 to=1
 xrecovery_falling_plus clock_fall vdd r_recovery_falling_plus q_recovery_falling_plus vdd trial level=1 data=1 cleared=1
 xrecovery_falling_minus clock_fall vdd r_recovery_falling_minus q_recovery_falling_minus vdd trial level=1 data=1 cleared=1
 
-xr_removal_rising_plus r_removal_rising_plus step at={edge + removal_rising + margin} ramp={data_ramp} from=0 to=1
-xr_removal_rising_minus r_removal_rising_minus step at={edge + removal_rising - margin} ramp={data_ramp} from=0 to=1
+xr_removal_rising_plus r_removal_rising_plus step at={edge + removal_rising + plus} ramp={data_ramp} from=0 to=1
+xr_removal_rising_minus r_removal_rising_minus step at={edge + removal_rising - minus} ramp={data_ramp} from=0 to=1
 xremoval_rising_plus clock_rise vdd r_removal_rising_plus q_removal_rising_plus vdd trial level=0 data=1 cleared=1
 xremoval_rising_minus clock_rise vdd r_removal_rising_minus q_removal_rising_minus vdd trial level=0 data=1 cleared=1
 
-xr_removal_falling_plus r_removal_falling_plus step at={edge + removal_falling + margin} ramp={data_ramp} from=0 to=1
-xr_removal_falling_minus r_removal_falling_minus step at={edge + removal_falling - margin} ramp={data_ramp} from=0 to=1
+xr_removal_falling_plus r_removal_falling_plus step at={edge + removal_falling + plus} ramp={data_ramp} from=0 to=1
+xr_removal_falling_minus r_removal_falling_minus step at={edge + removal_falling - minus} ramp={data_ramp} from=0 to=1
 xremoval_falling_plus clock_fall vdd r_removal_falling_plus q_removal_falling_plus vdd trial level=1 data=1 cleared=1
 xremoval_falling_minus clock_fall vdd r_removal_falling_minus q_removal_falling_minus vdd trial level=1 data=1 cleared=1
 
 * clock pulses, D at the new value from the start
-xc_clock_high_plus c_clock_high_plus pulse at={edge} width={pulse_clock_high + margin} ramp={pulse_ramp} from=0
-xc_clock_high_minus c_clock_high_minus pulse at={edge} width={pulse_clock_high - margin} ramp={pulse_ramp} from=0
+xc_clock_high_plus c_clock_high_plus pulse at={edge} width={pulse_clock_high + plus} ramp={pulse_ramp} from=0
+xc_clock_high_minus c_clock_high_minus pulse at={edge} width={pulse_clock_high - minus} ramp={pulse_ramp} from=0
 xpulse_clock_high_up_plus c_clock_high_plus vdd vdd q_pulse_clock_high_up_plus vdd trial level=0 data=1 stored=0
 xpulse_clock_high_up_minus c_clock_high_minus vdd vdd q_pulse_clock_high_up_minus vdd trial level=0 data=1 stored=0
 xpulse_clock_high_down_plus c_clock_high_plus 0 vdd q_pulse_clock_high_down_plus vdd trial level=0 data=0 stored=1
 xpulse_clock_high_down_minus c_clock_high_minus 0 vdd q_pulse_clock_high_down_minus vdd trial level=0 data=0 stored=1
 
-xc_clock_low_plus c_clock_low_plus pulse at={edge} width={pulse_clock_low + margin} ramp={pulse_ramp} from=1
-xc_clock_low_minus c_clock_low_minus pulse at={edge} width={pulse_clock_low - margin} ramp={pulse_ramp} from=1
+xc_clock_low_plus c_clock_low_plus pulse at={edge} width={pulse_clock_low + plus} ramp={pulse_ramp} from=1
+xc_clock_low_minus c_clock_low_minus pulse at={edge} width={pulse_clock_low - minus} ramp={pulse_ramp} from=1
 xpulse_clock_low_up_plus c_clock_low_plus vdd vdd q_pulse_clock_low_up_plus vdd trial level=1 data=1 stored=0
 xpulse_clock_low_up_minus c_clock_low_minus vdd vdd q_pulse_clock_low_up_minus vdd trial level=1 data=1 stored=0
 xpulse_clock_low_down_plus c_clock_low_plus 0 vdd q_pulse_clock_low_down_plus vdd trial level=1 data=0 stored=1
 xpulse_clock_low_down_minus c_clock_low_minus 0 vdd q_pulse_clock_low_down_minus vdd trial level=1 data=0 stored=1
 
 * reset pulses with the clock still, from a stored 1
-xr_reset_plus r_reset_plus pulse at={edge} width={pulse_reset_low + margin} ramp={pulse_ramp} from=1
-xr_reset_minus r_reset_minus pulse at={edge} width={pulse_reset_low - margin} ramp={pulse_ramp} from=1
+xr_reset_plus r_reset_plus pulse at={edge} width={pulse_reset_low + plus} ramp={pulse_ramp} from=1
+xr_reset_minus r_reset_minus pulse at={edge} width={pulse_reset_low - minus} ramp={pulse_ramp} from=1
 xreset_clock_low_plus 0 vdd r_reset_plus q_reset_clock_low_plus vdd trial level=0 data=1 stored=1
 xreset_clock_low_minus 0 vdd r_reset_minus q_reset_clock_low_minus vdd trial level=0 data=1 stored=1
 xreset_clock_high_plus vdd vdd r_reset_plus q_reset_clock_high_plus vdd trial level=1 data=1 stored=1
 xreset_clock_high_minus vdd vdd r_reset_minus q_reset_clock_high_minus vdd trial level=1 data=1 stored=1
 
 .control
-tran 10p 6n
+tran 10p 11.6n
 let supply = v(vdd)[0]
 let half = supply / 2
 
@@ -298,7 +315,7 @@ foreach name setup_rising_rise setup_rising_fall setup_falling_rise setup_fallin
   let failed = 1 - pass_{$name}_plus
   let passed = pass_{$name}_minus
   if failed ne 0
-    echo miss: $name fails at its value plus 5 ps
+    echo miss: $name fails at its value plus 2 ps
   end
   if passed ne 0
     echo miss: $name passes at its value minus 5 ps

@@ -224,11 +224,12 @@ Flip-flops are characterised from stored states. The measured edges are every
 capturing clock edge that moves an output (both edges for a DET cell), every
 clearing edge of RESET_B from each side state, and every edge of another input
 that moves an output at once (T to CO of the toggle bit). One transient walks
-from RESET_B low to the state that each measured edge starts from and writes
-the voltage of every node. Each state then has a deck of its own, whose
-transients start from it with the storage nodes and the outputs held by `.ic`
-and every other node given as a `.nodeset`, as for the timing checks below,
-and simulate one edge at each grid point, with the load on one output and the
+from RESET_B low to the state that each measured edge starts from, and every
+walk ends with the clock leaving its level and coming back while the other
+inputs hold the stored state (see Stored states below). The walk writes the
+voltage of every node, and each state then has a deck of its own, whose
+transients start from it with every node of the cell held by `.ic` and
+simulate one edge at each grid point, with the load on one output and the
 lightest load on the others. Each table takes the slowest edge at each point.
 One further transient walks through every measured edge at the fastest slew
 and the lightest load. It gives each input pin's charge, and each of its delays
@@ -272,34 +273,119 @@ always reaches the rail.
 
 Where more than one stored state lets the edge decide, as both states do for
 T, each state is searched and the table takes the worse value at each point.
-The reference of a T trial that must keep the state only sizes its window; it
-is the toggle that the other value of T makes.
+The states of one table are searched one after the other: a later state first
+tries the worst value found so far at each point, and where it passes there the
+point is done, since the table cannot take its own smaller value. The
+reference of a T trial that must keep the state only sizes its window; it is
+the toggle that the other value of T makes.
 
-The early-data clock-to-Q is simulated at each grid point from the same stored
-state, with the data edge (or the release of RESET_B) 2 ns before the clock
-edge, and for a hold with D keeping its value. One transient walks to each
-stored state and writes the voltage of every node of the cell. Each trial
-starts from it, with the storage nodes and the outputs held by `.ic` lines and
-every other node given as a `.nodeset`, and simulates one capturing edge in a
-window that ends three early-data delays after the last input edge. A node
-that no device drives in that state, such as the node between the two series
-devices of a clocked inverter that is off, so starts from its leakage level as
-after a long idle, and not from the level that the walk happened to leave on
-it. Taken from the walk, such nodes moved a setup of `ducat_det2r_1` by up to
-3 ps. Each table is one ngspice deck
-whose control script runs the whole search to 1 ps. The first grid point is
-bracketed around zero, or the ramp for a pulse. Each later point is bracketed
-within 15 ps of the value that three searched neighbours predict
-(v(i, j') + v(i', j) - v(i', j')), or else around its neighbour's value, and a
-bracket that misses is doubled. Each trial also gives a margin, the voltage by
-which the deciding output lies past 50 % (or past its end band), signed by the
-trial's verdict. The bracket is narrowed by regula falsi on these margins, with
-the Illinois step, each trial set 0.4 ps past the estimate towards the end of
-the bracket that did not move, and plain halving after eight such steps. Far
-from the threshold the margins sit at the rails and the step is a halving;
-within about 15 ps of it the step closes the bracket in two or three trials.
-On `ducat_det2r_1` at the typical corner this took 11 % fewer constraint
-trials than halving alone, and every table came out within 0.8 ps of it. The kit counterpart `sg13g2_dfrbp_1` gets the
+#### Stored states
+
+Each trial starts from a state that the cell reached through clock edges, as
+the architecture asks. The walk to a state takes the fewest input edges from
+RESET_B low that end with the clock leaving its level and coming back while
+the other inputs hold the stored state (D equal to it, T low, or RESET_B low
+for a cleared state), and then moves those inputs to their levels with the
+clock still. Where a shortest walk allows it, the other inputs reach their
+held levels before the clock moves. Each clock phase lasts 1 ns with 31 ps
+edges, the other inputs move 1 ns after the last clock edge, and every state is
+taken 3 ns after that edge. The voltage of every node of the cell, the floating
+nodes inside the clocked stacks among them, is then set by `.ic` at the start
+of each trial. The delay runs from stored states start from the same states.
+
+An operating point puts those floating nodes at their leakage levels (`pa` of
+`ducat_det2r_1` near 1.04 V), where clock edges leave them at other levels
+(near 0.61 V), and the setup and recovery of `ducat_det2r_1` came out up to
+12 ps optimistic at slow 1.08 V 125 C from operating points (see Checks of the
+project's own). The levels also depend on how long the clock phases before the
+trial last: after a clock phase of 0.5, 1 and 2 ns, `pa` of `ducat_dettog_1`
+sat at 0.67, 0.61 and 0.57 V at slow 125 C, and a hold of T moved by about
+2 ps between the first two. The tables are characterised after 1 ns phases
+only, which the pending row `check:clock_phase_history` holds.
+
+The tables of this commit against those of fe7eaa1, each entry's change over
+the four corners (later is positive, and a later setup, hold, recovery,
+removal or pulse width is the pessimistic direction):
+
+| cell | pin | check | table | moved, ps |
+|---|---|---|---|---|
+| `ducat_det2r_1` | CLK | min_pulse_width | fall | -0.2 to +1.3 |
+| `ducat_det2r_1` | CLK | min_pulse_width | rise | +0.0 to +2.4 |
+| `ducat_det2r_1` | D | hold_falling | fall | -0.9 to +13.3 |
+| `ducat_det2r_1` | D | hold_falling | rise | -0.7 to +1.4 |
+| `ducat_det2r_1` | D | hold_rising | fall | -7.2 to +0.2 |
+| `ducat_det2r_1` | D | hold_rising | rise | -0.8 to +28.9 |
+| `ducat_det2r_1` | D | setup_falling | fall | +1.3 to +12.5 |
+| `ducat_det2r_1` | D | setup_falling | rise | +0.4 to +6.9 |
+| `ducat_det2r_1` | D | setup_rising | fall | -18.9 to -0.1 |
+| `ducat_det2r_1` | D | setup_rising | rise | +2.6 to +29.8 |
+| `ducat_det2r_1` | RESET_B | recovery_falling | rise | +0.4 to +9.5 |
+| `ducat_det2r_1` | RESET_B | recovery_rising | rise | +2.2 to +16.2 |
+| `ducat_det2r_1` | RESET_B | removal_falling | rise | -12.2 to -0.6 |
+| `ducat_det2r_1` | RESET_B | removal_rising | rise | -17.1 to +2.6 |
+| `ducat_det2r_1` | RESET_B | min_pulse_width | fall | -1.7 to +0.0 |
+| `ducat_dettog_1` | CLK | min_pulse_width | fall | -0.9 to +0.2 |
+| `ducat_dettog_1` | CLK | min_pulse_width | rise | +0.0 to +1.2 |
+| `ducat_dettog_1` | RESET_B | recovery_falling | rise | -0.7 to +11.1 |
+| `ducat_dettog_1` | RESET_B | recovery_rising | rise | +2.1 to +14.9 |
+| `ducat_dettog_1` | RESET_B | removal_falling | rise | -11.2 to -0.0 |
+| `ducat_dettog_1` | RESET_B | removal_rising | rise | -24.2 to +1.2 |
+| `ducat_dettog_1` | RESET_B | min_pulse_width | fall | -3.9 to +0.0 |
+| `ducat_dettog_1` | T | hold_falling | fall | -0.0 to +5.6 |
+| `ducat_dettog_1` | T | hold_falling | rise | -5.5 to -0.5 |
+| `ducat_dettog_1` | T | hold_rising | fall | -0.9 to +16.9 |
+| `ducat_dettog_1` | T | hold_rising | rise | -26.5 to -4.7 |
+| `ducat_dettog_1` | T | setup_falling | fall | -1.8 to -0.2 |
+| `ducat_dettog_1` | T | setup_falling | rise | +0.2 to +4.2 |
+| `ducat_dettog_1` | T | setup_rising | fall | -14.6 to +2.2 |
+| `ducat_dettog_1` | T | setup_rising | rise | -4.7 to +10.5 |
+
+The largest moves lie in the last row (the slowest edge of the constrained
+pin), where the early-data reference, with the data now at the fastest slew,
+no longer overlaps the clock edge, and in the tables that the operating point
+had made optimistic (setups, recoveries and a hold of T moved later by up to 13 ps in the
+first row). Others moved earlier: the operating point had been pessimistic
+there. The delay and slew tables from stored states moved by at most 5.0 ps,
+or 0.66 %, either way at any corner (a comparison of the two commits' Liberty
+files), within the 2 ps or 5 % that the walk check allows.
+
+#### Search
+
+The early-data clock-to-Q depends on the clock's slew and not on the data's, so
+it is simulated once for each clock slew of a table (each pulse slew of a pulse
+table), from the stored state, with the data edge (or the release of RESET_B)
+at the fastest slew 2 ns before the clock edge, and for a hold with D keeping
+its value. Each trial simulates one capturing edge in a window that ends three
+early-data delays after the last input edge. Each table is one ngspice deck
+whose control script runs the whole search.
+
+A trial that is judged by its push-out also gives h, the logarithm of its
+excess push-out (its clock-to-Q less the early-data delay) over the allowed
+excess of 10 %. The push-out is flat where the data come early, and near the
+bound its logarithm is close to straight, so the search steps by the secant
+on h: the first step of a point follows the slope of h at the point before,
+and each trial is set 0.125 ps past the estimate towards passing. It stops at
+a passing trial within 0.25 ps of the estimate that its own h gives, or
+0.125 ps past the estimate of a failing one within 0.25 ps below it, or at a
+bracket of 0.5 ps. A trial that must keep its output (removal, T falling before
+or rising after the edge) has no push-out, and its output either stays or
+moves all the way, so its search halves a bracket to 1 ps, as before; such a
+trial stops as soon as its output crosses 50 %, since it has failed then. Where
+h is not known (the output never crossed, or crossed no later than with early
+data) or an estimate leaves the bracket, the search halves the bracket or
+doubles its step away from the last trial. A point starts from the value that
+three searched neighbours predict (v(i, j') + v(i', j) - v(i', j')), or from
+its neighbour's value moved by the change of the early-data delay along a row
+(earlier for a setup or a recovery, later for a hold or a removal, scaled by
+what the move before along the row showed) and by a quarter of the change of
+the constrained pin's ramp down a column (half as much for the second move
+down). The first point starts from zero, or from the ramp for a pulse.
+
+Against a bisection to 0.01 ps on the same stored states, the eight setup and
+hold tables and the two recovery tables of `ducat_det2r_1` at slow 125 C came
+out 0.00 to 0.25 ps later (never earlier), and the two removal tables 0.03 to
+0.83 ps later; the search that this replaced, which stopped at a bracket of
+1 ps, came out up to 1 ps later. The kit counterpart `sg13g2_dfrbp_1` gets the
 same tables for its rising edge.
 
 At the typical corner the search also finds, for the cells of the Philips
@@ -308,88 +394,92 @@ row of the tables (the fastest edge of
 D), the method of *Low Power, Testable Dual Edge Triggered Flip-Flops*
 (section 3.2), at which Q merely ends at the new value.
 `reports/constraints_typ_1p20V_27C.csv` holds it beside the Liberty value for
-the Philips study. In the `make` run of this commit the two differ by 3 to
-131 ps for `ducat_det2r_1`, 8 ps at the median, which is the margin that
+the Philips study. In the `make` run of this commit the two differ by 2 to
+130 ps for `ducat_det2r_1`, 8 ps at the median, which is the margin that
 finding S2 of the design review asks for. The other two rows are left out of
 the report to save about 90 s of CI time on two cores.
 
-The `constraints` bench tests every check of `ducat_det2r_1` at one grid point
-at its Liberty value plus and minus 5 ps, in a deck written by hand (see
-Checks of the project's own), and the setup and hold of T of `ducat_dettog_1`
-on both clock edges, from both stored values of Q, in a second deck. The
-recovery, removal and pulse widths of `ducat_dettog_1` are not cross-checked
-yet, which the pending row `check:constraints_dettog_reset` holds. With every setup, hold, recovery and removal
-value of that point moved by 4 ps either way, the bench of commit e44f273
-still found no miss at typ, slow 125 C and slow 150 C, so the deck's pass
-boundary lies within 1 ps of the characterised values there. Pulse widths
-were not moved.
+The `constraints` bench tests every check of `ducat_det2r_1`, and the setup and
+hold of T of `ducat_dettog_1` on both clock edges from both stored values of Q,
+in two decks written by hand (see Checks of the project's own), at two grid
+points that are each other's transpose: 18.6 ps on the constrained pin with
+0.516 ns on the clock, and 0.516 ns on the constrained pin with 18.6 ps on the
+clock, pulse widths at 18.6 ps at both. Each value must pass at its Liberty
+value plus 2 ps and fail at minus 5 ps, so that a table 3 ps optimistic is a
+miss. The decks reach their states through clock edges too, timed as in the
+characteriser's walk, and share no code with it. The recovery, removal and
+pulse widths of `ducat_dettog_1` are not cross-checked yet, which the pending
+row `check:constraints_dettog_reset` holds.
 
 ### Characterisation cost
 
-The cost of sequential characterisation was measured on `ducat_det2r_1` at
-slow_1p08V_125C on two cores (`taskset -c 0,1 python -m ducat.char --corner
-slow_1p08V_125C --jobs 2 ducat_det2r_1`, on its extracted netlist), first with
-the method as planned and then with the changes described below. Input edges
-count every edge of every input source that a transient simulates, which is
-what sets ngspice's time.
+Input edges count every edge of every input source that a transient
+simulates, which is what sets ngspice's time; transients and input edges do
+not depend on the machine, ngspice seconds do. The tables below compare two
+`make characterisation JOBS=4` runs of the four cells at the four corners on
+this machine, each limited to cores 4 to 7 by `taskset`: the run before is
+commit fe7eaa1, while a search of this work's drafts used cores 0 to 3, and the
+run after is the commit that brought the clocked states and the secant
+search, while the characterisation of fe7eaa1 ran again on cores 0 to 3. The
+delay runs (probe), which did not change, took 0.90 to 1.22 times as long in
+the second run, which is the noise of the seconds between the two.
 
-| table kind | transients | input edges | ngspice s, first | transients | input edges | ngspice s, as changed |
-|---|---|---|---|---|---|---|
-| delay and slew, both edges | 91 | 2,184 | 314.7 | 91 | 2,184 | 270.6 |
-| clock energy | 7 | 49 | 4.5 | 7 | 49 | 4.5 |
-| stored states (one deck) | 10 | 27 | 2.8 | 10 | 27 | 2.7 |
-| leakage (12 operating points) | 0 | 0 | 3.9 | 0 | 0 | 3.9 |
-| setup, 4 tables | 478 | 956 | 112.4 | 403 | 806 | 83.2 |
-| hold, 4 tables | 467 | 898 | 94.9 | 416 | 796 | 73.2 |
-| recovery, 2 tables | 239 | 478 | 48.3 | 201 | 402 | 45.2 |
-| removal, 2 tables | 239 | 478 | 48.1 | 199 | 398 | 48.1 |
-| pulse width, 3 tables from 6 cases | 114 | 228 | 25.1 | 114 | 228 | 24.2 |
-| total | 1,645 | 5,298 | 654.5 | 1,441 | 4,890 | 555.6 |
-| wall time on 2 cores | | | 329.6 s | | | 281.5 s |
+`ducat_det2r_1`, transients / input edges / ngspice s, before and after:
 
-Two things changed after the first run. A grid point whose three searched
-neighbours predict its value is bracketed within 15 ps of the prediction
-rather than around its neighbour's value, which saves about 13 % of the
-constraint trials. The edges of a delay run that only lead from one measured
-state to the next take the fastest slew of the grid rather than the grid
-point's slew, which saves about 14 % of the delay runs' time and moved no
-delay or slew by more than 1 ps. A looser truncation tolerance for the search
-(trtol=1 against 0.15) halved the time of a trial at the typical corner but
-moved a hold at the slow corner by up to 7 ps, more than the 5 ps of the
-cross-check, so it was not taken. The delay runs' ngspice time varies by about
-10 % between runs on a loaded machine, so part of their difference is noise.
+| table kind | typ, before | typ, after | slow 125 C, before | slow 125 C, after | fast, before | fast, after | slow 150 C, before | slow 150 C, after |
+|---|---|---|---|---|---|---|---|---|
+| setup | 474 / 948 / 101.6 | 298 / 596 / 87.5 | 323 / 646 / 65.4 | 169 / 338 / 41.1 | 332 / 664 / 77.3 | 186 / 372 / 42.4 | 320 / 640 / 65.6 | 163 / 326 / 33.0 |
+| hold | 496 / 956 / 92.6 | 301 / 590 / 83.3 | 366 / 696 / 62.2 | 166 / 320 / 33.2 | 366 / 696 / 72.9 | 208 / 404 / 36.7 | 359 / 682 / 61.9 | 171 / 330 / 29.5 |
+| recovery | 159 / 318 / 35.1 | 75 / 150 / 31.0 | 149 / 298 / 31.2 | 68 / 136 / 16.7 | 155 / 310 / 37.6 | 76 / 152 / 18.9 | 146 / 292 / 30.9 | 71 / 142 / 15.3 |
+| removal | 203 / 406 / 43.5 | 147 / 294 / 48.0 | 205 / 410 / 42.4 | 149 / 298 / 43.7 | 204 / 408 / 48.2 | 147 / 294 / 30.3 | 216 / 432 / 44.9 | 150 / 300 / 28.8 |
+| pulse | 102 / 204 / 24.0 | 60 / 120 / 18.6 | 99 / 198 / 21.0 | 59 / 118 / 24.2 | 104 / 208 / 25.5 | 58 / 116 / 21.9 | 101 / 202 / 21.9 | 58 / 116 / 13.7 |
+| probe | 728 / 728 / 139.4 | 728 / 728 / 169.9 | 728 / 728 / 130.3 | 728 / 728 / 147.1 | 728 / 728 / 145.6 | 728 / 728 / 132.9 | 728 / 728 / 124.6 | 728 / 728 / 123.4 |
+| walk | 1 / 24 / 2.7 | 1 / 24 / 5.0 | 1 / 24 / 2.8 | 1 / 24 / 2.7 | 1 / 24 / 2.7 | 1 / 24 / 2.9 | 1 / 24 / 2.6 | 1 / 24 / 2.8 |
+| state | 10 / 27 / 2.8 | 10 / 47 / 4.5 | 10 / 27 / 2.6 | 10 / 47 / 5.0 | 10 / 27 / 2.7 | 10 / 47 / 4.8 | 10 / 27 / 2.5 | 10 / 47 / 4.4 |
+| clock | 7 / 49 / 4.8 | 7 / 49 / 8.1 | 7 / 49 / 6.6 | 7 / 49 / 4.5 | 7 / 49 / 4.7 | 7 / 49 / 4.7 | 7 / 49 / 4.6 | 7 / 49 / 4.5 |
+| leakage | 0 / 0 / 4.1 | 0 / 0 / 4.5 | 0 / 0 / 4.1 | 0 / 0 / 4.0 | 0 / 0 / 3.8 | 0 / 0 / 4.0 | 0 / 0 / 3.9 | 0 / 0 / 4.1 |
+| all | 2,180 / 3,660 / 450.6 | 1,627 / 2,598 / 460.4 | 1,888 / 3,076 / 368.6 | 1,357 / 2,058 / 322.2 | 1,907 / 3,114 / 421.0 | 1,421 / 2,186 / 299.5 | 1,888 / 3,076 / 363.4 | 1,359 / 2,062 / 259.5 |
 
-Over the four corners, `make characterisation JOBS=2` under `taskset -c 2,3`
-took 1,266 s of wall time and 2,505 s of ngspice time for the three cells
-(365, 303, 317 and 281 s of wall time at typ, slow 125 C, fast and slow 150 C),
-of which `ducat_det2r_1` took about 2,430 s, among them about 150 s for the
-capture-only searches of every setup and hold entry at the typical corner.
-That run still held every node of a stored state by `.ic` (see finding C1 of
-the design review). In the 2-core CI run of commit e44f273 the same step took
-1,598 s (469, 390, 356 and 379 s), beside other runs on the machine's other
-cores. The capture-only searches now cover the first row of each table only. A constraint trial took 0.20 s at
-the slow corner and a grid point 11.3 trials with its reference, where the plan
-assumed 0.1 s and 6 trials, and the delay tables of one flip-flop took about
-19 CPU minutes over the four corners, where the plan assumed 10 for every
-cell. Scaled to the plan's 52 constraint tables and six sequential cells, each
-with delay tables as long as those of `ducat_det2r_1`, the four corners would
-take about 12,000 s of ngspice time, about 100 minutes on two cores, against the
-16 minutes that the plan budgets for characterisation. The projection does not
-fit, and the changes above are not enough.
+`ducat_dettog_1`, transients / input edges / ngspice s, before and after:
 
-Since then the delay tables are taken from stored states, one edge a transient
-for each grid point, and the walk through every state runs once, at the first
-grid point, to check them and to measure the input charges; a constraint
-search narrows its bracket by regula falsi. In the `make` run of this commit
-(`make JOBS=6` on the machine's 8 cores) the four corners took 5,559 s of
-ngspice time for the four cells in 980 s of wall time: 1,719 s for
-`ducat_det2r_1` and 3,748 s for `ducat_dettog_1`, whose constraint searches
-each check both stored values of Q. At the typical corner the stored-state
-delay runs of `ducat_det2r_1` took 142.5 s of ngspice time (728 transients),
-against about 250 s for the 91 walks before. Six sequential cells as costly
-as the mean of these two, about 690 s a corner, would take about 16,600 s over
-the four corners, about 140 minutes on two cores against the 16 budgeted, so
-`check:characterisation_cost` stays on the pending list with these figures.
+| table kind | typ, before | typ, after | slow 125 C, before | slow 125 C, after | fast, before | fast, after | slow 150 C, before | slow 150 C, after |
+|---|---|---|---|---|---|---|---|---|
+| setup | 762 / 1,488 / 240.6 | 421 / 830 / 144.4 | 765 / 1,494 / 237.5 | 422 / 832 / 148.3 | 770 / 1,504 / 251.3 | 440 / 868 / 129.2 | 746 / 1,456 / 224.0 | 419 / 826 / 111.4 |
+| hold | 769 / 1,502 / 240.2 | 368 / 724 / 135.1 | 744 / 1,452 / 232.0 | 364 / 716 / 140.0 | 765 / 1,494 / 246.3 | 367 / 722 / 108.7 | 731 / 1,426 / 221.5 | 364 / 716 / 103.4 |
+| recovery | 159 / 318 / 51.6 | 78 / 156 / 43.8 | 151 / 302 / 49.1 | 71 / 142 / 31.9 | 160 / 320 / 54.8 | 87 / 174 / 31.6 | 150 / 300 / 48.4 | 68 / 136 / 22.8 |
+| removal | 209 / 418 / 62.6 | 147 / 294 / 53.5 | 207 / 414 / 62.8 | 154 / 308 / 63.0 | 203 / 406 / 65.4 | 143 / 286 / 37.7 | 216 / 432 / 64.4 | 152 / 304 / 38.5 |
+| pulse | 146 / 292 / 58.6 | 101 / 202 / 45.6 | 169 / 338 / 83.5 | 117 / 234 / 63.8 | 122 / 244 / 51.3 | 80 / 160 / 31.1 | 170 / 340 / 69.2 | 116 / 232 / 42.9 |
+| probe | 840 / 840 / 212.8 | 840 / 840 / 246.3 | 840 / 840 / 201.8 | 840 / 840 / 248.5 | 840 / 840 / 218.2 | 840 / 840 / 210.4 | 840 / 840 / 195.5 | 840 / 840 / 197.8 |
+| walk | 1 / 28 / 4.8 | 1 / 28 / 5.7 | 1 / 28 / 5.3 | 1 / 28 / 5.0 | 1 / 28 / 5.0 | 1 / 28 / 5.1 | 1 / 28 / 5.0 | 1 / 28 / 5.0 |
+| state | 10 / 27 / 3.8 | 10 / 51 / 7.4 | 10 / 27 / 3.5 | 10 / 51 / 11.0 | 10 / 27 / 4.2 | 10 / 51 / 8.1 | 10 / 27 / 3.6 | 10 / 51 / 6.2 |
+| clock | 7 / 56 / 7.5 | 7 / 56 / 10.6 | 7 / 56 / 8.9 | 7 / 56 / 7.4 | 7 / 56 / 7.6 | 7 / 56 / 9.0 | 7 / 56 / 7.2 | 7 / 56 / 7.2 |
+| leakage | 0 / 0 / 5.5 | 0 / 0 / 7.2 | 0 / 0 / 5.7 | 0 / 0 / 5.1 | 0 / 0 / 5.3 | 0 / 0 / 5.6 | 0 / 0 / 5.1 | 0 / 0 / 5.3 |
+| all | 2,903 / 4,969 / 888.0 | 1,973 / 3,181 / 699.6 | 2,894 / 4,951 / 890.1 | 1,986 / 3,207 / 724.0 | 2,878 / 4,919 / 909.4 | 1,975 / 3,185 / 576.5 | 2,871 / 4,905 / 843.9 | 1,977 / 3,189 / 540.5 |
+
+Over the four corners the constraint searches of both cells took 12,993
+transients, 25,554 input edges and 3,621 ngspice s before, and 7,259
+transients, 14,374 input edges and 2,225 s after (0.56, 0.56 and 0.61), and all
+of the characteriser's ngspice time fell from 5,209 s to 3,963 s (0.76) in
+these runs. Five changes did it,
+each at equal or better accuracy:
+
+- one early-data reference for each clock slew of a table, with the data at
+  the fastest slew, where each grid point had its own;
+- the secant on the logarithm of the excess push-out (see Search), where the
+  bracket was narrowed on the voltage margin;
+- starting points moved along a row by the change of the reference delay and
+  down a column by a share of the change of the ramp;
+- a later stored state of a table tries the worst value so far first, which
+  halved the cost of the toggle bit's second state;
+- a trial that must keep its output stops once the output crosses 50 %.
+
+A looser truncation tolerance for the search (trtol=1 against 0.15) halved
+the time of a trial at the typical corner but moved a hold at the slow corner
+by up to 7 ps, and a longest time step of a tenth of the window against a
+twentieth saved nothing, so neither was taken. The plan's target, at most
+0.6 times the 5,581 s of ngspice time that the 2-core CI run of fe7eaa1 spent,
+is judged on the 2-core CI run under CI time below, and the pending row
+`check:characterisation_cost` holds it while it is not met.
 
 The clock buffer's rise and fall delays are matched from fast input edges up
 to 0.33 ns (20 % to 80 %). The `clkbuf` bench holds both, the latter in the
@@ -566,7 +656,7 @@ package was removed from the environment again.
 | `ducat.energy` | the clock buffer's internal energy of each edge within 35 % of a hand calculation from the extracted capacitance and the kit's zero-bias model constants | `make test` (crosscheck), unit tests |
 | `ducat.char` | a missing netlist, an ngspice error or an unread measurement stops the characteriser with a non-zero exit; a flip-flop whose output does not follow its flop description stops it too, and so does a delay or slew from a stored state more than 2 ps or 2 % faster, or 2 ps or 5 % slower, than the same edge in the walk | unit tests, every corner of `make characterisation` |
 | `ducat.liberty.check_every_edge` | every DET cell of the typical Liberty has arcs from both clock edges to every output that shows its state, and every flip-flop has the setup and hold of each data pin and the recovery and removal of its clear on each capturing edge | unit tests |
-| `constraints` bench (`ducat.constraint_deck`, `tests/cases/constraints.sp` and `tests/cases/constraints_dettog.sp`) | every setup, hold, recovery, removal and pulse width of `ducat_det2r_1`, and the setup and hold of T of `ducat_dettog_1` on both edges from both stored values, at one grid point (18.6 ps on the constrained pin, 0.516 ns on the clock) passes at its Liberty value plus 5 ps and fails at minus 5 ps, judged by the characteriser's criterion in a deck written by hand, at every corner | `signoff run` (row `constraint_crosscheck`), unit tests |
+| `constraints` bench (`ducat.constraint_deck`, `tests/cases/constraints.sp` and `tests/cases/constraints_dettog.sp`) | every setup, hold, recovery, removal and pulse width of `ducat_det2r_1`, and the setup and hold of T of `ducat_dettog_1` on both edges from both stored values, at two grid points (18.6 ps on the constrained pin with 0.516 ns on the clock, and the transpose) passes at its Liberty value plus 2 ps and fails at minus 5 ps, judged by the characteriser's criterion from states reached through clock edges, in decks written by hand, at every corner; a copy of the characteriser with the operating-point start put back (`tests/cases/char_operating_point_start.patch`) searches the bench's points of `ducat_det2r_1` at slow 125 C on the current netlist and the bench must report misses on them, while an unchanged copy must give none | `signoff run` (row `constraint_crosscheck`), unit tests (`tests.test_constraint_deck`, `tests.test_operating_point_start`) |
 | `ducat.layout.labels` | each storage node named in a module is a labelled net that reaches diffusion, and storage diffusions keep 1.0 um | unit tests |
 | `ducat.access` | every signal pin of every cell is routed by OpenROAD's detailed router on the `ihp-sg13g2` platform of OpenROAD-flow-scripts, Metal2 to Metal5, in a design of its own with the cell at seven offsets of the Metal2 track grid in both row orientations, with no pin left without an access point and no violation | `make test` (access), unit tests |
 | `ducat.blocksim` | the block testbench compiles and runs, every line it prints is read, its summary agrees with its cases, and every case passes but those that the pending list holds, which must fail | `make test` (testbench), unit tests |
