@@ -56,10 +56,11 @@ NUDGE = 0.1
 # the margin of a trial whose deciding voltage sits exactly at its threshold, in volts, with the sign of its verdict
 TINY_MARGIN = 1e-6
 CAPTURE_KINDS = ("setup", "hold")
-VECTORS = ("x", "ref", "edges", "tstop", "kref", "kramp", "ceiling", "h", "hf", "xa", "ha", "xb", "hb", "haslo", "hashi", "points", "good", "slope", "step",
-           "expansions", "excess", "tq", "lo", "hi", "span", "ok", "tries", "done", "failed", "trials", "found", "unbracketed", "captured",
-           "captured_failed", "rc", "rp", "tr", "tc", "tcap", "tlast", "tend", "tdl", "tfinal", "tstep", "floor", "shift",
-           "start_r", "start_c", "end_r", "end_c", "t1", "t2", "t3", "t4", "margin", "mlo", "mhi", "moved", "steps", "est")
+VECTORS = ("x", "ref", "edges", "tstop", "kref", "kramp", "ceiling", "h", "hf", "xa", "ha", "xb", "hb", "haslo",
+           "hashi", "points", "good", "slope", "step", "expansions", "excess", "tq", "lo", "hi", "span", "ok",
+           "tries", "done", "failed", "trials", "found", "unbracketed", "captured", "captured_failed", "rc", "rp",
+           "tr", "tc", "tcap", "tlast", "tend", "tdl", "tfinal", "tstep", "floor", "shift", "start_r", "start_c",
+           "end_r", "end_c", "t1", "t2", "t3", "t4", "margin", "mlo", "mhi", "moved", "steps", "est")
 
 
 @dataclass
@@ -488,14 +489,14 @@ class Script:
 
     def secant(self, bounded=False):
         """The smallest passing offset x from the seed found, by the secant on h: the logarithm of the excess push-out,
-        which is close to straight near its bound, or the margin. The first step follows
-        the slope of the point before, where there is one, and each trial is set half TOLERANCE past the estimate
-        towards passing. A search of the push-out stops at a trial close to its own estimate (close_trial) or at a
-        bracket of twice TOLERANCE, any other at a bracket of the resolution, and any search without an estimate at a
-        bracket of the resolution. Where h is not known, or the estimate leaves the bracket, it halves the bracket or
-        doubles its step away from the last trial. With bounded the first trial is at the ceiling, the worst value of
-        other cases of the table: it ends the point where it passes, and the search goes on from the seed where not. hi is the offset found, and failed is 1 or 2 as for
-        the bracket search, or 3 where the trials run out."""
+        which is close to straight near its bound, or the margin. The first step follows the slope of the point before,
+        where there is one, and each trial is set half TOLERANCE past the estimate towards passing. A search of the
+        push-out stops at a trial close to its own estimate (close_trial) or at a bracket of twice TOLERANCE, any other
+        at a bracket of the resolution, and any search without an estimate at a bracket of the resolution. Where h is
+        not known, or the estimate leaves the bracket, it halves the bracket or doubles its step away from the last
+        trial. With bounded the first trial is at the ceiling, the worst value of other cases of the table: it ends the
+        point where it passes, and the search goes on from the seed where not. hi is the offset found, and failed is 1
+        or 2 as for the bracket search, or 3 where the trials run out."""
         self.add("let tries = 0", "let failed = 0", "let done = 0", "let haslo = 0", "let hashi = 0", "let points = 0",
                  "let expansions = 0", f"let x = {'ceiling' if bounded else 'found'}", "if x lt floor", "let x = floor", "end")
         self.add("while done eq 0", f"if tries ge {SECANT_TRIALS}", "let failed = 3", "break", "end", "let tries = tries + 1")

@@ -126,7 +126,9 @@ Two commands set up and run everything on a fresh machine:
 `make setup` (run by both) creates `.venv` from `pyproject.toml` with hdl21,
 ihp-hdl21, klayout and numpy, all taken from PyPI. `.ci/run` installs the system
 packages it needs, runs `make setup` and `make test`, and prints
-`signoff/pending`.
+`signoff/pending`. The unit tests run a process for each test module, as many
+at once as make has jobs (`JOBS`, by default the core count), the longest
+first.
 
 The project needs the tools that the machine provides: ngspice, KLayout, Magic,
 Netgen, OpenSTA, Yosys, Icarus Verilog, OpenROAD-flow-scripts in `$FLOW_HOME`
