@@ -25,6 +25,10 @@ export DIE_AREA = 0 0 141.12 147.42
 export CORE_AREA = 20.16 22.68 120.96 124.74
 export PDN_TCL = $(DUCAT_ROOT)/block/pdn.tcl
 
+# The platform's fill list holds decap cells, and sg13g2_decap_4 beside sg13g2_and2_1 breaks the kit's M1.b, so the
+# rows are filled with fill cells alone.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
 # netlist kept
 export DONT_BUFFER_PORTS = 1
 export PRE_FLOORPLAN_TCL = $(DUCAT_ROOT)/block/keep.tcl

@@ -757,3 +757,9 @@ constraints bench on the tables from clocked states.
        than 2.51 ns. The dependence on the phase length is not characterised.
      - The ``constraints`` bench, and the pending row
        ``check:clock_phase_history``.
+   * - Q1
+     - With 23.4 fF on Q_N, CLK rising to Q rising took 553 ps against the
+       Liberty's 437 ps, because Q was driven from Q_N.
+     - high
+     - Q is driven from m through an inner inverter.
+     - The ``det2r_loaded`` bench, row ``det2r_loaded_arcs``.

@@ -34,6 +34,8 @@ xmnmb_clock m clkb nmb VSS sg13_lv_nmos w=280n l=130n ng=1 m=1
 xmnmb nmb b2 VSS VSS sg13_lv_nmos w=280n l=130n ng=1 m=1
 xmpqn Q_N m VDD VDD sg13_lv_pmos w=1.350u l=130n ng=3 m=1
 xmnqn Q_N m VSS VSS sg13_lv_nmos w=0.840u l=130n ng=3 m=1
-xmpq Q Q_N VDD VDD sg13_lv_pmos w=1.350u l=130n ng=3 m=1
-xmnq Q Q_N VSS VSS sg13_lv_nmos w=0.840u l=130n ng=3 m=1
+xmpqi qi m VDD VDD sg13_lv_pmos w=450n l=130n ng=1 m=1
+xmnqi qi m VSS VSS sg13_lv_nmos w=280n l=130n ng=1 m=1
+xmpq Q qi VDD VDD sg13_lv_pmos w=1.350u l=130n ng=3 m=1
+xmnq Q qi VSS VSS sg13_lv_nmos w=0.840u l=130n ng=3 m=1
 .ENDS

@@ -24,16 +24,16 @@ module ducat_det2r_1 (CLK, D, RESET_B, Q, Q_N);
   assign Q_N = IQN;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.4368, 0.5317);
-    (negedge CLK => (Q +: D)) = (0.5695, 0.4048);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.4232;
-    (posedge CLK => (Q_N -: D)) = (0.5285, 0.4311);
-    (negedge CLK => (Q_N -: D)) = (0.4018, 0.5605);
-    (negedge RESET_B => (Q_N +: 1'b1)) = 0.4199;
-    $setuphold(posedge CLK, D, 0.0894, 0.0578);
-    $setuphold(negedge CLK, D, 0.0547, 0.0713);
-    $recrem(posedge RESET_B, posedge CLK, 0.0303, 0.1430);
-    $recrem(posedge RESET_B, negedge CLK, -0.0318, 0.0625);
+    (posedge CLK => (Q +: D)) = (0.5186, 0.5992);
+    (negedge CLK => (Q +: D)) = (0.6448, 0.4734);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.4911;
+    (posedge CLK => (Q_N -: D)) = (0.5401, 0.4501);
+    (negedge CLK => (Q_N -: D)) = (0.4143, 0.5772);
+    (negedge RESET_B => (Q_N +: 1'b1)) = 0.4320;
+    $setuphold(posedge CLK, D, 0.0786, 0.0571);
+    $setuphold(negedge CLK, D, 0.0451, 0.0706);
+    $recrem(posedge RESET_B, posedge CLK, 0.0190, 0.1430);
+    $recrem(posedge RESET_B, negedge CLK, -0.0348, 0.0625);
     // the Liberty's min_pulse_width tables are not written as timing checks
   endspecify
 endmodule

@@ -12,7 +12,7 @@ class ducat_det2r_1:
     CLK, D, RESET_B = h.Input(), h.Input(), h.Input()
     Q, Q_N = h.Output(), h.Output()
     VDD, VSS = h.Inout(), h.Inout()
-    clkb, clkp, a1, a2, b1, b2, m = h.Signals(7)
+    clkb, clkp, a1, a2, b1, b2, m, qi = h.Signals(8)
     nx, na1, pa, ny, nb1, pb, pma, nma, pmb, nmb = h.Signals(10)
 
     # clock inverter pair
@@ -55,11 +55,13 @@ class ducat_det2r_1:
     mnmb_clock = nmos(w=wn)(d=m, g=clkb, s=nmb, b=VSS)
     mnmb = nmos(w=wn)(d=nmb, g=b2, s=VSS, b=VSS)
 
-    # outputs
+    # outputs, each from its own inverter, so that the load of one never reaches the other
     mpqn = pmos(w=3 * wp, ng=3)(d=Q_N, g=m, s=VDD, b=VDD)
     mnqn = nmos(w=3 * wn, ng=3)(d=Q_N, g=m, s=VSS, b=VSS)
-    mpq = pmos(w=3 * wp, ng=3)(d=Q, g=Q_N, s=VDD, b=VDD)
-    mnq = nmos(w=3 * wn, ng=3)(d=Q, g=Q_N, s=VSS, b=VSS)
+    mpqi = pmos(w=wp)(d=qi, g=m, s=VDD, b=VDD)
+    mnqi = nmos(w=wn)(d=qi, g=m, s=VSS, b=VSS)
+    mpq = pmos(w=3 * wp, ng=3)(d=Q, g=qi, s=VDD, b=VDD)
+    mnq = nmos(w=3 * wn, ng=3)(d=Q, g=qi, s=VSS, b=VSS)
 
 drawing = Drawing()
 put, c, island, gate, lateral, inline, wire, jumper = (drawing.put, drawing.c, drawing.island, drawing.gate, drawing.lateral,
@@ -115,13 +117,15 @@ put(Diff("~", "~"))
 put(Gate("b2", "mpmb", "mnmb"), "mux_b")
 put(Diff("VDD|VDD", "VSS|VSS", space=double), "b2_mux")
 
-# outputs
+# Q_N, the inner inverter qi and Q
 for finger in range(3):
     put(Gate("m", "mpqn", "mnqn"), f"qn{finger}")
     put(Diff("Q_N" if finger % 2 == 0 else "VDD", "Q_N" if finger % 2 == 0 else "VSS"), f"qn_sd{finger}")
-columns[-1] = Diff("Q_N|VDD", "Q_N|VSS", space=single)
+columns[-1] = Diff("Q_N|VDD", "Q_N|VSS")
+put(Gate("m", "mpqi", "mnqi"), "qi0")
+put(Diff("qi|VDD", "qi|VSS", space=single), "qi_cut")
 for finger in range(3):
-    put(Gate("Q_N", "mpq", "mnq"), f"q{finger}")
+    put(Gate("qi", "mpq", "mnq"), f"q{finger}")
     put(Diff("Q" if finger % 2 == 0 else "VDD", "Q" if finger % 2 == 0 else "VSS"), f"q_sd{finger}")
 
 
@@ -167,9 +171,9 @@ lateral("mux_b_clock", c("m_b", 0.5), rows="p")
 jumper("clkp", [(c("m_b", 0.5), track_via), (c("m_b", 0.5), p_via)], None)
 wire("clkp", (c("clkp"), n_track), (c("m_b", 0.5), n_track))
 
-# m on poly in the channel, from both multiplexer halves to the inverter that makes Q_N
+# m on poly in the channel, from both multiplexer halves to the inverters that make Q_N and qi
 lateral("qn0", c("b2_mux", 0.25))
-bars += [PolyBar([gate("qn0"), gate("qn2")], n_bridge), PolyBar([gate("qn0"), gate("qn2")], p_bridge)]
+bars += [PolyBar([gate("qn0"), gate("qi0")], n_bridge), PolyBar([gate("qn0"), gate("qi0")], p_bridge)]
 for x in (island("m_a", "L"), island("m_b", "R"), c("b2_mux", 0.25)):
     taps.append(PolyTap("m", (x, channel)))
     jumper("m", [(x, n_via), (x, p_via)], [(x, n_via), (x, channel), (x, p_via)], flat=True)
@@ -213,13 +217,15 @@ jumper("b2", [(c("latch_b", -0.25), p_via), (c("latch_b", -0.25), bottom), (c("b
 jumper("b2", [(island("latch_b", "R"), n_via), (island("latch_b", "R"), bottom)], [(island("latch_b", "R"), n_via)])
 jumper("b2", [(c("b2_out"), p_via), (c("b2_out"), bottom)], [(c("b2_out"), p_via)])
 
-# Q_N and Q, each joined along both rows and through the rings at one column
-lateral("q0", c("qn_sd2"))
+# Q_N, qi and Q, each joined along both rows and through the rings at one column
+lateral("q0", c("qi_cut"))
 bars += [PolyBar([gate("q0"), gate("q2")], n_bridge), PolyBar([gate("q0"), gate("q2")], p_bridge)]
 for y in (n_pad, p_pad):
-    wire("Q_N", (c("qn_sd0"), y), (c("qn_sd2"), y))
+    wire("Q_N", (c("qn_sd0"), y), (island("qn_sd2", "L"), y))
+    wire("qi", (island("qi_cut", "L"), y), (c("qi_cut"), y))
     wire("Q", (c("q_sd0"), y), (c("q_sd2"), y))
 wire("Q_N", (c("qn_sd0"), n_pad), (c("qn_sd0"), p_pad))
+wire("qi", (island("qi_cut", "L"), n_pad), (island("qi_cut", "L"), p_pad))
 wire("Q", (c("q_sd0"), n_pad), (c("q_sd0"), p_pad))
 
 stick = Stick(columns=columns, contacts=contacts, bars=bars, wires=wires, jumpers=jumpers, taps=taps, rings=True,
@@ -242,6 +248,8 @@ cell = Cell(
         "mna_reset": "latch a forward NAND, series device that RESET_B opens",
         "mpb_reset": "latch b forward NAND, holds b2 at 1 while RESET_B is low",
         "mnb_reset": "latch b forward NAND, series device that RESET_B opens",
+        "mpqi": "inner inverter from m that drives the Q inverter, so that the load of Q_N does not reach Q",
+        "mnqi": "inner inverter from m that drives the Q inverter, so that the load of Q_N does not reach Q",
     },
     dropped={
         "input inverter": (2, "D drives both pass gates directly, and the latches' forward NANDs take the reset"),
