@@ -763,3 +763,10 @@ constraints bench on the tables from clocked states.
      - high
      - Q is driven from m through an inner inverter.
      - The ``det2r_loaded`` bench, row ``det2r_loaded_arcs``.
+   * - E1
+     - From 18.6 ps input edges into the hit counter's clock pins, the clock
+       buffer's mismatch was 5.26 % at the typical corner.
+     - low
+     - The bench drives the real pins from four input edges, and the
+       first-stage PMOS is 1.38 um.
+     - The ``clkbuf`` bench.

@@ -156,8 +156,41 @@ class Judge(unittest.TestCase):
             blocksim.judge("case a: count 1, expected 1, PASS\n" + self.good)
 
 
+def ports(cell):
+    """The port order of a cell's subcircuit: the project's schematic netlist, or the kit's SPICE."""
+    path = root / "netlists" / f"{cell}.spice"
+    if not cell.startswith("ducat_"):
+        path = pathlib.Path(pdk_root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)$", path.read_text(), re.M | re.I)
+    if match is None:
+        raise AssertionError(f"{path} has no subcircuit {cell}")
+    return match.group(1).split()
+
+
 class ClockLoad(unittest.TestCase):
     """The clkbuf bench's load against the block netlist and the typical Liberty."""
+
+    def test_clock_pins_as_instances(self):
+        # every cell whose CLK is on the block's clock_root net stands in the bench on clk_root, with its data and
+        # toggle pins low and its reset released
+        _, instances = blockcheck.read(netlist)
+        clocked = sorted(cell for cell, pins in instances.values() if pins.get("CLK") == "clk_root")
+        loads = []
+        for line in (root / "benches" / "clkbuf.sp").read_text().splitlines():
+            words = line.split()
+            if not words or not words[0].lower().startswith("x") or "clk_root" not in words[1:-1]:
+                continue
+            cell = words[-1]
+            nets = dict(zip(ports(cell), words[1:-1]))
+            if cell == "ducat_clkbuf_4":
+                self.assertEqual(nets["X"], "clk_root")
+                continue
+            with self.subTest(instance=words[0]):
+                self.assertEqual(nets["CLK"], "clk_root")
+                self.assertEqual(nets.get("T", nets.get("D")), "LOW")
+                self.assertEqual(nets["RESET_B"], "VDD")
+            loads.append(cell)
+        self.assertEqual(sorted(loads), clocked)
 
     def test_pins_and_capacitance(self):
         text = (root / "benches" / "clkbuf.sp").read_text()

@@ -122,7 +122,7 @@ class DatasheetTest(unittest.TestCase):
 
         # capacitance of A in the fixture, 0.00370215 pF
         self.assertRegex(text, r"A +input +3\.70")
-        self.assertRegex(text, r"mp0 +sg13_lv_pmos +1\.36 +0\.13 +2\n")
+        self.assertRegex(text, r"mp0 +sg13_lv_pmos +1\.38 +0\.13 +2\n")
         self.assertRegex(text, r"mn0 +sg13_lv_nmos +0\.82 +0\.13 +2\n")
         self.assertRegex(text, r"mp1 +sg13_lv_pmos +4\.48 +0\.13 +4\n")
         self.assertRegex(text, r"mn1 +sg13_lv_nmos +2\.6 +0\.13 +4\n")

@@ -12,7 +12,7 @@ module ducat_clkbuf_4 (A, X);
   assign X = A;
 
   specify
-    (A +=> X) = (0.1036, 0.1064);
+    (A +=> X) = (0.1037, 0.1059);
   endspecify
 endmodule
 `endcelldefine

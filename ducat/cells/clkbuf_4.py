@@ -14,7 +14,7 @@ class ducat_clkbuf_4:
     n1 = h.Signal()
 
     # input stage
-    mp0 = pmos(w=1.36 * µ, ng=2)(d=n1, g=A, s=VDD, b=VDD)
+    mp0 = pmos(w=1.38 * µ, ng=2)(d=n1, g=A, s=VDD, b=VDD)
     mn0 = nmos(w=820 * n, ng=2)(d=n1, g=A, s=VSS, b=VSS)
 
     # output stage, the PMOS to NMOS ratio sets rise against fall

@@ -26,16 +26,23 @@ own flow in the same run (see Kit counterparts). The cells of the plan that are
 not built yet are listed in `signoff/pending`.
 
 The clock buffer has the area of `sg13g2_buf_4` (8 sites) and a first stage of
-1.36 and 0.82 um in two fingers, which drives an output stage of 4.48 and
-2.60 um in four. Its slower edge is faster than the slower edge of the kit's
-buffer, which is not matched, and the project's row `clkbuf_beside_kit` of the
-`clkbuf` bench holds this at every corner from a 96.6 ps input edge into the
-bench's load. That load is the hit counter's clock net: the twelve DET clock
-pins of the block netlist at 3.17 fF, the CLK capacitance of `ducat_det2r_1` and
+1.38 and 0.82 um in two fingers, which drives an output stage of 4.48 and
+2.60 um in four. The `clkbuf` bench drives the hit counter's clock net as the
+block netlist has it: the clock pins of eight `ducat_dettog_1`, four
+`ducat_det2r_1` and the `sg13g2_dfrbp_1` that stands in for the read strobe, as
+cell instances with T and D low and RESET_B high, and 20 fF of wire. The row
+`clkbuf_delay_match` takes the worst delay mismatch over input edges of
+18.6 ps, 60 ps, 96.6 ps and 0.33 ns (20 % to 80 %). The fall is the slower
+edge from fast input edges and the rise from 0.33 ns edges, most of all at the
+fast corner, and the first stage's PMOS centres the two: in the `signoff run`
+of this commit the mismatch lay between 4.6 % (fall slower, 18.6 ps, typical
+corner) and 4.4 % (rise slower, 0.33 ns, fast corner), against the 5 % of the
+row. The slower edge is faster than the slower edge of the kit's buffer, which
+is not matched, and the project's row `clkbuf_beside_kit` holds this at every
+corner from a 96.6 ps input edge into the lumped load of the same pins: the
+twelve DET clock pins at 3.17 fF, the CLK capacitance of `ducat_det2r_1` and
 `ducat_dettog_1` in the typical Liberty, the read strobe's 3.31 fF and 20 fF of
-wire, 61.4 fF in all. In `signoff sim` runs of the bench on this commit its
-delay mismatch was 2.2 to 3.5 % over the four corners against the 5 % of the
-row `clkbuf_delay_match`.
+wire, 61.4 fF in all.
 
 `ducat_det2r_1` is the DET2 flip-flop of *Low Power, Testable Dual Edge
 Triggered Flip-Flops* (section 2): an internal clock inverter pair, two static
@@ -318,7 +325,7 @@ sat at 0.67, 0.61 and 0.57 V at slow 125 C, and a hold of T moved by about
 2 ps between the first two. The tables are characterised after 1 ns phases
 only, which the pending row `check:clock_phase_history` holds.
 
-The tables of this commit against those of fe7eaa1, each entry's change over
+The tables of commit b238b6d against those of fe7eaa1, each entry's change over
 the four corners (later is positive, and a later setup, hold, recovery,
 removal or pulse width is the pessimistic direction):
 
@@ -410,7 +417,7 @@ D), the method of *Low Power, Testable Dual Edge Triggered Flip-Flops*
 (section 3.2), at which Q merely ends at the new value.
 `reports/constraints_typ_1p20V_27C.csv` holds it beside the Liberty value for
 the Philips study. In the `make` run of this commit the two differ by 2 to
-130 ps for `ducat_det2r_1`, 8 ps at the median, which is the margin that
+119 ps for `ducat_det2r_1`, 7 ps at the median, which is the margin that
 finding S2 of the design review asks for. The other two rows are left out of
 the report to save about 90 s of CI time on two cores.
 
@@ -496,9 +503,10 @@ twentieth saved nothing, so neither was taken. The plan's target, at most
 is judged on the 2-core CI run under CI time below, and the pending row
 `check:characterisation_cost` holds it while it is not met.
 
-The clock buffer's rise and fall delays are matched from fast input edges up
-to 0.33 ns (20 % to 80 %). The `clkbuf` bench holds both, the latter in the
-project's own row `clkbuf_delay_match_slow_input`.
+The clock buffer's rise and fall delays are matched from 18.6 ps to 0.33 ns
+input edges (20 % to 80 %) into the hit counter's clock pins. The `clkbuf`
+bench holds the match, the 0.33 ns edge also in the project's own row
+`clkbuf_delay_match_slow_input`.
 
 ## Kit counterparts
 
@@ -627,15 +635,15 @@ HIT, which is asynchronous. `signoff run` judges the routed GDS with the kit's
 DRC and LVS (`[routed]` in `signoff/ducat.toml`). Routed results stay in
 `build/block` and are never committed.
 
-In the run of `make block` on this commit (`JOBS=8`, 91 s of wall time), the
+In the run of `make block` on this commit (`JOBS=8`, 133 s of wall time), the
 die was 141.12 by 147.42 um with a core of 100.8 by 102.06 um at 19 %
 utilisation, the detailed router left no violation, all 28 instances were kept
 and none were added but fill cells. The worst slacks at slow 1.08 V 125 C were:
 
 | check | CLK rise to rise | rise to fall | fall to rise | fall to fall |
 |---|---|---|---|---|
-| setup | 5.861 ns | 1.398 ns | 0.677 ns | 6.197 ns |
-| hold | 0.658 ns | 5.811 ns | 5.737 ns | 0.591 ns |
+| setup | 5.861 ns | 1.396 ns | 0.678 ns | 6.197 ns |
+| hold | 0.658 ns | 5.813 ns | 5.736 ns | 0.591 ns |
 
 The worst setup is from `bit2` on a falling edge to DOUT[2] against the output
 delay. Between cells it is the count's ripple from the synchroniser's second
