@@ -770,3 +770,10 @@ constraints bench on the tables from clocked states.
      - The bench drives the real pins from four input edges, and the
        first-stage PMOS is 1.38 um.
      - The ``clkbuf`` bench.
+   * - H2
+     - After clock phases of 5 ns, the hit counter's, the hold of T rising
+       of ``ducat_dettog_1`` fails at its table value at every corner.
+     - medium
+     - The README, the datasheet and the pending row state it; the tables
+       stay characterised after 1 ns phases.
+     - The pending row ``check:clock_phase_history``.

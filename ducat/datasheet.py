@@ -293,7 +293,7 @@ def datasheet(name, library_folder="lib", lef_folder="lef", kit=None, counterpar
     lines += rst_table("Output slew in ps", header, [[table[typ.name][key][0]] + [picoseconds(table[c.name][key][2]) for c in found] for key in with_slew])
     shown_checks = []
     if flop is not None:
-        section, shown_checks = timing_checks(found, groups)
+        section, shown_checks = timing_checks(found, groups, getattr(cell, "checks_note", ""))
         lines += section
     unshown = [kind for kind in checks(typ_cell) if kind not in shown_checks]
     if unshown:
@@ -391,8 +391,8 @@ def slew_text(value, corner):
     return f"{value * corner.time / 1e-12:g}"
 
 
-def timing_checks(found, groups):
-    """The Timing checks section of a flip-flop and the timing types that it shows."""
+def timing_checks(found, groups, note=""):
+    """The Timing checks section of a flip-flop and the timing types that it shows, with the cell's note on them."""
     typ = found[0]
     group = groups[typ.name]
     required = {corner.name: constraints(corner, groups[corner.name]) for corner in found}
@@ -406,11 +406,15 @@ def timing_checks(found, groups):
     lines = heading("Timing checks", "-")
     lines += [
         f"The checks are taken at 50 % of the supply. Each is the least time at which a trial of the characteriser passes, "
-        f"found by bisection to {RESOLUTION / 1e-12:g} ps. A setup, hold or recovery trial passes where {output} takes the new "
+        f"found by its search to within {RESOLUTION / 1e-12:g} ps. A setup, hold or recovery trial passes where {output} takes the new "
         f"value within {PUSH_OUT:g} times its clock-to-{output} delay with the data long before the edge, and keeps it. A removal "
         f"trial passes where the clock edge is ignored. A negative time lets the constrained edge come on the other side of the "
         f"clock edge.",
         "",
+    ]
+    if note:
+        lines += [note, ""]
+    lines += [
         f"The tables of {typ.name} are from {source(typ.path)}. Rows give the slew of the constrained pin and columns the slew of "
         f"{' and '.join(dict.fromkeys(clocks))}. Rise and fall are the edges of the constrained pin. The first entry, at "
         f"{constraint_slew * 1000:g} ps on both pins, is the stated point, at which the Verilog model takes the larger of the rise "

@@ -1008,6 +1008,10 @@ class BitTest(BitCase):
         self.assertIn("IQ takes ``T^IQ`` on the rising and the falling edge of CLK.", text)
         self.assertRegex(in_table(text, "Checks at the stated point in ps"), row("setup of T, CLK falling edge, T fall", "87.7", "87.7"))
         self.assertNotIn("does not show", text)
+        # the cell's note on its timing checks, under the section's first paragraph
+        checks = text[text.index("Timing checks\n"):]
+        self.assertIn("after phases of 5 ns, as the hit counter's 10 ns clock gives, the hold of T rising fails", checks)
+        self.assertLess(checks.index("after phases of 5 ns"), checks.index("The tables of"))
 
 
 class BitWorstTest(BitCase):

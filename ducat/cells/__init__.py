@@ -72,6 +72,8 @@ class Cell:
     # {part: (transistors, reason)}
     added: dict = field(default_factory=dict)
     dropped: dict = field(default_factory=dict)
+    # a sentence that the datasheet adds to its timing checks, where they hold only under the characterised conditions
+    checks_note: str = ""
 
     def __post_init__(self):
         if self.companions and self.counterpart is None:

@@ -333,6 +333,9 @@ cell = Cell(
     summary="dual-edge toggle counter bit with carry and active-low asynchronous reset",
     storage=["a1", "a2", "b1", "b2"],
     flop=flop,
+    checks_note="The checks are characterised after clock phases of 1 ns, and after phases of 5 ns, as the hit counter's "
+                "10 ns clock gives, the hold of T rising fails at its table value at every corner on the rising edge of CLK "
+                "and at the slow corners on the falling edge.",
     counterpart=KitCell("sg13g2_dfrbp_1", inputs=["CLK", "D", "RESET_B"], outputs=["Q", "Q_N"],
                         function={"Q": "IQ", "Q_N": "IQN"},
                         flop=Flop(clocked_on="CLK", next_state="D", clear="!RESET_B")),

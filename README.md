@@ -321,9 +321,13 @@ An operating point puts those floating nodes at their leakage levels (`pa` of
 12 ps optimistic at slow 1.08 V 125 C from operating points (see Checks of the
 project's own). The levels also depend on how long the clock phases before the
 trial last: after a clock phase of 0.5, 1 and 2 ns, `pa` of `ducat_dettog_1`
-sat at 0.67, 0.61 and 0.57 V at slow 125 C, and a hold of T moved by about
-2 ps between the first two. The tables are characterised after 1 ns phases
-only, which the pending row `check:clock_phase_history` holds.
+sat at 0.67, 0.61 and 0.57 V at slow 125 C. The tables are characterised after
+1 ns phases only. After 5 ns phases, as the hit counter's 10 ns clock gives,
+the hold of T rising of `ducat_dettog_1` fails at its table value at every
+corner on the rising clock edge, and at the slow corners on the falling edge.
+Those tables are therefore optimistic at the block's clock, which the pending
+row `check:clock_phase_history` holds. The hit counter itself is not affected,
+because its T changes a CLK-to-CO delay after each edge.
 
 The tables of commit b238b6d against those of fe7eaa1, each entry's change over
 the four corners (later is positive, and a later setup, hold, recovery,
