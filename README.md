@@ -710,28 +710,32 @@ two clones of commit 980b297 run at the same time, one limited to cores 0 to 5
 by `taskset -c 0-5` and one to cores 6 and 7 by `taskset -c 6,7`, and a clone
 of commit 5566bd0 on cores 0 to 5 while another run used cores 6 and 7. During
 part of the 6-core run of 980b297 a flow of another task also used cores 0 to
-5. Commit 5566bd0 adds the block testbench and `make block`.
+5. Commit 5566bd0 adds the block testbench and `make block`. A clone of commit
+7c1095b ran alone on all 8 cores; it adds the `det2r_loaded` bench and drives
+the `clkbuf` bench into the real clock pins from four input edges, which takes
+about 110 s a corner and runs again in the cross-checks.
 
-| step | 6 cores (5566bd0) | 6 cores (980b297) | 2 cores (980b297) |
-|---|---|---|---|
-| `make setup` (venv and packages) | 19 s | 20 s | 20 s |
-| layouts (netlists, GDS, LEF, row rules) | 15 s | 14 s | 16 s |
-| pin access routed by OpenROAD | 74 s | 70 s | 69 s |
-| extraction | 3 s | 3 s | 4 s |
-| characterisation, 4 corners | 1,025 s | 1,062 s | 2,939 s |
-| kit counterparts, 2 corners | 86 s | 94 s | 216 s |
-| Verilog models | 0 s | 0 s | 0 s |
-| block testbench | 1 s | | |
-| datasheets for the rebuilt check | 2 s | 3 s | 3 s |
-| unit tests | 253 s | 277 s | 337 s |
-| cross-checks | 58 s | 66 s | 62 s |
-| hit counter placed and routed (`make block`) | 61 s | | |
-| `signoff run` | 577 s | 558 s | 1,668 s |
-| total of `make test` | 2,155 s | 2,147 s | 5,314 s |
-| whole `.ci/run` | 36.2 min | 36.1 min | 88.9 min |
+| step | 8 cores (7c1095b) | 6 cores (5566bd0) | 6 cores (980b297) | 2 cores (980b297) |
+|---|---|---|---|---|
+| `make setup` (venv and packages) | 32 s | 19 s | 20 s | 20 s |
+| layouts (netlists, GDS, LEF, row rules) | 22 s | 15 s | 14 s | 16 s |
+| pin access routed by OpenROAD | 139 s | 74 s | 70 s | 69 s |
+| extraction | 7 s | 3 s | 3 s | 4 s |
+| characterisation, 4 corners | 1,104 s | 1,025 s | 1,062 s | 2,939 s |
+| kit counterparts, 2 corners | 113 s | 86 s | 94 s | 216 s |
+| Verilog models | 1 s | 0 s | 0 s | 0 s |
+| block testbench | 0 s | 1 s | | |
+| datasheets for the rebuilt check | 5 s | 2 s | 3 s | 3 s |
+| unit tests | 419 s | 253 s | 277 s | 337 s |
+| cross-checks | 178 s | 58 s | 66 s | 62 s |
+| hit counter placed and routed (`make block`) | 102 s | 61 s | | |
+| `signoff run` | 1,151 s | 577 s | 558 s | 1,668 s |
+| total of `make test` | 3,241 s | 2,155 s | 2,147 s | 5,314 s |
+| whole `.ci/run` | 54.6 min | 36.2 min | 36.1 min | 88.9 min |
 
-CI on 2 cores took 88.9 minutes for commit 980b297, far over 60 minutes. Two
-steps take most of it.
+The 8-core run of commit 7c1095b took 54.6 minutes, within the 60 but close
+to them, and CI on 2 cores took 88.9 minutes for commit 980b297, far over 60
+minutes. Two steps take most of it.
 Characterisation spends about 5,600 s of ngspice time over the four corners,
 two thirds of it on `ducat_dettog_1`, whose constraint searches each check
 both stored values of Q (see Characterisation cost). In `signoff run` the arcs
