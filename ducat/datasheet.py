@@ -293,7 +293,7 @@ def datasheet(name, library_folder="lib", lef_folder="lef", kit=None, counterpar
     lines += rst_table("Output slew in ps", header, [[table[typ.name][key][0]] + [picoseconds(table[c.name][key][2]) for c in found] for key in with_slew])
     shown_checks = []
     if flop is not None:
-        section, shown_checks = timing_checks(found, groups, getattr(cell, "checks_note", ""))
+        section, shown_checks = timing_checks(found, groups, cell.checks_note)
         lines += section
     unshown = [kind for kind in checks(typ_cell) if kind not in shown_checks]
     if unshown:

@@ -55,7 +55,7 @@ class ducat_det2r_1:
     mnmb_clock = nmos(w=wn)(d=m, g=clkb, s=nmb, b=VSS)
     mnmb = nmos(w=wn)(d=nmb, g=b2, s=VSS, b=VSS)
 
-    # outputs, each from its own inverter, so that the load of one never reaches the other
+    # outputs, Q through an inner inverter from m rather than from the Q_N pin
     mpqn = pmos(w=3 * wp, ng=3)(d=Q_N, g=m, s=VDD, b=VDD)
     mnqn = nmos(w=3 * wn, ng=3)(d=Q_N, g=m, s=VSS, b=VSS)
     mpqi = pmos(w=wp)(d=qi, g=m, s=VDD, b=VDD)
@@ -248,8 +248,8 @@ cell = Cell(
         "mna_reset": "latch a forward NAND, series device that RESET_B opens",
         "mpb_reset": "latch b forward NAND, holds b2 at 1 while RESET_B is low",
         "mnb_reset": "latch b forward NAND, series device that RESET_B opens",
-        "mpqi": "inner inverter from m that drives the Q inverter, so that the load of Q_N does not reach Q",
-        "mnqi": "inner inverter from m that drives the Q inverter, so that the load of Q_N does not reach Q",
+        "mpqi": "inner inverter from m that drives the Q inverter, so that Q is not driven from the Q_N pin",
+        "mnqi": "inner inverter from m that drives the Q inverter, so that Q is not driven from the Q_N pin",
     },
     dropped={
         "input inverter": (2, "D drives both pass gates directly, and the latches' forward NANDs take the reset"),
